@@ -23,9 +23,6 @@ all: netlist
 
 netlist: $(NETLISTS)
 
-xschem/st_frontend.sch: scripts/gen_frontend_sch.py
-	$(PYTHON) $< > $@
-
 # xschem exits 1 without a netlist when HOME has no .xschem folder
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
