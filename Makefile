@@ -4,7 +4,9 @@
 
 PYTHON   ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG   := signoff/spread_tamer.toml
+LAYOUT   := signoff/st_frontend.toml
 
 comma := ,
 
@@ -13,7 +15,7 @@ CELLS := st_startup st_bias_amp st_frontend st_sc_network \
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist test check signoff convert loop-break cds-offset comparator clean
+.PHONY: all netlist layout layout-plot test check signoff convert loop-break cds-offset comparator clean
 
 all: netlist
 
@@ -30,6 +32,24 @@ build/xschem/%.spice: xschem/%.sch
 	@test -s $@ || { cat build/xschem/$*.log; echo "no netlist for $*"; exit 1; }
 
 # ---------------------------------------------------------------------------
+# Front-end layout
+# ---------------------------------------------------------------------------
+
+layout: build/layout/st_frontend.gds
+
+# magic does not fail on a script error, so the GDS, written last, is the test
+build/layout/st_frontend.gds: layout/st_frontend.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< </dev/null >st_frontend.log 2>&1
+	@test -s $@ || { tail -20 build/layout/st_frontend.log; echo "no GDS for st_frontend"; exit 1; }
+	@grep 'st_frontend:' build/layout/st_frontend.log
+
+# doc/st_frontend_layout.png is generated here and committed
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot_layout.py
+
+# ---------------------------------------------------------------------------
 # Tests and sign-off
 # ---------------------------------------------------------------------------
 
@@ -37,12 +57,14 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # signoff's verdict is its last line; OPEN exits 0 with every miss pending
-check: netlist
+check: netlist layout
 	$(PYTHON) -m pytest -q tests
 	@echo "Open items (signoff/pending):"; cat signoff/pending
+	signoff run $(LAYOUT)
 	signoff run $(CONFIG)
 
-signoff: netlist
+signoff: netlist layout
+	signoff run $(LAYOUT)
 	signoff run $(CONFIG)
 
 convert: netlist
