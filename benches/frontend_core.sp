@@ -24,11 +24,9 @@ let dvbe_mv = 1000 * (v(VER) - v(VEL))
 let ideal_mv = 1000 * v(VT) * ln(5)
 let dvbe_error_mv = dvbe_mv - ideal_mv
 let dvbe_error_pct = 100 * (dvbe_mv / ideal_mv - 1)
-let va_minus_vb_mv = 1000 * (v(VA) - v(VB))
 echo "dvbe_mv = $&dvbe_mv"
 echo "ideal_mv = $&ideal_mv"
 echo "dvbe_error_mv = $&dvbe_error_mv"
 echo "dvbe_error_pct = $&dvbe_error_pct"
-echo "va_minus_vb_mv = $&va_minus_vb_mv"
 .endc
 .end
