@@ -119,6 +119,56 @@ pull-down of about 6 µA on PGATE while the sensed current is below about
 crossing. Its pull-up is gated from the sense node and draws nothing once
 released.
 
+1.5 Front-end layout
+--------------------
+
+st_frontend is drawn by layout/st_frontend.tcl, a Magic script that places
+the kit's generated devices and the kit's fixed PNP cell and wires them on
+metal1 to metal3. The block is 206.96 × 116.00 µm.
+
+The twelve PMOS units are rows of four pfet_01v8_lvt at a 20.29 µm pitch,
+where neighbours share their source and drain diffusion, so each stack needs
+no wiring inside it. The rows run, from the bottom, dummy, VB, VER, VB, VER,
+VB, VA, VEL, VER, VB, VER, VER, VB and dummy. The two single units sit at
+the centre, and each group of five has the centroid of its single partner,
+so a linear gradient along the column leaves both 1:5 ratios unchanged. Two
+single units cannot both sit on the centre of the array, which is why the
+groups share their partner's centroid instead. The devices' own guard rings
+are off, one n-tap ring surrounds the array, and an n-tap strip runs between
+every two rows to keep each diffusion within the latch-up distance.
+
+The PNPs are a 6 × 6 array of the kit's pnp_05v5_W3p40L3p40 cell at a 7 µm
+pitch. The outer ring is dummies with every terminal on VSS. In the 4 × 4
+core each of Q1, Q2, QL and QR has one unit in every row and every column,
+and its centroid at the centre of the array. The cell's base and collector
+rings are on local interconnect only, so contacts take them up to metal.
+
+R1 (four 20 µm segments), R2 (one 18 µm segment) and R3 (twelve 200 µm
+segments) are res_high_po_0p35 segments side by side, each group between
+dummy segments on VSS. R3 runs along the bottom of the block.
+
+The sign-off of the drawn block, from ``signoff run signoff/st_frontend.toml``,
+is listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Check
+     - Result
+   * - DRC, the kit's KLayout deck and Magic's full rules
+     - no violation
+   * - LVS against xschem/st_frontend.sch
+     - 81 devices and 7 ports match
+   * - Extracted wiring capacitance
+     - 1750 fF, of which 1042 fF lies between VDD and VSS, 433 fF between
+       PGATE and VDD, and 60 to 80 fF on each of VEL and VER
+   * - Core ΔV_BE against V_T·ln 5 (row core_dvbe, ±3 %)
+     - +1.18 % (tt), +1.21 % (ss), +1.25 % (ff), extracted
+
+The +1.2 % of core_dvbe is the same on the schematic. A unit on the wrong
+net turns the 1:5 ratio into 4:2, 4:1 or 6:1, which lies 11 % or more away.
+
 2. Modulator
 ============
 
@@ -320,6 +370,41 @@ State-dependent charge from the INT switch
    At W = 3 µm the state grew by 0.29 % per cycle. At W = 1 µm it grows by
    0.17 % at tt, 0.08 % at ss and 0.2 % at ff, which is left to the model as
    a systematic term.
+
+Q2 base fault no longer caught once the front-end was drawn
+   The planted fault that ties Q2's bases to VSS patched the schematic
+   alone. With the layout key set, every bench simulates the extracted
+   netlist, so vbe_ptat did not move. The fault now patches the schematic
+   and the layout script together, both views still match under LVS, and
+   vbe_ptat at tt leaves −1.58 to +0.53 mV under it.
+
+PNP collectors on an untied substrate net
+   The contacts on the metal1 VSS ring were 0.125 µm wide, under the
+   0.17 µm minimum, so the ring never reached the collector rings. The ring
+   now covers the collector band with 0.25 µm contacts.
+
+Two dummy PMOS rows left in the LVS netlist
+   The last drain column of each dummy row lay just past the end of its
+   gate strip and floated, so netgen could not drop the dummies. The strips
+   of the dummy rows now run over that column.
+
+VB one resistor end short
+   R3's riser came from below and stopped 0.05 µm short of its via. Each
+   riser now spans its via from either side.
+
+Implant notch at the PNP array's edges
+   The kit cell's p+ implant and the implant around the added tap grid left
+   a 0.005 µm notch, 20 psdm.1 errors in the KLayout deck. The tap grid now
+   starts 0.125 µm from the edge, so the implants line up.
+
+Latch-up distance in the PMOS stacks
+   In the 80 µm stacks some diffusion lay up to 28 µm from the ring tap,
+   over the 15 µm of rule LU.3, which gave 30 errors in Magic's full rules.
+   An n-tap strip now runs between every two rows.
+
+Magic exits 0 on a script error
+   A Tcl error ends the script with exit status 0 and skips the rest. The
+   GDS is written last, and ``make layout`` fails when it is missing.
 
 Conversion transient too slow
    A 10 ns step limit with reltol = 1e-4 had not finished 257 cycles after
