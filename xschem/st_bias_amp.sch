@@ -13,7 +13,7 @@ C {ipin.sym} -150 -920 0 0 {name=p3 lab=INP}
 C {ipin.sym} -150 -880 0 0 {name=p4 lab=INN}
 C {opin.sym} -150 -840 0 0 {name=p5 lab=OUT}
 C {ipin.sym} -150 -800 0 0 {name=p6 lab=PGATE}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -1000 0 0 {name=MT1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -1000 0 0 {name=MPTAIL1
 L=20
 W=4
 nf=1
@@ -32,7 +32,7 @@ C {lab_pin.sym} 680 -1000 0 0 {name=l8 sig_type=std_logic lab=PGATE}
 C {lab_pin.sym} 720 -1030 0 1 {name=l9 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 720 -1000 0 1 {name=l10 sig_type=std_logic lab=VDD}
 T {tail: one unit stack, 0.5 uA at tt} 760 -980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -890 0 0 {name=MT2
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -890 0 0 {name=MPTAIL2
 L=20
 W=4
 nf=1
@@ -50,7 +50,7 @@ C {lab_pin.sym} 720 -860 0 1 {name=l11 sig_type=std_logic lab=TS2}
 C {lab_pin.sym} 680 -890 0 0 {name=l12 sig_type=std_logic lab=PGATE}
 C {lab_pin.sym} 720 -920 0 1 {name=l13 sig_type=std_logic lab=TS1}
 C {lab_pin.sym} 720 -890 0 1 {name=l14 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -780 0 0 {name=MT3
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -780 0 0 {name=MPTAIL3
 L=20
 W=4
 nf=1
@@ -68,7 +68,7 @@ C {lab_pin.sym} 720 -750 0 1 {name=l15 sig_type=std_logic lab=TS3}
 C {lab_pin.sym} 680 -780 0 0 {name=l16 sig_type=std_logic lab=PGATE}
 C {lab_pin.sym} 720 -810 0 1 {name=l17 sig_type=std_logic lab=TS2}
 C {lab_pin.sym} 720 -780 0 1 {name=l18 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -670 0 0 {name=MT4
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -670 0 0 {name=MPTAIL4
 L=20
 W=4
 nf=1
@@ -86,7 +86,7 @@ C {lab_pin.sym} 720 -640 0 1 {name=l19 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 680 -670 0 0 {name=l20 sig_type=std_logic lab=PGATE}
 C {lab_pin.sym} 720 -700 0 1 {name=l21 sig_type=std_logic lab=TS3}
 C {lab_pin.sym} 720 -670 0 1 {name=l22 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -500 0 0 {name=MP1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -500 0 0 {name=MPIN_P1
 L=10
 W=20
 nf=1
@@ -104,7 +104,7 @@ C {lab_pin.sym} 120 -470 0 1 {name=l23 sig_type=std_logic lab=X}
 C {lab_pin.sym} 80 -500 0 0 {name=l24 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 120 -530 0 1 {name=l25 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 120 -500 0 1 {name=l26 sig_type=std_logic lab=TAIL}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -350 0 0 {name=MN1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -350 0 0 {name=MPIN_N1
 L=10
 W=20
 nf=1
@@ -122,7 +122,7 @@ C {lab_pin.sym} 120 -320 0 1 {name=l27 sig_type=std_logic lab=D}
 C {lab_pin.sym} 80 -350 0 0 {name=l28 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 120 -380 0 1 {name=l29 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 120 -350 0 1 {name=l30 sig_type=std_logic lab=TAIL}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 250 -500 0 0 {name=MP2
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 250 -500 0 0 {name=MPIN_P2
 L=10
 W=20
 nf=1
@@ -140,7 +140,7 @@ C {lab_pin.sym} 270 -470 0 1 {name=l31 sig_type=std_logic lab=X}
 C {lab_pin.sym} 230 -500 0 0 {name=l32 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 270 -530 0 1 {name=l33 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 270 -500 0 1 {name=l34 sig_type=std_logic lab=TAIL}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 250 -350 0 0 {name=MN2
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 250 -350 0 0 {name=MPIN_N2
 L=10
 W=20
 nf=1
@@ -158,7 +158,7 @@ C {lab_pin.sym} 270 -320 0 1 {name=l35 sig_type=std_logic lab=D}
 C {lab_pin.sym} 230 -350 0 0 {name=l36 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 270 -380 0 1 {name=l37 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 270 -350 0 1 {name=l38 sig_type=std_logic lab=TAIL}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -500 0 0 {name=MP3
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -500 0 0 {name=MPIN_P3
 L=10
 W=20
 nf=1
@@ -176,7 +176,7 @@ C {lab_pin.sym} 420 -470 0 1 {name=l39 sig_type=std_logic lab=X}
 C {lab_pin.sym} 380 -500 0 0 {name=l40 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 420 -530 0 1 {name=l41 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 420 -500 0 1 {name=l42 sig_type=std_logic lab=TAIL}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -350 0 0 {name=MN3
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -350 0 0 {name=MPIN_N3
 L=10
 W=20
 nf=1
@@ -194,7 +194,7 @@ C {lab_pin.sym} 420 -320 0 1 {name=l43 sig_type=std_logic lab=D}
 C {lab_pin.sym} 380 -350 0 0 {name=l44 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 420 -380 0 1 {name=l45 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 420 -350 0 1 {name=l46 sig_type=std_logic lab=TAIL}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 550 -500 0 0 {name=MP4
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 550 -500 0 0 {name=MPIN_P4
 L=10
 W=20
 nf=1
@@ -212,7 +212,7 @@ C {lab_pin.sym} 570 -470 0 1 {name=l47 sig_type=std_logic lab=X}
 C {lab_pin.sym} 530 -500 0 0 {name=l48 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 570 -530 0 1 {name=l49 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 570 -500 0 1 {name=l50 sig_type=std_logic lab=TAIL}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 550 -350 0 0 {name=MN4
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 550 -350 0 0 {name=MPIN_N4
 L=10
 W=20
 nf=1
@@ -232,7 +232,7 @@ C {lab_pin.sym} 570 -380 0 1 {name=l53 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 570 -350 0 1 {name=l54 sig_type=std_logic lab=TAIL}
 T {input pair: 4 x 20/10 a side (800 um2), sigma(dVt) 0.54 mV; well on its source} 100 -600 0 0 0.25 0.25 {}
 T {weak inversion keeps VSG low: tail VSD 0.2 V at ss -40 C with the inputs at 0.79 V} 100 -575 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 -150 0 0 {name=ML1
+C {sky130_fd_pr/nfet_01v8.sym} 100 -150 0 0 {name=MNLOAD_N1
 L=20
 W=10
 nf=1
@@ -250,7 +250,7 @@ C {lab_pin.sym} 120 -180 0 1 {name=l55 sig_type=std_logic lab=D}
 C {lab_pin.sym} 80 -150 0 0 {name=l56 sig_type=std_logic lab=D}
 C {lab_pin.sym} 120 -120 0 1 {name=l57 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 120 -150 0 1 {name=l58 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 250 -150 0 0 {name=ML2
+C {sky130_fd_pr/nfet_01v8.sym} 250 -150 0 0 {name=MNLOAD_N2
 L=20
 W=10
 nf=1
@@ -268,7 +268,7 @@ C {lab_pin.sym} 270 -180 0 1 {name=l59 sig_type=std_logic lab=D}
 C {lab_pin.sym} 230 -150 0 0 {name=l60 sig_type=std_logic lab=D}
 C {lab_pin.sym} 270 -120 0 1 {name=l61 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 270 -150 0 1 {name=l62 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -150 0 0 {name=ML3
+C {sky130_fd_pr/nfet_01v8.sym} 400 -150 0 0 {name=MNLOAD_P1
 L=20
 W=10
 nf=1
@@ -286,7 +286,7 @@ C {lab_pin.sym} 420 -180 0 1 {name=l63 sig_type=std_logic lab=X}
 C {lab_pin.sym} 380 -150 0 0 {name=l64 sig_type=std_logic lab=D}
 C {lab_pin.sym} 420 -120 0 1 {name=l65 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 -150 0 1 {name=l66 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 550 -150 0 0 {name=ML4
+C {sky130_fd_pr/nfet_01v8.sym} 550 -150 0 0 {name=MNLOAD_P2
 L=20
 W=10
 nf=1
@@ -305,7 +305,7 @@ C {lab_pin.sym} 530 -150 0 0 {name=l68 sig_type=std_logic lab=D}
 C {lab_pin.sym} 570 -120 0 1 {name=l69 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 570 -150 0 1 {name=l70 sig_type=std_logic lab=VSS}
 T {load: nfet_01v8 (low Avt), W/L 1 a side so that VGS stays 0.47 V at ff 125 C} 100 -60 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 -150 0 0 {name=MS1
+C {sky130_fd_pr/nfet_01v8.sym} 1100 -150 0 0 {name=MNOUT1
 L=4
 W=10
 nf=1
@@ -324,7 +324,7 @@ C {lab_pin.sym} 1080 -150 0 0 {name=l72 sig_type=std_logic lab=X}
 C {lab_pin.sym} 1120 -120 0 1 {name=l73 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1120 -150 0 1 {name=l74 sig_type=std_logic lab=VSS}
 T {second stage: 1 uA, weak inversion for gm} 1160 -130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1250 -150 0 0 {name=MS2
+C {sky130_fd_pr/nfet_01v8.sym} 1250 -150 0 0 {name=MNOUT2
 L=4
 W=10
 nf=1
@@ -342,7 +342,7 @@ C {lab_pin.sym} 1270 -180 0 1 {name=l75 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 1230 -150 0 0 {name=l76 sig_type=std_logic lab=X}
 C {lab_pin.sym} 1270 -120 0 1 {name=l77 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1270 -150 0 1 {name=l78 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -1000 0 0 {name=MO1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -1000 0 0 {name=MPOUT_A1
 L=20
 W=4
 nf=1
@@ -360,7 +360,7 @@ C {lab_pin.sym} 1120 -970 0 1 {name=l79 sig_type=std_logic lab=OA1}
 C {lab_pin.sym} 1080 -1000 0 0 {name=l80 sig_type=std_logic lab=PGATE}
 C {lab_pin.sym} 1120 -1030 0 1 {name=l81 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1120 -1000 0 1 {name=l82 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -890 0 0 {name=MO2
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -890 0 0 {name=MPOUT_A2
 L=20
 W=4
 nf=1
@@ -378,7 +378,7 @@ C {lab_pin.sym} 1120 -860 0 1 {name=l83 sig_type=std_logic lab=OA2}
 C {lab_pin.sym} 1080 -890 0 0 {name=l84 sig_type=std_logic lab=PGATE}
 C {lab_pin.sym} 1120 -920 0 1 {name=l85 sig_type=std_logic lab=OA1}
 C {lab_pin.sym} 1120 -890 0 1 {name=l86 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -780 0 0 {name=MO3
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -780 0 0 {name=MPOUT_A3
 L=20
 W=4
 nf=1
@@ -396,7 +396,7 @@ C {lab_pin.sym} 1120 -750 0 1 {name=l87 sig_type=std_logic lab=OA3}
 C {lab_pin.sym} 1080 -780 0 0 {name=l88 sig_type=std_logic lab=PGATE}
 C {lab_pin.sym} 1120 -810 0 1 {name=l89 sig_type=std_logic lab=OA2}
 C {lab_pin.sym} 1120 -780 0 1 {name=l90 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -670 0 0 {name=MO4
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -670 0 0 {name=MPOUT_A4
 L=20
 W=4
 nf=1
@@ -414,7 +414,7 @@ C {lab_pin.sym} 1120 -640 0 1 {name=l91 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 1080 -670 0 0 {name=l92 sig_type=std_logic lab=PGATE}
 C {lab_pin.sym} 1120 -700 0 1 {name=l93 sig_type=std_logic lab=OA3}
 C {lab_pin.sym} 1120 -670 0 1 {name=l94 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -1000 0 0 {name=MO5
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -1000 0 0 {name=MPOUT_B1
 L=20
 W=4
 nf=1
@@ -433,7 +433,7 @@ C {lab_pin.sym} 1280 -1000 0 0 {name=l96 sig_type=std_logic lab=PGATE}
 C {lab_pin.sym} 1320 -1030 0 1 {name=l97 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1320 -1000 0 1 {name=l98 sig_type=std_logic lab=VDD}
 T {output load: two unit stacks, 1 uA at tt} 1360 -980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -890 0 0 {name=MO6
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -890 0 0 {name=MPOUT_B2
 L=20
 W=4
 nf=1
@@ -451,7 +451,7 @@ C {lab_pin.sym} 1320 -860 0 1 {name=l99 sig_type=std_logic lab=OA5}
 C {lab_pin.sym} 1280 -890 0 0 {name=l100 sig_type=std_logic lab=PGATE}
 C {lab_pin.sym} 1320 -920 0 1 {name=l101 sig_type=std_logic lab=OA4}
 C {lab_pin.sym} 1320 -890 0 1 {name=l102 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -780 0 0 {name=MO7
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -780 0 0 {name=MPOUT_B3
 L=20
 W=4
 nf=1
@@ -469,7 +469,7 @@ C {lab_pin.sym} 1320 -750 0 1 {name=l103 sig_type=std_logic lab=OA6}
 C {lab_pin.sym} 1280 -780 0 0 {name=l104 sig_type=std_logic lab=PGATE}
 C {lab_pin.sym} 1320 -810 0 1 {name=l105 sig_type=std_logic lab=OA5}
 C {lab_pin.sym} 1320 -780 0 1 {name=l106 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -670 0 0 {name=MO8
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -670 0 0 {name=MPOUT_B4
 L=20
 W=4
 nf=1
