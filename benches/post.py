@@ -13,7 +13,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from measure import crossings, loop_gain, settling, vbe_error, wrdata   # noqa: E402
+from measure import crossings, cycles, loop_gain, settling, vbe_error, wrdata   # noqa: E402
 
 # ---------------------------------------------------------------------------
 # Start-up
@@ -98,8 +98,29 @@ def loop_break(folder):
     print(f"release_na = {release * 1e9:.2f}")
 
 
+# ---------------------------------------------------------------------------
+# Idle-cycle state gain and sampling kick
+# ---------------------------------------------------------------------------
+
+IDLE_RUNS = ((3, 5), (10, 12))
+KICK_CYCLES = range(1, 13)
+PHASE_STARTS = {"phi1": 0.0, "phi2": 5e-6}
+
+
+def integrator_cycles(folder):
+    times, (state, vel, ver) = wrdata.read(folder / "cycles.txt", 3)
+    gain = cycles.state_gain(times, state, IDLE_RUNS)
+    print(f"state_gain_ppm = {gain * 1e6:.1f}")
+    for name, values in (("vel", vel), ("ver", ver)):
+        for phase, offset in PHASE_STARTS.items():
+            starts = [index * cycles.CYCLE + offset for index in KICK_CYCLES]
+            dip, error = cycles.kick(times, values, starts)
+            print(f"{name}_dip_{phase}_mv = {dip * 1e3:.2f}")
+            print(f"{name}_error_{phase}_uv = {error * 1e6:.3f}")
+
+
 BENCHES = {"startup": startup, "vbe_ptat": vbe_ptat, "bias_loop": bias_loop, "ota_loop": ota_loop,
-           "loop_break": loop_break}
+           "loop_break": loop_break, "integrator_cycles": integrator_cycles}
 
 
 def main():
