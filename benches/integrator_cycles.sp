@@ -82,8 +82,9 @@ Rtr   T_R    0    1k
 * Transient
 * ---------------------------------------------------------------------------
 
-* A 20 ns step limit moves the idle-cycle steps by about 2 uV against 5 ns
-* and takes a quarter of the time.
+* A 20 ns step limit takes a quarter of the time of a 5 ns one. At tt the
+* state gain came out at 923 ppm with 20 ns and 848 ppm with 5 ns, which
+* sets the resolution of that figure.
 .control
 set num_threads=1
 save v(INTP) v(INTN) v(VEL) v(VER)

@@ -264,7 +264,7 @@ its charge lands on C_INT;
 46 kOhm at 0.8 V at ss} 2190 -1505 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2500 -1550 0 0 {name=MRSTP
 W=2
-L=0.15
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -280,7 +280,9 @@ C {lab_pin.sym} 2520 -1580 0 1 {name=l85 sig_type=std_logic lab=INTN}
 C {lab_pin.sym} 2480 -1550 0 0 {name=l86 sig_type=std_logic lab=RST}
 C {lab_pin.sym} 2520 -1520 0 1 {name=l87 sig_type=std_logic lab=SUMP}
 C {lab_pin.sym} 2520 -1550 0 1 {name=l88 sig_type=std_logic lab=VSS}
-T {reset shorts C_INT} 2440 -1505 0 0 0.2 0.2 {}
+T {reset shorts C_INT; L=0.5 because
+its leakage across C_INT at ff, 125 C
+discharged the state by 0.04 % a cycle} 2440 -1505 0 0 0.2 0.2 {}
 T {N half: top plates on SUMN} 300 -1250 0 0 0.35 0.35 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -1000 0 0 {name=CDN1 model=cap_mim_m3_1 W=11.03 L=11.03 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 -1030 0 1 {name=l89 sig_type=std_logic lab=SUMN}
@@ -520,7 +522,7 @@ its charge lands on C_INT;
 46 kOhm at 0.8 V at ss} 2190 -705 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2500 -750 0 0 {name=MRSTN
 W=2
-L=0.15
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -536,7 +538,19 @@ C {lab_pin.sym} 2520 -780 0 1 {name=l173 sig_type=std_logic lab=INTP}
 C {lab_pin.sym} 2480 -750 0 0 {name=l174 sig_type=std_logic lab=RST}
 C {lab_pin.sym} 2520 -720 0 1 {name=l175 sig_type=std_logic lab=SUMN}
 C {lab_pin.sym} 2520 -750 0 1 {name=l176 sig_type=std_logic lab=VSS}
-T {reset shorts C_INT} 2440 -705 0 0 0.2 0.2 {}
+T {reset shorts C_INT; L=0.5
+against leakage} 2440 -705 0 0 0.2 0.2 {}
+T {Front-end reservoirs} 2000 -450 0 0 0.35 0.35 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 -300 0 0 {name=CRL model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2000 -330 0 1 {name=l197 sig_type=std_logic lab=VEL}
+C {lab_pin.sym} 2000 -270 0 1 {name=l198 sig_type=std_logic lab=VSS}
+T {1.8 pF: supplies the V_BE unit's
+C_S*V_BE, which VEL's own 0.2 pF
+could not (dip 420 to 95 mV at tt)} 1960 -255 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 -300 0 0 {name=CRR model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2300 -330 0 1 {name=l199 sig_type=std_logic lab=VER}
+C {lab_pin.sym} 2300 -270 0 1 {name=l200 sig_type=std_logic lab=VSS}
+T {matches CRL} 2260 -255 0 0 0.2 0.2 {}
 T {Wire loads} 300 -450 0 0 0.35 0.35 {}
 C {capa.sym} 300 -300 0 0 {name=CW1
 m=1
