@@ -541,16 +541,21 @@ C {lab_pin.sym} 2520 -750 0 1 {name=l176 sig_type=std_logic lab=VSS}
 T {reset shorts C_INT; L=0.5
 against leakage} 2440 -705 0 0 0.2 0.2 {}
 T {Front-end reservoirs} 2000 -450 0 0 0.35 0.35 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 -300 0 0 {name=CRL model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 -300 0 0 {name=CRL1 model=cap_mim_m3_1 W=11.03 L=11.03 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2000 -330 0 1 {name=l197 sig_type=std_logic lab=VEL}
 C {lab_pin.sym} 2000 -270 0 1 {name=l198 sig_type=std_logic lab=VSS}
-T {1.8 pF: supplies the V_BE unit's
-C_S*V_BE, which VEL's own 0.2 pF
-could not (dip 420 to 95 mV at tt)} 1960 -255 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 -300 0 0 {name=CRR model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2300 -330 0 1 {name=l199 sig_type=std_logic lab=VER}
-C {lab_pin.sym} 2300 -270 0 1 {name=l200 sig_type=std_logic lab=VSS}
-T {matches CRL} 2260 -255 0 0 0.2 0.2 {}
+T {0.5 pF on each of VEL and VER: holds the
+V_BE unit's dip near 0.2 V at ss; 1.8 pF
+doubled the settling error of bs = 0 cycles} 1960 -255 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2120 -300 0 0 {name=CRL2 model=cap_mim_m3_1 W=11.03 L=11.03 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2120 -330 0 1 {name=l199 sig_type=std_logic lab=VEL}
+C {lab_pin.sym} 2120 -270 0 1 {name=l200 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 -300 0 0 {name=CRR1 model=cap_mim_m3_1 W=11.03 L=11.03 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2300 -330 0 1 {name=l201 sig_type=std_logic lab=VER}
+C {lab_pin.sym} 2300 -270 0 1 {name=l202 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2420 -300 0 0 {name=CRR2 model=cap_mim_m3_1 W=11.03 L=11.03 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2420 -330 0 1 {name=l203 sig_type=std_logic lab=VER}
+C {lab_pin.sym} 2420 -270 0 1 {name=l204 sig_type=std_logic lab=VSS}
 T {Wire loads} 300 -450 0 0 0.35 0.35 {}
 C {capa.sym} 300 -300 0 0 {name=CW1
 m=1
