@@ -21,7 +21,7 @@ xbias VDD 0 PGATE VA VB VEL VER st_bias
 xota  VDD 0 SUMP SUMN OUTP OUTN CMC PGATE st_ota
 xcmfb VDD 0 OUTP OUTN CMC PHI1 PHI2 PGATE st_cmfb
 xnet  VEL VEL 0 SUMP SUMN OUTP OUTN INTP INTN
-+     D_L D_R B_L B_S T_L T_R UG INT RST st_sc_network
++     D_L D_R B_L B_S T_L T_R UG INT RST INTB st_sc_network
 Ccmpp INTP 0 3f
 Ccmpn INTN 0 3f
 
@@ -36,10 +36,12 @@ Vdr   D_R_S  0 pulse(0 {vdd} 5u    2n 2n 4.52u 10u)
 Vbl   B_L_S  0 pulse({vdd} 0 4.52u 2n 2n 0.48u 5u)
 Vtl   T_L_S  0 pulse({vdd} 0 4.52u 2n 2n 0.48u 5u)
 Vrst  RST_S  0 pwl(0 {vdd} 9.5u {vdd} 9.502u 0)
+Vintb INTB_S 0 pulse({vdd} 0 5.001u 2n 2n 4.5u 10u)
 Rphi1 PHI1_S PHI1 1k
 Rphi2 PHI2_S PHI2 1k
 Rug   PHI1_S UG   1k
 Rint  PHI2_S INT  1k
+Rintb INTB_S INTB 1k
 Rdl   D_L_S  D_L  1k
 Rdr   D_R_S  D_R  1k
 Rbl   B_L_S  B_L  1k

@@ -22,7 +22,7 @@ Vddc  VDDC 0 {vdd}
 xota  VDDO 0 SUMP SUMN OUTP OUTN CMC PGATE st_ota
 xcmfb VDDC 0 OUTP OUTN CMC PHI1 PHI2 PGATE st_cmfb
 xnet  VEL VER 0 SUMP SUMN OUTP OUTN INTP INTN
-+     D_L D_R B_L B_S T_L T_R UG INT RST st_sc_network
++     D_L D_R B_L B_S T_L T_R UG INT RST INTB st_sc_network
 Ccmpp INTP 0 3f
 Ccmpn INTN 0 3f
 
@@ -36,6 +36,7 @@ Vtl   T_L  0 {vdd}
 Vtr   T_R  0 0
 Vug   UG   0 0
 Vint  INT  0 {vdd}
+Vintb INTB 0 0
 Vrst  RST  0 0
 
 * ---------------------------------------------------------------------------

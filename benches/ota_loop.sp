@@ -19,7 +19,7 @@ xbias VDD 0 PGATE VA VB VEL VER st_bias
 xota  VDD 0 SUMP SUMN OPA ONA CMC PGATE st_ota
 xcmfb VDD 0 OUTP OUTN CMC PHI1 PHI2 PGATE st_cmfb
 xnet  VEL VER 0 SUMP SUMN OUTP OUTN INTP INTN
-+     D_L D_R B_L B_S T_L T_R UG INT RST st_sc_network
++     D_L D_R B_L B_S T_L T_R UG INT RST INTB st_sc_network
 Ccmpp INTP 0 3f
 Ccmpn INTN 0 3f
 
@@ -47,6 +47,8 @@ Vug   UG_S 0 dc {vdd} pwl(0 {vdd} 4.5u {vdd} 4.502u 0 10u 0 10.002u {vdd} 14.5u 
 Rug   UG_S UG 1k
 Vint  INT_S 0 dc 0 pwl(0 0 5u 0 5.002u {vdd} 9.5u {vdd} 9.502u 0 15u 0 15.002u {vdd} 19.5u {vdd} 19.502u 0 25u 0 25.002u {vdd} 29.5u {vdd} 29.502u 0)
 Rint  INT_S INT 1k
+Vintb INTB_S 0 dc {vdd} pwl(0 {vdd} 5.001u {vdd} 5.003u 0 9.503u 0 9.505u {vdd} 15.001u {vdd} 15.003u 0 19.503u 0 19.505u {vdd} 25.001u {vdd} 25.003u 0 29.503u 0 29.505u {vdd})
+Rintb INTB_S INTB 1k
 Vrst  RST_S 0 dc 0 pwl(0 {vdd} 9.5u {vdd} 9.502u 0)
 Rrst  RST_S RST 1k
 
@@ -100,6 +102,7 @@ foreach phase 1 2
     alter Vdr dc = $&supply
     alter Vug dc = 0
     alter Vint dc = $&supply
+    alter Vintb dc = 0
   end
 
   * CMFB settling point

@@ -43,10 +43,11 @@ rrst     rst_s     rst_in   1k
 * Steering and its switch gates
 * ---------------------------------------------------------------------------
 xdut     vdd 0 phi1 phi2 phi1d phi2d bs rst_in ten tneg
-+        d_l d_r b_l b_s t_l t_r ug int rst  st_steering
++        d_l d_r b_l b_s t_l t_r ug int rst intb  st_steering
 
 * nfet_01v8_lvt switch gates: about 100 fF on the reference switches, 40 fF
-* on the trim pair and 60 fF on the phase and reset lines
+* on the trim pair, 60 fF on the phase and reset lines and 10 fF on the INT
+* dummies
 vsw      sw        0        0.65
 xldl     sw d_l sw 0  sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 m=2
 xldr     sw d_r sw 0  sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 m=2
@@ -57,6 +58,7 @@ xltr     sw t_r sw 0  sky130_fd_pr__nfet_01v8_lvt w=4  l=0.5 m=2
 xlug     sw ug  sw 0  sky130_fd_pr__nfet_01v8_lvt w=6  l=0.5 m=2
 xlint    sw int sw 0  sky130_fd_pr__nfet_01v8_lvt w=6  l=0.5 m=2
 xlrst    sw rst sw 0  sky130_fd_pr__nfet_01v8_lvt w=6  l=0.5 m=2
+xlintb   sw intb sw 0 sky130_fd_pr__nfet_01v8_lvt w=1  l=0.5 m=2
 
 * ---------------------------------------------------------------------------
 * Reference logic and measuring aids
@@ -75,6 +77,7 @@ bref_tl  ref_t_l   0        v = {vdd} * (v(p1d) * (1 - v(b) * v(te) * v(tn))
 +                                      + v(p2d) * (1 - v(b) * v(te) * (1 - v(tn))))
 bref_ug  ref_ug    0        v = v(phi1_s)
 bref_int ref_int   0        v = v(phi2_s)
+bref_intb ref_intb 0       v = {vdd} - v(phi2_s)
 bref_rst ref_rst   0        v = v(rst_s)
 
 * upper and lower envelope of each pair
@@ -91,7 +94,7 @@ vwin     win       0        pulse(0 1 0.2u 1n 1n 4.1u 5u)
 .save v(vdd) v(win) i(vsup)
 +     v(d_l) v(d_r) v(b_l) v(b_s) v(t_l) v(t_r) v(ug) v(int) v(rst)
 +     v(ref_d_l) v(ref_d_r) v(ref_b_l) v(ref_b_s) v(ref_t_l) v(ref_t_r)
-+     v(ref_ug) v(ref_int) v(ref_rst)
++     v(intb) v(ref_ug) v(ref_int) v(ref_rst) v(ref_intb)
 +     v(up_d) v(lo_d) v(up_b) v(lo_b) v(up_t) v(lo_t)
 
 .control
@@ -103,7 +106,7 @@ let vhalf = 0.5 * vdd_v
 
 * outputs against the reference logic
 let logic_errors = 0
-foreach out d_l d_r b_l b_s t_l t_r ug int rst
+foreach out d_l d_r b_l b_s t_l t_r ug int rst intb
   let wrong = (abs(v($out) - v(ref_$out)) gt vhalf) * (v(win) gt 0.5)
   let logic_errors = logic_errors + (vecmax(wrong) gt 0)
 end

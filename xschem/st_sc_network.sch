@@ -25,6 +25,7 @@ C {ipin.sym} 0 -1840 0 0 {name=p15 lab=T_R}
 C {ipin.sym} 0 -1800 0 0 {name=p16 lab=UG}
 C {ipin.sym} 0 -1760 0 0 {name=p17 lab=INT}
 C {ipin.sym} 0 -1720 0 0 {name=p18 lab=RST}
+C {ipin.sym} 0 -1680 0 0 {name=p19 lab=INTB}
 T {P half: top plates on SUMP} 300 -2050 0 0 0.35 0.35 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -1800 0 0 {name=CDP1 model=cap_mim_m3_1 W=11.03 L=11.03 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 -1830 0 1 {name=l1 sig_type=std_logic lab=SUMP}
@@ -283,6 +284,27 @@ C {lab_pin.sym} 2520 -1550 0 1 {name=l88 sig_type=std_logic lab=VSS}
 T {reset shorts C_INT; L=0.5 because
 its leakage across C_INT at ff, 125 C
 discharged the state by 0.04 % a cycle} 2440 -1505 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2750 -1550 0 0 {name=MDINTP
+W=0.5
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 2770 -1580 0 1 {name=l205 sig_type=std_logic lab=INTN}
+C {lab_pin.sym} 2730 -1550 0 0 {name=l206 sig_type=std_logic lab=INTB}
+C {lab_pin.sym} 2770 -1520 0 1 {name=l207 sig_type=std_logic lab=INTN}
+C {lab_pin.sym} 2770 -1550 0 1 {name=l208 sig_type=std_logic lab=VSS}
+T {INT dummy: takes back the state-
+dependent part of the INT charge;
+0.5 um balanced tt against ss and ff} 2690 -1505 0 0 0.2 0.2 {}
 T {N half: top plates on SUMN} 300 -1250 0 0 0.35 0.35 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -1000 0 0 {name=CDN1 model=cap_mim_m3_1 W=11.03 L=11.03 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 -1030 0 1 {name=l89 sig_type=std_logic lab=SUMN}
@@ -540,6 +562,25 @@ C {lab_pin.sym} 2520 -720 0 1 {name=l175 sig_type=std_logic lab=SUMN}
 C {lab_pin.sym} 2520 -750 0 1 {name=l176 sig_type=std_logic lab=VSS}
 T {reset shorts C_INT; L=0.5
 against leakage} 2440 -705 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2750 -750 0 0 {name=MDINTN
+W=0.5
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 2770 -780 0 1 {name=l209 sig_type=std_logic lab=INTP}
+C {lab_pin.sym} 2730 -750 0 0 {name=l210 sig_type=std_logic lab=INTB}
+C {lab_pin.sym} 2770 -720 0 1 {name=l211 sig_type=std_logic lab=INTP}
+C {lab_pin.sym} 2770 -750 0 1 {name=l212 sig_type=std_logic lab=VSS}
+T {matches MDINTP} 2690 -705 0 0 0.2 0.2 {}
 T {Front-end reservoirs} 2000 -450 0 0 0.35 0.35 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 -300 0 0 {name=CRL1 model=cap_mim_m3_1 W=11.03 L=11.03 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2000 -330 0 1 {name=l197 sig_type=std_logic lab=VEL}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -100 -100 100 -100 {}
-L 4 -100 100 100 100 {}
-L 4 -100 -100 -100 100 {}
-L 4 100 -100 100 100 {}
+L 4 -100 120 100 120 {}
+L 4 -100 -100 -100 120 {}
+L 4 100 -100 100 120 {}
 B 5 -122.5 -82.5 -117.5 -77.5 {name=VEL dir=in}
 L 4 -120 -80 -100 -80 {}
 T {VEL} -95 -84 0 0 0.2 0.2 {}
@@ -65,5 +65,8 @@ T {INT} 95 56 0 1 0.2 0.2 {}
 B 5 117.5 77.5 122.5 82.5 {name=RST dir=in}
 L 4 120 80 100 80 {}
 T {RST} 95 76 0 1 0.2 0.2 {}
+B 5 117.5 97.5 122.5 102.5 {name=INTB dir=in}
+L 4 120 100 100 100 {}
+T {INTB} 95 96 0 1 0.2 0.2 {}
 T {@symname} -60 -125 0 0 0.3 0.3 {}
-T {@name} -60 105 0 0 0.2 0.2 {}
+T {@name} -60 125 0 0 0.2 0.2 {}

@@ -26,6 +26,7 @@ C {opin.sym} 0 -300 0 0 {name=p16 lab=T_R}
 C {opin.sym} 0 -260 0 0 {name=p17 lab=UG}
 C {opin.sym} 0 -220 0 0 {name=p18 lab=INT}
 C {opin.sym} 0 -180 0 0 {name=p19 lab=RST}
+C {opin.sym} 0 -140 0 0 {name=p20 lab=INTB}
 T {sky130_fd_sc_hd cells, VPWR VPB on VDD, VGND VNB on VSS} 300 -1000 0 0 0.3 0.3 {}
 T {drive 1 cells: each output charges up to 100 fF of switch gates in about 1 ns at ss;
 buf_2 on the undelayed lines, which open first} 300 -975 0 0 0.2 0.2 {}
@@ -148,3 +149,13 @@ m=1
 value=5f}
 C {lab_pin.sym} 1560 -60 0 1 {name=l61 sig_type=std_logic lab=RST}
 C {lab_pin.sym} 1560 0 0 1 {name=l62 sig_type=std_logic lab=VSS}
+C {sky130_stdcells/inv_1.sym} 650 -60 0 0 {name=x15 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 610 -60 0 0 {name=l63 sig_type=std_logic lab=INT}
+C {lab_pin.sym} 690 -60 0 1 {name=l64 sig_type=std_logic lab=INTB}
+T {INTB = !INT, taken after the INT buffer so
+that the dummies close after the INT switch opens} 590 -10 0 0 0.2 0.2 {}
+C {capa.sym} 1680 -30 0 0 {name=CW10
+m=1
+value=5f}
+C {lab_pin.sym} 1680 -60 0 1 {name=l65 sig_type=std_logic lab=INTB}
+C {lab_pin.sym} 1680 0 0 1 {name=l66 sig_type=std_logic lab=VSS}

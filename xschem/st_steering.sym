@@ -68,5 +68,8 @@ T {INT} 95 46 0 1 0.2 0.2 {}
 B 5 117.5 67.5 122.5 72.5 {name=RST dir=out}
 L 4 100 70 120 70 {}
 T {RST} 95 66 0 1 0.2 0.2 {}
+B 5 117.5 87.5 122.5 92.5 {name=INTB dir=out}
+L 4 100 90 120 90 {}
+T {INTB} 95 86 0 1 0.2 0.2 {}
 T {@symname} -60 -135 0 0 0.3 0.3 {}
 T {@name} -60 115 0 0 0.2 0.2 {}
