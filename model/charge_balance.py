@@ -28,12 +28,14 @@ class Conversion:
         return self.ones / self.cycles
 
 
-def convert(vbe, dvbe, cycles, alpha=ALPHA, trim=0, threshold=0.0):
+def convert(vbe, dvbe, cycles, alpha=ALPHA, trim=0, threshold=0.0, state_gain=0.0):
     """Run one conversion of `cycles` cycles and return its bitstream.
 
     trim is the signed trim word: each bs = 1 cycle adds |trim| to a
     first-order accumulator, and a carry adds sign(trim) * dvbe to that
     cycle's charge, so the effective vbe is vbe - (trim / 256) * dvbe.
+    state_gain is the integrator's own growth per cycle (negative for a
+    leak), applied to the held state before the cycle adds its charge.
     """
     if cycles < 1:
         raise ValueError("a conversion needs at least one cycle")
@@ -49,6 +51,7 @@ def convert(vbe, dvbe, cycles, alpha=ALPHA, trim=0, threshold=0.0):
 
     for _ in range(cycles):
         bits.append(bit)
+        state *= 1 + state_gain
 
         if bit:
             state -= vbe

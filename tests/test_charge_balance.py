@@ -51,3 +51,22 @@ def test_reading_is_linear_in_mu():
 def test_bad_inputs_fail(vbe, dvbe, cycles):
     with pytest.raises(ValueError):
         cb.convert(vbe, dvbe, cycles)
+
+
+def test_state_gain_on_hand_worked_sequence():
+    # alpha * dvbe = 1.6 and vbe = 1.0: without gain the states are 1.6, 0.6,
+    # -0.4, 1.2, and a growth of 0.5 a cycle gives 1.6, 1.4, 1.1, 0.65
+    plain = cb.convert(vbe=1.0, dvbe=0.1, cycles=4)
+    grown = cb.convert(vbe=1.0, dvbe=0.1, cycles=4, state_gain=0.5)
+    assert plain.bits == [0, 1, 1, 0]
+    assert grown.bits == [0, 1, 1, 1]
+
+
+def test_state_gain_sign_moves_the_count_both_ways():
+    # at 125 C (mu near 2/3) a growth raises the 2048-cycle count and a leak
+    # lowers it, averaged over a small sweep of vbe to smooth the quantization
+    vbe, dvbe = 0.44, 0.0552
+    counts = [sum(cb.convert(vbe * (1 + 2e-3 * step / 40), dvbe, 2048, state_gain=gain).ones
+                  for step in range(41)) / 41 for gain in (-1.7e-3, 0.0, 1.7e-3)]
+    assert counts[2] > counts[1] + 0.3
+    assert counts[0] < counts[1] - 0.5
