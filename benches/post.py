@@ -118,6 +118,10 @@ def integrator_cycles(folder):
             print(f"{name}_dip_{phase}_mv = {dip * 1e3:.2f}")
             print(f"{name}_error_{phase}_uv = {error * 1e6:.3f}")
 
+    starts = [index * cycles.CYCLE + PHASE_STARTS["phi2"] for index in KICK_CYCLES]
+    _, error = cycles.kick(times, state, starts)
+    print(f"state_error_phi2_uv = {error * 1e6:.3f}")
+
 
 BENCHES = {"startup": startup, "vbe_ptat": vbe_ptat, "bias_loop": bias_loop, "ota_loop": ota_loop,
            "loop_break": loop_break, "integrator_cycles": integrator_cycles}
