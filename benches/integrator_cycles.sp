@@ -84,9 +84,10 @@ Rtr   T_R    0    1k
 * Transient
 * ---------------------------------------------------------------------------
 
-* A 20 ns step limit takes a quarter of the time of a 5 ns one. At tt the
-* state gain came out at 923 ppm with 20 ns and 848 ppm with 5 ns, which
-* sets the resolution of that figure.
+* A 20 ns step limit takes a quarter of the time of a 5 ns one. At tt it
+* gave a state gain of 360 ppm against 354 ppm with 5 ns, and errors 4 us
+* into PHI2 of a few uV where 5 ns gives under 1 uV, which is the
+* resolution of those figures.
 .control
 set num_threads=1
 save v(INTP) v(INTN) v(VEL) v(VER)
