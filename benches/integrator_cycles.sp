@@ -28,9 +28,7 @@ Ccmpn INTN 0 3f
 * ---------------------------------------------------------------------------
 
 * An idle cycle keeps every bottom plate on the source of its PHI1 state,
-* so the switches toggle as in a conversion and no input charge moves. The
-* controls follow st_steering, so the dV_BE group floats in PHI2 of the
-* bs = 1 cycles.
+* so the switches toggle as in a conversion and no input charge moves.
 * Controls go through 1 kOhm with 2 ns edges, the trim unit is off.
 Vphi1 PHI1_S 0 pulse({vdd} 0 4.5u  2n 2n 5.5u  10u)
 Vphi2 PHI2_S 0 pulse(0 {vdd} 5u    2n 2n 4.5u  10u)
@@ -43,8 +41,10 @@ Vdl   D_L_S 0 dc {vdd} pwl(0 {vdd} 4.52u {vdd} 4.522u 0 10u 0 10.002u {vdd} 14.5
 + 34.522u 0 35u 0 35.002u {vdd} 39.52u {vdd} 39.522u 0 40u 0 40.002u {vdd} 44.52u {vdd}
 + 44.522u 0 45u 0 45.002u {vdd} 49.52u {vdd} 49.522u 0 50u 0 50.002u {vdd} 54.52u {vdd}
 + 54.522u 0 55u 0 55.002u {vdd} 59.52u {vdd} 59.522u 0 60u 0 60.002u {vdd} 64.52u {vdd}
-+ 64.522u 0 70u 0 70.002u {vdd} 74.52u {vdd} 74.522u 0 80u 0 80.002u {vdd} 84.52u {vdd}
-+ 84.522u 0 90u 0 90.002u {vdd} 94.52u {vdd} 94.522u 0 100u 0 100.002u {vdd}
++ 64.522u 0 65u 0 65.002u {vdd} 69.52u {vdd} 69.522u 0 70u 0 70.002u {vdd} 74.52u {vdd}
++ 74.522u 0 75u 0 75.002u {vdd} 79.52u {vdd} 79.522u 0 80u 0 80.002u {vdd} 84.52u {vdd}
++ 84.522u 0 85u 0 85.002u {vdd} 89.52u {vdd} 89.522u 0 90u 0 90.002u {vdd} 94.52u {vdd}
++ 94.522u 0 95u 0 95.002u {vdd} 99.52u {vdd} 99.522u 0 100u 0 100.002u {vdd}
 + 104.52u {vdd} 104.522u 0 105u 0 105.002u {vdd} 109.52u {vdd} 109.522u 0 110u 0
 + 110.002u {vdd} 114.52u {vdd} 114.522u 0 115u 0 115.002u {vdd} 119.52u {vdd} 119.522u 0
 + 120u 0 120.002u {vdd} 124.52u {vdd} 124.522u 0 125u 0 125.002u {vdd} 129.52u {vdd}

@@ -31,7 +31,7 @@ Vphi1 PHI1_S 0 dc {vdd} pwl(0 {vdd} 4.5u {vdd} 4.502u 0 10u 0 10.002u {vdd} 14.5
 Rphi1 PHI1_S PHI1 1k
 Vphi2 PHI2_S 0 dc 0 pwl(0 0 5u 0 5.002u {vdd} 9.5u {vdd} 9.502u 0 15u 0 15.002u {vdd} 19.5u {vdd} 19.502u 0 25u 0 25.002u {vdd} 29.5u {vdd} 29.502u 0)
 Rphi2 PHI2_S PHI2 1k
-Vdl   D_L_S 0 dc {vdd} pwl(0 {vdd} 4.52u {vdd} 4.522u 0 10u 0 10.002u {vdd} 14.52u {vdd} 14.522u 0 20u 0 20.002u {vdd} 24.52u {vdd} 24.522u 0)
+Vdl   D_L_S 0 dc {vdd} pwl(0 {vdd} 4.52u {vdd} 4.522u 0 10u 0 10.002u {vdd} 14.52u {vdd} 14.522u 0 20u 0 20.002u {vdd} 24.52u {vdd} 24.522u 0 25u 0 25.002u {vdd} 29.52u {vdd} 29.522u 0)
 Rdl   D_L_S D_L 1k
 Vdr   D_R_S 0 dc 0 pwl(0 0 5u 0 5.002u {vdd} 9.52u {vdd} 9.522u 0 15u 0 15.002u {vdd} 19.52u {vdd} 19.522u 0)
 Rdr   D_R_S D_R 1k

@@ -68,7 +68,7 @@ bp2d     p2d       0        v = v(phi2d_s) > {half} ? 1 : 0
 bbs      b         0        v = v(bs_s) > {half} ? 1 : 0
 bte      te        0        v = v(ten_s) > {half} ? 1 : 0
 btn      tn        0        v = v(tneg_s) > {half} ? 1 : 0
-bref_dl  ref_d_l   0        v = {vdd} * v(p1d)
+bref_dl  ref_d_l   0        v = {vdd} * (v(p1d) + v(p2d) * v(b))
 bref_dr  ref_d_r   0        v = {vdd} * v(p2d) * (1 - v(b))
 bref_bl  ref_b_l   0        v = {vdd} * (v(p1d) + v(p2d) * (1 - v(b)))
 bref_bs  ref_b_s   0        v = {vdd} * v(p2d) * v(b)
@@ -113,14 +113,9 @@ end
 echo logic_errors = $&logic_errors
 
 * non-overlap of each pair at 10% of VDD: the pair's upper envelope is high
-* in every phase that uses the pair, so its k-th fall and (k+1)-th rise bound
-* a dead time. The D pair is idle in PHI2 of the five bs = 1 cycles, which
-* leaves it 13 pulses in the run against 18.
+* in every phase, so its k-th fall and (k+1)-th rise bound a dead time
 let nonoverlap = 1
 let overlap_v = 0
-let pulses_d = 13
-let pulses_b = 18
-let pulses_t = 18
 foreach pair d b t
   let lower = v(lo_$pair)
   if vecmax(lower) gt overlap_v
@@ -128,8 +123,7 @@ foreach pair d b t
   end
   let gmin = 1
   let k = 1
-  let last = pulses_$pair
-  while k lt last
+  while k lt 18
     let k1 = k + 1
     meas tran t_fall when v(up_$pair)=$&th fall=$&k
     meas tran t_rise when v(up_$pair)=$&th rise=$&k1

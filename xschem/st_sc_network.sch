@@ -585,8 +585,9 @@ T {Front-end reservoirs} 2000 -450 0 0 0.35 0.35 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 -300 0 0 {name=CRL1 model=cap_mim_m3_1 W=11.03 L=11.03 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2000 -330 0 1 {name=l197 sig_type=std_logic lab=VEL}
 C {lab_pin.sym} 2000 -270 0 1 {name=l198 sig_type=std_logic lab=VSS}
-T {0.5 pF on each of VEL and VER: holds the
-V_BE unit's dip near 0.2 V at ss; 1.8 pF
+T {0.5 pF on each of VEL and VER: the V_BE
+unit's dip is 190 mV at tt and 243 mV at ss
+against 423 and 529 mV without; 1.8 pF
 doubled the settling error of bs = 0 cycles} 1960 -255 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2120 -300 0 0 {name=CRL2 model=cap_mim_m3_1 W=11.03 L=11.03 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2120 -330 0 1 {name=l199 sig_type=std_logic lab=VEL}

@@ -36,11 +36,12 @@ C {lab_pin.sym} 360 -850 0 0 {name=l1 sig_type=std_logic lab=BS}
 C {lab_pin.sym} 440 -850 0 1 {name=l2 sig_type=std_logic lab=BSB}
 T {reference charge: D_L/D_R and B_L/B_S never overlap because BS
 moves only while PHI2D is low} 300 -760 0 0 0.25 0.25 {}
-C {sky130_stdcells/buf_1.sym} 400 -620 0 0 {name=x2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 360 -620 0 0 {name=l5 sig_type=std_logic lab=PHI1D}
-C {lab_pin.sym} 440 -620 0 1 {name=l6 sig_type=std_logic lab=D_L}
-T {D_L = PHI1D: in PHI2 of a bs = 1 cycle the dV_BE
-group floats, so VEL and VER do not carry it} 340 -570 0 0 0.2 0.2 {}
+C {sky130_stdcells/a21o_1.sym} 400 -620 0 0 {name=x2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 320 -660 0 0 {name=l3 sig_type=std_logic lab=PHI2D}
+C {lab_pin.sym} 320 -620 0 0 {name=l4 sig_type=std_logic lab=BS}
+C {lab_pin.sym} 320 -580 0 0 {name=l5 sig_type=std_logic lab=PHI1D}
+C {lab_pin.sym} 480 -620 0 1 {name=l6 sig_type=std_logic lab=D_L}
+T {D_L = PHI1D | (PHI2D & BS)} 340 -570 0 0 0.2 0.2 {}
 C {sky130_stdcells/and2_1.sym} 750 -620 0 0 {name=x3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 690 -640 0 0 {name=l7 sig_type=std_logic lab=PHI2D}
 C {lab_pin.sym} 690 -600 0 0 {name=l8 sig_type=std_logic lab=BSB}
