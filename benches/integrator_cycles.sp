@@ -84,10 +84,10 @@ Rtr   T_R    0    1k
 * Transient
 * ---------------------------------------------------------------------------
 
-* A 20 ns step limit takes a quarter of the time of a 5 ns one. At tt it
-* gave a state gain of 360 ppm against 354 ppm with 5 ns, and errors 4 us
-* into PHI2 of a few uV where 5 ns gives under 1 uV, which is the
-* resolution of those figures.
+* A 20 ns step limit takes a quarter of the time of a 5 ns one. In a check
+* at tt a 5 ns run moved the state gain by 6 ppm and brought errors 4 us
+* into PHI2 of a few uV under 1 uV, which is the resolution of those
+* figures. At ss the two agreed within 1 uV.
 .control
 set num_threads=1
 save v(INTP) v(INTN) v(VEL) v(VER)
