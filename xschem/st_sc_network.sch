@@ -25,6 +25,7 @@ C {ipin.sym} 0 -1840 0 0 {name=p15 lab=T_R}
 C {ipin.sym} 0 -1800 0 0 {name=p16 lab=UG}
 C {ipin.sym} 0 -1760 0 0 {name=p17 lab=INT}
 C {ipin.sym} 0 -1720 0 0 {name=p18 lab=RST}
+C {ipin.sym} 0 -1680 0 0 {name=p19 lab=INTB}
 T {P half: top plates on SUMP} 300 -2050 0 0 0.35 0.35 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -1800 0 0 {name=CDP1 model=cap_mim_m3_1 W=11.03 L=11.03 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 -1830 0 1 {name=l1 sig_type=std_logic lab=SUMP}
@@ -264,7 +265,7 @@ its charge lands on C_INT;
 46 kOhm at 0.8 V at ss} 2190 -1505 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2500 -1550 0 0 {name=MRSTP
 W=2
-L=0.15
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -280,7 +281,30 @@ C {lab_pin.sym} 2520 -1580 0 1 {name=l85 sig_type=std_logic lab=INTN}
 C {lab_pin.sym} 2480 -1550 0 0 {name=l86 sig_type=std_logic lab=RST}
 C {lab_pin.sym} 2520 -1520 0 1 {name=l87 sig_type=std_logic lab=SUMP}
 C {lab_pin.sym} 2520 -1550 0 1 {name=l88 sig_type=std_logic lab=VSS}
-T {reset shorts C_INT} 2440 -1505 0 0 0.2 0.2 {}
+T {reset shorts C_INT; L=0.5 because
+its leakage across C_INT at ff, 125 C
+discharged the state by 0.04 % a cycle} 2440 -1505 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2750 -1550 0 0 {name=MDINTP
+W=0.5
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 2770 -1580 0 1 {name=l205 sig_type=std_logic lab=INTN}
+C {lab_pin.sym} 2730 -1550 0 0 {name=l206 sig_type=std_logic lab=INTB}
+C {lab_pin.sym} 2770 -1520 0 1 {name=l207 sig_type=std_logic lab=INTN}
+C {lab_pin.sym} 2770 -1550 0 1 {name=l208 sig_type=std_logic lab=VSS}
+T {INT dummy: takes back the state-
+dependent part of the INT charge;
+0.5 um balanced tt against ss and ff} 2690 -1505 0 0 0.2 0.2 {}
 T {N half: top plates on SUMN} 300 -1250 0 0 0.35 0.35 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -1000 0 0 {name=CDN1 model=cap_mim_m3_1 W=11.03 L=11.03 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 -1030 0 1 {name=l89 sig_type=std_logic lab=SUMN}
@@ -520,7 +544,7 @@ its charge lands on C_INT;
 46 kOhm at 0.8 V at ss} 2190 -705 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2500 -750 0 0 {name=MRSTN
 W=2
-L=0.15
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -536,7 +560,44 @@ C {lab_pin.sym} 2520 -780 0 1 {name=l173 sig_type=std_logic lab=INTP}
 C {lab_pin.sym} 2480 -750 0 0 {name=l174 sig_type=std_logic lab=RST}
 C {lab_pin.sym} 2520 -720 0 1 {name=l175 sig_type=std_logic lab=SUMN}
 C {lab_pin.sym} 2520 -750 0 1 {name=l176 sig_type=std_logic lab=VSS}
-T {reset shorts C_INT} 2440 -705 0 0 0.2 0.2 {}
+T {reset shorts C_INT; L=0.5
+against leakage} 2440 -705 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2750 -750 0 0 {name=MDINTN
+W=0.5
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 2770 -780 0 1 {name=l209 sig_type=std_logic lab=INTP}
+C {lab_pin.sym} 2730 -750 0 0 {name=l210 sig_type=std_logic lab=INTB}
+C {lab_pin.sym} 2770 -720 0 1 {name=l211 sig_type=std_logic lab=INTP}
+C {lab_pin.sym} 2770 -750 0 1 {name=l212 sig_type=std_logic lab=VSS}
+T {matches MDINTP} 2690 -705 0 0 0.2 0.2 {}
+T {Front-end reservoirs} 2000 -450 0 0 0.35 0.35 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 -300 0 0 {name=CRL1 model=cap_mim_m3_1 W=11.03 L=11.03 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2000 -330 0 1 {name=l197 sig_type=std_logic lab=VEL}
+C {lab_pin.sym} 2000 -270 0 1 {name=l198 sig_type=std_logic lab=VSS}
+T {0.5 pF on each of VEL and VER: the V_BE
+unit's dip is 190 mV at tt and 243 mV at ss
+against 423 and 529 mV without; 1.8 pF
+doubled the settling error of bs = 0 cycles} 1960 -255 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2120 -300 0 0 {name=CRL2 model=cap_mim_m3_1 W=11.03 L=11.03 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2120 -330 0 1 {name=l199 sig_type=std_logic lab=VEL}
+C {lab_pin.sym} 2120 -270 0 1 {name=l200 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 -300 0 0 {name=CRR1 model=cap_mim_m3_1 W=11.03 L=11.03 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2300 -330 0 1 {name=l201 sig_type=std_logic lab=VER}
+C {lab_pin.sym} 2300 -270 0 1 {name=l202 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2420 -300 0 0 {name=CRR2 model=cap_mim_m3_1 W=11.03 L=11.03 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2420 -330 0 1 {name=l203 sig_type=std_logic lab=VER}
+C {lab_pin.sym} 2420 -270 0 1 {name=l204 sig_type=std_logic lab=VSS}
 T {Wire loads} 300 -450 0 0 0.35 0.35 {}
 C {capa.sym} 300 -300 0 0 {name=CW1
 m=1
