@@ -188,6 +188,8 @@ st_steering is built from sky130_fd_sc_hd cells (inv_1, a21o_1, and2_1,
 and3_1, and3b_1, a22o_1 and buf_2). The pairs that connect one bottom plate
 to two sources (D_L and D_R, B_L and B_S, T_L and T_R) never overlap,
 because each is gated by one of the delayed phases, which are 480 ns apart.
+INTB, the complement of INT, is taken from an inverter after the INT buffer,
+so the dummy switches on the C_INT plates close only once INT has opened.
 
 2.3 Integrator OTA
 ------------------
@@ -227,6 +229,65 @@ nfet_01v8_lvt of 4/0.15 µm (19 kΩ at 0.85 V at ss, −40 °C, 1.60 V), and the
 switches to VSS are 2 µm wide so that both halves carry a similar channel
 charge. The INT switch is 1 µm wide because its channel charge lands on
 C_INT.
+
+That charge follows the output voltage, so it made the held state grow by
+791 ppm a cycle at tt. A 0.5 µm nfet_01v8_lvt dummy on each C_INT plate,
+closed by INTB, takes back the part that depends on the state. The dummy
+moves every corner by 350 to 800 ppm per µm of width while the corners
+span about 1000 ppm, and 0.5 µm balances them. The reset switches have
+L = 0.5 µm, because at L = 0.15 µm their leakage across C_INT took about
+0.04 % a cycle off the held state at ff, 125 °C.
+
+A bs = 1 cycle takes the V_BE unit's whole C_S·V_BE from VEL, which has
+only about 0.2 pF of its own, so VEL fell by about 400 mV at tt and QL
+turned off. Most of that dip is the V_BE sample itself. The rest, about
+80 mV, comes from the gap between the phases, where the bottom-plate
+switches leave their charge on the floating summing nodes and the open
+OTA outputs run towards the rails. Each of VEL and VER now carries two
+250 fF units to VSS as a reservoir, which cuts the dips by a factor of two
+to three. A larger reservoir settles worse, because the emitter resistance
+of the PNPs then charges more capacitance (see section 3).
+
+The per-cycle state gain and the dips, from the integrator_cycles bench
+(``signoff sim signoff/spread_tamer.toml integrator_cycles``, schematic),
+are listed in the following table. The bench runs a reset, two bs = 0
+cycles, three idle cycles, four bs = 1 cycles and three more idle cycles,
+and fits the growth of the held state over the idle cycles.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - State gain a cycle, before the dummies
+     - +791 ppm
+     - −87 ppm
+     - −300 ppm
+   * - State gain a cycle, with the dummies
+     - +385 ppm
+     - −233 ppm
+     - −375 ppm
+   * - VEL dip in PHI1 / PHI2, before the reservoirs
+     - 389 / 423 mV
+     - 510 / 529 mV
+     - 212 / 261 mV
+   * - VEL dip in PHI1 / PHI2, with the reservoirs
+     - 122 / 190 mV
+     - 153 / 243 mV
+     - 69 / 120 mV
+   * - VEL error 4 µs into PHI1 / PHI2, with the reservoirs
+     - −1.0 / −2.1 µV
+     - −18.9 / +28.8 µV
+     - −0.4 / −1.8 µV
+
+The charge-balance model takes the state gain as a parameter. Averaged over
+41 values of V_BE, 1000 ppm a cycle moves the 2048-cycle count by at most
+0.22 count at −40 °C and 0.41 count at 125 °C, so the row
+integrator_state_gain of the project's own configuration holds the figure
+within ±1000 ppm at every corner.
 
 2.6 Bench aids
 --------------
@@ -405,6 +466,29 @@ Latch-up distance in the PMOS stacks
 Magic exits 0 on a script error
    A Tcl error ends the script with exit status 0 and skips the rest. The
    GDS is written last, and ``make layout`` fails when it is missing.
+
+State gain read as a single jump
+   The figure of 0.17 % a cycle at tt was the jump of the held state when
+   INT opens. About 0.1 % of it returns when INT closes again, and the
+   per-cycle growth that the count sees was 791 ppm at tt.
+
+Floating the ΔV_BE group in bs = 1 cycles
+   Leaving the sixteen ΔV_BE units floating through PHI2 of a bs = 1 cycle
+   cut the state error 4 µs into PHI2 at ss from 60 to 21 µV, but the
+   256-cycle count at ss came out 113 against the model's 105, with runs
+   of three and four ones. The float also deepened the V_BE dip to 571 mV
+   at tt, because the sixteen units on VEL had been acting as its
+   reservoir. D_L went back to PHI1D or (PHI2D and BS).
+
+Reservoirs of 1.8 pF
+   They cut the V_BE dip by four, but the settling error of a bs = 0 cycle
+   at ss doubled from 108 to 210 ppm, because the emitter resistance of the
+   PNPs then charges a larger capacitance. Two 250 fF units on each of VEL
+   and VER are the compromise.
+
+INT opened after the bottom plates
+   Opening INT 20 ns after PHI2D integrated the bottom-plate switches'
+   charge and drifted the state by −0.5 to −1.2 mV a cycle. INT opens first.
 
 Conversion transient too slow
    A 10 ns step limit with reltol = 1e-4 had not finished 257 cycles after
