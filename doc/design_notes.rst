@@ -428,9 +428,9 @@ CMFB control node with no DC path
    onto CMC settle the common mode within the first half cycle.
 
 State-dependent charge from the INT switch
-   At W = 3 µm the state grew by 0.29 % per cycle. At W = 1 µm it grows by
-   0.17 % at tt, 0.08 % at ss and 0.2 % at ff, which is left to the model as
-   a systematic term.
+   At W = 3 µm the held state jumped by 0.29 % when INT opened, and at
+   W = 1 µm by 0.17 % at tt, 0.08 % at ss and 0.2 % at ff. The dummy
+   switches of section 2.5 take back the part that follows the state.
 
 Q2 base fault no longer caught once the front-end was drawn
    The planted fault that ties Q2's bases to VSS patched the schematic
