@@ -23,6 +23,9 @@ from model import charge_balance               # noqa: E402
 
 CYCLES = 256
 PERIOD = 10e-6
+RELTOL = 1e-3
+SAME_SAMPLE_V = 1e-6
+HEARTBEAT_S = 30
 SAMPLE_OFFSET = 2e-6
 TRIM_GAIN = 2 * 0.25 / 2.0                      # 2 * C_S / C_INT, differential
 PARENTS = ["spice/st_bias.spice", "spice/st_modulator.spice", "spice/st_sensor.spice"]
@@ -56,13 +59,33 @@ def includes():
     return "\n".join(lines)
 
 
-def run_ngspice(deck_path, log_path, timeout):
+def reltol():
+    text = os.environ.get("SIGNOFF_RELTOL", str(RELTOL))
     try:
-        subprocess.run(["ngspice", "-b", "-o", str(log_path), str(deck_path)], check=False,
-                       timeout=timeout, stdin=subprocess.DEVNULL,
-                       stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{deck_path.name} timed out after {timeout} s") from None
+        value = float(text)
+    except ValueError:
+        raise BenchError(f"SIGNOFF_RELTOL is not a number: {text!r}") from None
+    if not 0 < value < 0.1:
+        raise BenchError(f"reltol {value} is out of range")
+    return value
+
+
+def run_ngspice(deck_path, log_path, timeout):
+    process = subprocess.Popen(["ngspice", "-b", "-o", str(log_path), str(deck_path)],
+                               stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL,
+                               stderr=subprocess.STDOUT)
+    elapsed = 0
+    while True:
+        try:
+            process.wait(timeout=HEARTBEAT_S)
+            break
+        except subprocess.TimeoutExpired:
+            elapsed += HEARTBEAT_S
+            if elapsed >= timeout:
+                process.kill()
+                process.wait()
+                raise BenchError(f"{deck_path.name} timed out after {timeout} s") from None
+            print(f"{deck_path.name} running, {elapsed} s", file=sys.stderr, flush=True)
     log = log_path.read_text(errors="replace")
     if re.search(r"^\s*(Error|ERROR)\b|fatal error|simulation aborted|Timestep too small", log, re.MULTILINE):
         raise BenchError(f"{deck_path.name} failed; see {log_path}")
@@ -79,13 +102,27 @@ def read_value(log, name):
         raise BenchError(f"{name} is not a number: {match.group(1)!r}") from None
 
 
+def read_point(log):
+    return {name: read_value(log, f"op_{name}") for name in ("vel", "ver")}
+
+
+def check_same_sample(reference, other, name):
+    """Fail where a deck's operating point shows another mismatch sample."""
+    for node in ("vel", "ver"):
+        if abs(other[node] - reference[node]) > SAME_SAMPLE_V:
+            raise BenchError(f"{name}: {node.upper()} {other[node]:.6f} V against "
+                             f"{reference[node]:.6f} V in the transient, another sample")
+
+
 # ---------------------------------------------------------------------------
-# Front-end operating point
+# Starting point of the sensor's operating point
 # ---------------------------------------------------------------------------
 
+# st_bias alone draws another mismatch sample than st_sensor, so its voltages
+# serve only as nodesets and never feed the model.
 def frontend_point(folder, vdd, temp):
     deck = folder / "frontend.sp"
-    deck.write_text(f"""* front-end voltages at the run's corner
+    deck.write_text(f"""* front-end voltages at the run's corner, nodesets of the sensor
 {includes()}
 .temp {temp}
 Vdd VDD 0 {vdd}
@@ -118,7 +155,7 @@ def pulse(start, width, vdd, fall_extra=0.0):
     return f"PULSE(0 {vdd} {start:.4e} {EDGE:.1e} {EDGE:.1e} {width + fall_extra:.4e} {PERIOD:.4e})"
 
 
-def sensor_deck(vdd, temp, point, stop, trim_enable, trim_negative, saves, measures):
+def sensor_deck(vdd, temp, guess, tolerance, stop, trim_enable, trim_negative, saves, measures):
     return f"""* conversion of st_sensor
 {includes()}
 .temp {temp}
@@ -146,15 +183,26 @@ Rtneg  tneg_s  TRIM_NEG 1k
 * next stage on BS: a kit cell input, as the controller's register
 xload BS 0 0 VDD VDD BS_LOAD sky130_fd_sc_hd__inv_1
 
-.nodeset v(xsensor.PGATE)={point['pgate']:.4f} v(xsensor.VA)={point['va']:.4f}
-+ v(xsensor.VB)={point['vb']:.4f} v(xsensor.VEL)={point['vel']:.4f} v(xsensor.VER)={point['ver']:.4f}
+.nodeset v(xsensor.PGATE)={guess['pgate']:.4f} v(xsensor.VA)={guess['va']:.4f}
++ v(xsensor.VB)={guess['vb']:.4f} v(xsensor.VEL)={guess['vel']:.4f} v(xsensor.VER)={guess['ver']:.4f}
 
 .control
 set num_threads=1
 * reltol 1e-3 (against 1e-4 elsewhere) keeps 257 cycles near ten minutes
-* of one thread. xmu 0.4 damps trapezoidal ringing, which flipped the
-* comparator's SR latch within one large time step at ss.
-option reltol=1e-3 xmu=0.4 klu
+* of one thread, and a run at 1e-4 is recorded beside it. xmu 0.4 damps
+* trapezoidal ringing, which flipped the comparator's SR latch within one
+* large time step at ss.
+option reltol={tolerance:.1e} xmu=0.4 klu
+
+* The model takes VEL and VER from this operating point, with INT_RST high
+* and every phase low. The sampling capacitors draw no DC current, so these
+* are the levels to which VEL and VER settle before each phase ends.
+set numdgt=10
+op
+let op_vel = v(xsensor.VEL)
+let op_ver = v(xsensor.VER)
+print op_vel op_ver
+
 save {saves}
 tran 100n {stop:.4e}
 {measures}
@@ -164,27 +212,52 @@ rusage all
 """
 
 
-def sensor_transient(folder, vdd, temp, point):
+SETTLING = [(node, phase) for node in ("vel", "ver") for phase in ("phi1", "phi2")]
+
+
+def settling_measures():
+    """VEL and VER where the last cycle's charge is trapped."""
+    lines = []
+    for node, phase in SETTLING:
+        start, width = PHI1 if phase == "phi1" else PHI2
+        instant = CYCLES * PERIOD + start + width
+        lines += [f"meas tran {node}_{phase} find v(xsensor.{node.upper()}) at={instant:.4e}",
+                  f"let end_{node}_{phase} = {node}_{phase}",
+                  f"print end_{node}_{phase}"]
+    return "\n".join(lines)
+
+
+def settling_errors(log, point):
+    """Microvolts from the operating point to the last cycle's trapped levels."""
+    return {f"{node}_{phase}_uv": (read_value(log, f"end_{node}_{phase}") - point[node]) * 1e6
+            for node, phase in SETTLING}
+
+
+def sensor_transient(folder, vdd, temp, guess, tolerance):
     stop = (CYCLES + 1) * PERIOD
     measures = f"""meas tran supply avg i(Vdd) from={PERIOD:.4e} to={stop:.4e}
 let supply_ua = -supply * 1e6
 echo "transient_supply_ua = $&supply_ua"
+{settling_measures()}
 wrdata {folder / 'bs.txt'} v(BS)"""
     deck = folder / "sensor.sp"
-    deck.write_text(sensor_deck(vdd, temp, point, stop, 0, 0, "v(BS) i(Vdd)", measures))
-    log = run_ngspice(deck, folder / "sensor.log", timeout=1500)
+    deck.write_text(sensor_deck(vdd, temp, guess, tolerance, stop, 0, 0,
+                                "v(BS) i(Vdd) v(xsensor.VEL) v(xsensor.VER)", measures))
+    log = run_ngspice(deck, folder / "sensor.log", timeout=1500 * max(1, round(1e-3 / tolerance)))
+    point = read_point(log)
     supply = read_value(log, "transient_supply_ua")
+    settling = settling_errors(log, point)
     cpu = re.search(r"Total analysis time \(seconds\) = ([0-9.]+)", log)
     times, values = bitstream.read_wrdata(folder / "bs.txt")
     bits = bitstream.sample_bits(times, values, CYCLES, PERIOD, SAMPLE_OFFSET, vdd)
-    return bits, supply, float(cpu.group(1)) if cpu else float("nan")
+    return bits, point, supply, settling, float(cpu.group(1)) if cpu else float("nan")
 
 
 # ---------------------------------------------------------------------------
 # Trim-unit step
 # ---------------------------------------------------------------------------
 
-def bs1_step(folder, vdd, temp, point, name, trim_enable, trim_negative):
+def bs1_step(folder, vdd, temp, guess, tolerance, name, trim_enable, trim_negative):
     """Integrator step of cycle 2, which follows a bs = 0 cycle and so has bs = 1."""
     hold = 9.55e-6
     measures = f"""let state = v(xsensor.xmod.INTP) - v(xsensor.xmod.INTN)
@@ -196,17 +269,20 @@ let bit_level = bit / {vdd}
 echo "trim_step = $&step"
 echo \"trim_bit = $&bit_level\""""
     deck = folder / f"trim_{name}.sp"
-    deck.write_text(sensor_deck(vdd, temp, point, 3 * PERIOD, trim_enable, trim_negative,
+    deck.write_text(sensor_deck(vdd, temp, guess, tolerance, 3 * PERIOD, trim_enable, trim_negative,
                                 "v(BS) v(xsensor.xmod.INTP) v(xsensor.xmod.INTN)", measures))
     log = run_ngspice(deck, folder / f"trim_{name}.log", timeout=600)
     if read_value(log, "trim_bit") < 0.8:
         raise BenchError(f"trim {name}: cycle 2 did not run with bs = 1")
-    return read_value(log, "trim_step")
+    return read_value(log, "trim_step"), read_point(log)
 
 
-def trim_check(folder, vdd, temp, point, dvbe):
-    steps = {name: bs1_step(folder, vdd, temp, point, name, enable, negative)
-             for name, enable, negative in (("off", 0, 0), ("plus", 1, 0), ("minus", 1, 1))}
+def trim_check(folder, vdd, temp, guess, tolerance, point):
+    steps = {}
+    for name, enable, negative in (("off", 0, 0), ("plus", 1, 0), ("minus", 1, 1)):
+        steps[name], trim_point = bs1_step(folder, vdd, temp, guess, tolerance, name, enable, negative)
+        check_same_sample(point, trim_point, f"trim {name}")
+    dvbe = point["ver"] - point["vel"]
     ratio_plus, ratio_minus = trim_step.trim_ratios(steps["off"], steps["plus"], steps["minus"],
                                                     dvbe, TRIM_GAIN)
     print(f"trim_plus_ratio = {ratio_plus:.3f}")
@@ -218,7 +294,12 @@ def main():
     vdd = float(environment("SIGNOFF_VDD"))
     temp = float(environment("SIGNOFF_TEMP"))
 
-    point = frontend_point(folder, vdd, temp)
+    tolerance = reltol()
+
+    guess = frontend_point(folder, vdd, temp)
+    print("front-end nodesets found; 257-cycle transient started", file=sys.stderr, flush=True)
+    bits, point, supply, settling, cpu = sensor_transient(folder, vdd, temp, guess, tolerance)
+
     vbe = point["vel"]
     dvbe = point["ver"] - point["vel"]
     model = charge_balance.convert(vbe, dvbe, CYCLES)
@@ -226,15 +307,17 @@ def main():
     print(f"dvbe_mv = {dvbe * 1e3:.4f}")
     print(f"model_count = {model.ones}")
 
-    bits, supply, cpu = sensor_transient(folder, vdd, temp, point)
     count = sum(bits)
     print(f"count = {count}")
     print(f"count_error = {count - model.ones}")
     print(f"reading_c = {charge_balance.temperature_c(count / CYCLES):.2f}")
     print(f"supply_ua = {supply:.3f}")
+    for name, value in settling.items():
+        print(f"{name} = {value:.1f}")
+    print(f"transient_reltol = {tolerance:.1e}")
     print(f"transient_cpu_s = {cpu:.1f}")
 
-    trim_check(folder, vdd, temp, point, dvbe)
+    trim_check(folder, vdd, temp, guess, tolerance, point)
 
 
 if __name__ == "__main__":
