@@ -49,3 +49,104 @@ def test_bench_outside_signoff_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(conversion.BenchError):
         conversion.includes()
+
+
+# ---------------------------------------------------------------------------
+# Operating point and sample of each deck
+# ---------------------------------------------------------------------------
+
+SENSOR_LOG = """op_vel = 6.2521273022e-01
+op_ver = 6.6733050693e-01
+vel_phi1            =  6.252133e-01
+end_vel_phi1 = 6.2521330000e-01
+end_vel_phi2 = 6.2521250000e-01
+end_ver_phi1 = 6.6733110000e-01
+end_ver_phi2 = 6.6733080000e-01
+"""
+
+
+def test_operating_point_is_read_to_full_precision():
+    point = conversion.read_point(SENSOR_LOG)
+    assert point["vel"] == pytest.approx(0.62521273022, abs=1e-11)
+    assert point["ver"] == pytest.approx(0.66733050693, abs=1e-11)
+
+
+def test_operating_point_without_ver_fails():
+    with pytest.raises(conversion.BenchError):
+        conversion.read_point("op_vel = 6.2521273022e-01\n")
+
+
+def test_settling_is_trapped_level_less_operating_point():
+    errors = conversion.settling_errors(SENSOR_LOG, conversion.read_point(SENSOR_LOG))
+    assert errors["vel_phi1_uv"] == pytest.approx(0.570, abs=1e-3)
+    assert errors["vel_phi2_uv"] == pytest.approx(-0.230, abs=1e-3)
+    assert errors["ver_phi1_uv"] == pytest.approx(0.593, abs=1e-3)
+    assert errors["ver_phi2_uv"] == pytest.approx(0.293, abs=1e-3)
+
+
+def test_settling_without_a_trapped_level_fails():
+    log = SENSOR_LOG.replace("end_ver_phi2 = 6.6733080000e-01\n", "")
+    with pytest.raises(conversion.BenchError):
+        conversion.settling_errors(log, conversion.read_point(log))
+
+
+def test_same_sample_passes_within_a_microvolt():
+    transient = {"vel": 0.6252127, "ver": 0.6673305}
+    trim = {"vel": 0.6252127 + 0.4e-6, "ver": 0.6673305 - 0.4e-6}
+    conversion.check_same_sample(transient, trim, "trim off")
+    conversion.check_same_sample(trim, transient, "trim off")
+
+
+@pytest.mark.parametrize("node", ["vel", "ver"])
+def test_another_sample_fails_in_both_orders(node):
+    transient = {"vel": 0.6252127, "ver": 0.6673305}
+    trim = dict(transient)
+    trim[node] += 30e-6
+    with pytest.raises(conversion.BenchError, match=node.upper()):
+        conversion.check_same_sample(transient, trim, "trim plus")
+    with pytest.raises(conversion.BenchError, match=node.upper()):
+        conversion.check_same_sample(trim, transient, "trim plus")
+
+
+# ---------------------------------------------------------------------------
+# Solver tolerance
+# ---------------------------------------------------------------------------
+
+def test_tolerance_defaults_to_the_ci_value(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_RELTOL", raising=False)
+    assert conversion.reltol() == 1e-3
+
+
+def test_tolerance_is_taken_from_signoff(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_RELTOL", "0.0001")
+    assert conversion.reltol() == 1e-4
+
+
+@pytest.mark.parametrize("text", ["1e-4x", "", "0", "-1e-4", "0.5"])
+def test_garbled_tolerance_fails(monkeypatch, text):
+    monkeypatch.setenv("SIGNOFF_RELTOL", text)
+    with pytest.raises(conversion.BenchError):
+        conversion.reltol()
+
+
+# ---------------------------------------------------------------------------
+# Where the deck reads VEL and VER
+# ---------------------------------------------------------------------------
+
+def test_trapped_levels_are_read_where_the_last_phases_end():
+    lines = conversion.settling_measures().splitlines()
+    instants = {line.split()[2]: line.split("at=")[1] for line in lines if line.startswith("meas")}
+    assert float(instants["vel_phi1"]) == pytest.approx(2564.5e-6)
+    assert float(instants["vel_phi2"]) == pytest.approx(2569.5e-6)
+    assert instants["ver_phi1"] == instants["vel_phi1"]
+    assert instants["ver_phi2"] == instants["vel_phi2"]
+
+
+def test_operating_point_comes_before_the_transient(monkeypatch, tmp_path):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.setenv(name, str(tmp_path / name))
+    guess = dict(vel=0.62, ver=0.66, pgate=1.0, va=0.7, vb=0.7)
+    deck = conversion.sensor_deck(1.8, 27, guess, 1e-4, 2e-5, 0, 0, "v(BS)", "")
+    lines = [line.strip() for line in deck.splitlines()]
+    assert lines.index("op") < lines.index("print op_vel op_ver") < lines.index("tran 100n 2.0000e-05")
+    assert "option reltol=1.0e-04 xmu=0.4 klu" in lines
