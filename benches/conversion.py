@@ -295,6 +295,8 @@ def main():
     temp = float(environment("SIGNOFF_TEMP"))
 
     tolerance = reltol()
+    print(f"conversion at {os.environ.get('SIGNOFF_CORNER', '?')}, {temp:g} C, {vdd:g} V, "
+          f"reltol {tolerance:.0e}", file=sys.stderr, flush=True)
 
     guess = frontend_point(folder, vdd, temp)
     print("front-end nodesets found; 257-cycle transient started", file=sys.stderr, flush=True)
