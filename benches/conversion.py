@@ -23,7 +23,6 @@ from model import charge_balance               # noqa: E402
 
 CYCLES = 256
 PERIOD = 10e-6
-RELTOL = 1e-3
 SAME_SAMPLE_V = 1e-6
 HEARTBEAT_S = 30
 SAMPLE_OFFSET = 2e-6
@@ -40,6 +39,18 @@ PHI2 = (5.0e-6, 4.5e-6)
 DELAYED_FALL = 20e-9
 STROBE = (9.6e-6, 0.2e-6)
 RESET_FALL = 9.9e-6
+
+
+# ---------------------------------------------------------------------------
+# Solver tolerance
+# ---------------------------------------------------------------------------
+
+# reltol 1e-3 (against 1e-4 elsewhere) keeps 257 cycles near ten minutes of
+# one thread, and the count at tt came out the same at 1e-4. The short
+# trim-step runs use 1e-5, because at 1e-3 their integrator steps were 6%
+# off and moved each trim ratio by 0.15.
+RELTOL = 1e-3
+TRIM_RELTOL = 1e-5
 
 
 class BenchError(RuntimeError):
@@ -188,10 +199,8 @@ xload BS 0 0 VDD VDD BS_LOAD sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
-* reltol 1e-3 (against 1e-4 elsewhere) keeps 257 cycles near ten minutes
-* of one thread, and a run at 1e-4 is recorded beside it. xmu 0.4 damps
-* trapezoidal ringing, which flipped the comparator's SR latch within one
-* large time step at ss.
+* xmu 0.4 damps trapezoidal ringing, which flipped the comparator's SR
+* latch within one large time step at ss.
 option reltol={tolerance:.1e} xmu=0.4 klu
 
 * The model takes VEL and VER from this operating point, with INT_RST high
@@ -278,6 +287,7 @@ echo \"trim_bit = $&bit_level\""""
 
 
 def trim_check(folder, vdd, temp, guess, tolerance, point):
+    tolerance = min(tolerance, TRIM_RELTOL)
     steps = {}
     for name, enable, negative in (("off", 0, 0), ("plus", 1, 0), ("minus", 1, 1)):
         steps[name], trim_point = bs1_step(folder, vdd, temp, guess, tolerance, name, enable, negative)

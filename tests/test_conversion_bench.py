@@ -150,3 +150,36 @@ def test_operating_point_comes_before_the_transient(monkeypatch, tmp_path):
     lines = [line.strip() for line in deck.splitlines()]
     assert lines.index("op") < lines.index("print op_vel op_ver") < lines.index("tran 100n 2.0000e-05")
     assert "option reltol=1.0e-04 xmu=0.4 klu" in lines
+
+
+# ---------------------------------------------------------------------------
+# Trim-step runs
+# ---------------------------------------------------------------------------
+
+POINT = {"vel": 0.6252127, "ver": 0.6673305}
+STEPS = {"off": -0.169215, "plus": -0.160687, "minus": -0.181216}
+
+
+def fake_steps(calls, points):
+    def bs1_step(folder, vdd, temp, guess, tolerance, name, enable, negative):
+        calls.append((name, tolerance))
+        return STEPS[name], points.get(name, POINT)
+    return bs1_step
+
+
+def test_trim_steps_run_at_the_tight_tolerance(monkeypatch, capsys):
+    calls = []
+    monkeypatch.setattr(conversion, "bs1_step", fake_steps(calls, {}))
+    conversion.trim_check(None, 1.8, 27, None, 1e-3, POINT)
+    assert [name for name, _ in calls] == ["off", "plus", "minus"]
+    assert all(tolerance == conversion.TRIM_RELTOL for _, tolerance in calls)
+    printed = capsys.readouterr().out
+    assert "trim_plus_ratio = 0.810" in printed
+    assert "trim_minus_ratio = -1.140" in printed
+
+
+def test_trim_run_on_another_sample_fails(monkeypatch):
+    shifted = {"vel": POINT["vel"], "ver": POINT["ver"] + 50e-6}
+    monkeypatch.setattr(conversion, "bs1_step", fake_steps([], {"plus": shifted}))
+    with pytest.raises(conversion.BenchError, match="trim plus"):
+        conversion.trim_check(None, 1.8, 27, None, 1e-3, POINT)
