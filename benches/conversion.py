@@ -47,8 +47,8 @@ RESET_FALL = 9.9e-6
 
 # reltol 1e-3 (against 1e-4 elsewhere) keeps 257 cycles near ten minutes of
 # one thread, and the count at tt came out the same at 1e-4. The short
-# trim-step runs use 1e-5, because at 1e-3 their integrator steps were 6%
-# off and moved each trim ratio by 0.15.
+# trim-step runs take 1e-5, at about 10 s more each, because at 1e-3 their
+# ratios moved by up to 0.007.
 RELTOL = 1e-3
 TRIM_RELTOL = 1e-5
 
@@ -266,9 +266,17 @@ wrdata {folder / 'bs.txt'} v(BS)"""
 # Trim-unit step
 # ---------------------------------------------------------------------------
 
+# The state is read 50 ns before PHI2 falls, while INT still closes C_INT
+# around the OTA. Once PHI2D falls, the opening bottom-plate switches kick
+# the floating C_INT plates by 15 to 18 mV at ff, by an amount that depends
+# on which trim switches open, and a reading there put each trim ratio
+# about 0.25 low.
+STATE_READ = sum(PHI2) - 50e-9
+
+
 def bs1_step(folder, vdd, temp, guess, tolerance, name, trim_enable, trim_negative):
     """Integrator step of cycle 2, which follows a bs = 0 cycle and so has bs = 1."""
-    hold = 9.55e-6
+    hold = STATE_READ
     measures = f"""let state = v(xsensor.xmod.INTP) - v(xsensor.xmod.INTN)
 meas tran before find state at={PERIOD + hold:.4e}
 meas tran after  find state at={2 * PERIOD + hold:.4e}
