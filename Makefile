@@ -83,7 +83,7 @@ comparator: netlist
 	$(call RECORD,comparator_kickback,--corner tt$(comma)ss$(comma)ff -j 2)
 	$(call RECORD,steering,--corner tt$(comma)ss$(comma)ff -j 2)
 
-# the conversion as CI runs it (reltol 1e-3) beside the same run at 1e-4
+# the conversion as CI runs it (reltol 1e-4) beside the same run at 1e-3
 tolerance: netlist
 	$(call RECORD,conversion_reltol,--corner tt --at reltol=1e-3$(comma)1e-4 -j 2,benches/tolerance.toml)
 

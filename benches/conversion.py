@@ -45,11 +45,12 @@ RESET_FALL = 9.9e-6
 # Solver tolerance
 # ---------------------------------------------------------------------------
 
-# reltol 1e-3 (against 1e-4 elsewhere) keeps 257 cycles near ten minutes of
-# one thread, and the count at tt came out the same at 1e-4. The short
-# trim-step runs take 1e-5, at about 10 s more each, because at 1e-3 their
-# ratios moved by up to 0.007.
-RELTOL = 1e-3
+# At reltol 1e-3 the integrator took a 270 mV step at the start of PHI2 in
+# a single time step, and at -40 C a few cycles lost their charge balance,
+# which put the count up to 8 above the model's. At 1e-4 these events are
+# gone, and 257 cycles take about twice as long. The short trim-step runs
+# take 1e-5, at about 10 s more each.
+RELTOL = 1e-4
 TRIM_RELTOL = 1e-5
 
 
@@ -252,7 +253,7 @@ wrdata {folder / 'bs.txt'} v(BS)"""
     deck = folder / "sensor.sp"
     deck.write_text(sensor_deck(vdd, temp, guess, tolerance, stop, 0, 0,
                                 "v(BS) i(Vdd) v(xsensor.VEL) v(xsensor.VER)", measures))
-    log = run_ngspice(deck, folder / "sensor.log", timeout=1500 * max(1, round(1e-3 / tolerance)))
+    log = run_ngspice(deck, folder / "sensor.log", timeout=1800 * max(1, round(RELTOL / tolerance)))
     point = read_point(log)
     supply = read_value(log, "transient_supply_ua")
     settling = settling_errors(log, point)

@@ -114,12 +114,12 @@ def test_another_sample_fails_in_both_orders(node):
 
 def test_tolerance_defaults_to_the_ci_value(monkeypatch):
     monkeypatch.delenv("SIGNOFF_RELTOL", raising=False)
-    assert conversion.reltol() == 1e-3
+    assert conversion.reltol() == 1e-4
 
 
 def test_tolerance_is_taken_from_signoff(monkeypatch):
-    monkeypatch.setenv("SIGNOFF_RELTOL", "0.0001")
-    assert conversion.reltol() == 1e-4
+    monkeypatch.setenv("SIGNOFF_RELTOL", "0.001")
+    assert conversion.reltol() == 1e-3
 
 
 @pytest.mark.parametrize("text", ["1e-4x", "", "0", "-1e-4", "0.5"])
