@@ -2,7 +2,8 @@
 # ---------------------------------------------------------------------------
 # conversion.py  256-cycle conversion against the charge-balance model
 # ---------------------------------------------------------------------------
-"""Command bench: model count from block simulations, then the transient.
+"""Command bench: the 256-cycle transient of st_sensor against the model,
+which takes VEL and VER from the transient's own operating point.
 
 Runs from the project root under signoff, which sets SIGNOFF_HEADER,
 SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD and SIGNOFF_TEMP.
@@ -23,10 +24,10 @@ from model import charge_balance               # noqa: E402
 
 CYCLES = 256
 PERIOD = 10e-6
-SAME_SAMPLE_V = 1e-6
-HEARTBEAT_S = 30
 SAMPLE_OFFSET = 2e-6
 TRIM_GAIN = 2 * 0.25 / 2.0                      # 2 * C_S / C_INT, differential
+SAME_SAMPLE_V = 1e-6                            # VEL, VER between decks of one sample
+HEARTBEAT_S = 30
 PARENTS = ["spice/st_bias.spice", "spice/st_modulator.spice", "spice/st_sensor.spice"]
 
 # ---------------------------------------------------------------------------
@@ -130,8 +131,9 @@ def check_same_sample(reference, other, name):
 # Starting point of the sensor's operating point
 # ---------------------------------------------------------------------------
 
-# st_bias alone draws another mismatch sample than st_sensor, so its voltages
-# serve only as nodesets and never feed the model.
+# A deck of st_bias alone shares the sensor's mismatch draw only while
+# st_sensor reads xbias first, so its voltages serve as nodesets and never
+# feed the model.
 def frontend_point(folder, vdd, temp):
     deck = folder / "frontend.sp"
     deck.write_text(f"""* front-end voltages at the run's corner, nodesets of the sensor
