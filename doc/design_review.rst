@@ -129,3 +129,79 @@ The findings are listed in the following table.
      - ota_loop simulates the PHI1 and PHI2 networks through the real
        switches and prints each margin, so the lower one is judged.
      - Rows integrator_margin and cmfb_margin (ota_loop bench).
+
+2. Review of the first circuit
+==============================
+
+The first transistor-level sensor was read as netlists, benches and
+waveforms, and its CI run was repeated from a clean clone. The cases found
+there are listed in the following table in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 9 28 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - st_frontend.sch was written by a script, so the reference of the
+       front-end's LVS was not a drawn schematic, and its planted fault
+       patched the script.
+     - moderate
+     - A schematic drawn in xschem with vector instances and the reason for
+       each size. The script is gone, and the fault patches the schematic
+       and the layout script.
+     - LVS of the drawn front-end (signoff/st_frontend.toml, 81 devices and
+       7 ports), its planted fault core_unit_on_vel, and the fault
+       q2_base_bypass on row vbe_ptat.
+   * - C2
+     - The INT switch leaves a charge that follows the integrator state, so
+       the held state grew by 791 ppm a cycle at tt. By the charge-balance
+       model, 1000 ppm a cycle moves the 2048-cycle count by up to 0.41
+       count at 125 °C.
+     - moderate
+     - A 0.5 µm dummy switch on each C_INT plate, closed by INTB once INT
+       has opened, and reset switches of L = 0.5 µm against leakage at ff.
+       The charge-balance model takes the remaining gain as a parameter.
+     - Row integrator_state_gain of the project's own configuration
+       (integrator_cycles bench, ±1000 ppm, every corner).
+   * - C3
+     - The 257-cycle conversion ran at reltol = 1e-3 against 1e-4 in every
+       other bench, and its count had never been compared with a tighter
+       run.
+     - moderate
+     - At reltol = 1e-3 the crossed corners at −40 °C gave counts 2 to 8
+       above the model's, from single time steps that lost charge. The
+       bench now runs at 1e-4, and its trim-step transients at 1e-5, at
+       about twice the time.
+     - Rows conversion_typical, conversion and conversion_mismatch at
+       1e-4, and ``make tolerance``, which records the count at tt at both
+       tolerances in doc/records.
+   * - C4
+     - A bs = 1 cycle takes C_S·V_BE from VEL, which has little capacitance
+       of its own, and the summing nodes fall in the gap between the
+       phases. VEL fell from 0.625 to 0.32 V at tt and QL turned off.
+     - moderate
+     - Two 250 fF units on each of VEL and VER. Most of the dip is the
+       V_BE sample itself, which a larger reservoir would trade for slower
+       settling.
+     - The integrator_cycles bench, which prints the dips of VEL and VER and
+       their error 4 µs into each phase at every corner.
+   * - C5
+     - The README gave the supply current at tt alone, and ``make convert``
+       ran at tt only and printed nothing for minutes.
+     - minor
+     - The results table gives every corner's supply current.
+       ``make convert`` takes CORNER, TEMP and VDD and prints the bench's
+       progress.
+     - The README's results table and the command itself.
+   * - C6
+     - The INN-side input devices of st_bias_amp were PMOS named MN1 to
+       MN4, next to the NMOS loads.
+     - minor
+     - Devices are named by side and type (MPIN_P, MPIN_N, MNLOAD_P,
+       MNLOAD_N and so on).
+     - The netlist, device for device the same.
