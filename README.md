@@ -10,7 +10,7 @@ The emitter bias is β-compensated PTAT. The bias op-amp forces the ΔV_BE of Q1
 
 ## 1. Blocks
 
-The signal path is shown below. Leaf cells are xschem schematics in `xschem/`, and the parents in `spice/` only wire them.
+The signal path is shown below. Leaf cells are xschem schematics in `xschem/`, and the parents in `spice/` only wire them. st_frontend is also drawn, by the Magic script `layout/st_frontend.tcl`, and every bench simulates its extracted netlist.
 
 ```
   st_bias                               st_modulator
@@ -32,12 +32,12 @@ The cells are listed in the following table.
 |---|---|
 | st_startup | Pulls PGATE down until a unit-current copy exceeds about 0.18 µA |
 | st_bias_amp | Two-stage Miller op-amp, pfet_01v8_lvt input pair with its well on its source |
-| st_frontend | 12 PMOS unit stacks (1+5 bias, 1+5 core), 4 PNP units each for Q1 Q2 QL QR, R1 R2 R3 |
-| st_sc_network | Per half 16 ΔV_BE, 1 V_BE and 1 trim unit of 250 fF, C_INT, NMOS switches |
+| st_frontend | 12 PMOS unit stacks (1+5 bias, 1+5 core), 4 PNP units each for Q1 Q2 QL QR, R1 R2 R3, drawn and extracted |
+| st_sc_network | Per half 16 ΔV_BE, 1 V_BE and 1 trim unit of 250 fF, C_INT, NMOS switches, dummy switches on the C_INT plates, two units on each of VEL and VER as reservoirs |
 | st_ota | Fully differential folded-cascode OTA, PMOS lvt input pair |
 | st_cmfb | Switched-capacitor common-mode feedback and its VCM reference |
 | st_comparator | StrongARM latch with an lvt input pair, SR latch cleared by CLR |
-| st_steering | sky130_fd_sc_hd cells that gate the phases with BS, INT_RST and the trim inputs |
+| st_steering | sky130_fd_sc_hd cells that gate the phases with BS, INT_RST and the trim inputs, and make INTB |
 
 The top-level ports of `st_sensor` are listed in the following table.
 
@@ -77,15 +77,27 @@ The conversion bench also prints the reading T = A·μ + B with the first estima
 
 ## 3. Use
 
-A fresh machine of the chip kind has the kit, xschem, ngspice and signoff. The whole sensor converts at typical, and prints its count and reading, with
+A fresh machine of the chip kind has the kit, xschem, ngspice, Magic, netgen, KLayout and signoff. The whole sensor converts, and prints its count and reading, with
 
-    make convert
+    make convert                                 # tt, 1.80 V, 27 °C
+    make convert CORNER=ss TEMP=125 VDD=1.6      # any corner, temperature and supply
 
-and the tests, the netlists and the whole sign-off run with
+which shows the transient's progress while it runs, for about a quarter of an hour. The tests, the netlists, the front-end layout and the whole sign-off run with
 
     make check
 
 `signoff` is a tool that the project needs and does not contain. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed stands in `signoff/pending`, which lists every limit not yet met and every part of the specification not yet built.
+
+The runs that are too long for CI are make targets, and each writes its record into `doc/records/`, failures too. They are listed in the following table.
+
+| Target | Run |
+|---|---|
+| make crossings | Each block's shortest bench and one conversion at the crossed corners (benches/crossings.toml) |
+| make tolerance | The conversion at tt at reltol 1e-3 and 1e-4 (benches/tolerance.toml) |
+| make loop-break | V_A − V_B against the unit current at tt, ss and ff |
+| make cds-offset | Zero-input integration on ten mismatch samples at tt |
+| make comparator | Comparator, kickback and steering benches at tt, ss and ff |
+| make layout-plot | The layout picture doc/st_frontend_layout.png, from layout/plot_layout.py |
 
 ## 4. Files
 
@@ -93,10 +105,10 @@ and the tests, the netlists and the whole sign-off run with
 |---|---|
 | xschem/ | Leaf schematics and symbols |
 | spice/ | Parents st_bias, st_modulator, st_sensor |
-| benches/ | ngspice benches and the conversion command |
+| layout/ | Magic script of the front-end and its plot script |
+| benches/ | ngspice benches, the conversion command and the configurations of the recorded runs |
 | model/ | Charge-balance model of the modulator |
-| measure/ | Bitstream and trim-step measurements |
-| scripts/ | Generator of the front-end schematic |
-| signoff/ | Sign-off configuration, locked limits, pending list |
-| doc/ | Design review, design notes, recorded runs |
+| measure/ | Bitstream, trim-step, settling and state-gain measurements |
+| signoff/ | Sign-off configurations, locked limits, pending list |
+| doc/ | Design review, design notes, recorded runs, layout picture |
 | tests/ | Unit tests (cases/, fixtures/, faults/) |
