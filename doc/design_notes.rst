@@ -339,9 +339,27 @@ sees it move inside a phase. The bit of cycle k is decided at the strobe
 of cycle k − 1, and the conversion bench samples BS 2 µs into each cycle.
 
 The first form of the model, the charge-balance loop of the model package,
-runs the same loop on the front-end voltages of a block simulation. A bs = 0
-cycle adds 16·ΔV_BE, a bs = 1 cycle subtracts V_BE less the trim unit's
-carry, and the first converted cycle has bs = 0.
+runs the same loop on the front-end voltages. A bs = 0 cycle adds 16·ΔV_BE,
+a bs = 1 cycle subtracts V_BE less the trim unit's carry, the held state
+grows by the integrator's own gain a cycle, and the first converted cycle
+has bs = 0.
+
+The model takes VEL and VER from the operating point of the counted
+transient itself, taken with INT_RST high and every phase low, because
+ngspice draws a mismatch sample in the order in which a deck reads its
+devices and a separate deck could see another sample. The sampling
+capacitors draw no DC current, so these are the levels to which VEL and VER
+settle before each phase ends. The bench prints the difference at the end
+of the last cycle's phases. It stays within 1.5 µV at tt, over the five
+mismatch samples and at −40 °C, and reaches −110 µV on VEL at ff with high
+R and C, where the leakage of the switches at 125 °C loads QL. That is
+0.03 % of V_BE and does not move a 256-cycle count.
+
+The transient runs at reltol = 1e-4 (section 3), and the three short
+trim-step transients at 1e-5. The trim step is read 50 ns before PHI2
+falls, while INT still closes C_INT around the OTA, because the opening
+bottom-plate switches kick the floating C_INT plates by an amount that
+depends on which trim switches open.
 
 2.8 Recorded runs
 -----------------
@@ -490,8 +508,29 @@ INT opened after the bottom plates
    Opening INT 20 ns after PHI2D integrated the bottom-plate switches'
    charge and drifted the state by −0.5 to −1.2 mV a cycle. INT opens first.
 
+Conversion count above the model at −40 °C
+   At reltol = 1e-3 the crossed corners at −40 °C counted 2 to 8 above the
+   model's 105. Over 187 cycles at ff, −40 °C, the integrator output took a
+   270 mV step in a single time step at the start of PHI2, and some cycles
+   lost their charge balance, which gave runs of two ones that a first-order
+   loop cannot make at μ ≈ 0.41. At 1e-4, or at 1e-3 with a 10 ns step
+   limit, the events are gone and the count equals the model's. The bench
+   runs at 1e-4, at about twice the time.
+
+Trim step read in the wrong instant
+   The state was read just after PHI2D falls, where the opening
+   bottom-plate switches kick the floating C_INT plates by 15 to 18 mV at
+   ff, by an amount that depends on which trim switches open. At reltol
+   1e-3 the ratios happened to read 0.97 and −1.01, but converged at 1e-5
+   they read 0.81 and −1.14 at tt and 0.72 and −1.20 at ff. Read 50 ns
+   before PHI2 falls, the ratios are 1.00 and −1.00 at every corner.
+
 Conversion transient too slow
    A 10 ns step limit with reltol = 1e-4 had not finished 257 cycles after
    eight minutes of one thread. A 100 ns limit, reltol = 1e-3 and the KLU
-   solver bring the run to between 347 and 418 s of one thread. The
-   standard cells of st_steering cost about a third of that time.
+   solver brought the run to between 347 and 418 s of one thread. The
+   standard cells of st_steering cost about a third of that time. The
+   count at −40 °C later needed reltol = 1e-4 again (see above), with the
+   100 ns limit and KLU kept, which takes 586 to 832 s of one thread in the
+   crossed-corner run, above the ten minutes that the CI budget allows for
+   it.
