@@ -206,17 +206,18 @@ set num_threads=1
 * latch within one large time step at ss.
 option reltol={tolerance:.1e} xmu=0.4 klu
 
-* The model takes VEL and VER from this operating point, with INT_RST high
-* and every phase low. The sampling capacitors draw no DC current, so these
-* are the levels to which VEL and VER settle before each phase ends.
-set numdgt=10
-op
-let op_vel = v(xsensor.VEL)
-let op_ver = v(xsensor.VER)
-print op_vel op_ver
-
-save {saves}
+save {saves} v(xsensor.VEL) v(xsensor.VER)
 tran 100n {stop:.4e}
+
+* The model takes VEL and VER from the transient's own operating point,
+* with INT_RST high and every phase low. The sampling capacitors draw no DC
+* current, so these are the levels to which VEL and VER settle before each
+* phase ends. A separate op is not used: where it fails to converge ngspice
+* still prints its last iterate.
+set numdgt=10
+let op_vel = v(xsensor.VEL)[0]
+let op_ver = v(xsensor.VER)[0]
+print op_vel op_ver
 {measures}
 rusage all
 .endc
@@ -254,7 +255,7 @@ echo "transient_supply_ua = $&supply_ua"
 wrdata {folder / 'bs.txt'} v(BS)"""
     deck = folder / "sensor.sp"
     deck.write_text(sensor_deck(vdd, temp, guess, tolerance, stop, 0, 0,
-                                "v(BS) i(Vdd) v(xsensor.VEL) v(xsensor.VER)", measures))
+                                "v(BS) i(Vdd)", measures))
     log = run_ngspice(deck, folder / "sensor.log", timeout=1800 * max(1, round(RELTOL / tolerance)))
     point = read_point(log)
     supply = read_value(log, "transient_supply_ua")

@@ -142,13 +142,16 @@ def test_trapped_levels_are_read_where_the_last_phases_end():
     assert instants["ver_phi2"] == instants["vel_phi2"]
 
 
-def test_operating_point_comes_before_the_transient(monkeypatch, tmp_path):
+def test_operating_point_is_the_transients_first_point(monkeypatch, tmp_path):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         monkeypatch.setenv(name, str(tmp_path / name))
     guess = dict(vel=0.62, ver=0.66, pgate=1.0, va=0.7, vb=0.7)
     deck = conversion.sensor_deck(1.8, 27, guess, 1e-4, 2e-5, 0, 0, "v(BS)", "")
     lines = [line.strip() for line in deck.splitlines()]
-    assert lines.index("op") < lines.index("print op_vel op_ver") < lines.index("tran 100n 2.0000e-05")
+    assert "op" not in lines
+    assert lines.index("tran 100n 2.0000e-05") < lines.index("let op_vel = v(xsensor.VEL)[0]")
+    assert lines.index("let op_ver = v(xsensor.VER)[0]") < lines.index("print op_vel op_ver")
+    assert "save v(BS) v(xsensor.VEL) v(xsensor.VER)" in lines
     assert "option reltol=1.0e-04 xmu=0.4 klu" in lines
 
 
