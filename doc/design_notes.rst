@@ -370,9 +370,10 @@ ff. It finds crossings at 63.5 and 501 nA (tt), 79.4 and 351 nA (ss) and
 36.1 and 727 nA (ff), with the start-up releasing at 183, 179 and 174 nA,
 so exactly one crossing lies above the release level at every corner.
 ``make cds-offset`` integrates a zero input for ten cycles on ten mismatch
-samples at tt. The OTA offset spread over −4.8 to +3.1 mV (σ 2.9 mV), and
-the drift that CDS leaves, referred to the input, stayed between 0.2 and
-9.1 µV against 20 µV.
+samples at tt. The OTA offset spread over −4.1 to +1.9 mV (σ 1.9 mV), and
+the drift that CDS leaves, referred to the input, stayed between 1.1 and
+14.2 µV against 20 µV. Both records were made on the present network with
+the extracted front-end.
 
 3. Design failures
 ==================

@@ -94,7 +94,7 @@ The findings are listed in the following table.
      - moderate
      - g_m of at least 25 µS at ss, −40 °C with high R and C.
      - Rows conversion (ss) and integrator_margin. The ota_loop bench also
-       prints the settling 4 µs into PHI2, which is 128 ppm at ss against
+       prints the settling 4 µs into PHI2, which is 132 ppm at ss against
        the 1e-4 of the budget because VEL and VER recover slowly. That
        miss is listed in signoff/pending.
    * - R9

@@ -53,27 +53,41 @@ The top-level ports of `st_sensor` are listed in the following table.
 
 ## 2. Results
 
-Every figure below comes from the schematic netlists, with junction areas and estimated wire loads, through `signoff`. The model's count in the conversion rows comes from the charge-balance model fed with the front-end voltages of a block simulation at the same corner.
+st_frontend is drawn, and every bench simulates its extracted netlist (capacitance only). The other cells are simulated from their schematic netlists, with junction areas and estimated wire loads. The model's count in the conversion rows comes from the charge-balance model fed with VEL and VER from the operating point of the same transient, so a mismatch sample meets its own model.
 
-The figures of the locked rows are listed in the following table, from `signoff run signoff/spread_tamer.toml` as CI runs it (`make check`). The model rows and the controller rows have no bench yet and stand in `signoff/pending`.
+The figures of the rows are listed in the following table, from the CI run of this revision (`make check`, which runs `signoff run signoff/spread_tamer.toml` and `signoff run signoff/st_frontend.toml`). Rows marked "own" belong to the project's configuration and not to the locked limits. The margin is taken at the worst corner. The model rows and the controller rows have no bench yet and stand in `signoff/pending`.
 
-| Row | Figure | Limit | tt | ss | ff | From |
-|---|---|---|---|---|---|---|
-| vbe_ptat | V_BE error, −40 to 125 °C | ±1 mV | −0.66 to +0.03 mV | −0.74 to +0.04 mV | −0.65 to +0.02 mV | schematic (front-end not drawn yet) |
-| bias_margin | bias loop phase margin | ≥ 55° | 73.7° | 95.0° | 65.5° | schematic |
-| bias_startup | settling from ramp / from 50 nA | ≤ 200 µs | 49.5 / 55.0 µs | 58.4 / 110.5 µs | 15.7 / 24.2 µs | schematic |
-| bias_offset | σ of 20 samples at ss, −40 / 125 °C | ≤ 1.0 mV | | 0.52 / 0.48 mV | | schematic |
-| ota_gain | OTA DC gain | ≥ 66 dB | 73.8 dB | 72.6 dB | 73.6 dB | schematic |
-| integrator_margin | PHI1 / PHI2 | ≥ 55° | 111.5° / 99.0° | 112.0° / 100.6° | 110.7° / 97.8° | schematic |
-| cmfb_margin | PHI1 / PHI2 | ≥ 55° | 111.9° / 82.8° | 116.7° / 85.4° | 110.6° / 81.1° | schematic |
-| conversion_typical, conversion | 256-cycle count less the model's | ±2 counts | 0 (133 / 133) | +1 (106 / 105) | 0 (174 / 174) | schematic and model |
-| supply_current | mean supply current while converting | ≤ 24 µA | 14.1 µA | | | schematic |
-| trim_step_plus | bs = 1 step change, TRIM_NEG low | +0.8 to +1.2 C_S·ΔV_BE | +0.97 | +0.96 | +0.97 | schematic |
-| trim_step_minus | bs = 1 step change, TRIM_NEG high | −1.2 to −0.8 C_S·ΔV_BE | −1.01 | −1.01 | −1.01 | schematic |
-| accuracy | model error after the 30 °C trim | ±2.0 °C | | | | pending: error model not built |
-| logic_bench, logic_checks, flow_* | controller | | | | | pending: controller not built |
+| Row | Figure | Limit | tt | ss | ff | Worst, margin | From |
+|---|---|---|---|---|---|---|---|
+| vbe_ptat | V_BE error, −40 to 125 °C | ±1 mV | −0.66 to +0.03 mV | −0.74 to +0.04 mV | −0.65 to +0.02 mV | ss, 0.26 mV | extracted front-end |
+| bias_margin | bias loop phase margin | ≥ 55° | 73.3° | 94.7° | 65.2° | ff, 10.2° | extracted front-end, schematic op-amp |
+| bias_startup | settling from ramp / from 50 nA | ≤ 200 µs | 49.7 / 55.2 µs | 58.6 / 110.5 µs | 16.0 / 24.5 µs | ss, 89.5 µs | extracted front-end, schematic start-up |
+| bias_offset | σ of 20 samples at ss, −40 / 125 °C | ≤ 1.0 mV | | 0.60 / 0.59 mV | | ss, −40 °C, 0.40 mV | schematic |
+| ota_gain | OTA DC gain | ≥ 66 dB | 73.7 dB | 72.6 dB | 73.6 dB | ss, 6.6 dB | schematic |
+| integrator_margin | PHI1 / PHI2 | ≥ 55° | 107.3° / 97.0° | 109.1° / 99.1° | 104.9° / 95.5° | ff, 40.5° | schematic, extracted front-end |
+| cmfb_margin | PHI1 / PHI2 | ≥ 55° | 108.9° / 78.9° | 113.6° / 81.3° | 107.5° / 77.4° | ff, 22.4° | schematic, extracted front-end |
+| conversion_typical, conversion | 256-cycle count less the model's | ±2 counts | 0 (133 / 133) | 0 (105 / 105) | 0 (174 / 174) | 2 counts | transistor level, extracted front-end, and model |
+| conversion_mismatch (own) | the same, 5 mismatch samples at tt | ±2 counts | 0, −1, 0, 0, 0 | | | sample 2, 1 count | transistor level, extracted front-end, and model |
+| supply_current | mean supply current while converting | ≤ 24 µA at tt | 14.1 µA | 9.5 µA | 21.0 µA | tt, 9.9 µA | transistor level, extracted front-end |
+| trim_step_plus (own) | bs = 1 step change, TRIM_NEG low | +0.8 to +1.2 C_S·ΔV_BE | +0.999 | +0.999 | +1.001 | ff, 0.199 | transistor level |
+| trim_step_minus (own) | bs = 1 step change, TRIM_NEG high | −1.2 to −0.8 C_S·ΔV_BE | −1.000 | −0.998 | −1.001 | ff, 0.199 | transistor level |
+| integrator_state_gain (own) | held-state gain a cycle | ±1000 ppm | +370 ppm | −235 ppm | −367 ppm | tt, 630 ppm | schematic, extracted front-end |
+| core_dvbe (own, st_frontend) | V(VER) − V(VEL) against V_T·ln 5 | ±3 % | +1.18 % | +1.21 % | +1.25 % | ff, 1.75 % | extracted front-end alone |
+| accuracy | model error after the 30 °C trim | ±2.0 °C | | | | | pending: error model not built |
+| logic_bench, logic_checks, flow_* | controller | | | | | | pending: controller not built |
 
-The conversion bench also prints the reading T = A·μ + B with the first estimates A = 608 °C and B = −288 °C, which gave 27.9 °C at tt (27 °C), −36.3 °C at ss (−40 °C) and 125.3 °C at ff (125 °C), and the analysis time of the 257-cycle transient on one thread, as ngspice reports it. That time varies with the machine's load and lay between 347 and 418 s per corner in the CI runs of this revision, against ten minutes. The trim rows belong to the project's own configuration. Figures outside the locked rows, from the same benches, are the integrator settling at 4 µs into PHI2 (1.8 ppm at tt, 108 ppm at ss, under 1 ppm at ff, from ota_loop) and the crossings of the loop-break sweep (`make loop-break`), which show exactly one crossing above the start-up's release level at every corner. The offset left by correlated double sampling (`make cds-offset`, 10 samples at tt) stayed between 0.2 and 9.1 µV referred to the input, with an OTA offset σ of 2.9 mV.
+The supply current is judged at tt alone, and the ss and ff figures are given for reference. The front-end's own configuration also passes DRC in the kit's KLayout deck and in Magic's full rules, and LVS with 81 devices and 7 ports. Its extracted wiring is 1750 fF on a block of 206.96 × 116.00 µm, whose picture is doc/st_frontend_layout.png.
+
+The conversion bench also prints the reading T = A·μ + B with the first estimates A = 608 °C and B = −288 °C, which gave 27.9 °C at tt (27 °C), −38.6 °C at ss (−40 °C) and 125.3 °C at ff (125 °C), and the analysis time of the 257-cycle transient on one thread. The transient runs at reltol = 1e-4, because at 1e-3 a few cycles lost their charge balance at −40 °C. It took between 1047 and 1133 s per corner in that CI run, while the crossed-corner runs ran beside it, and between 645 and 933 s in the recorded runs, against ten minutes in the CI budget (listed in `signoff/pending`). Figures outside the rows, from the same run, are the integrator settling 4 µs into PHI2 (3.6 ppm at tt, 132 ppm at ss, under 1 ppm at ff, from ota_loop, pending at ss) and the dips of VEL and VER when the sampling network connects (VEL 114 / 181 mV at tt, 143 / 234 mV at ss and 64 / 113 mV at ff in PHI1 / PHI2, from integrator_cycles).
+
+The recorded runs outside CI are listed in the following table. Each names its command in doc/records.
+
+| Run | Result |
+|---|---|
+| Crossed corners (`make crossings`) | RESULT_CROSSINGS |
+| Tolerance (`make tolerance`) | 133 against the model's 133 at tt at both reltol = 1e-3 and 1e-4 |
+| Loop break (`make loop-break`) | Crossings of V_A − V_B at 63.5 and 501 nA (tt), 79.5 and 351 nA (ss), 36.1 and 727 nA (ff), with the start-up releasing at 183, 179 and 174 nA, so exactly one crossing lies above the release level at every corner |
+| CDS offset (`make cds-offset`) | Drift left by correlated double sampling between 1.1 and 14.2 µV referred to the input over ten samples at tt, against 20 µV, with an OTA offset σ of 1.9 mV |
 
 ## 3. Use
 
