@@ -364,7 +364,7 @@ depends on which trim switches open.
 2.8 Recorded runs
 -----------------
 
-Two runs outside CI are recorded with the make targets that produce them.
+Four runs outside CI are recorded with the make targets that produce them.
 ``make loop-break`` sweeps V_A − V_B against the unit current at tt, ss and
 ff. It finds crossings at 63.5 and 501 nA (tt), 79.4 and 351 nA (ss) and
 36.1 and 727 nA (ff), with the start-up releasing at 183, 179 and 174 nA,
@@ -374,6 +374,53 @@ samples at tt. The OTA offset spread over −4.1 to +1.9 mV (σ 1.9 mV), and
 the drift that CDS leaves, referred to the input, stayed between 1.1 and
 14.2 µV against 20 µV. Both records were made on the present network with
 the extracted front-end.
+
+``make tolerance`` runs the conversion at tt at reltol = 1e-3 and 1e-4, and
+both count 133 against the model's 133. ``make crossings`` runs each block's
+shortest bench and one conversion at the corners that the locked three do
+not cross, all at 1.60 V but one: ss at 125 °C, ff at 125 °C, ff at −40 °C
+and 1.98 V, sf and fs at −40 °C, ss with low R and C at −40 °C, and ff with
+high R and C at 125 °C and 1.98 V. The bias loop runs sf and fs at 125 °C,
+where its margin is lowest, and every other block runs them at −40 °C,
+where thresholds are highest and settling and decisions are slowest. Every
+row is met there. The thinnest figures are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 44
+
+   * - Row
+     - Worst
+     - Crossing
+   * - bias_margin
+     - 61.2°
+     - sf, 125 °C, 1.60 V
+   * - bias_startup
+     - 93.9 µs
+     - sf, −40 °C, 1.60 V
+   * - vbe_ptat
+     - −0.76 mV
+     - ss with low R and C, −40 °C
+   * - ota_gain
+     - 71.7 dB
+     - fs, −40 °C, 1.60 V
+   * - integrator_margin
+     - 95.6°
+     - ff, 125 °C, 1.60 V
+   * - cmfb_margin
+     - 76.0°
+     - ff, −40 °C, 1.98 V
+   * - conversion
+     - 0 counts at all seven
+     - 
+   * - supply current
+     - 20.5 µA
+     - ff, 125 °C, 1.60 V
+
+The comparator cleared and decided at every crossing, and the steering
+kept its 479 ns of non-overlap with no logic error. The first crossed run,
+at reltol = 1e-3 and before the INT dummies, counted 2 to 8 above the
+model at four crossings at −40 °C (section 3).
 
 3. Design failures
 ==================

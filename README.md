@@ -78,13 +78,13 @@ The figures of the rows are listed in the following table, from the CI run of th
 
 The supply current is judged at tt alone, and the ss and ff figures are given for reference. The front-end's own configuration also passes DRC in the kit's KLayout deck and in Magic's full rules, and LVS with 81 devices and 7 ports. Its extracted wiring is 1750 fF on a block of 206.96 × 116.00 µm, whose picture is doc/st_frontend_layout.png.
 
-The conversion bench also prints the reading T = A·μ + B with the first estimates A = 608 °C and B = −288 °C, which gave 27.9 °C at tt (27 °C), −38.6 °C at ss (−40 °C) and 125.3 °C at ff (125 °C), and the analysis time of the 257-cycle transient on one thread. The transient runs at reltol = 1e-4, because at 1e-3 a few cycles lost their charge balance at −40 °C. It took between 1047 and 1133 s per corner in that CI run, while the crossed-corner runs ran beside it, and between 645 and 933 s in the recorded runs, against ten minutes in the CI budget (listed in `signoff/pending`). Figures outside the rows, from the same run, are the integrator settling 4 µs into PHI2 (3.6 ppm at tt, 132 ppm at ss, under 1 ppm at ff, from ota_loop, pending at ss) and the dips of VEL and VER when the sampling network connects (VEL 114 / 181 mV at tt, 143 / 234 mV at ss and 64 / 113 mV at ff in PHI1 / PHI2, from integrator_cycles).
+The conversion bench also prints the reading T = A·μ + B with the first estimates A = 608 °C and B = −288 °C, which gave 27.9 °C at tt (27 °C), −38.6 °C at ss (−40 °C) and 125.3 °C at ff (125 °C), and the analysis time of the 257-cycle transient on one thread. The transient runs at reltol = 1e-4, because at 1e-3 a few cycles lost their charge balance at −40 °C. It took between 1263 and 1435 s per corner in that CI run, while the crossed-corner runs shared the machine, and between 645 and 1323 s in the recorded runs, which also shared the machine, against ten minutes in the CI budget (listed in `signoff/pending`). Figures outside the rows, from the same run, are the integrator settling 4 µs into PHI2 (3.6 ppm at tt, 132 ppm at ss, under 1 ppm at ff, from ota_loop, pending at ss) and the dips of VEL and VER when the sampling network connects (VEL 114 / 181 mV at tt, 143 / 234 mV at ss and 64 / 113 mV at ff in PHI1 / PHI2, from integrator_cycles).
 
 The recorded runs outside CI are listed in the following table. Each names its command in doc/records.
 
 | Run | Result |
 |---|---|
-| Crossed corners (`make crossings`) | RESULT_CROSSINGS |
+| Crossed corners (`make crossings`) | Every row met at ss, 125 °C, 1.60 V; ff, 125 °C, 1.60 V; ff, −40 °C, 1.98 V; sf and fs at −40 °C (125 °C for the bias loop) and 1.60 V; ss with low R and C; ff with high R and C. The thinnest are bias_margin 61.2° (sf, 125 °C), vbe_ptat −0.76 mV (ss with low R and C), cmfb_margin 76.0° (ff, −40 °C) and supply current 20.5 µA (ff, 125 °C, 1.60 V). All seven conversions count exactly the model's count |
 | Tolerance (`make tolerance`) | 133 against the model's 133 at tt at both reltol = 1e-3 and 1e-4 |
 | Loop break (`make loop-break`) | Crossings of V_A − V_B at 63.5 and 501 nA (tt), 79.5 and 351 nA (ss), 36.1 and 727 nA (ff), with the start-up releasing at 183, 179 and 174 nA, so exactly one crossing lies above the release level at every corner |
 | CDS offset (`make cds-offset`) | Drift left by correlated double sampling between 1.1 and 14.2 µV referred to the input over ten samples at tt, against 20 µV, with an OTA offset σ of 1.9 mV |
