@@ -573,6 +573,14 @@ Trim step read in the wrong instant
    they read 0.81 and −1.14 at tt and 0.72 and −1.20 at ff. Read 50 ns
    before PHI2 falls, the ratios are 1.00 and −1.00 at every corner.
 
+Operating point of a trim-step deck not converged
+   In the crossed run at fs, −40 °C, the separate ``op`` ahead of the
+   trim-step transient failed in gmin and source stepping, and ngspice
+   still printed its last iterate, 6.8 mV below the converged VEL. The
+   bench's check that every deck sees one mismatch sample stopped the run.
+   The bench now reads VEL and VER from the first point of each transient,
+   whose operating point must converge or the run fails.
+
 Conversion transient too slow
    A 10 ns step limit with reltol = 1e-4 had not finished 257 cycles after
    eight minutes of one thread. A 100 ns limit, reltol = 1e-3 and the KLU
