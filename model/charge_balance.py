@@ -22,6 +22,7 @@ class Conversion:
     bits: list
     ones: int
     cycles: int
+    carries: list
 
     @property
     def mu(self):
@@ -48,23 +49,28 @@ def convert(vbe, dvbe, cycles, alpha=ALPHA, trim=0, threshold=0.0, state_gain=0.
     trim_accumulator = 0
     bit = 0
     bits = []
+    carries = []
 
     for _ in range(cycles):
         bits.append(bit)
         state *= 1 + state_gain
+        carry = 0
 
         if bit:
             state -= vbe
             trim_accumulator += abs(trim)
             if trim_accumulator >= TRIM_FULL_SCALE:
                 trim_accumulator -= TRIM_FULL_SCALE
+                carry = 1
                 state += dvbe if trim > 0 else -dvbe
         else:
             state += alpha * dvbe
 
+        carries.append(carry)
+
         bit = 1 if state > threshold else 0
 
-    return Conversion(bits=bits, ones=sum(bits), cycles=cycles)
+    return Conversion(bits=bits, ones=sum(bits), cycles=cycles, carries=carries)
 
 
 def ideal_mu(vbe, dvbe, alpha=ALPHA, trim=0):
