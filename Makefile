@@ -122,5 +122,31 @@ crossings: netlist layout
 	    signoff sim $(CROSSINGS) $$run --samples 0 -j 3 2>&1; \
 	  done; } | tee doc/records/crossings.txt
 
+# ---------------------------------------------------------------------------
+# Controller
+# ---------------------------------------------------------------------------
+
+.PHONY: logic vectors flow
+
+FLOW_WORK := build/flow
+FLOW_RUN  := $(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
+             WORK_HOME=$(CURDIR)/$(FLOW_WORK) NUM_CORES=2
+
+logic:
+	$(PYTHON) benches/logic.py
+
+# tests/cases/controller_vectors.txt is generated here and committed
+vectors:
+	$(PYTHON) tb/make_vectors.py
+
+# Yosys's abc hangs where TERM is unset and TMPDIR is long. The flow starts
+# from an empty folder so that no stage is taken from an earlier run.
+flow:
+	rm -rf $(FLOW_WORK)
+	@mkdir -p $(FLOW_WORK)
+	TERM=dumb TMPDIR=/tmp $(FLOW_RUN) finish >$(FLOW_WORK)/flow.log 2>&1 || \
+	    { tail -30 $(FLOW_WORK)/flow.log; echo "stock flow failed, see $(FLOW_WORK)/flow.log"; exit 1; }
+	@grep -h 'Number of violations' $(FLOW_WORK)/logs/sky130hd/st_controller/base/5_2_route.log | tail -1
+
 clean:
 	rm -rf build
