@@ -14,7 +14,7 @@ module st_controller_tb;
     localparam int EDGE       = 9900;          // rising edge within the cycle
     localparam int SETTLE     = 1000;          // outputs read after the edge
     localparam int LEAD       = 200;           // inputs driven before the edge
-    localparam int MAX_REPORT = 20;
+    localparam int MAX_REPORT = 20;            // mismatch lines printed
 
     typedef enum int {RESET_TEST, MODEL_SWEEP, CYCLES_ZERO, TRIM_EXTREMES, START_IGNORED,
                       TEST_COUNT} test_t;
@@ -358,8 +358,9 @@ module st_controller_tb;
         if (!$value$plusargs("vectors=%s", path))
             path = "tests/cases/controller_vectors.txt";
 
-        reported   = 0;
-        case_index = 0;
+        reported    = 0;
+        case_index  = 0;
+        cycle_index = -1;
         for (int t = 0; t < TEST_COUNT; t++) begin
             failures[t] = 0;
             compared[t] = 0;
