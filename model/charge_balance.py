@@ -29,7 +29,8 @@ class Conversion:
         return self.ones / self.cycles
 
 
-def convert(vbe, dvbe, cycles, alpha=ALPHA, trim=0, threshold=0.0, state_gain=0.0):
+def convert(vbe, dvbe, cycles, alpha=ALPHA, trim=0, threshold=0.0, state_gain=0.0,
+            offset=0.0, noise=None, trim_weight=1.0):
     """Run one conversion of `cycles` cycles and return its bitstream.
 
     trim is the signed trim word: each bs = 1 cycle adds |trim| to a
@@ -37,6 +38,8 @@ def convert(vbe, dvbe, cycles, alpha=ALPHA, trim=0, threshold=0.0, state_gain=0.
     cycle's charge, so the effective vbe is vbe - (trim / 256) * dvbe.
     state_gain is the integrator's own growth per cycle (negative for a
     leak), applied to the held state before the cycle adds its charge.
+    offset is a charge added in every cycle, noise a sequence of one
+    charge per cycle, and trim_weight the trim unit over the V_BE unit.
     """
     if cycles < 1:
         raise ValueError("a conversion needs at least one cycle")
@@ -51,9 +54,15 @@ def convert(vbe, dvbe, cycles, alpha=ALPHA, trim=0, threshold=0.0, state_gain=0.
     bits = []
     carries = []
 
-    for _ in range(cycles):
+    if noise is not None and len(noise) < cycles:
+        raise ValueError(f"{len(noise)} noise charges for {cycles} cycles")
+
+    for cycle in range(cycles):
         bits.append(bit)
         state *= 1 + state_gain
+        state += offset
+        if noise is not None:
+            state += noise[cycle]
         carry = 0
 
         if bit:
@@ -62,7 +71,7 @@ def convert(vbe, dvbe, cycles, alpha=ALPHA, trim=0, threshold=0.0, state_gain=0.
             if trim_accumulator >= TRIM_FULL_SCALE:
                 trim_accumulator -= TRIM_FULL_SCALE
                 carry = 1
-                state += dvbe if trim > 0 else -dvbe
+                state += trim_weight * dvbe if trim > 0 else -trim_weight * dvbe
         else:
             state += alpha * dvbe
 

@@ -1,0 +1,209 @@
+# ---------------------------------------------------------------------------
+# blocks.py  Block-simulation results into model parameters
+# ---------------------------------------------------------------------------
+
+import math
+import re
+from dataclasses import dataclass
+
+from model import pnp
+from model.bias import BiasLoop, Segment, chain
+from model.core import Core
+from model.modulator import Integrator, Modulator, Network
+from model.sensor import Sensor
+
+PNP_MODEL = "sky130_fd_pr__pnp_05v5_w3p40l3p40"
+RESISTOR_MODEL = "sky130_fd_pr__res_high_po_0p35"
+EMITTERS = {"ql": "vel", "qr": "ver", "q2": "vb"}
+UNITS_PER_DEVICE = 4
+CAP_FREQUENCY_HZ = 100e3
+PNP_FIELDS = ("is", "bf", "xti", "ise", "nf", "ne", "eg", "xtb", "var", "ikf", "tikf1", "tnf1", "tnf2")
+RESISTOR_FIELDS = ("tc1", "tc2")
+SUPPLIES = ("nom", "run")
+MIN_UNIT_CURRENT_A = 0.2e-6
+
+
+class BlockError(ValueError):
+    pass
+
+
+# ---------------------------------------------------------------------------
+# Front-end netlist
+# ---------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Frontend:
+    """Instance names inside st_frontend, by role."""
+    pnps: dict             # role -> [instance]
+    r1: list
+    r2: list
+    r3: list
+
+
+def subckt_lines(text, name):
+    lines, inside = [], False
+    joined = re.sub(r"\n\+", " ", text)
+    for line in joined.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        head = words[0].lower()
+        if head == ".subckt" and len(words) > 1 and words[1].lower() == name:
+            inside = True
+            continue
+        if inside and head == ".ends":
+            return lines
+        if inside and not head.startswith("*"):
+            lines.append(words)
+    raise BlockError(f"no complete subcircuit {name} in the netlist")
+
+
+def resistor_path(segments, start, end):
+    """Instances of the series chain from start to end, never through VSS."""
+    path, node, used = [], start, set()
+    while node != end:
+        steps = [(name, a if b == node else b) for name, a, b in segments
+                 if name not in used and node in (a, b)]
+        if len(steps) != 1:
+            raise BlockError(f"resistor chain from {start} to {end} branches or stops at {node}")
+        name, node = steps[0]
+        if node == "vss" and end != "vss":
+            raise BlockError(f"resistor chain from {start} reaches VSS before {end}")
+        used.add(name)
+        path.append(name)
+    return path
+
+
+def frontend(text):
+    pnps = {role: [] for role in ("q1", "q2", "ql", "qr")}
+    segments = []
+    for words in subckt_lines(text, "st_frontend"):
+        if not words[0].lower().startswith("x") or len(words) < 5:
+            continue
+        name = words[0].lower()
+        nodes = [word.lower() for word in words[1:4]]
+        model = words[4].lower()
+        if model == PNP_MODEL:
+            collector, base, emitter = nodes
+            if emitter == "vss":
+                continue
+            role = next((role for role, net in EMITTERS.items() if net == emitter), "q1")
+            pnps[role].append((name, emitter, base))
+        elif model == RESISTOR_MODEL and not (nodes[0] == nodes[1] == "vss"):
+            segments.append((name, nodes[0], nodes[1]))
+
+    emitters_q1 = {emitter for _, emitter, _ in pnps["q1"]}
+    bases_q2 = {base for _, _, base in pnps["q2"]}
+    if len(emitters_q1) != 1 or len(bases_q2) != 1:
+        raise BlockError(f"Q1 emitters {sorted(emitters_q1)} and Q2 bases {sorted(bases_q2)} are not one net each")
+    for role, units in pnps.items():
+        if len(units) != UNITS_PER_DEVICE:
+            raise BlockError(f"{role.upper()} has {len(units)} units, not {UNITS_PER_DEVICE}")
+
+    r1 = resistor_path(segments, "va", emitters_q1.pop())
+    r2 = resistor_path(segments, bases_q2.pop(), "vss")
+    r3 = resistor_path(segments, "vb", "vss")
+    return Frontend({role: [name for name, _, _ in units] for role, units in pnps.items()}, r1, r2, r3)
+
+
+# ---------------------------------------------------------------------------
+# Deck log
+# ---------------------------------------------------------------------------
+
+def value(log, name):
+    match = re.search(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", log, re.MULTILINE | re.IGNORECASE)
+    if not match:
+        raise BlockError(f"no value for {name} in the block simulation")
+    try:
+        number = float(match.group(1))
+    except ValueError:
+        raise BlockError(f"{name} is not a number: {match.group(1)!r}") from None
+    if not math.isfinite(number):
+        raise BlockError(f"{name} is not finite: {number}")
+    return number
+
+
+def model_card(log, instance, fields):
+    """Fields of the showmod block printed after 'card <instance>'."""
+    match = re.search(rf"^card {re.escape(instance)}\s*$(.*?)(?=^card |\Z)", log, re.MULTILINE | re.DOTALL)
+    if not match:
+        raise BlockError(f"no model card for {instance} in the block simulation")
+    card = {}
+    for line in match.group(1).splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0] in fields:
+            try:
+                card[words[0]] = float(words[1])
+            except ValueError:
+                raise BlockError(f"{instance} {words[0]} is not a number: {words[1]!r}") from None
+    missing = [field for field in fields if field not in card]
+    if missing:
+        raise BlockError(f"model card of {instance} lacks {', '.join(missing)}")
+    return card
+
+
+def unit(card):
+    return pnp.Unit(card["is"], card["bf"], card["xti"], card["ise"], card["nf"], card["ne"], card["eg"],
+                    card["xtb"], card["var"], card["ikf"], card["tikf1"], card["tnf1"], card["tnf2"])
+
+
+@dataclass(frozen=True)
+class Sample:
+    """One sample at the nominal and the run's supply."""
+    sensors: dict          # supply tag -> Sensor
+    sources: dict          # figure name -> value, at the run's supply
+
+
+def sample(log, front):
+    units = {role: tuple(unit(model_card(log, name, PNP_FIELDS)) for name in names)
+             for role, names in front.pnps.items()}
+    resistor_card = model_card(log, "resistor", RESISTOR_FIELDS)
+
+    def segments(names):
+        return tuple(Segment(value(log, f"rbody_{name}"), value(log, f"rhead_{name}"),
+                             resistor_card["tc1"], resistor_card["tc2"]) for name in names)
+
+    r1, r2, r3 = segments(front.r1), segments(front.r2), segments(front.r3)
+
+    network = Network(*(value(log, f"cap_{group}") / (2 * math.pi * CAP_FREQUENCY_HZ)
+                        for group in ("dvbe", "vbe", "trim", "summing", "integrator")))
+    if network.dvbe <= 0 or network.vbe <= 0 or network.integrator <= 0:
+        raise BlockError("a sampling group or C_INT has no capacitance")
+
+    sensors, sources = {}, {}
+    for supply in SUPPLIES:
+        emitter = {role: sum(value(log, f"{supply}_ie_{name}") for name in names)
+                   for role, names in front.pnps.items()}
+        if emitter["q1"] < MIN_UNIT_CURRENT_A:
+            raise BlockError(f"unit current {emitter['q1']:.3g} A at {supply} supply: the bias loop did not start")
+        vb = value(log, f"{supply}_vb")
+        offset = value(log, f"{supply}_va") - vb
+        bleed = vb / chain(r3, 30.0)
+        ratio = (emitter["q2"] + bleed) / emitter["q1"]
+
+        loop = BiasLoop(units["q1"], units["q2"], r1, r2, r3, ratio, offset)
+        core = Core(loop, units["ql"], units["qr"], emitter["ql"] / emitter["q1"], emitter["qr"] / emitter["q1"])
+        gain = value(log, f"{supply}_ota_gain")
+        if gain <= 1:
+            raise BlockError(f"OTA gain {gain} at {supply} supply")
+        integrator = Integrator(gain, value(log, f"{supply}_ota_offset"))
+        modulator = Modulator(network, integrator)
+        sensors[supply] = Sensor(core, modulator)
+
+        if supply == "run":
+            sources = {
+                "vbe_30_mv": 1e3 * value(log, "run_vel"),
+                "dvbe_30_mv": 1e3 * (value(log, "run_ver") - value(log, "run_vel")),
+                "unit_current_ua": 1e6 * emitter["q1"],
+                "bias_ratio_ppm": 1e6 * (ratio / 5 - 1),
+                "core_ratio_ppm": 1e6 * (emitter["qr"] / (5 * emitter["ql"]) - 1),
+                "mirror_ratio_ppm": 1e6 * (emitter["ql"] / emitter["q1"] - 1),
+                "opamp_offset_mv": 1e3 * offset,
+                "cap_ratio": network.alpha,
+                "trim_ratio": network.trim_weight,
+                "ota_gain_db": 20 * math.log10(gain),
+                "ota_offset_mv": 1e3 * integrator.offset,
+                "cds_residual_uv": 1e6 * integrator.residue(),
+                "state_gain_ppm": 1e6 * modulator.state_gain,
+            }
+    return Sample(sensors, sources)
