@@ -16,7 +16,7 @@ CELLS := st_startup st_bias_amp st_frontend st_sc_network \
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all netlist layout layout-plot test check signoff convert tolerance crossings \
-        loop-break cds-offset comparator clean
+        loop-break cds-offset comparator clean model-fit
 
 all: netlist
 
@@ -124,3 +124,13 @@ crossings: netlist layout
 
 clean:
 	rm -rf build
+
+# ---------------------------------------------------------------------------
+# Error model
+# ---------------------------------------------------------------------------
+
+# model/readout_constants.py and doc/records/model_fit.txt are generated
+# here and committed; the readout is then held for every corner and sample
+model-fit: netlist layout
+	signoff sim $(CONFIG) model --corner tt --samples 0 --out build/model-fit
+	$(PYTHON) -m model.fit build/model-fit

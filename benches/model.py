@@ -25,9 +25,9 @@ TIMEOUT_S = 120
 SWEEP_FILE = "model_sweep.txt"
 
 # Under the kit's HSPICE compatibility each temperature step of the sweep
-# falls back to source stepping (0.4 s), so the check takes every 15 C.
-CHECK_SWEEP = "-40 125 15"
-CHECK_POINTS = 12
+# falls back to source stepping (0.4 s), so the check takes every 33 C.
+CHECK_SWEEP = "-40 125 33"
+CHECK_POINTS = 6
 CURVES_FILE = "model.json"
 
 

@@ -65,3 +65,26 @@ def ideal_curve(sensor):
         vbe, dvbe = sensor.core.voltages(temp)
         points.append((temp, sensor.modulator.ideal_mu(vbe, dvbe)))
     return points
+
+
+def ideal_reading(sensor, readout, temp_c, trim):
+    vbe, dvbe = sensor.core.voltages(temp_c)
+    effective = vbe - trim / 256 * sensor.modulator.network.trim_weight * dvbe
+    return readout.temperature_c(sensor.modulator.ideal_mu(effective, dvbe))
+
+
+def ideal_trim(sensor, readout):
+    """Real-valued trim that puts the unquantized reading at 30 C on 30 C."""
+    low, high = 2.0 * TRIM_LOW, 2.0 * TRIM_HIGH
+    for _ in range(60):
+        middle = (low + high) / 2
+        if ideal_reading(sensor, readout, TRIM_TEMP_C, middle) < TRIM_TEMP_C:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def ideal_error_curve(sensor, readout, trim):
+    """(T, reading - T) without quantization or noise."""
+    return [(temp, ideal_reading(sensor, readout, temp, trim) - temp) for temp in TEMPERATURES_C]
