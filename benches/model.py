@@ -72,25 +72,28 @@ def operating_point(tag, vdd, front):
 # the summing nodes, which sources hold at 0.65 V, with one set of switches
 # closed. The trim units sit on VEL (P half) and VER (N half) under T_L.
 CAP_STATES = [
-    ("dvbe",       ["Vdl"],                      "in",  "i(Vsp)) + mag(i(Vsn)"),
-    ("vbe_p",      ["Vbl"],                      "in",  "i(Vsp)"),
-    ("vbe_n",      ["Vbs"],                      "in",  "i(Vsn)"),
-    ("trim",       ["Vtl"],                      "in",  "i(Vsp)) + mag(i(Vsn)"),
-    ("integrator", ["Vint"],                     "out", "i(Vsp)) + mag(i(Vsn)"),
-    ("all",        ["Vdl", "Vbl", "Vtl", "Vint"], "sum", "i(Vsp)) + mag(i(Vsn)"),
+    ("dvbe",       ["Vdl"],                       "in",  ["Vsp", "Vsn"]),
+    ("vbe_p",      ["Vbl"],                       "in",  ["Vsp"]),
+    ("vbe_n",      ["Vbs"],                       "in",  ["Vsn"]),
+    ("trim",       ["Vtl"],                       "in",  ["Vsp", "Vsn"]),
+    ("integrator", ["Vint"],                      "out", ["Vsp", "Vsn"]),
+    ("all",        ["Vdl", "Vbl", "Vtl", "Vint"], "sum", ["Vsp", "Vsn"]),
 ]
 DRIVES = {"in": ("Vnl", "Vnr"), "out": ("Vop", "Von"), "sum": ("Vsp", "Vsn")}
 ALL_DRIVEN = ("Vnl", "Vnr", "Vop", "Von", "Vsp", "Vsn")
 
 
 def capacitances():
+    if tuple(name for name, *_ in CAP_STATES) != blocks.CAP_CURRENTS:
+        raise BenchError("the deck's capacitance states differ from those the model reads")
     lines = []
-    for name, switches, drive, current in CAP_STATES:
+    for name, switches, drive, sensed in CAP_STATES:
         for source in ALL_DRIVEN:
             lines.append(f"alter @{source}[acmag] = {1 if source in DRIVES[drive] else 0}")
         lines += [f"alter {switch} dc = 1.8" for switch in switches]
+        current = " + ".join(f"mag(i({source}))" for source in sensed)
         lines += [f"ac lin 1 {blocks.CAP_FREQUENCY_HZ:g} {blocks.CAP_FREQUENCY_HZ:g}",
-                  f"let current = mag({current})", f'echo "current_{name} = $&current"']
+                  f"let current = {current}", f'echo "current_{name} = $&current"']
         lines += [f"alter {switch} dc = 0" for switch in switches]
     return lines
 
@@ -196,19 +199,6 @@ def run_ngspice(folder, text):
     return log
 
 
-def with_capacitances(log):
-    """Turn the measured currents into the capacitance lines that blocks reads."""
-    current = {name: blocks.value(log, f"current_{name}") for name, *_ in CAP_STATES}
-    lines = {
-        "cap_dvbe": current["dvbe"],
-        "cap_vbe": current["vbe_p"] + current["vbe_n"],
-        "cap_trim": current["trim"],
-        "cap_integrator": current["integrator"],
-        "cap_summing": current["all"] - current["integrator"],
-    }
-    return log + "".join(f"\n{name} = {number!r}" for name, number in lines.items()) + "\n"
-
-
 def sweep(folder):
     try:
         temps, (vel, dvbe, offset) = read(folder / SWEEP_FILE, 3)
@@ -244,7 +234,7 @@ def main():
     front = blocks.frontend(Path(netlist).read_text())
     log = run_ngspice(folder, deck(front, vdd, header, netlist))
 
-    sample = blocks.sample(with_capacitances(log), front)
+    sample = blocks.sample(blocks.with_capacitances(log), front)
     temps, vel, dvbe, _ = sweep(folder)
     readout = fitted()
     rng = numpy.random.default_rng(seed)

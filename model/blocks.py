@@ -110,6 +110,8 @@ def frontend(text):
 # Deck log
 # ---------------------------------------------------------------------------
 
+CAP_CURRENTS = ("dvbe", "vbe_p", "vbe_n", "trim", "integrator", "all")
+
 def value(log, name):
     match = re.search(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", log, re.MULTILINE | re.IGNORECASE)
     if not match:
@@ -121,6 +123,23 @@ def value(log, name):
     if not math.isfinite(number):
         raise BlockError(f"{name} is not finite: {number}")
     return number
+
+
+def with_capacitances(log):
+    """Add the capacitances that the measured 100 kHz currents give.
+
+    The P and N halves of the V_BE group are read in separate states,
+    and the summing total includes C_INT, which is taken off.
+    """
+    current = {name: value(log, f"current_{name}") for name in CAP_CURRENTS}
+    lines = {
+        "cap_dvbe": current["dvbe"],
+        "cap_vbe": current["vbe_p"] + current["vbe_n"],
+        "cap_trim": current["trim"],
+        "cap_integrator": current["integrator"],
+        "cap_summing": current["all"] - current["integrator"],
+    }
+    return log + "".join(f"\n{name} = {number!r}" for name, number in lines.items()) + "\n"
 
 
 def model_card(log, instance, fields):

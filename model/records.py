@@ -1,0 +1,98 @@
+# ---------------------------------------------------------------------------
+# records.py  Summaries of a set of model runs for doc/records
+# ---------------------------------------------------------------------------
+
+import statistics
+import sys
+from collections import defaultdict
+
+import numpy
+
+from model import judge, runs, sensor
+from model.readout import fitted
+
+SOURCES = ("vbe_30_mv", "dvbe_30_mv", "unit_current_ua", "bias_ratio_ppm", "core_ratio_ppm",
+           "mirror_ratio_ppm", "opamp_offset_mv", "cap_ratio", "trim_ratio", "ota_gain_db",
+           "ota_offset_mv", "cds_residual_uv", "state_gain_ppm", "vbe_check_mv", "dvbe_check_mv")
+LONG_CYCLES = sensor.TRIM_CYCLES
+
+
+def groups(found):
+    grouped = defaultdict(list)
+    for run in found:
+        grouped[(run.corner, run.vdd)].append(run)
+    return dict(sorted(grouped.items()))
+
+
+def spread(values):
+    if len(values) < 2:
+        return float("nan")
+    return statistics.stdev(values)
+
+
+def sources(folder):
+    """Worst error, trim words and the sigma of each source, by corner and supply."""
+    found = runs.load(folder)
+    low, high = judge.limits()
+    lines = []
+    failures = []
+    for (corner, vdd), members in groups(found).items():
+        samples = [run for run in members if run.seed > 0]
+        errors = [run.figures["error_c"] for run in samples]
+        words = [run.figures["trim_word"] for run in samples]
+        lines += ["", f"{corner}, {vdd:.2f} V, {len(samples)} samples"]
+        if not samples:
+            raise runs.RunError(f"{corner} {vdd} V has no mismatch samples")
+        lines.append(f"  error_c worst {sensor.worst(errors):+.3f} C, from {min(errors):+.3f} to {max(errors):+.3f} C")
+        lines.append(f"  trim words {min(words):+.0f} to {max(words):+.0f}")
+        failures += [f"  {run.label}: error_c {run.figures['error_c']:+.3f} C outside {low} to {high} C"
+                     for run in samples if not low <= run.figures["error_c"] <= high]
+        lines.append(f"  {'figure':<18}{'mean':>12}{'sigma':>12}{'least':>12}{'greatest':>12}")
+        for name in SOURCES:
+            values = [run.figures[name] for run in samples]
+            lines.append(f"  {name:<18}{statistics.fmean(values):>12.5g}{spread(values):>12.4g}"
+                         f"{min(values):>12.5g}{max(values):>12.5g}")
+    times = [run.figures["spice_cpu_s"] + run.figures["model_cpu_s"] for run in found]
+    lines += ["", f"CPU time of one run (ngspice and model, one thread each), {len(times)} runs: "
+                  f"mean {statistics.fmean(times):.1f} s, greatest {max(times):.1f} s"]
+    lines += ["", "Failures:"] + (failures or ["  none"])
+    return lines
+
+
+def long_runs(folder):
+    """The trim reading's own error, and the error after trim over 8191 cycles."""
+    readout = fitted()
+    lines = ["Trim word, the real-valued trim that the unquantized reading at 30 C asks,",
+             "the 8191-cycle trim reading less 30 C, the unquantized reading with the",
+             "word less 30 C (the trim's own error), and the worst error after trim",
+             "over -40 to 125 C at 2048 and 8191 cycles.",
+             "", f"{'run':<28}{'trim':>6}{'ideal':>8}{'reading':>10}{'trimmed':>10}{'2048':>9}{'8191':>9}"]
+    low, high = judge.limits()
+    failures = []
+    for run in runs.load(folder):
+        if run.seed == 0:
+            continue
+        sample = run.sample()
+        rng = numpy.random.default_rng(run.seed + 1000)
+        word = int(run.figures["trim_word"])
+        nominal, supplied = sample.sensors["nom"], sample.sensors["run"]
+        reading = nominal.reading(sensor.TRIM_TEMP_C, readout, sensor.TRIM_CYCLES, word, rng)
+        ideal = sensor.ideal_trim(nominal, readout)
+        curve = sensor.error_curve(supplied, readout, word, cycles=LONG_CYCLES, rng=rng)
+        long_worst = sensor.worst([error for _, error in curve])
+        trimmed = sensor.ideal_reading(nominal, readout, sensor.TRIM_TEMP_C, word) - sensor.TRIM_TEMP_C
+        lines.append(f"{run.label:<28}{word:>6d}{ideal:>8.2f}{reading - sensor.TRIM_TEMP_C:>+10.3f}"
+                     f"{trimmed:>+10.3f}{run.figures['error_c']:>+9.3f}{long_worst:>+9.3f}")
+        if not low <= long_worst <= high:
+            failures.append(f"  {run.label}: 8191-cycle error {long_worst:+.3f} C outside {low} to {high} C")
+    return lines + ["", "Failures:"] + (failures or ["  none"])
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 3 or sys.argv[1] not in ("sources", "long"):
+        sys.exit("usage: python3 -m model.records sources|long RUN_FOLDER")
+    try:
+        report = sources(sys.argv[2]) if sys.argv[1] == "sources" else long_runs(sys.argv[2])
+    except (runs.RunError, KeyError, ValueError, ArithmeticError) as error:
+        sys.exit(f"model records: {error}")
+    print("\n".join(report))
