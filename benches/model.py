@@ -17,7 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure.wrdata import WaveformError, read            # noqa: E402
-from model import blocks, sensor                          # noqa: E402
+from model import blocks, runs, sensor                    # noqa: E402
 from model.readout import fitted                          # noqa: E402
 
 NOMINAL_VDD = 1.80
@@ -28,7 +28,6 @@ SWEEP_FILE = "model_sweep.txt"
 # falls back to source stepping (0.4 s), so the check takes every 33 C.
 CHECK_SWEEP = "-40 125 33"
 CHECK_POINTS = 6
-CURVES_FILE = "model.json"
 
 
 class BenchError(RuntimeError):
@@ -261,7 +260,7 @@ def main():
         "errors": errors, "ideal_mu": sensor.ideal_curve(sample.sensors["nom"]),
         "sources": sample.sources,
     }
-    (folder / CURVES_FILE).write_text(json.dumps(curves, indent=1))
+    (folder / runs.CURVES_FILE).write_text(json.dumps(curves, indent=1))
 
 
 if __name__ == "__main__":
