@@ -170,7 +170,7 @@ model-fit: netlist layout
 # row; the planted dV_BE unit fault runs this
 model-check: netlist layout
 	signoff sim $(CONFIG) model --corner $(CORNER) --samples 0 --at vdd=$(MODEL_SUPPLIES) -j 2 --out build/model-check
-	$(PYTHON) -m model.judge build/model-check
+	$(PYTHON) -m model.check build/model-check
 
 # the accuracy row's 120 runs, with the sigma of each source the model reads
 model-sources: netlist layout

@@ -9,7 +9,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt                            # noqa: E402
 
-from model import judge, runs                              # noqa: E402
+from model import check, runs                              # noqa: E402
 
 COLOURS = {"tt": "#2060c0", "ss": "#c03020", "ff": "#20a040"}
 STYLES = {1.60: "-", 1.98: ":"}
@@ -19,7 +19,7 @@ def main(folder, png, title):
     found = [run for run in runs.load(folder) if run.seed > 0]
     if not found:
         raise runs.RunError(f"no mismatch samples under {folder}")
-    low, high = judge.limits()
+    low, high = check.limits()
 
     figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
     for run in found:

@@ -8,7 +8,7 @@ from collections import defaultdict
 
 import numpy
 
-from model import judge, runs, sensor
+from model import check, runs, sensor
 from model.readout import fitted
 
 SOURCES = ("vbe_30_mv", "dvbe_30_mv", "unit_current_ua", "bias_ratio_ppm", "core_ratio_ppm",
@@ -33,7 +33,7 @@ def spread(values):
 def sources(folder):
     """Worst error, trim words and the sigma of each source, by corner and supply."""
     found = runs.load(folder)
-    low, high = judge.limits()
+    low, high = check.limits()
     lines = []
     failures = []
     for (corner, vdd), members in groups(found).items():
@@ -67,7 +67,7 @@ def long_runs(folder):
              "word less 30 C (the trim's own error), and the worst error after trim",
              "over -40 to 125 C at 2048 and 8191 cycles.",
              "", f"{'run':<28}{'trim':>6}{'ideal':>8}{'reading':>10}{'trimmed':>10}{'2048':>9}{'8191':>9}"]
-    low, high = judge.limits()
+    low, high = check.limits()
     failures = []
     for run in runs.load(folder):
         if run.seed == 0:

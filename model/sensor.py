@@ -55,7 +55,7 @@ def error_curve(sensor, readout, trim, cycles=CYCLES, rng=None):
 def worst(errors):
     """The error of largest magnitude, with its sign."""
     if not errors:
-        raise ValueError("no errors to judge")
+        raise ValueError("no errors to compare")
     return max(errors, key=abs)
 
 def ideal_curve(sensor):

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# test_model_runs.py  Model bench deck, run folders, judge and records
+# test_model_runs.py  Model bench deck, run folders, check and records
 # ---------------------------------------------------------------------------
 
 import importlib.util
@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from model import blocks, judge, records, runs
+from model import blocks, check, records, runs
 
 BENCH = Path(__file__).resolve().parent.parent / "benches" / "model.py"
 spec = importlib.util.spec_from_file_location("model_bench", BENCH)
@@ -102,18 +102,18 @@ def test_run_without_its_curves_fails(tmp_path):
         runs.load(tmp_path)
 
 
-def test_judge_reads_the_accuracy_limits():
-    assert judge.limits() == (-2.0, 2.0)
+def test_check_reads_the_accuracy_limits():
+    assert check.limits() == (-2.0, 2.0)
     with pytest.raises(KeyError):
-        judge.limits(row="nokit_row")
+        check.limits(row="nokit_row")
 
 
 @pytest.mark.parametrize("errors, code", [((0.4, -1.9), 0), ((-2.3, 0.4), 1), ((0.4, 2.1), 1)])
-def test_judge_fails_any_run_outside(tmp_path, capsys, errors, code):
+def test_check_fails_any_run_outside(tmp_path, capsys, errors, code):
     for seed, error in enumerate(errors, start=1):
         write_run(tmp_path, f"tt_{seed}", "tt", 1.6, seed, error)
-    assert judge.main(tmp_path) == code
-    assert (judge.SAYS in capsys.readouterr().out) == bool(code)
+    assert check.main(tmp_path) == code
+    assert (check.SAYS in capsys.readouterr().out) == bool(code)
 
 
 def test_sources_sigma_and_worst_in_either_order(tmp_path):

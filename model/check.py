@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# judge.py  Holds model runs to the accuracy row of the limits
+# check.py    Model runs of one corner against the accuracy limits
 # ---------------------------------------------------------------------------
 
 import sys
@@ -40,10 +40,10 @@ def main(folder):
 
 if __name__ == "__main__":
     if len(sys.argv) != 2:
-        sys.exit("usage: python3 -m model.judge RUN_FOLDER")
+        sys.exit("usage: python3 -m model.check RUN_FOLDER")
     try:
         sys.exit(main(sys.argv[1]))
     except (runs.RunError, KeyError, OSError) as error:
         # a run that left no figure is a failed check, never the fault's catch
-        print(f"model runs could not be judged: {error}")
+        print(f"model runs could not be read: {error}")
         sys.exit(2)
