@@ -19,6 +19,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure import bitstream                  # noqa: E402
+from measure import levels                     # noqa: E402
 from measure import trim_step                  # noqa: E402
 from model import charge_balance               # noqa: E402
 
@@ -40,6 +41,34 @@ PHI2 = (5.0e-6, 4.5e-6)
 DELAYED_FALL = 20e-9
 STROBE = (9.6e-6, 0.2e-6)
 RESET_FALL = 9.9e-6
+
+
+# ---------------------------------------------------------------------------
+# Controller in the transient
+# ---------------------------------------------------------------------------
+
+# d_cosim holds its outputs low until the Verilog first drives them, and
+# Icarus sets every input to 0 before its processes wait, so the controller
+# is reset by a falling RST_N after the operating point. START is then taken
+# at the clock of cycle 0, cycle 1 is the reset cycle, and cycles 2 to 257
+# are converted.
+CONTROLLER = ROOT / "rtl" / "st_controller.sv"
+CLOCK_RISE = 9.9e-6
+CLOCK_HIGH = 5e-6
+RESET_LOW = (0.1e-6, 0.9e-6)
+START_HIGH = (2e-6, 10e-6)
+LEAD_CYCLES = 2
+COUNT_BITS = 13
+TRIM_BITS = 8
+
+# A bridge with separate low and high thresholds passes an unknown state on
+# every edge, and Icarus takes both 0 to x and x to 1 as rising edges, which
+# clocked the controller twice a cycle. One threshold at half the supply
+# avoids it.
+LOGIC_THRESHOLD = 0.5
+
+# trim word of each corner, the rest convert with 0
+TRIM_WORDS = {"ff": 100}
 
 
 # ---------------------------------------------------------------------------
@@ -169,7 +198,59 @@ def pulse(start, width, vdd, fall_extra=0.0):
     return f"PULSE(0 {vdd} {start:.4e} {EDGE:.1e} {EDGE:.1e} {width + fall_extra:.4e} {PERIOD:.4e})"
 
 
-def sensor_deck(vdd, temp, guess, tolerance, stop, trim_enable, trim_negative, saves, measures):
+def bench_controls(vdd, trim_enable, trim_negative):
+    return f"""* INT_RST, TRIM_EN and TRIM_NEG from the bench through 1 kOhm
+Vrst   rst_s   0 PWL(0 {vdd} {RESET_FALL:.4e} {vdd} {RESET_FALL + EDGE:.4e} 0)
+Vten   ten_s   0 {vdd * trim_enable}
+Vtneg  tneg_s  0 {vdd * trim_negative}
+Rrst   rst_s   INT_RST  1k
+Rten   ten_s   TRIM_EN  1k
+Rtneg  tneg_s  TRIM_NEG 1k"""
+
+
+def word_nodes(word, width):
+    """Tie nodes of a word, the most significant bit first."""
+    return " ".join("LOGIC_HIGH" if word >> bit & 1 else "0" for bit in reversed(range(width)))
+
+
+def bus(name, width):
+    return " ".join(f"{name}{bit}" for bit in reversed(range(width)))
+
+
+def controller_controls(vdd, program, word):
+    threshold = LOGIC_THRESHOLD * vdd
+    reset_fall, reset_width = RESET_LOW
+    start_rise, start_width = START_HIGH
+    # ngspice node names ignore case, so the digital side has its own prefix
+    inputs = (f"ctl_clk ctl_rst_n ctl_start {bus('ctl_cycles', COUNT_BITS)} "
+              f"{bus('ctl_trim', TRIM_BITS)} ctl_bs")
+    outputs = f"ctl_int_rst ctl_trim_en ctl_trim_neg {bus('ctl_count', COUNT_BITS)} ctl_done"
+    return f"""* st_controller through d_cosim, its clock, reset and start through 1 kOhm
+.model controller d_cosim simulation="ivlng" sim_args=["{program}"]
+.model to_logic adc_bridge in_low={threshold:.4f} in_high={threshold:.4f} rise_delay={EDGE:.1e} fall_delay={EDGE:.1e}
+.model to_level dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise={EDGE:.1e} t_fall={EDGE:.1e}
+
+Vclk   clk_s   0 PULSE(0 {vdd} {CLOCK_RISE:.4e} {EDGE:.1e} {EDGE:.1e} {CLOCK_HIGH:.4e} {PERIOD:.4e})
+Vrstn  rstn_s  0 PWL(0 {vdd} {reset_fall:.4e} {vdd} {reset_fall + EDGE:.4e} 0
++ {reset_fall + reset_width:.4e} 0 {reset_fall + reset_width + EDGE:.4e} {vdd})
+Vstart start_s 0 PWL(0 0 {start_rise:.4e} 0 {start_rise + EDGE:.4e} {vdd}
++ {start_rise + start_width:.4e} {vdd} {start_rise + start_width + EDGE:.4e} 0)
+Vhigh  LOGIC_HIGH 0 {vdd}
+Rclk   clk_s   CLK      1k
+Rrstn  rstn_s  RST_N    1k
+Rstart start_s START    1k
+
+actl_in [CLK RST_N START {word_nodes(CYCLES, COUNT_BITS)}
++ {word_nodes(word & 0xFF, TRIM_BITS)} BS] [{inputs}] to_logic
+actl [{inputs}] [{outputs}] controller
+actl_out [{outputs}]
++ [rst_s ten_s tneg_s {bus('COUNT', COUNT_BITS)} DONE] to_level
+Rrst   rst_s   INT_RST  1k
+Rten   ten_s   TRIM_EN  1k
+Rtneg  tneg_s  TRIM_NEG 1k"""
+
+
+def sensor_deck(vdd, temp, guess, tolerance, stop, controls, saves, measures):
     return f"""* conversion of st_sensor
 {includes()}
 .temp {temp}
@@ -182,17 +263,13 @@ Vphi2  phi2_s  0 {pulse(*PHI2, vdd)}
 Vphi1d phi1d_s 0 {pulse(*PHI1, vdd, DELAYED_FALL)}
 Vphi2d phi2d_s 0 {pulse(*PHI2, vdd, DELAYED_FALL)}
 Vstrb  strb_s  0 {pulse(*STROBE, vdd)}
-Vrst   rst_s   0 PWL(0 {vdd} {RESET_FALL:.4e} {vdd} {RESET_FALL + EDGE:.4e} 0)
-Vten   ten_s   0 {vdd * trim_enable}
-Vtneg  tneg_s  0 {vdd * trim_negative}
 Rphi1  phi1_s  PHI1     1k
 Rphi2  phi2_s  PHI2     1k
 Rphi1d phi1d_s PHI1D    1k
 Rphi2d phi2d_s PHI2D    1k
 Rstrb  strb_s  STROBE   1k
-Rrst   rst_s   INT_RST  1k
-Rten   ten_s   TRIM_EN  1k
-Rtneg  tneg_s  TRIM_NEG 1k
+
+{controls}
 
 * next stage on BS: a kit cell input, as the controller's register
 xload BS 0 0 VDD VDD BS_LOAD sky130_fd_sc_hd__inv_1
@@ -202,6 +279,10 @@ xload BS 0 0 VDD VDD BS_LOAD sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
+* Any XSPICE device lowers trtol from 7 to 1 for the whole circuit, which
+* tightens the time step of every analog node. xtrtol keeps the 7 of the
+* bench-driven decks.
+set xtrtol=7
 * xmu 0.4 damps trapezoidal ringing, which flipped the comparator's SR
 * latch within one large time step at ss.
 option reltol={tolerance:.1e} xmu=0.4 klu
@@ -210,7 +291,7 @@ save {saves} v(xsensor.VEL) v(xsensor.VER)
 tran 100n {stop:.4e}
 
 * The model takes VEL and VER from the transient's own operating point,
-* with INT_RST high and every phase low. The sampling capacitors draw no DC
+* where every phase is low. The sampling capacitors draw no DC
 * current, so these are the levels to which VEL and VER settle before each
 * phase ends. A separate op is not used: where it fails to converge ngspice
 * still prints its last iterate.
@@ -226,14 +307,15 @@ rusage all
 
 
 SETTLING = [(node, phase) for node in ("vel", "ver") for phase in ("phi1", "phi2")]
+LAST_CYCLE = CYCLES + LEAD_CYCLES - 1
 
 
 def settling_measures():
-    """VEL and VER where the last cycle's charge is trapped."""
+    """VEL and VER where the last converted cycle's charge is trapped."""
     lines = []
     for node, phase in SETTLING:
         start, width = PHI1 if phase == "phi1" else PHI2
-        instant = CYCLES * PERIOD + start + width
+        instant = LAST_CYCLE * PERIOD + start + width
         lines += [f"meas tran {node}_{phase} find v(xsensor.{node.upper()}) at={instant:.4e}",
                   f"let end_{node}_{phase} = {node}_{phase}",
                   f"print end_{node}_{phase}"]
@@ -246,24 +328,61 @@ def settling_errors(log, point):
             for node, phase in SETTLING}
 
 
-def sensor_transient(folder, vdd, temp, guess, tolerance):
-    stop = (CYCLES + 1) * PERIOD
-    measures = f"""meas tran supply avg i(Vdd) from={PERIOD:.4e} to={stop:.4e}
+def controller_measures(stop):
+    """Levels of the controller's count and done once the conversion is over."""
+    instant = stop - 25 * EDGE
+    lines = []
+    for name in [f"count{bit}" for bit in range(COUNT_BITS)] + ["done"]:
+        lines += [f"meas tran {name}_level find v({name.upper()}) at={instant:.6e}",
+                  f'echo "{name}_level = $&{name}_level"']
+    return "\n".join(lines)
+
+
+def read_controller(log, vdd):
+    """The controller's count, read from its bridged outputs after done."""
+    try:
+        if levels.logic_bit(read_value(log, "done_level"), vdd, "done") != 1:
+            raise BenchError("the controller did not raise done")
+        return levels.word_from_levels(
+            [read_value(log, f"count{bit}_level") for bit in reversed(range(COUNT_BITS))],
+            vdd, COUNT_BITS)
+    except levels.LevelError as error:
+        raise BenchError(f"controller output: {error}") from None
+
+
+def compile_controller(folder):
+    program = folder / "st_controller"
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(program), str(CONTROLLER)],
+                            capture_output=True, text=True)
+    if result.returncode != 0 or not program.is_file():
+        raise BenchError(f"iverilog failed on {CONTROLLER.name}: {result.stderr.strip()}")
+    return program
+
+
+def sensor_transient(folder, vdd, temp, guess, tolerance, word):
+    stop = (CYCLES + LEAD_CYCLES) * PERIOD
+    program = compile_controller(folder)
+    measures = f"""meas tran supply avg i(Vdd) from={LEAD_CYCLES * PERIOD:.4e} to={stop:.4e}
 let supply_ua = -supply * 1e6
 echo "transient_supply_ua = $&supply_ua"
 {settling_measures()}
+{controller_measures(stop)}
 wrdata {folder / 'bs.txt'} v(BS)"""
+    saves = " ".join(["v(BS) i(Vdd) v(DONE)"] + [f"v(COUNT{bit})" for bit in range(COUNT_BITS)])
     deck = folder / "sensor.sp"
-    deck.write_text(sensor_deck(vdd, temp, guess, tolerance, stop, 0, 0,
-                                "v(BS) i(Vdd)", measures))
+    deck.write_text(sensor_deck(vdd, temp, guess, tolerance, stop,
+                                controller_controls(vdd, program, word), saves, measures))
     log = run_ngspice(deck, folder / "sensor.log", timeout=1800 * max(1, round(RELTOL / tolerance)))
     point = read_point(log)
     supply = read_value(log, "transient_supply_ua")
     settling = settling_errors(log, point)
+    controller_count = read_controller(log, vdd)
     cpu = re.search(r"Total analysis time \(seconds\) = ([0-9.]+)", log)
     times, values = bitstream.read_wrdata(folder / "bs.txt")
-    bits = bitstream.sample_bits(times, values, CYCLES, PERIOD, SAMPLE_OFFSET, vdd)
-    return bits, point, supply, settling, float(cpu.group(1)) if cpu else float("nan")
+    bits = bitstream.sample_bits(times, values, CYCLES, PERIOD,
+                                 (LEAD_CYCLES - 1) * PERIOD + SAMPLE_OFFSET, vdd)
+    return (controller_count, bits, point, supply, settling,
+            float(cpu.group(1)) if cpu else float("nan"))
 
 
 # ---------------------------------------------------------------------------
@@ -290,7 +409,8 @@ let bit_level = bit / {vdd}
 echo "trim_step = $&step"
 echo \"trim_bit = $&bit_level\""""
     deck = folder / f"trim_{name}.sp"
-    deck.write_text(sensor_deck(vdd, temp, guess, tolerance, 3 * PERIOD, trim_enable, trim_negative,
+    deck.write_text(sensor_deck(vdd, temp, guess, tolerance, 3 * PERIOD,
+                                bench_controls(vdd, trim_enable, trim_negative),
                                 "v(BS) v(xsensor.xmod.INTP) v(xsensor.xmod.INTN)", measures))
     log = run_ngspice(deck, folder / f"trim_{name}.log", timeout=600)
     if read_value(log, "trim_bit") < 0.8:
@@ -311,27 +431,48 @@ def trim_check(folder, vdd, temp, guess, tolerance, point):
     print(f"trim_minus_ratio = {ratio_minus:.3f}")
 
 
+def check_bitstream(count, bits):
+    """The controller's count must equal the ones that BS shows."""
+    if len(bits) != CYCLES:
+        raise BenchError(f"{len(bits)} bits sampled from BS, not {CYCLES}")
+    if sum(bits) != count:
+        raise BenchError(f"the controller counted {count} ones, BS shows {sum(bits)}")
+
+
+def trim_word(corner):
+    word = TRIM_WORDS.get(corner, 0)
+    if not -128 <= word <= 127:
+        raise BenchError(f"trim word {word} does not fit {TRIM_BITS} bits")
+    return word
+
+
 def main():
     folder = Path(environment("SIGNOFF_DIR"))
     vdd = float(environment("SIGNOFF_VDD"))
     temp = float(environment("SIGNOFF_TEMP"))
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
+    word = trim_word(corner)
 
     tolerance = reltol()
-    print(f"conversion at {os.environ.get('SIGNOFF_CORNER', '?')}, {temp:g} C, {vdd:g} V, "
+    print(f"conversion at {corner}, {temp:g} C, {vdd:g} V, trim word {word}, "
           f"reltol {tolerance:.0e}", file=sys.stderr, flush=True)
 
     guess = frontend_point(folder, vdd, temp)
-    print("front-end nodesets found; 257-cycle transient started", file=sys.stderr, flush=True)
-    bits, point, supply, settling, cpu = sensor_transient(folder, vdd, temp, guess, tolerance)
+    print("front-end nodesets found; 258-cycle transient started", file=sys.stderr, flush=True)
+    count, bits, point, supply, settling, cpu = sensor_transient(folder, vdd, temp, guess,
+                                                                 tolerance, word)
+    check_bitstream(count, bits)
 
     vbe = point["vel"]
     dvbe = point["ver"] - point["vel"]
-    model = charge_balance.convert(vbe, dvbe, CYCLES)
+    model = charge_balance.convert(vbe, dvbe, CYCLES, trim=word)
+    untrimmed = charge_balance.convert(vbe, dvbe, CYCLES)
     print(f"vbe_mv = {vbe * 1e3:.3f}")
     print(f"dvbe_mv = {dvbe * 1e3:.4f}")
+    print(f"trim_word = {word}")
     print(f"model_count = {model.ones}")
+    print(f"model_count_untrimmed = {untrimmed.ones}")
 
-    count = sum(bits)
     print(f"count = {count}")
     print(f"count_error = {count - model.ones}")
     print(f"reading_c = {charge_balance.temperature_c(count / CYCLES):.2f}")

@@ -136,8 +136,8 @@ def test_garbled_tolerance_fails(monkeypatch, text):
 def test_trapped_levels_are_read_where_the_last_phases_end():
     lines = conversion.settling_measures().splitlines()
     instants = {line.split()[2]: line.split("at=")[1] for line in lines if line.startswith("meas")}
-    assert float(instants["vel_phi1"]) == pytest.approx(2564.5e-6)
-    assert float(instants["vel_phi2"]) == pytest.approx(2569.5e-6)
+    assert float(instants["vel_phi1"]) == pytest.approx(2574.5e-6)
+    assert float(instants["vel_phi2"]) == pytest.approx(2579.5e-6)
     assert instants["ver_phi1"] == instants["vel_phi1"]
     assert instants["ver_phi2"] == instants["vel_phi2"]
 
@@ -146,13 +146,98 @@ def test_operating_point_is_the_transients_first_point(monkeypatch, tmp_path):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         monkeypatch.setenv(name, str(tmp_path / name))
     guess = dict(vel=0.62, ver=0.66, pgate=1.0, va=0.7, vb=0.7)
-    deck = conversion.sensor_deck(1.8, 27, guess, 1e-4, 2e-5, 0, 0, "v(BS)", "")
+    deck = conversion.sensor_deck(1.8, 27, guess, 1e-4, 2e-5, conversion.bench_controls(1.8, 0, 0),
+                                  "v(BS)", "")
     lines = [line.strip() for line in deck.splitlines()]
     assert "op" not in lines
     assert lines.index("tran 100n 2.0000e-05") < lines.index("let op_vel = v(xsensor.VEL)[0]")
     assert lines.index("let op_ver = v(xsensor.VER)[0]") < lines.index("print op_vel op_ver")
     assert "save v(BS) v(xsensor.VEL) v(xsensor.VER)" in lines
     assert "option reltol=1.0e-04 xmu=0.4 klu" in lines
+
+
+# ---------------------------------------------------------------------------
+# Controller in the transient
+# ---------------------------------------------------------------------------
+
+def controller_log(count, done=1.8, vdd=1.8):
+    lines = [f"count{bit}_level = {vdd * (count >> bit & 1):.6e}" for bit in range(13)]
+    return "\n".join(lines + [f"done_level = {done:.6e}"]) + "\n"
+
+
+def test_controller_count_is_read_from_its_levels():
+    assert conversion.read_controller(controller_log(177), 1.8) == 177
+    assert conversion.read_controller(controller_log(4097), 1.8) == 4097
+
+
+def test_controller_without_done_fails():
+    with pytest.raises(conversion.BenchError, match="done"):
+        conversion.read_controller(controller_log(177, done=0.0), 1.8)
+    with pytest.raises(conversion.BenchError):
+        conversion.read_controller(controller_log(177).replace("done_level", "done"), 1.8)
+
+
+def test_controller_with_a_missing_or_unsettled_bit_fails():
+    log = controller_log(177)
+    with pytest.raises(conversion.BenchError):
+        conversion.read_controller(log.replace("count7_level", "count7"), 1.8)
+    with pytest.raises(conversion.BenchError):
+        conversion.read_controller(log.replace("count0_level = 1.800000e+00",
+                                               "count0_level = 9.000000e-01"), 1.8)
+
+
+def test_words_are_tied_most_significant_bit_first():
+    assert conversion.word_nodes(256, 13).split() == ["0"] * 4 + ["LOGIC_HIGH"] + ["0"] * 8
+    assert conversion.word_nodes(-100 & 0xFF, 8) == \
+        "LOGIC_HIGH 0 0 LOGIC_HIGH LOGIC_HIGH LOGIC_HIGH 0 0"
+    assert conversion.bus("count", 3) == "count2 count1 count0"
+
+
+def test_controller_deck_programs_256_cycles_and_the_word(tmp_path):
+    deck = conversion.controller_controls(1.8, tmp_path / "st_controller", 100)
+    joined = deck.replace("\n+", "")
+    assert conversion.word_nodes(256, 13) + " " + conversion.word_nodes(100, 8) + " BS]" in joined
+    assert 'sim_args=["' + str(tmp_path / "st_controller") + '"]' in deck
+    assert "in_low=0.9000 in_high=0.9000" in deck
+    assert "Rrst   rst_s   INT_RST  1k" in deck
+
+
+def test_digital_nodes_never_share_a_name_with_analog_ones(tmp_path):
+    # ngspice folds case, so int_rst and INT_RST would be one node
+    deck = conversion.controller_controls(1.8, tmp_path / "st_controller", 100).replace("\n+", "")
+    bridges = [line for line in deck.splitlines() if line.startswith(("actl_in", "actl_out"))]
+    analog, digital = set(), set()
+    for line in bridges:
+        first, second = [group.split("]")[0].split() for group in line.split("[")[1:3]]
+        inputs, outputs = (first, second) if line.startswith("actl_in") else (second, first)
+        analog |= {node.lower() for node in inputs}
+        digital |= {node.lower() for node in outputs}
+    assert len(digital) == 25 + 17
+    assert not analog & digital
+
+
+def test_clock_rises_between_strobe_and_phi1():
+    assert sum(conversion.STROBE) < conversion.CLOCK_RISE < conversion.PERIOD
+    assert sum(conversion.RESET_LOW) < conversion.START_HIGH[0]
+    assert conversion.START_HIGH[0] < conversion.CLOCK_RISE < sum(conversion.START_HIGH)
+    assert sum(conversion.START_HIGH) < conversion.CLOCK_RISE + conversion.PERIOD
+
+
+def test_bitstream_must_match_the_controller():
+    bits = [0, 1] * 128
+    conversion.check_bitstream(128, bits)
+    with pytest.raises(conversion.BenchError):
+        conversion.check_bitstream(129, bits)
+    with pytest.raises(conversion.BenchError):
+        conversion.check_bitstream(127, bits)
+    with pytest.raises(conversion.BenchError):
+        conversion.check_bitstream(128, bits[:-1])
+
+
+def test_trim_word_belongs_to_its_corner():
+    assert conversion.trim_word("ff") == 100
+    assert conversion.trim_word("tt") == 0
+    assert conversion.trim_word("ss_low_rc") == 0
 
 
 # ---------------------------------------------------------------------------
