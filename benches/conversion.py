@@ -2,8 +2,9 @@
 # ---------------------------------------------------------------------------
 # conversion.py  256-cycle conversion against the charge-balance model
 # ---------------------------------------------------------------------------
-"""Command bench: the 256-cycle transient of st_sensor against the model,
-which takes VEL and VER from the transient's own operating point.
+"""Command bench: the 256-cycle transient of st_sensor, sequenced and
+counted by st_controller through d_cosim, against the model, which takes
+VEL and VER from the transient's own operating point.
 
 Runs from the project root under signoff, which sets SIGNOFF_HEADER,
 SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD and SIGNOFF_TEMP.
