@@ -1,0 +1,426 @@
+.. ---------------------------------------------------------------------------
+.. datasheet.rst  spread-tamer temperature sensor datasheet
+.. ---------------------------------------------------------------------------
+
+=======================
+spread-tamer datasheet
+=======================
+
+1. Description
+==============
+
+spread-tamer is a die-temperature sensor IP for power-management chips on
+SKY130. Substrate PNPs (pnp_05v5_W3p40L3p40) give a CTAT voltage V_BE and a
+PTAT voltage ΔV_BE, and a first-order incremental switched-capacitor ΔΣ
+modulator balances 16·ΔV_BE against V_BE. The emitter bias is
+β-compensated PTAT, so the collector currents of the core pair stay PTAT
+whatever the current gain of the substrate PNPs is, and a single PTAT trim at
+30 °C is enough. A synthesisable controller resets the integrator, counts the
+bitstream over a programmed number of cycles and applies the trim word by
+bitstream trimming.
+
+The main figures are listed in the following table. Each names the run that
+made it and whether it comes from the model, the schematic or the extracted
+front-end.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 26 40
+
+   * - Parameter
+     - Value
+     - Source
+   * - Temperature range
+     - −40 to 125 °C
+     -
+   * - Supply
+     - 1.60 to 1.98 V
+     -
+   * - Error after the 30 °C trim, 2048 cycles
+     - −0.72 to +0.60 °C
+     - model, 20 samples at tt, ss and ff and at 1.60 and 1.98 V
+       (``make model-sources``)
+   * - Conversion time
+     - 10 µs a cycle, 20.49 ms for 2048 cycles and the reset cycle
+     -
+   * - Resolution, 2048 cycles
+     - RESOLUTION_SUMMARY
+     - estimate from .noise and kT/C (``make resolution``)
+   * - Supply current while converting
+     - 14.1 µA at tt, 1.80 V, 27 °C
+     - whole sensor on transistors, extracted front-end (conversion bench)
+   * - Bias start-up
+     - at most 110.5 µs
+     - startup bench, ss, −40 °C, 1.60 V, extracted front-end
+   * - Front-end area
+     - 206.96 × 116.00 µm
+     - drawn layout
+
+The blocks are shown below. The analog blocks are transistor-level cells of
+the kit, and the controller is the only logic.
+
+.. code-block:: text
+
+    st_sensor
+    +----------------------------------------------------------------------+
+    |  st_bias                              st_modulator                   |
+    |  st_startup --> PGATE <-- st_bias_amp                                |
+    |                   |        ^     ^                                   |
+    |                   v        VA    VB                                  |
+    |  st_frontend: 12 PMOS units, Q1 Q2 QL QR,                            |
+    |               R1 R2 R3 ----- VEL, VER --> st_sc_network --> st_ota   |
+    |                                           (C_S units,     (st_cmfb)  |
+    |                                            C_INT, CDS)       |       |
+    |                                                 ^            v       |
+    |                       PHI1 PHI2 STROBE --> st_steering  st_comparator|
+    |                                                 ^            |       |
+    +-------------------------------------------------|------------|-------+
+                            INT_RST, TRIM_EN, TRIM_NEG|            | BS
+                                                      |            v
+                                              st_controller (SystemVerilog)
+                                              start, cycles, trim -> count, done
+
+2. Ports
+========
+
+2.1 Sensor
+----------
+
+The ports of st_sensor are listed in the following table. Every input comes
+from a driver with a real source impedance and edge, as the benches drive
+them through 1 kΩ with 2 ns edges.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 64
+
+   * - Port
+     - Direction
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.60 to 1.98 V. VSS is the substrate and the PNP collectors.
+   * - PHI1, PHI2
+     - in
+     - Non-overlapping sample and integrate phases at 100 kHz
+   * - PHI1D, PHI2D
+     - in
+     - Phases for bottom-plate sampling, falling 20 ns after PHI1 and PHI2
+   * - STROBE
+     - in
+     - Comparator clock in the gap after PHI2
+   * - INT_RST
+     - in
+     - Integrator reset for one cycle. It also clears the comparator, so
+       the first converted cycle has bs = 0.
+   * - TRIM_EN, TRIM_NEG
+     - in
+     - The trim unit adds +C_S·ΔV_BE (TRIM_NEG low) or −C_S·ΔV_BE (TRIM_NEG
+       high) in the present bs = 1 cycle
+   * - BS
+     - out
+     - Bitstream, valid from STROBE until the next STROBE
+
+2.2 Controller
+--------------
+
+The ports of st_controller are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 14 58
+
+   * - Port
+     - Direction
+     - Width
+     - Function
+   * - clk
+     - in
+     - 1
+     - 100 kHz, rising edge 9.9 µs into each cycle, between STROBE and PHI1
+   * - rst_n
+     - in
+     - 1
+     - Asynchronous reset, active low
+   * - start
+     - in
+     - 1
+     - Starts a conversion when idle. It is ignored during a conversion.
+   * - cycles
+     - in
+     - 13
+     - Converted cycles, 0 to 8191, latched at start
+   * - trim
+     - in
+     - 8, signed
+     - Trim word, −128 to +127, latched at start
+   * - bs
+     - in
+     - 1
+     - Bitstream, taken at each edge as the bit of the coming cycle
+   * - int_rst
+     - out
+     - 1
+     - Integrator reset, high while idle and in the reset cycle
+   * - trim_en
+     - out
+     - 1
+     - Trim carry, high for the bs = 1 cycle that it acts in
+   * - trim_neg
+     - out
+     - 1
+     - Sign of the trim word
+   * - count
+     - out
+     - 13
+     - Ones counted, valid while done is high
+   * - done
+     - out
+     - 1
+     - Conversion finished, held until the next start
+
+3. Timing
+=========
+
+A cycle lasts 10 µs. The phases within a cycle are listed in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 26 54
+
+   * - Signal
+     - High
+     - Use
+   * - PHI1
+     - 0 to 4.5 µs
+     - OTA in unity gain, bottom plates on their PHI1 source
+   * - PHI1D
+     - 0 to 4.52 µs
+     - Bottom-plate switches of PHI1
+   * - PHI2
+     - 5.0 to 9.5 µs
+     - C_INT across the OTA
+   * - PHI2D
+     - 5.0 to 9.52 µs
+     - Bottom-plate switches of PHI2
+   * - STROBE
+     - 9.6 to 9.8 µs
+     - Comparator decision on the held C_INT plates
+   * - clk
+     - rising at 9.9 µs
+     - Controller takes BS and sets INT_RST and the trim inputs
+
+A conversion of N cycles starts with a start pulse seen at a clock edge. The
+cycle that follows is the reset cycle, with INT_RST high, and the N converted
+cycles follow it. At the edge ahead of each converted cycle the controller
+takes BS, which the comparator decided at the previous STROBE and which
+steers that cycle, adds it to the count and, when it is 1, adds |trim| to an
+8-bit accumulator whose carry raises TRIM_EN for that same cycle. The edge
+after the last converted cycle raises done and INT_RST. The controller's
+outputs must settle within the 100 ns between the edge and PHI1, and the
+stock flow closes this with 97 ns of setup slack (section 11).
+
+4. Transfer function
+====================
+
+After N cycles from the reset the count of ones N1 gives
+
+.. math::
+
+   \mu = \frac{N_1}{N} \approx \frac{\alpha \Delta V_{BE}}
+         {\alpha \Delta V_{BE} + V_{BE} - \frac{w}{256}\Delta V_{BE}},
+   \qquad \alpha = 16
+
+where w is the trim word. The reading is
+
+.. math::
+
+   T = A\,\mu + B + C\,(\mu - \mu_{30})^2
+
+with the constants of the following table. They were fitted once by
+``make model-fit`` on the model at tt, 1.80 V and without mismatch, and are
+held since. The curvature term is zero at the trim temperature, so the trim
+alone sets the reading there. The fit leaves at most 0.06 °C from −40 to
+125 °C at that point.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Constant
+     - Value
+     - Unit
+   * - A
+     - 608.733
+     - °C
+   * - B
+     - −288.744
+     - °C
+   * - C
+     - −12.076
+     - °C
+   * - μ_30
+     - 0.523644
+     -
+
+One count is 2.4 °C at N = 256, 0.30 °C at N = 2048 and 0.074 °C at
+N = 8191.
+
+5. Trim procedure
+=================
+
+The trim is found once per die at 30 °C and 1.80 V, and the same word is
+used at every supply from 1.60 to 1.98 V.
+
+1. Hold the die at 30 °C and the supply at 1.80 V.
+2. Convert 8191 cycles and read T with the constants of section 4.
+3. Choose the signed word that puts the 8191-cycle reading closest to
+   30 °C. The reading rises with the word by about 0.04 °C a step, so a
+   bisection over −128 to +127 finds it in eight conversions.
+4. Store the word and apply it on the trim pins at every conversion.
+
+A word of w moves the effective V_BE by −(w/256)·ΔV_BE, an exact PTAT shift
+of ±21 mV at the ends of its range. The 20 samples of the model needed words
+from −14 to +28 (``make model-sources``). The trim's own error, the
+unquantized reading with the chosen word less 30 °C, stays within 0.024 °C
+(``make model-long``).
+
+6. Accuracy
+===========
+
+The error after trim comes from the error model, whose parameters each
+sample takes from one deck of block simulations at its corner: st_bias with
+the extracted front-end, the sampling network and the OTA with its
+common-mode feedback. The model solves the bias loop with each PNP's I_S,
+temperature law and β, the resistor laws, the current ratios and the bias
+op-amp offset, and converts through the bit-true loop with the capacitor
+ratio, the OTA's finite gain, the offset left after CDS and kT/C noise. Its
+V_BE stays within 0.14 mV and its ΔV_BE within 0.04 mV of the transistors
+from −40 to 125 °C over the 120 runs.
+
+The worst error over −40 to 125 °C after the 30 °C trim, from 2048-cycle
+conversions of 20 mismatch samples, is listed in the following table
+(``make model-sources``, model).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 26 26 28
+
+   * - Corner
+     - 1.60 V
+     - 1.98 V
+     - Trim words
+   * - tt
+     - −0.658 to +0.596 °C
+     - −0.658 to +0.596 °C
+     - −11 to +22
+   * - ss
+     - −0.715 to +0.301 °C
+     - −0.715 to +0.301 °C
+     - −7 to +28
+   * - ff
+     - −0.608 to +0.596 °C
+     - −0.608 to +0.596 °C
+     - −14 to +16
+
+The limit is ±2.0 °C and the stretch bound ±1.0 °C. The error curves of all
+120 runs are shown below.
+
+.. image:: model_error.png
+   :width: 90%
+
+The largest sources are the I_S and xti mismatch of QL against QR, then the
+core current ratio. Over 8191 cycles the worst errors are −0.558 °C (tt),
+−0.683 °C (ss) and +0.646 °C (ff), so mismatch rather than quantization sets
+most of the error (``make model-long``).
+
+The model leaves out settling, charge injection and leakage, and its
+per-cycle integrator gain is the finite-gain part alone (about −470 ppm at
+tt). The whole per-cycle gain measured on transistors, INT switch charge
+included, is +370 ppm at tt, −235 ppm at ss and −367 ppm at ff
+(integrator_cycles bench), and 1000 ppm moves the 2048-cycle reading by at
+most 0.12 °C. On transistors the 256-cycle count meets the model's count
+from the same reset at every corner (section 11).
+
+7. Resolution
+=============
+
+RESOLUTION_TEXT
+
+8. Supply current
+=================
+
+The mean supply current while converting, from the conversion bench's
+257-cycle transient of the whole sensor with the extracted front-end, is
+listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Corner
+     - Current
+     - Limit
+   * - tt, 1.80 V, 27 °C
+     - SUPPLY_TT µA
+     - 24 µA
+   * - ss, 1.60 V, −40 °C
+     - SUPPLY_SS µA
+     -
+   * - ff, 1.98 V, 125 °C
+     - SUPPLY_FF µA
+     -
+
+The current follows the PTAT unit current, which is 0.5 µA at tt. The
+limit holds at tt, 1.80 V and 27 °C, and the other corners are given for
+reference.
+
+9. Start-up
+===========
+
+st_startup pulls PGATE down until a copy of the unit current exceeds about
+0.18 µA and pulls again whenever it falls below. The bias loop's settling
+time, from the startup bench with the extracted front-end, is listed in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Corner
+     - From a 10 µs supply ramp
+     - From a forced 50 nA
+   * - tt, 1.80 V, 27 °C
+     - 49.7 µs
+     - 55.2 µs
+   * - ss, 1.60 V, −40 °C
+     - 58.6 µs
+     - 110.5 µs
+   * - ff, 1.98 V, 125 °C
+     - 16.0 µs
+     - 24.5 µs
+
+A conversion should start once the bias has settled, 200 µs after the
+supply is up.
+
+10. Front-end layout
+====================
+
+st_frontend is drawn by a Magic script with the kit's generated devices and
+the kit's PNP cell, on 206.96 × 116.00 µm. The twelve PMOS units lie in rows
+where each 1:5 group shares its single partner's centroid, the PNPs form a
+6 × 6 array whose 4 × 4 core gives Q1, Q2, QL and QR one unit in every row
+and column, and R1, R2 and R3 are segments between dummies.
+
+.. image:: st_frontend_layout.png
+   :width: 90%
+
+It passes the kit's DRC in KLayout and Magic's full rules and LVS with 81
+devices and 7 ports, and every bench of the sensor simulates its extracted
+netlist.
+
+11. Sign-off status
+===================
+
+SIGNOFF_TEXT
