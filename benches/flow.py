@@ -5,13 +5,13 @@
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from benches.tool import ToolError, run        # noqa: E402
 from measure import flow_report                # noqa: E402
 
 FLOW_WORK = ROOT / "build" / "flow"
@@ -34,21 +34,6 @@ def environment(name):
     return value
 
 
-def run(command, log_path, timeout, extra_env=None):
-    env = dict(os.environ, **(extra_env or {}))
-    try:
-        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True,
-                                timeout=timeout, env=env)
-    except FileNotFoundError:
-        raise BenchError(f"{command[0]} is not installed") from None
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{' '.join(command)} did not finish within {timeout} s") from None
-
-    log_path.write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        sys.stderr.write(result.stdout[-4000:] + result.stderr[-4000:])
-        raise BenchError(f"{' '.join(command)} exited with {result.returncode}, see {log_path}")
-    return result.stdout
 
 
 def lib_views(config_text, lib_dir):
@@ -78,12 +63,12 @@ def main():
 
     # synthesis to routing, from a clean folder
     print("stock flow started", file=sys.stderr, flush=True)
-    run(["make", "flow"], folder / "make_flow.log", FLOW_TIMEOUT_S)
+    run(["make", "flow"], ROOT, folder / "make_flow.log", FLOW_TIMEOUT_S)
     required(RESULTS / "6_final.odb")
     required(RESULTS / "6_final.spef")
 
     # routed timing at both corners
-    output = run(["openroad", "-no_init", "-no_splash", "-exit", "flow/slack.tcl"],
+    output = run(["openroad", "-no_init", "-no_splash", "-exit", "flow/slack.tcl"], ROOT,
                  folder / "slack.log", STA_TIMEOUT_S,
                  {"ST_RESULTS": str(RESULTS), "ST_SDC": str(ROOT / "flow" / "constraint.sdc"),
                   "SLOW_LIB": str(views["SLOW"]), "FAST_LIB": str(views["FAST"])})
@@ -104,6 +89,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, flow_report.ReportError) as error:
+    except (BenchError, ToolError, flow_report.ReportError) as error:
         print(f"flow: {error}", file=sys.stderr)
         sys.exit(1)

@@ -4,13 +4,13 @@
 # ---------------------------------------------------------------------------
 
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from benches.tool import ToolError, run        # noqa: E402
 from measure import logic_log                  # noqa: E402
 
 SOURCES = ["tb/st_controller_tb.sv", "rtl/st_controller.sv"]
@@ -29,19 +29,6 @@ def work_dir():
     return folder
 
 
-def run(command, log_path, timeout):
-    try:
-        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=timeout)
-    except FileNotFoundError:
-        raise BenchError(f"{command[0]} is not installed") from None
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{command[0]} did not finish within {timeout} s") from None
-
-    log_path.write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        sys.stderr.write(result.stdout[-4000:] + result.stderr[-4000:])
-        raise BenchError(f"{command[0]} exited with {result.returncode}, see {log_path}")
-    return result.stdout
 
 
 def main():
@@ -52,8 +39,8 @@ def main():
 
     # compile and run
     image = folder / "st_controller_tb.vvp"
-    run(["iverilog", "-g2012", "-o", str(image)] + SOURCES, folder / "iverilog.log", COMPILE_TIMEOUT_S)
-    output = run(["vvp", "-n", str(image), f"+vectors={VECTORS}"], folder / "vvp.log", RUN_TIMEOUT_S)
+    run(["iverilog", "-g2012", "-o", str(image)] + SOURCES, ROOT, folder / "iverilog.log", COMPILE_TIMEOUT_S)
+    output = run(["vvp", "-n", str(image), f"+vectors={VECTORS}"], ROOT, folder / "vvp.log", RUN_TIMEOUT_S)
 
     # figures
     result = logic_log.read(output)
@@ -66,6 +53,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, logic_log.LogError) as error:
+    except (BenchError, ToolError, logic_log.LogError) as error:
         print(f"logic: {error}", file=sys.stderr)
         sys.exit(1)

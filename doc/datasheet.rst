@@ -44,7 +44,7 @@ front-end.
      - 10 µs a cycle, 20.49 ms for 2048 cycles and the reset cycle
      -
    * - Resolution, 2048 cycles
-     - RESOLUTION_SUMMARY
+     - σ 0.024 to 0.042 °C (quantization step 0.30 °C)
      - estimate from .noise and kT/C (``make resolution``)
    * - Supply current while converting
      - 14.1 µA at tt, 1.80 V, 27 °C
@@ -215,7 +215,7 @@ A conversion of N cycles starts with a start pulse seen at a clock edge. The
 cycle that follows is the reset cycle, with INT_RST high, and the N converted
 cycles follow it. At the edge ahead of each converted cycle the controller
 takes BS, which the comparator decided at the previous STROBE and which
-steers that cycle, adds it to the count and, when it is 1, adds |trim| to an
+steers that cycle, adds it to the count and, when it is 1, adds the magnitude of trim to an
 8-bit accumulator whose carry raises TRIM_EN for that same cycle. The edge
 after the last converted cycle raises done and INT_RST. The controller's
 outputs must settle within the 100 ns between the edge and PHI1, and the
@@ -346,7 +346,43 @@ from the same reset at every corner (section 11).
 7. Resolution
 =============
 
-RESOLUTION_TEXT
+The noise of the reading is an estimate from .noise, because ngspice has no
+periodic noise analysis and its devices are silent in transient. The
+spectra of the front-end and of the OTA in each phase are turned into the
+variance of their samples at the phase ends, weighted by the bitstream, and
+kT/C of the sampling capacitors is added (``make resolution``, extracted
+front-end, schematic modulator). The σ of a 2048-cycle reading is listed in
+the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Corner
+     - Front-end
+     - OTA
+     - kT/C
+     - Total
+   * - tt, 1.80 V, 27 °C
+     - 0.030 °C
+     - 0.011 °C
+     - 0.006 °C
+     - 0.033 °C
+   * - ss, 1.60 V, −40 °C
+     - 0.039 °C
+     - 0.013 °C
+     - 0.005 °C
+     - 0.042 °C
+   * - ff, 1.98 V, 125 °C
+     - 0.019 °C
+     - 0.013 °C
+     - 0.006 °C
+     - 0.024 °C
+
+The front-end term is mostly flicker noise of ΔV_BE below 100 Hz and leaves
+out noise below 1 Hz. The noise stays well below one count of a 2048-cycle
+conversion, 0.30 °C, so the reading's resolution at 2048 cycles is set by
+quantization. A conversion of 8191 cycles gives a count of 0.074 °C.
 
 8. Supply current
 =================
@@ -363,13 +399,13 @@ listed in the following table.
      - Current
      - Limit
    * - tt, 1.80 V, 27 °C
-     - SUPPLY_TT µA
+     - 14.1 µA
      - 24 µA
    * - ss, 1.60 V, −40 °C
-     - SUPPLY_SS µA
+     - 9.5 µA
      -
    * - ff, 1.98 V, 125 °C
-     - SUPPLY_FF µA
+     - 21.0 µA
      -
 
 The current follows the PTAT unit current, which is 0.5 µA at tt. The
@@ -423,4 +459,119 @@ netlist.
 11. Sign-off status
 ===================
 
-SIGNOFF_TEXT
+The sensor is signed off by the command ``signoff``, which the project
+needs and does not contain. ``make check`` runs it on both configurations of
+the project, and only its verdict SIGNOFF PASS is signed off. The verdicts
+of the CI run of this revision on a clean clone are listed in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Configuration
+     - Verdict
+     - Contents
+   * - st_frontend (drawn)
+     - SIGNOFF PASS
+     - DRC, LVS, extraction, the row core_dvbe and the planted layout fault
+   * - spread_tamer (whole sensor)
+     - SIGNOFF PASS
+     - Every row of the specification at tt, ss and ff, the project's own
+       rows, and three planted faults
+
+The rows of the specification, with their worst figure in that run, are
+listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 22 24 30
+
+   * - Row
+     - Limit
+     - Worst
+     - Source
+   * - accuracy
+     - ±2.0 °C
+     - −0.715 °C (ss, 1.60 V, sample 13)
+     - model from block simulations
+   * - accuracy_stretch
+     - ±1.0 °C, printed
+     - −0.715 °C
+     - model
+   * - vbe_ptat
+     - ±1 mV
+     - −0.74 mV (ss)
+     - extracted front-end
+   * - bias_margin
+     - ≥ 55°
+     - 65.2° (ff)
+     - extracted front-end, schematic op-amp
+   * - bias_startup
+     - ≤ 200 µs
+     - 110.5 µs (ss)
+     - extracted front-end, schematic start-up
+   * - bias_offset
+     - σ ≤ 1.0 mV
+     - 0.60 mV (ss, −40 °C)
+     - schematic, 20 samples
+   * - ota_gain
+     - ≥ 66 dB
+     - 72.6 dB (ss)
+     - schematic
+   * - integrator_margin
+     - ≥ 55°
+     - 95.5° (ff)
+     - schematic, extracted front-end
+   * - cmfb_margin
+     - ≥ 55°
+     - 77.4° (ff)
+     - schematic, extracted front-end
+   * - conversion_typical, conversion
+     - ±2 counts
+     - 0 at tt, ss and ff
+     - whole sensor with st_controller, extracted front-end, against the model
+   * - supply_current
+     - ≤ 24 µA
+     - 14.1 µA (tt)
+     - whole sensor, extracted front-end
+   * - logic_bench, logic_checks
+     - 0 failures, ≥ 100 outputs
+     - 0 failures in 105297
+     - RTL in Icarus
+   * - flow_setup, flow_hold, flow_routing
+     - ≥ 0 ns, ≥ 0 ns, 0
+     - 97.17 ns, 0.104 ns, 0
+     - routed in the stock flow, slow and fast, 5 % derate
+
+The planted faults, each a patch applied to a copy, are listed in the
+following table, and every one is caught.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 40 32
+
+   * - Fault
+     - Slip
+     - Caught by
+   * - q2_base_bypass
+     - Q2's bases tied to VSS, bypassing R2
+     - row vbe_ptat
+   * - core_unit_on_vel
+     - a core PNP unit drawn on VEL
+     - LVS of the drawn front-end
+   * - dvbe_unit_on_vss
+     - one ΔV_BE sampling unit's bottom plate on VSS, α = 15.5
+     - the model at tt, whose error leaves ±2.0 °C (+3.8 °C)
+   * - trim_carry_late
+     - the trim carry applied one bs = 1 cycle late
+     - the controller bench (5166 failures)
+
+Items still open stand in the project's pending list, with their reason.
+The model's per-cycle integrator gain leaves out the INT switch's charge.
+The 258-cycle conversion transient takes 23 to 26 minutes of one thread in
+CI against the ten minutes of the plan, and the whole CI run takes about
+41 minutes on 8 cores against 30. The integrator settles to 132 ppm rather
+than 1e-4 within 4 µs of PHI2 at ss, and the start-up draws 0.49 µA against
+its 0.1 µA share of the current budget. None of these is a limit of the
+specification.

@@ -246,7 +246,7 @@ switches leave their charge on the floating summing nodes and the open
 OTA outputs run towards the rails. Each of VEL and VER now carries two
 250 fF units to VSS as a reservoir, which cuts the dips by a factor of two
 to three. A larger reservoir settles worse, because the emitter resistance
-of the PNPs then charges more capacitance (see section 3).
+of the PNPs then charges more capacitance (see section 5).
 
 The per-cycle state gain and the dips, from the integrator_cycles bench
 (``signoff sim signoff/spread_tamer.toml integrator_cycles``, schematic),
@@ -267,9 +267,9 @@ and fits the growth of the held state over the idle cycles.
      - −87 ppm
      - −300 ppm
    * - State gain a cycle, with the dummies
-     - +385 ppm
-     - −233 ppm
-     - −375 ppm
+     - +370 ppm
+     - −235 ppm
+     - −367 ppm
    * - VEL dip in PHI1 / PHI2, before the reservoirs
      - 389 / 423 mV
      - 510 / 529 mV
@@ -329,7 +329,7 @@ A cycle lasts 10 µs. Its clock edges, as the benches drive them through
      - 9.6 to 9.8 µs
      - Comparator decision on the held C_INT plates INTP and INTN
    * - INT_RST
-     - 0 to 9.9 µs of the first cycle
+     - 0.1 to 19.9 µs, from st_controller
      - Shorts C_INT and clears the comparator
 
 The comparator reads the C_INT plates rather than the OTA outputs, because
@@ -345,7 +345,7 @@ grows by the integrator's own gain a cycle, and the first converted cycle
 has bs = 0.
 
 The model takes VEL and VER from the operating point of the counted
-transient itself, taken with INT_RST high and every phase low, because
+transient itself, taken with every phase low, because
 ngspice draws a mismatch sample in the order in which a deck reads its
 devices and a separate deck could see another sample. The sampling
 capacitors draw no DC current, so these are the levels to which VEL and VER
@@ -355,7 +355,7 @@ mismatch samples and at −40 °C, and reaches −110 µV on VEL at ff with high
 R and C, where the leakage of the switches at 125 °C loads QL. That is
 0.03 % of V_BE and does not move a 256-cycle count.
 
-The transient runs at reltol = 1e-4 (section 3), and the three short
+The transient runs at reltol = 1e-4 (section 5), and the three short
 trim-step transients at 1e-5. The trim step is read 50 ns before PHI2
 falls, while INT still closes C_INT around the OTA, because the opening
 bottom-plate switches kick the floating C_INT plates by an amount that
@@ -420,9 +420,248 @@ row is met there. The thinnest figures are listed in the following table.
 The comparator cleared and decided at every crossing, and the steering
 kept its 479 ns of non-overlap with no logic error. The first crossed run,
 at reltol = 1e-3 and before the INT dummies, counted 2 to 8 above the
-model at four crossings at −40 °C (section 3).
+model at four crossings at −40 °C (section 5).
 
-3. Design failures
+3. Error model
+==============
+
+3.1 Structure
+-------------
+
+The error model in model/ follows the signal from the bias loop to the
+reading, one module a block. pnp.py holds the kit's Gummel-Poon law for one
+pnp_05v5_W3p40L3p40 unit, with xti tied to the unit's I_S draw, the
+base-current leakage term, the knee current and the temperature terms of the
+emission coefficient. bias.py solves the loop
+
+.. math::
+
+   V_{EB}(Q_1, I) + I R_1 = V_{EB}(Q_2, I_2) + I_{B2} R_2 + V_{OS},
+   \qquad I_2 = r\,I - \frac{V_B}{R_3}
+
+at each temperature, where r is the measured ratio of Q2's source stack to
+Q1's and every resistor is a chain of segments whose bodies carry the kit's
+tc1 and tc2 about 30 °C and whose heads carry none. core.py gives QL and QR
+their copies of the unit current through the measured core ratios and
+derives V_BE and ΔV_BE from each unit's own I_S, xti and β. modulator.py
+converts through the bit-true loop with the measured α and trim weight, the
+state loss of the OTA's finite gain, the offset left after CDS and kT/C
+noise from a fixed seed. readout.py holds T = A·μ + B + C·(μ − μ_30)², whose
+curvature term is zero at the trim temperature.
+
+3.2 Parameters from block simulations
+-------------------------------------
+
+The command bench benches/model.py writes one deck for each run, holding
+st_bias with the extracted front-end, st_sc_network and st_ota with
+st_cmfb, so that every parameter belongs to the one mismatch sample that
+ngspice draws in that deck. Operating points at 30 °C, first at 1.80 V and
+then at the run's supply, give each PNP unit's emitter current and model
+card, the resistor bodies and heads and V_A − V_B. The OTA runs in unity
+gain with CMC at its settled value for its offset and its gain at 1 Hz. Six
+ac analyses at 100 kHz with sets of switches closed give the capacitance of
+each sampling group, C_INT and the summing node. A short temperature sweep
+feeds the model check. A run takes 9.7 s of one thread on average and 12.7 s
+at most over the 120 runs of ``make model-sources``, against 15 s.
+
+Against the transistors of the same deck, the model's V_BE stays within
+0.14 mV and its ΔV_BE within 0.04 mV from −40 to 125 °C in every one of
+those runs. The bench prints both differences.
+
+3.3 Trim and error
+------------------
+
+The trim word of a sample is searched at 30 °C with the 1.80 V parameters,
+from 8191-cycle conversions, and the word whose reading lies closest to
+30 °C is kept. The error after trim is then taken from 2048-cycle
+conversions at the run's supply every 5 °C from −40 to 125 °C, and the bench
+prints the largest. The readout constants were fitted once by
+``make model-fit`` at tt, 1.80 V and without mismatch (A = 608.73 °C,
+B = −288.74 °C, C = −12.08 °C), and the fit leaves at most 0.06 °C.
+
+The σ of each source over 20 samples at tt and 1.60 V, from
+``make model-sources`` (doc/records/model_sources.txt), is listed in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Source
+     - σ
+     - Mean
+   * - Core V_BE at 30 °C
+     - 0.44 mV
+     - 619.2 mV
+   * - Core ΔV_BE at 30 °C
+     - 0.071 mV
+     - 42.54 mV
+   * - Core ratio QR / 5·QL
+     - 1831 ppm
+     - +23 ppm
+   * - Bias ratio Q2 / 5·Q1
+     - 1808 ppm
+     - +132 ppm
+   * - Mirror QL / Q1
+     - 2093 ppm
+     - +263 ppm
+   * - Bias op-amp V_A − V_B
+     - 0.51 mV
+     - +0.02 mV
+   * - α
+     - 0.005
+     - 15.998
+   * - OTA gain
+     - 0.22 dB
+     - 73.6 dB
+   * - OTA offset
+     - 1.7 mV
+     - +0.45 mV
+   * - Offset left after CDS
+     - 0.36 µV
+     - +0.10 µV
+   * - State gain a cycle (finite gain)
+     - 12 ppm
+     - −471 ppm
+
+The worst error after trim over the 120 runs is −0.715 °C (ss, sample 13),
+and the errors of each corner lie within −0.66 to +0.60 °C at tt,
+−0.72 to +0.30 °C at ss and −0.61 to +0.60 °C at ff, the same at 1.60 and
+1.98 V. The supply moves the ratios by about 60 ppm and the op-amp offset by
+about 15 µV, which rarely changes a 2048-cycle count. In a separate
+unquantized analysis, giving QR the units of QL brought the worst error from
+about 0.6 °C to 0.35 to 0.44 °C and removing the core ratio error to 0.39
+to 0.57 °C, so the QL/QR I_S and xti mismatch is the largest source and the
+core ratio the second. The op-amp offset, α, the β of Q2 against QR and the
+bias ratio each move it by 0.04 °C or less. These random lines together are
+above the 0.41 °C that the error budget assumed, but the total stays well
+inside the limit.
+
+``make model-long`` records the trim reading's own error, the unquantized
+reading with the chosen word less 30 °C, at 0.024 °C at most, and the worst
+errors over 8191 cycles at −0.558 °C (tt), −0.683 °C (ss) and +0.646 °C (ff).
+
+What the model leaves out is stated here. Settling, charge injection and
+leakage are not modelled, and the per-cycle gain is the finite-gain part
+alone (−471 ppm at tt), while the transistors show +370 ppm at tt with the
+INT switch charge (section 2.5). By the charge-balance model, 1000 ppm moves
+the 2048-cycle reading by at most 0.12 °C. The kT/C noise of every cycle
+takes the larger, bs = 0 spread. The current ratios and the op-amp offset
+are held at their 30 °C values.
+
+3.4 Resolution
+--------------
+
+ngspice has no periodic noise analysis, so the noise of the reading is an
+estimate from .noise. ``make resolution`` runs benches/noise.sp, without
+KLU, at tt, ss and ff. It takes the spectra of VER − VEL and VEL from
+st_bias loaded by bare MIM capacitors, and the summing-node spectra of the
+OTA, CMFB and network held in PHI1 and in PHI2 with noiseless copies of VEL
+and VER. model/resolution.py turns each spectrum into the variance of its
+samples at the phase ends, weighted by a charge-balance bitstream (ΔV_BE
+samples add in bs = 0 cycles and subtract in bs = 1 cycles, and the OTA term
+is PHI2 less PHI1), adds 18·kT/C_S a cycle, and refers the total to the
+reading through 16·ΔV_BE + V_BE and A.
+
+The σ of the 2048-cycle reading (doc/records/resolution.txt, extracted
+front-end, schematic modulator) is listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - Front-end
+     - OTA
+     - kT/C
+     - Total
+   * - tt
+     - 0.030 °C
+     - 0.011 °C
+     - 0.006 °C
+     - 0.033 °C
+   * - ss
+     - 0.039 °C
+     - 0.013 °C
+     - 0.005 °C
+     - 0.042 °C
+   * - ff
+     - 0.019 °C
+     - 0.013 °C
+     - 0.006 °C
+     - 0.024 °C
+
+The front-end term is mostly flicker noise of ΔV_BE below 100 Hz, and
+above 100 Hz it is only 0.004 to 0.005 °C. Noise below the sweep's 1 Hz
+floor is left out, and so is the correlation between VEL and ΔV_BE. Every
+segment of R1, R2 and R3 contributes noise in .noise (1.48, 0.82 and
+0.12 µV rms on ΔV_BE at tt), and only the dummy segments with every
+terminal on VSS are silent. Quantization, at 0.30 °C a count at 2048
+cycles, stays the larger step.
+
+4. Controller
+=============
+
+4.1 Sequence and trim
+---------------------
+
+st_controller runs from the 100 kHz clock, whose rising edge lies 9.9 µs
+into each cycle, between STROBE and PHI1. Its reset is asynchronous and
+active low, and INT_RST is high whenever it is idle. A start seen at an edge
+in idle latches CYCLES and the magnitude and sign of TRIM, and clears the
+count, the trim accumulator and DONE. The cycle that follows is the reset
+cycle. At each later edge the controller takes BS, which the comparator
+decided at the previous STROBE and which steers the coming cycle. It adds BS
+to the count and, when BS is 1, adds the magnitude of TRIM to an 8-bit accumulator whose
+carry drives TRIM_EN in that same coming cycle. After CYCLES bits the next
+edge raises DONE and INT_RST. With CYCLES = 0 the count is 0 and DONE
+rises after the reset cycle, and a start during a conversion is ignored.
+
+A carry registered one cycle late would be gated by the next cycle's bs and
+lose about half the carries. The planted fault trim_carry_late does exactly
+that, and the controller bench reports 5166 failures under it.
+
+4.2 Bench and flow
+------------------
+
+The Icarus bench tb/st_controller_tb.sv reads vectors that tb/make_vectors.py
+writes from the charge-balance model for three front-end points (−40, 30 and
+125 °C), trim words 0, ±1, 40, −77, +127 and −128 and cycle counts 0, 1,
+256, 2048 and 8191. It compares INT_RST, TRIM_EN and TRIM_NEG in every
+cycle and the count and DONE at the end, and checks every output for
+unknown values during and after reset. Its run under ``signoff sim ... logic``
+compared 105297 outputs with no failure.
+
+The stock flow (flow/, sky130hd) places and routes the controller in
+408 cells on a 91.4 × 91.4 µm die. The SDC gives the outputs that reach
+st_steering the 100 ns between the edge and PHI1, takes BS as settled 200 ns
+before the edge and gives the host pins 20 % of the period, with a 5 %
+derate. The routed design, timed by OpenSTA at ss_n40C_1v60 and
+ff_n40C_1v95, has 97.17 ns of setup slack (slow) and 0.104 ns of hold slack
+(fast), with no routing violation. The slow corner is at −40 °C, because at
+1.60 V temperature inversion makes it slower than the 100 °C view.
+
+4.3 In the conversion transient
+-------------------------------
+
+The conversion bench runs st_controller in the 256-cycle transient through
+XSPICE d_cosim and Icarus Verilog. Clock, RST_N and START come through 1 kΩ
+into adc_bridges with one threshold at half the supply, and INT_RST,
+TRIM_EN and TRIM_NEG leave through dac_bridges and 1 kΩ, with 2 ns edges.
+d_cosim holds its outputs low until the Verilog drives them, so INT_RST is
+low at the operating point and rises when RST_N falls at 0.1 µs. START is
+taken at the clock of cycle 0, cycle 1 is the reset cycle and cycles 2 to
+257 are counted, so the transient runs 258 cycles. The bench reads the
+count from the controller after DONE and fails if it differs from the ones
+sampled on BS. The model's count comes from the charge-balance loop of the
+model package with the same trim word, fed with VEL and VER from the
+transient's own first point. The ff corner converts with the trim word
++100, which moves the model's count from 174 to 177, and the controller
+counts 177. XSPICE devices make ngspice drop trtol from 7 to 1, which made
+the run about 40 % slower, so the deck sets xtrtol = 7 and keeps the step
+control of the earlier runs. The co-simulation itself then costs about 1.4 %.
+
+5. Design failures
 ==================
 
 The failures met on the way to the present design are listed here with
@@ -588,5 +827,94 @@ Conversion transient too slow
    standard cells of st_steering cost about a third of that time. The
    count at −40 °C later needed reltol = 1e-4 again (see above), with the
    100 ns limit and KLU kept, which takes 586 to 832 s of one thread in the
-   crossed-corner run, above the ten minutes that the CI budget allows for
-   it.
+   crossed-corner run and 1242 to 1401 s with the controller, three runs at
+   once, above the ten minutes that the CI budget allows for it. Device
+   bypass and a longer step limit did not help (below).
+
+Device bypass in the conversion transient
+   Three quarters of the transient's time is device evaluation, so the
+   deck was tried with ngspice's device bypass. A 30-cycle run took 31 %
+   less time, but a full run at tt found a false operating point with VEL
+   at 0.13 V, which the bench's same-sample check stopped. Bypass is not
+   used.
+
+A 1 µs step limit in the conversion transient
+   Raising the step limit from 100 ns to 1 µs cut the time points by 6 to
+   8 % at tt and ss, with the same counts, but the run took as long as
+   before (1237 and 1267 s), because the points lie at the clock edges. The
+   100 ns limit is kept.
+
+XSPICE lowers trtol
+   Any XSPICE device makes ngspice set trtol from 7 to 1, and the
+   transient with the controller ran about 40 % slower. The deck sets
+   xtrtol = 7, and a 12-cycle trial then took 51.5 s against 50.8 s with
+   bench-driven controls.
+
+Unknown states from the adc bridges
+   Bridges with thresholds at 0.3 and 0.7 of the supply pass an unknown
+   state on every edge, and Icarus takes both 0 to x and x to 1 as rising
+   edges, so the controller was clocked twice a cycle and a 20-cycle trial
+   ended after 10. One threshold at half the supply fixed it.
+
+Controller reset never seen
+   Icarus sets every input to 0 before its processes wait, so a reset held
+   low from the start gives no falling edge and the outputs stay unknown.
+   RST_N is now high at the operating point and low from 0.1 to 1 µs.
+
+Digital node names merged with analog ones
+   ngspice ignores case, so the digital nodes int_rst, clk and rst_n merged
+   with INT_RST, CLK and RST_N. RST_N sat at 3.27 V, INT_RST never rose and
+   the supply read 133 µA. Digital nodes carry a ctl\_ prefix, and a test
+   fails on any shared name.
+
+$isunknown on a concatenation in Icarus
+   Inside an if, $isunknown of a concatenation reported known outputs as
+   unknown, depending on other calls nearby. The bench copies the outputs
+   into one 17-bit variable first, and X and Z are then caught correctly.
+
+Hold slack of the controller
+   Host inputs with no minimum input delay and 0.25 ns of clock
+   uncertainty gave 87 hold endpoints, most through the removal check on
+   rst_n. The flow's repair after the clock tree inserted 69 buffers, and
+   fast hold closed at 0.104 ns against a margin of 0.1 ns.
+
+Slow operating points in the model deck
+   Direct Newton never converged and the failed dynamic gmin stepping cost
+   about 1 s an operating point. gminsteps = 0 goes straight to source
+   stepping at about 0.5 s with the same solution. A 5 °C temperature sweep
+   fell back to source stepping at every step and took 15 s, so the model
+   check sweeps six temperatures.
+
+V_BE of the model 40 µV low
+   The model's V_BE lay 40 µV below the transistor's until the knee-current
+   term of the base charge was added (0.16 % of I_C at 0.5 µA).
+
+Planted α fault crashed the deck
+   Leaving the faulty unit's bottom plate floating gave a singular matrix,
+   which is a crash rather than a catch. The fault ties the plate to VSS
+   instead, as a designer who copied a reservoir unit would.
+
+Switch noise counted twice
+   With the sampling network as the front-end's load in .noise, the
+   switches' thermal noise, which is the kT/C, appeared on VER − VEL
+   (73 µV against 38 µV). The noise bench loads the front-end with bare MIM
+   capacitors and adds kT/C once. The operating point inside .noise needed
+   itl1 = 1000, because .noise takes no gmin steps.
+
+INT switch gain measured in the model's deck
+   A transient of the INT opening edge, with the integrator held at two
+   states, was added to the model's deck to give the model the INT
+   switch's share of the state gain. It read +334 ppm at tt, close to what
+   integrator_cycles implies, but +214 ppm at ss and +856 ppm at ff against
+   about −185 and −312 ppm there. The deck's stand-in for the switched
+   CMFB let the output common mode sit at 0.78 to 0.91 V in the transient,
+   the temperature sweep after it failed in source stepping, and the run
+   took 13 to 19 s against 15 s. It was not adopted, and the model keeps
+   the finite-gain part alone.
+
+Model deck outside signoff
+   The same model deck run in plain ngspice gave an OTA gain of 71.7 dB
+   against 73.8 dB under signoff, and at ss it stopped on a BSIM4 parameter
+   check. signoff's start-up file sets the kit's compatibility mode, so the
+   model's decks and the make targets that record them run through
+   ``signoff sim``.

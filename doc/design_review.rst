@@ -48,8 +48,8 @@ The findings are listed in the following table.
        plates sit on the summing nodes in both phases, and the residual must
        stay at or below 20 µV.
      - Zero-input integration with mismatch samples (``make cds-offset``,
-       recorded in the design notes). The model's OTA offset term comes with
-       the error model, which is not built yet.
+       recorded in the design notes), and the error model's term for the
+       offset left after CDS, read from each sample's OTA (row accuracy).
    * - R3
      - The kit ties the PNP's xti to its I_S mismatch, so QL/QR mismatch is
        not PTAT and reached 0.55 to 0.60 °C with single units. The
@@ -58,8 +58,10 @@ The findings are listed in the following table.
      - serious
      - Four PNP units each for Q1, Q2, QL and QR in one 4×4 array, PMOS
        source units sized for about 0.15 %, budget restated at 1.35 °C.
-     - The accuracy row, which needs the error model (pending). The
-       schematic carries the four-unit groups and the four-high PMOS stacks.
+     - Row accuracy (model, 20 samples at tt, ss and ff and at 1.60 and
+       1.98 V), whose model reads each unit's I_S and xti and the measured
+       current ratios. Worst −0.715 °C. The QL/QR term is still the largest
+       source.
    * - R4
      - With the trim inputs driven by the bench and TRIM_EN low, the trim
        unit, its steering and the carry timing are never simulated. A carry
@@ -67,20 +69,24 @@ The findings are listed in the following table.
      - serious
      - The controller runs in the conversion transient through d_cosim, and
        one corner uses a non-zero trim word.
-     - Not covered yet: the controller is not built, and the conversion
-       bench holds TRIM_EN and TRIM_NEG low. Listed in signoff/pending.
+     - The conversion rows, whose transient runs st_controller through
+       d_cosim, with the trim word +100 at ff (177 counts against the
+       model's 177), and the controller bench, which catches the planted
+       late carry (trim_carry_late).
    * - R5
      - A model run that searches its own 30 °C trim at each supply trims the
        supply error away.
      - moderate
      - The trim is found once at 30 °C and 1.80 V and applied at every
        supply.
-     - Not covered yet: the error model is pending.
+     - Row accuracy. Each run searches the word at 1.80 V and prints it, and
+       the error at 1.60 and 1.98 V comes from that word.
    * - R6
      - A trim read from a 2048-cycle count can sit eight trim steps off.
      - moderate
      - The trim reading uses an 8191-cycle conversion.
-     - Not covered yet: the error model is pending.
+     - Row accuracy, and ``make model-long``, which records the trim's own
+       error at 0.024 °C at most.
    * - R7
      - By the plan's own upper bounds the runs with planted faults filled
        30 minutes on 8 cores before the build and the flow.

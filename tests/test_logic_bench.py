@@ -12,7 +12,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 FAULT = ROOT / "tests" / "faults" / "trim_carry_late.patch"
-COPIED = ["benches/logic.py", "measure/__init__.py", "measure/logic_log.py",
+COPIED = ["benches/logic.py", "benches/tool.py", "measure/__init__.py", "measure/logic_log.py",
           "rtl/st_controller.sv", "tb/st_controller_tb.sv", "tests/cases/controller_vectors.txt"]
 
 spec = importlib.util.spec_from_file_location("make_vectors", ROOT / "tb" / "make_vectors.py")
