@@ -56,8 +56,9 @@ front-end.
      - 206.96 × 116.00 µm
      - drawn layout
 
-The blocks are shown below. The analog blocks are transistor-level cells of
-the kit, and the controller is the only logic.
+The blocks are shown below. The analog blocks are transistor-level cells
+built from the kit's devices, and the controller is the only synthesised
+logic.
 
 .. code-block:: text
 
