@@ -570,9 +570,9 @@ following table, and every one is caught.
 
 Items still open stand in the project's pending list, with their reason.
 The model's per-cycle integrator gain leaves out the INT switch's charge.
-The 258-cycle conversion transient takes 23 to 26 minutes of one thread in
+The 258-cycle conversion transient takes 18 to 21 minutes of one thread in
 CI against the ten minutes of the plan, and the whole CI run takes about
-41 minutes on 8 cores against 30. The integrator settles to 132 ppm rather
+34 minutes on 8 cores against 30. The integrator settles to 132 ppm rather
 than 1e-4 within 4 µs of PHI2 at ss, and the start-up draws 0.49 µA against
 its 0.1 µA share of the current budget. None of these is a limit of the
 specification.

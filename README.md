@@ -85,7 +85,7 @@ The figures of the rows are listed in the following table, from the CI run of th
 
 The supply current is judged at tt alone, and the ss and ff figures are given for reference. The front-end's own configuration also passes DRC in the kit's KLayout deck and in Magic's full rules, and LVS with 81 devices and 7 ports. Its extracted wiring is 1750 fF on a block of 206.96 × 116.00 µm, whose picture is doc/st_frontend_layout.png.
 
-The conversion bench also prints the reading T = A·μ + B with the first estimates A = 608 °C and B = −288 °C, which gave 27.9 °C at tt (27 °C), −38.6 °C at ss (−40 °C) and 132.4 °C at ff (125 °C, where the trim word +100 adds about 7 °C), and the analysis time of the 258-cycle transient on one thread. The transient runs at reltol = 1e-4, because at 1e-3 a few cycles lost their charge balance at −40 °C. It took between 1400 and 1576 s per run in that CI run, where eight transients share eight cores with the model's 120 runs and the stock flow, against ten minutes in the CI budget, and the whole CI run took 41 minutes on 8 cores against 30 (both listed in `signoff/pending`). Figures outside the rows, from the same run, are the integrator settling 4 µs into PHI2 (3.6 ppm at tt, 132 ppm at ss, under 1 ppm at ff, from ota_loop, pending at ss) and the dips of VEL and VER when the sampling network connects (VEL 114 / 181 mV at tt, 143 / 234 mV at ss and 64 / 113 mV at ff in PHI1 / PHI2, from integrator_cycles).
+The conversion bench also prints the reading T = A·μ + B with the first estimates A = 608 °C and B = −288 °C, which gave 27.9 °C at tt (27 °C), −38.6 °C at ss (−40 °C) and 132.4 °C at ff (125 °C, where the trim word +100 adds about 7 °C), and the analysis time of the 258-cycle transient on one thread. The transient runs at reltol = 1e-4, because at 1e-3 a few cycles lost their charge balance at −40 °C. It took between 1074 and 1250 s per run in that CI run, where eight transients share eight cores with the model's 120 runs and the stock flow, against ten minutes in the CI budget, and the whole CI run took 34 minutes on 8 cores against 30 (both listed in `signoff/pending`). Figures outside the rows, from the same run, are the integrator settling 4 µs into PHI2 (3.6 ppm at tt, 132 ppm at ss, under 1 ppm at ff, from ota_loop, pending at ss) and the dips of VEL and VER when the sampling network connects (VEL 114 / 181 mV at tt, 143 / 234 mV at ss and 64 / 113 mV at ff in PHI1 / PHI2, from integrator_cycles).
 
 The recorded runs outside CI are listed in the following table. Each names its command in doc/records.
 
