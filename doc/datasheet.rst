@@ -278,7 +278,11 @@ used at every supply from 1.60 to 1.98 V.
 2. Convert 8191 cycles and read T with the constants of section 4.
 3. Choose the signed word that puts the 8191-cycle reading closest to
    30 °C. The reading rises with the word by about 0.04 °C a step, so a
-   bisection over −128 to +127 finds it in eight conversions.
+   bisection over −128 to +127 finds the crossing in eight conversions.
+   The six words from two below the crossing to two above it are then
+   converted again and compared, because noise and the trim accumulator's
+   own quantization can put the closest reading one or two words away.
+   That is fourteen conversions in all.
 4. Store the word and apply it on the trim pins at every conversion.
 
 A word of w moves the effective V_BE by −(w/256)·ΔV_BE, an exact PTAT shift
@@ -559,7 +563,7 @@ following table, and every one is caught.
      - Q2's bases tied to VSS, bypassing R2
      - row vbe_ptat
    * - core_unit_on_vel
-     - a core PNP unit drawn on VEL
+     - one of QR's PMOS source rows wired to VEL in the layout, core ratio 2:4
      - LVS of the drawn front-end
    * - dvbe_unit_on_vss
      - one ΔV_BE sampling unit's bottom plate on VSS, α = 15.5
