@@ -16,18 +16,22 @@ import numpy
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure.wrdata import WaveformError, read            # noqa: E402
 from model import blocks, runs, sensor                    # noqa: E402
 from model.readout import fitted                          # noqa: E402
 
 NOMINAL_VDD = 1.80
 TIMEOUT_S = 120
-SWEEP_FILE = "model_sweep.txt"
+SWEEP_FILE = runs.SWEEP_FILE
 
-# Under the kit's HSPICE compatibility each temperature step of the sweep
-# falls back to source stepping (0.4 s), so the check takes every 33 C.
-CHECK_SWEEP = "-40 125 33"
-CHECK_POINTS = 6
+# A dc temp sweep took some 600 Newton iterations a point whatever the
+# step, and fell back to stepping at one point in three, while an
+# operating point from the nodesets below takes a few dozen. The sweep is
+# therefore one operating point at each temperature.
+# ngspice gives up on a DC solution only through these messages: after a
+# failed source stepping it takes a transient operating point, which
+# leaves the bias loop where the ramp stopped.
+UNCONVERGED = re.compile(r"transient op|source stepping failed|iteration limit|no convergence|"
+                         r"did not converge|timestep too small", re.IGNORECASE)
 
 
 class BenchError(RuntimeError):
@@ -54,7 +58,7 @@ def resistor_path(name, part):
 
 
 def operating_point(tag, vdd, front):
-    lines = [f"alter Vdd dc = {vdd}", "op"]
+    lines = [f"alter Vdd dc = {vdd}", f"alter Vdda dc = {vdd}", "op"]
     for names in front.pnps.values():
         for name in names:
             lines += [f"let ie = @{pnp_path(name)}[ie]", f'echo "{tag}_ie_{name} = $&ie"']
@@ -108,19 +112,55 @@ def cards(front):
     return lines
 
 
+def sampling_state():
+    """Switches of PHI1 with TRIM_EN low and NL, NR on VEL, VER: the state
+    in which VEL and VER are loaded as at the end of every phase. One
+    V_BE unit's plate rests at VSS behind an open switch on VEL, and the
+    other's VSS switch is open with its plate on VEL."""
+    lines = [f"alter {switch} dc = 1.8" for switch in ("Vdl", "Vbl", "Vtl", "Vug")]
+    return lines + ["alter Vnlf dc = 0", "alter Vnrf dc = 0", "alter @Enl[gain] = 1", "alter @Enr[gain] = 1"]
+
+
+def sweep_vectors(front):
+    vectors = [f"v({node})" for node in blocks.SWEEP_NODES] + [f"i({port})" for port in blocks.SWEEP_PORTS]
+    return vectors + [f"@{pnp_path(name)}[ie]" for names in front.pnps.values() for name in names]
+
+
+def nodesets(vdd):
+    """Starting values near the bias loop's operating state at 30 C.
+
+    From a cold start, direct Newton needed 200 to 700 iterations an
+    operating point, and the gmin and source stepping that took over when
+    it failed cost up to 5000 and sometimes failed too. Near the loop's
+    state it needs a few dozen. PGATE sits 1.07 to 1.14 V below the
+    supply over the corners, and the deck's operating points are at
+    1.80 V and the run's supply, so its value lies between the two.
+    """
+    supply = (NOMINAL_VDD + vdd) / 2
+    values = {"PGATE": supply - 1.10, "VA": 0.66, "VB": 0.66, "VEL": 0.62, "VER": 0.66,
+              "xbias.xamp.x": 0.54, "xbias.xamp.d": 0.54, "xbias.xamp.tail": 1.10, "xbias.xstart.t": 0.0}
+    return ".nodeset " + " ".join(f"v({node})={number:.3f}" for node, number in values.items())
+
+
 def deck(front, vdd, header, netlist):
+    vectors = sweep_vectors(front)
     control = ["set num_threads=1",
-               "* direct Newton never converges here, and the failed dynamic gmin",
-               "* stepping that follows costs a second an op; source stepping takes half",
-               "option temp=30 gminsteps=0"]
+               "* KLU halves the time of an iteration and gives the same solutions.",
+               "* At reltol 1e-4 two converged solutions of VEL differed by 24 uV",
+               "* at 125 C, at 1e-6 by under 1 uV at no cost in time. Where direct",
+               "* Newton fails, gmin stepping over three decades took about 2000",
+               "* iterations against 3000 to 13000 for the dynamic one.",
+               "option temp=30 reltol=1e-6 itl1=1000 itl2=1000 gminsteps=3 klu"]
     control += operating_point("nom", NOMINAL_VDD, front)
     control += cards(front)
     control += operating_point("run", vdd, front)
+    control += ["alter Vdda dc = 0"]
     control += capacitances()
-    control += [f"dc temp {CHECK_SWEEP}",
-                "let dvbe = v(VER) - v(VEL)",
-                "let offset = v(VA) - v(VB)",
-                f"wrdata {SWEEP_FILE} v(VEL) dvbe offset"]
+    control += sampling_state()
+    control += ["set appendwrite", "set wr_singlescale"]
+    for temp in blocks.SWEEP_TEMPS_C:
+        control += [f"option temp={temp:g}", "op", f"let temp = {temp:g}",
+                    f"wrdata {SWEEP_FILE} temp {' '.join(vectors)}"]
     body = "\n".join(control)
     return f"""* model: block simulations of one sample
 .include {header}
@@ -138,8 +178,16 @@ xbias VDD 0 PGATE VA VB VEL VER st_bias
 * Sampling network, every port driven
 * ---------------------------------------------------------------------------
 
-Vnl   NL   0 dc 0.62 ac 0
-Vnr   NR   0 dc 0.66 ac 0
+* NL and NR sit at fixed voltages for the operating points, where a
+* follower of VEL and VER costs most of them a gmin stepping. The sweep
+* turns the followers on, so the current that the network draws from its
+* input ports is taken at the front-end's own voltages.
+Vnlf  NLF  0 dc 0.62
+Vnrf  NRF  0 dc 0.66
+Enl   NLE  NLF VEL 0 0
+Enr   NRE  NRF VER 0 0
+Vnl   NL   NLE dc 0 ac 0
+Vnr   NR   NRE dc 0 ac 0
 Vop   NOP  0 dc 0.65 ac 0
 Von   NON  0 dc 0.65 ac 0
 Vsp   SUMP 0 dc 0.65 ac 0
@@ -163,12 +211,15 @@ Vintb INTB 0 0
 
 * An operating point cannot hold the switched CMFB's charge, so CMC takes
 * the value at which that charge settles, VB + out_cm - VCM of the CMFB.
-xota  VDD 0 OIP OIN OOP OON CMC PGATE st_ota
-xcmfb VDD 0 OOP OON CMX VDD 0 PGATE st_cmfb
+Vdda  VDDA 0 {vdd}
+xota  VDDA 0 OIP OIN OOP OON CMC PGATE st_ota
+xcmfb VDDA 0 OOP OON CMX VDDA 0 PGATE st_cmfb
 Rcmx  CMX 0 1g
 Bcmc  CMC 0 V = v(xcmfb.vb) + (v(OOP) + v(OON)) / 2 - v(xcmfb.vcm)
 Vtp   OIP OON dc 0 ac 0.5
 Vtn   OIN OOP dc 0 ac -0.5
+
+{nodesets(vdd)}
 
 .control
 {body}
@@ -185,6 +236,8 @@ def run_ngspice(folder, text):
     path = folder / "model_blocks.sp"
     log_path = folder / "model_blocks.log"
     path.write_text(text)
+    # the sweep's rows are appended, so a rerun starts without them
+    (folder / SWEEP_FILE).unlink(missing_ok=True)
     try:
         subprocess.run(["ngspice", "-b", "-o", str(log_path), str(path)], cwd=folder,
                        stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT,
@@ -192,34 +245,44 @@ def run_ngspice(folder, text):
     except subprocess.TimeoutExpired:
         raise BenchError(f"{path.name} timed out after {TIMEOUT_S} s") from None
     log = log_path.read_text(errors="replace") if log_path.exists() else ""
-    if not log or re.search(r"^\s*(Error|ERROR)\b|fatal error|simulation aborted|Timestep too small|"
-                            r"no such vector|singular matrix", log, re.MULTILINE | re.IGNORECASE):
-        raise BenchError(f"{path.name} failed; see {log_path}")
+    check_log(log, log_path)
     return log
 
 
-def sweep(folder):
-    try:
-        temps, (vel, dvbe, offset) = read(folder / SWEEP_FILE, 3)
-    except WaveformError as error:
-        raise BenchError(f"temperature sweep: {error}") from None
-    if len(temps) != CHECK_POINTS or temps[0] > -40 or temps[-1] < 125:
-        raise BenchError(f"temperature sweep has {len(temps)} points from {temps[0]} to {temps[-1]} C")
-    return temps, vel, dvbe, offset
+def check_log(log, where):
+    """A log with an error, or with an operating point that ngspice gave up
+    on as a DC solution, fails the run."""
+    if not log or re.search(r"^\s*(Error|ERROR)\b|fatal error|simulation(\(s\))? aborted|Timestep too small|"
+                            r"no such vector|singular matrix", log, re.MULTILINE | re.IGNORECASE):
+        raise BenchError(f"the block simulation failed; see {where}")
+    unconverged = UNCONVERGED.search(log)
+    if unconverged:
+        raise BenchError(f"an operating point did not converge ({unconverged.group(0)}); see {where}")
 
 
 # ---------------------------------------------------------------------------
 # Model
 # ---------------------------------------------------------------------------
 
-def check(run_sensor, temps, vel, dvbe):
-    """Worst model less simulation over the sweep, V_BE and Delta V_BE, in mV."""
-    vbe_worst = dvbe_worst = 0.0
-    for temp, sim_vbe, sim_dvbe in zip(temps, vel, dvbe):
-        model_vbe, model_dvbe = run_sensor.core.voltages(temp)
+def check(run_sensor, readout, sweep):
+    """Worst model less simulation over the sweep: V_BE and Delta V_BE in mV,
+    and both taken through the readout to a reading in C.
+
+    The sweep's front-end is unloaded, so the model drops the network's load.
+    """
+    core = run_sensor.core.unloaded()
+    modulator = run_sensor.modulator
+    vbe_worst = dvbe_worst = reading_worst = 0.0
+    for index, temp in enumerate(sweep.temps):
+        sim_vbe = sweep.nodes["vel"][index]
+        sim_dvbe = sweep.nodes["ver"][index] - sim_vbe
+        model_vbe, model_dvbe = core.voltages(temp)
+        reading = (readout.temperature_c(modulator.ideal_mu(model_vbe, model_dvbe))
+                   - readout.temperature_c(modulator.ideal_mu(sim_vbe, sim_dvbe)))
         vbe_worst = max(vbe_worst, 1e3 * (model_vbe - sim_vbe), key=abs)
         dvbe_worst = max(dvbe_worst, 1e3 * (model_dvbe - sim_dvbe), key=abs)
-    return vbe_worst, dvbe_worst
+        reading_worst = max(reading_worst, reading, key=abs)
+    return vbe_worst, dvbe_worst, reading_worst
 
 
 def main():
@@ -233,8 +296,8 @@ def main():
     front = blocks.frontend(Path(netlist).read_text())
     log = run_ngspice(folder, deck(front, vdd, header, netlist))
 
-    sample = blocks.sample(blocks.with_capacitances(log), front)
-    temps, vel, dvbe, _ = sweep(folder)
+    sweep = blocks.read_sweep(folder / SWEEP_FILE, front)
+    sample = blocks.sample(blocks.with_capacitances(log), front, sweep)
     readout = fitted()
     rng = numpy.random.default_rng(seed)
 
@@ -242,13 +305,14 @@ def main():
     trim = sensor.find_trim(nominal, readout, rng)
     errors = sensor.error_curve(run, readout, trim, rng=rng)
     error_c = sensor.worst([error for _, error in errors])
-    vbe_check, dvbe_check = check(run, temps, vel, dvbe)
+    vbe_check, dvbe_check, check_c = check(run, readout, sweep)
 
     print(f"model at {os.environ.get('SIGNOFF_CORNER', '?')}, {vdd:g} V, seed {seed}")
     print(f"error_c = {error_c:.3f}")
     print(f"trim_word = {trim}")
     print(f"vbe_check_mv = {vbe_check:.4f}")
     print(f"dvbe_check_mv = {dvbe_check:.4f}")
+    print(f"check_c = {check_c:.4f}")
     for name, number in sample.sources.items():
         print(f"{name} = {number:.6g}")
     children = os.times()

@@ -5,6 +5,7 @@
 from dataclasses import dataclass
 
 from model import pnp
+from model.profile import at
 
 TNOM_C = 30.0
 UNIT_FLOOR_A = 0.15e-6
@@ -36,7 +37,7 @@ class BiasLoop:
     V_B = V_EB(Q2, I2) + I_B(Q2) * R2,   I2 = ratio * I - V_B / R3
 
     ratio is the Q2 source stack's current over Q1's (5 nominal), offset the
-    V_A - V_B that the op-amp leaves.
+    V_A - V_B that the op-amp leaves, each a number or a Profile.
     """
     q1: tuple
     q2: tuple
@@ -50,7 +51,7 @@ class BiasLoop:
         """V_B and Q2's emitter current for a given unit current."""
         r2 = chain(self.r2, temp_c)
         r3 = chain(self.r3, temp_c)
-        supply = self.ratio * unit_current
+        supply = at(self.ratio, temp_c) * unit_current
         emitter = supply
         vb = 0.0
         for _ in range(40):
@@ -65,7 +66,7 @@ class BiasLoop:
     def imbalance(self, unit_current, temp_c):
         va = pnp.emitter_voltage(self.q1, unit_current, temp_c) + unit_current * chain(self.r1, temp_c)
         vb, _ = self.node_b(unit_current, temp_c)
-        return va - vb - self.offset
+        return va - vb - at(self.offset, temp_c)
 
     def unit_current(self, temp_c):
         """Q1's emitter current at the loop's upper crossing, by bisection on log I."""

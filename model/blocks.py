@@ -10,6 +10,7 @@ from model import pnp
 from model.bias import BiasLoop, Segment, chain
 from model.core import Core
 from model.modulator import Integrator, Modulator, Network
+from model.profile import Profile
 from model.sensor import Sensor
 
 PNP_MODEL = "sky130_fd_pr__pnp_05v5_w3p40l3p40"
@@ -21,6 +22,23 @@ PNP_FIELDS = ("is", "bf", "xti", "ise", "nf", "ne", "eg", "xtb", "var", "ikf", "
 RESISTOR_FIELDS = ("tc1", "tc2")
 SUPPLIES = ("nom", "run")
 MIN_UNIT_CURRENT_A = 0.2e-6
+SWEEP_NODES = ("vel", "ver", "va", "vb")
+SWEEP_PORTS = ("vnl", "vnr")
+SWEEP_TEMPS_C = (-40.0, -20.0, 0.0, 30.0, 50.0, 75.0, 100.0, 125.0)
+SWEEP_FIRST_C = SWEEP_TEMPS_C[0]
+SWEEP_LAST_C = SWEEP_TEMPS_C[-1]
+TRIM_TEMP_C = 30.0
+
+# No DC analysis sees what CDS leaves of the OTA offset, and a transient
+# of the integrator takes about a minute, so every sample carries the
+# largest of ten transistor-level samples at tt with its sign: the drift
+# of a zero-input integration of sample 6 of make cds-offset, -14.2 uV a
+# cycle referred to Delta V_BE (the ten span -14.2 to +13.8 uV).
+CDS_RESIDUE_V = -14.2e-6
+
+# The op-amp's offset has a sigma of 0.6 mV, so a V_A - V_B of 5 mV marks a
+# point where the loop was not solved, such as a transient operating point.
+BALANCE_LIMIT_V = 5e-3
 
 
 class BlockError(ValueError):
@@ -166,6 +184,87 @@ def unit(card):
                     card["xtb"], card["var"], card["ikf"], card["tikf1"], card["tnf1"], card["tnf2"])
 
 
+# ---------------------------------------------------------------------------
+# Temperature sweep
+# ---------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Sweep:
+    """Node voltages, the network's port currents and each PNP unit's
+    emitter current at each temperature of the deck's sweep."""
+    temps: tuple
+    nodes: dict            # vel, ver, va, vb -> values
+    ports: dict            # vnl, vnr -> current into the source's + node
+    emitters: dict         # unit instance -> values
+
+
+def sweep_names(front):
+    return list(SWEEP_NODES) + list(SWEEP_PORTS) + [name for names in front.pnps.values() for name in names]
+
+
+def read_sweep(path, front):
+    """The rows that the deck writes, one an operating point: a scale
+    column that ngspice adds, the temperature, then the vectors of
+    sweep_names."""
+    names = sweep_names(front)
+    try:
+        text = open(path).read()
+    except OSError as error:
+        raise BlockError(f"temperature sweep: {error}") from None
+    temps, vectors = [], [[] for _ in names]
+    for number, line in enumerate(text.splitlines(), start=1):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != 2 + len(names):
+            raise BlockError(f"temperature sweep line {number}: {len(words)} columns, not {2 + len(names)}")
+        try:
+            row = [float(word) for word in words[1:]]
+        except ValueError:
+            raise BlockError(f"temperature sweep line {number}: not a number: {line.strip()!r}") from None
+        if not all(math.isfinite(item) for item in row):
+            raise BlockError(f"temperature sweep line {number}: not finite: {line.strip()!r}")
+        temps.append(row[0])
+        for index, item in enumerate(row[1:]):
+            vectors[index].append(item)
+    if len(temps) != len(SWEEP_TEMPS_C) or any(abs(temp - want) > 1e-6 for temp, want in zip(temps, SWEEP_TEMPS_C)):
+        raise BlockError(f"temperature sweep has the temperatures {temps}, not {list(SWEEP_TEMPS_C)}")
+    found = dict(zip(names, vectors))
+    result = Sweep(tuple(temps), {name: tuple(found[name]) for name in SWEEP_NODES},
+                   {name: tuple(found[name]) for name in SWEEP_PORTS},
+                   {name: tuple(found[name]) for name in names[len(SWEEP_NODES) + len(SWEEP_PORTS):]})
+    for index, temp in enumerate(result.temps):
+        imbalance = result.nodes["va"][index] - result.nodes["vb"][index]
+        if abs(imbalance) > BALANCE_LIMIT_V:
+            raise BlockError(f"bias loop out of balance at {temp:g} C in the sweep (V_A - V_B = {1e3 * imbalance:.2f} mV)")
+        unit = sum(result.emitters[name][index] for name in front.pnps["q1"])
+        if unit < MIN_UNIT_CURRENT_A:
+            raise BlockError(f"unit current {unit:.3g} A at {temp:g} C in the sweep: the bias loop did not start")
+    return result
+
+
+def profiles(sweep, front, r3):
+    """Bias ratio, op-amp offset, core ratios and network loads against temperature."""
+    def total(role, index):
+        return sum(sweep.emitters[name][index] for name in front.pnps[role])
+
+    ratio, offset, ql, qr = [], [], [], []
+    for index, temp in enumerate(sweep.temps):
+        unit = total("q1", index)
+        vb = sweep.nodes["vb"][index]
+        ratio.append((total("q2", index) + vb / chain(r3, temp)) / unit)
+        offset.append(sweep.nodes["va"][index] - vb)
+        ql.append(total("ql", index) / unit)
+        qr.append(total("qr", index) / unit)
+    temps = sweep.temps
+    # the current that the network draws is minus the current into the + node
+    load_l = [-current for current in sweep.ports["vnl"]]
+    load_r = [-current for current in sweep.ports["vnr"]]
+    return {name: Profile(temps, tuple(values)) for name, values in
+            (("ratio", ratio), ("offset", offset), ("ql_ratio", ql), ("qr_ratio", qr),
+             ("load_l", load_l), ("load_r", load_r))}
+
+
 @dataclass(frozen=True)
 class Sample:
     """One sample at the nominal and the run's supply."""
@@ -173,7 +272,13 @@ class Sample:
     sources: dict          # figure name -> value, at the run's supply
 
 
-def sample(log, front):
+def sample(log, front, sweep):
+    """The sample's sensors at the nominal and the run's supply.
+
+    The sweep runs at the run's supply, so its profiles are pinned to the
+    run's 30 C operating point, and the nominal supply takes them shifted
+    to its own 30 C values.
+    """
     units = {role: tuple(unit(model_card(log, name, PNP_FIELDS)) for name in names)
              for role, names in front.pnps.items()}
     resistor_card = model_card(log, "resistor", RESISTOR_FIELDS)
@@ -189,40 +294,57 @@ def sample(log, front):
     if network.dvbe <= 0 or network.vbe <= 0 or network.integrator <= 0:
         raise BlockError("a sampling group or C_INT has no capacitance")
 
-    sensors, sources = {}, {}
+    at_30 = {}
     for supply in SUPPLIES:
         emitter = {role: sum(value(log, f"{supply}_ie_{name}") for name in names)
                    for role, names in front.pnps.items()}
         if emitter["q1"] < MIN_UNIT_CURRENT_A:
             raise BlockError(f"unit current {emitter['q1']:.3g} A at {supply} supply: the bias loop did not start")
         vb = value(log, f"{supply}_vb")
-        offset = value(log, f"{supply}_va") - vb
-        bleed = vb / chain(r3, 30.0)
-        ratio = (emitter["q2"] + bleed) / emitter["q1"]
+        at_30[supply] = {
+            "ratio": (emitter["q2"] + vb / chain(r3, TRIM_TEMP_C)) / emitter["q1"],
+            "offset": value(log, f"{supply}_va") - vb,
+            "ql_ratio": emitter["ql"] / emitter["q1"],
+            "qr_ratio": emitter["qr"] / emitter["q1"],
+        }
 
-        loop = BiasLoop(units["q1"], units["q2"], r1, r2, r3, ratio, offset)
-        core = Core(loop, units["ql"], units["qr"], emitter["ql"] / emitter["q1"], emitter["qr"] / emitter["q1"])
+    swept = profiles(sweep, front, r3)
+    sensors = {}
+    for supply in SUPPLIES:
+        figures = {}
+        for name, point in at_30[supply].items():
+            pinned = swept[name].with_point(TRIM_TEMP_C, at_30["run"][name])
+            figures[name] = pinned.shifted(point - at_30["run"][name])
+        loop = BiasLoop(units["q1"], units["q2"], r1, r2, r3, figures["ratio"], figures["offset"])
+        core = Core(loop, units["ql"], units["qr"], figures["ql_ratio"], figures["qr_ratio"],
+                    swept["load_l"], swept["load_r"])
         gain = value(log, f"{supply}_ota_gain")
         if gain <= 1:
             raise BlockError(f"OTA gain {gain} at {supply} supply")
-        integrator = Integrator(gain, value(log, f"{supply}_ota_offset"))
-        modulator = Modulator(network, integrator)
-        sensors[supply] = Sensor(core, modulator)
+        integrator = Integrator(gain, value(log, f"{supply}_ota_offset"), CDS_RESIDUE_V)
+        sensors[supply] = Sensor(core, Modulator(network, integrator))
 
-        if supply == "run":
-            sources = {
-                "vbe_30_mv": 1e3 * value(log, "run_vel"),
-                "dvbe_30_mv": 1e3 * (value(log, "run_ver") - value(log, "run_vel")),
-                "unit_current_ua": 1e6 * emitter["q1"],
-                "bias_ratio_ppm": 1e6 * (ratio / 5 - 1),
-                "core_ratio_ppm": 1e6 * (emitter["qr"] / (5 * emitter["ql"]) - 1),
-                "mirror_ratio_ppm": 1e6 * (emitter["ql"] / emitter["q1"] - 1),
-                "opamp_offset_mv": 1e3 * offset,
-                "cap_ratio": network.alpha,
-                "trim_ratio": network.trim_weight,
-                "ota_gain_db": 20 * math.log10(gain),
-                "ota_offset_mv": 1e3 * integrator.offset,
-                "cds_residual_uv": 1e6 * integrator.residue(),
-                "state_gain_ppm": 1e6 * modulator.state_gain,
-            }
+    run = at_30["run"]
+    core = sensors["run"].core
+    modulator = sensors["run"].modulator
+    sources = {
+        "vbe_30_mv": 1e3 * value(log, "run_vel"),
+        "dvbe_30_mv": 1e3 * (value(log, "run_ver") - value(log, "run_vel")),
+        "unit_current_ua": 1e6 * sum(value(log, f"run_ie_{name}") for name in front.pnps["q1"]),
+        "bias_ratio_ppm": 1e6 * (run["ratio"] / 5 - 1),
+        "core_ratio_ppm": 1e6 * (run["qr_ratio"] / (5 * run["ql_ratio"]) - 1),
+        "mirror_ratio_ppm": 1e6 * (run["ql_ratio"] - 1),
+        "opamp_offset_mv": 1e3 * run["offset"],
+        "core_ratio_drift_ppm": 1e6 * (core.qr_ratio.at(SWEEP_LAST_C) / core.ql_ratio.at(SWEEP_LAST_C)
+                                       - core.qr_ratio.at(SWEEP_FIRST_C) / core.ql_ratio.at(SWEEP_FIRST_C)) / 5,
+        "opamp_offset_drift_mv": 1e3 * (core.loop.offset.at(SWEEP_LAST_C) - core.loop.offset.at(SWEEP_FIRST_C)),
+        "load_vel_125_na": 1e9 * core.load_l.at(SWEEP_LAST_C),
+        "load_ver_125_na": 1e9 * core.load_r.at(SWEEP_LAST_C),
+        "cap_ratio": network.alpha,
+        "trim_ratio": network.trim_weight,
+        "ota_gain_db": 20 * math.log10(modulator.integrator.gain),
+        "ota_offset_mv": 1e3 * modulator.integrator.offset,
+        "cds_residual_uv": 1e6 * modulator.integrator.residue,
+        "state_gain_ppm": 1e6 * modulator.state_gain,
+    }
     return Sample(sensors, sources)

@@ -35,15 +35,14 @@ class Network:
 class Integrator:
     """OTA of gain `gain` and input offset `offset`, in CDS.
 
-    CDS stores the offset at the summing node in PHI1 to within
-    offset / (1 + gain), and the held state loses summing / (gain * C_INT)
-    of itself each cycle to the virtual-ground error.
+    residue is what CDS leaves each cycle, referred to the Delta V_BE
+    input as the drift of a zero-input integration is. The held state
+    loses summing / (gain * C_INT) of itself each cycle to the
+    virtual-ground error.
     """
     gain: float
     offset: float
-
-    def residue(self):
-        return self.offset / (1 + self.gain)
+    residue: float = 0.0
 
 
 @dataclass(frozen=True)
@@ -59,7 +58,7 @@ class Modulator:
     @property
     def offset_charge(self):
         """Residue charge each cycle, in V_BE-unit volts."""
-        return self.network.summing * self.integrator.residue() / self.network.vbe
+        return self.network.alpha * self.integrator.residue
 
     def noise_sigma(self, temp_c):
         """kT/C of the groups connected in a bs = 0 and a bs = 1 cycle.
@@ -85,5 +84,9 @@ class Modulator:
                                       noise=noise, trim_weight=self.network.trim_weight)
 
     def ideal_mu(self, vbe, dvbe):
+        """mu without quantization or noise. The state gain g takes g times
+        the held state each cycle, and the state of a first-order loop
+        spreads evenly from -vbe to the bs = 0 charge, so mu moves by g
+        times the mean state over the charge of a bs = 0 and a bs = 1 cycle."""
         charge = self.network.alpha * dvbe + self.offset_charge
-        return charge / (charge + vbe)
+        return (charge + self.state_gain * (charge - vbe) / 2) / (charge + vbe)

@@ -10,6 +10,7 @@ from pathlib import Path
 from model import blocks
 
 LOG_FILE = "model_blocks.log"
+SWEEP_FILE = "model_sweep.txt"
 NETLIST_FILE = "cells.spice"
 CURVES_FILE = "model.json"
 COMMAND_LOG = "command.log"
@@ -39,7 +40,9 @@ class Run:
             netlist = (self.folder / NETLIST_FILE).read_text(errors="replace")
         except OSError as error:
             raise RunError(f"{self.folder}: {error}") from None
-        return blocks.sample(blocks.with_capacitances(log), blocks.frontend(netlist))
+        front = blocks.frontend(netlist)
+        sweep = blocks.read_sweep(self.folder / SWEEP_FILE, front)
+        return blocks.sample(blocks.with_capacitances(log), front, sweep)
 
 
 def figures(text, where):

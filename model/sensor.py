@@ -67,18 +67,21 @@ def ideal_curve(sensor):
     return points
 
 
-def ideal_reading(sensor, readout, temp_c, trim):
-    vbe, dvbe = sensor.core.voltages(temp_c)
+def ideal_reading(sensor, readout, temp_c, trim, voltages=None):
+    """The unquantized reading with a real-valued trim; voltages, where
+    given, are the core's (V_BE, Delta V_BE) at temp_c."""
+    vbe, dvbe = voltages or sensor.core.voltages(temp_c)
     effective = vbe - trim / 256 * sensor.modulator.network.trim_weight * dvbe
     return readout.temperature_c(sensor.modulator.ideal_mu(effective, dvbe))
 
 
 def ideal_trim(sensor, readout):
     """Real-valued trim that puts the unquantized reading at 30 C on 30 C."""
+    voltages = sensor.core.voltages(TRIM_TEMP_C)
     low, high = 2.0 * TRIM_LOW, 2.0 * TRIM_HIGH
     for _ in range(60):
         middle = (low + high) / 2
-        if ideal_reading(sensor, readout, TRIM_TEMP_C, middle) < TRIM_TEMP_C:
+        if ideal_reading(sensor, readout, TRIM_TEMP_C, middle, voltages) < TRIM_TEMP_C:
             low = middle
         else:
             high = middle

@@ -11,6 +11,7 @@ from model import blocks, pnp, readout, sensor
 from model.bias import BiasLoop, Segment
 from model.core import Core
 from model.modulator import Integrator, Modulator, Network
+from model.profile import Profile
 
 C_S = 250e-15
 KIT_UNIT = pnp.Unit(saturation=7.152e-18, beta=18.74, xti=5.0, leakage=7.68e-16, nf=1.0009, ne=1.64,
@@ -98,10 +99,14 @@ def test_bleed_lowers_p_eff_below_five():
 
 
 def test_state_gain_and_offset_charge_of_the_integrator():
-    modulator = Modulator(ideal_network(), Integrator(gain=4500.0, offset=2e-3))
+    modulator = Modulator(ideal_network(), Integrator(gain=4500.0, offset=2e-3, residue=-5e-6))
     ratio = 18 / (4500.0 * 8)
     assert modulator.state_gain == pytest.approx(1 / (1 + ratio) - 1)
-    assert modulator.offset_charge == pytest.approx(18 * 2e-3 / 4501)
+    # the residue adds like Delta V_BE in every cycle, with its sign
+    assert modulator.offset_charge == pytest.approx(-16 * 5e-6)
+    charge = 16 * (0.04 - 5e-6)
+    mean_state = (charge - 0.6) / 2
+    assert modulator.ideal_mu(0.6, 0.04) == pytest.approx((charge + modulator.state_gain * mean_state) / (charge + 0.6))
 
 
 def test_worst_error_keeps_its_sign_in_either_order():
@@ -237,3 +242,55 @@ def test_model_card_with_a_missing_field_fails():
         blocks.model_card(card, "x22", ("is", "bf", "xti"))
     with pytest.raises(blocks.BlockError):
         blocks.model_card(card, "x30", ("is",))
+
+
+# ---------------------------------------------------------------------------
+# Profiles against temperature, network load
+# ---------------------------------------------------------------------------
+
+def test_profile_interpolates_and_holds_beyond_its_ends():
+    ramp = Profile((-40.0, 30.0, 125.0), (1.0, 2.0, 4.0))
+    assert ramp.at(-5.0) == pytest.approx(1.5)
+    assert ramp.at(77.5) == pytest.approx(3.0)
+    assert ramp.at(-60.0) == 1.0 and ramp.at(150.0) == 4.0
+    pinned = ramp.with_point(0.0, 10.0).shifted(-1.0)
+    assert pinned.temps == (-40.0, 0.0, 30.0, 125.0)
+    assert pinned.at(0.0) == pytest.approx(9.0) and pinned.at(125.0) == pytest.approx(3.0)
+    with pytest.raises(ValueError):
+        Profile((30.0, -40.0), (1.0, 2.0))
+    with pytest.raises(ValueError):
+        Profile((30.0,), (1.0,))
+
+
+def test_ratio_profile_moves_delta_vbe_only_where_it_differs():
+    flat = kit_core()
+    # QR 0.1 % high at 125 C alone adds V_T * ln 1.001 there, nothing at -40 C
+    rising = replace(flat, qr_ratio=Profile((-40.0, 30.0, 125.0), (5.0, 5.0, 5.005)))
+    assert rising.voltages(-40.0)[1] == pytest.approx(flat.voltages(-40.0)[1], abs=1e-9)
+    moved = rising.voltages(125.0)[1] - flat.voltages(125.0)[1]
+    assert moved == pytest.approx(pnp.thermal_voltage(125.0) * math.log(1.001), rel=0.02)
+
+
+def test_network_load_lowers_vel_through_the_emitter_resistance():
+    clean = kit_core()
+    loaded = replace(clean, load_l=2e-9)
+    unit = clean.loop.unit_current(125.0)
+    drop = clean.voltages(125.0)[0] - loaded.voltages(125.0)[0]
+    assert drop == pytest.approx(pnp.thermal_voltage(125.0) * 2e-9 / unit, rel=0.05)
+    # Delta V_BE = VER - VEL rises by the same amount
+    assert loaded.voltages(125.0)[1] - clean.voltages(125.0)[1] == pytest.approx(drop, rel=1e-3)
+    assert loaded.unloaded().voltages(125.0) == clean.voltages(125.0)
+
+
+def test_unquantized_mu_carries_the_state_gain_of_a_long_conversion():
+    from model import charge_balance
+    leaky = Modulator(ideal_network(), Integrator(gain=1e12, offset=0.0))
+    leaky = replace(leaky, integrator=replace(leaky.integrator, gain=18 / (8 * 1e-3)))
+    assert leaky.state_gain == pytest.approx(-1e-3, rel=0.01)
+    for vbe, dvbe in ((0.77, 0.0326), (0.42, 0.0547)):
+        long = charge_balance.convert(vbe, dvbe, 100000, state_gain=leaky.state_gain).mu
+        clean = charge_balance.convert(vbe, dvbe, 100000).mu
+        moved = leaky.ideal_mu(vbe, dvbe) - ideal_modulator().ideal_mu(vbe, dvbe)
+        # opposite signs at the two ends, and within 2e-5 of mu of the bit-true loop
+        assert moved == pytest.approx(long - clean, abs=2e-5)
+        assert abs(moved) > 5e-5

@@ -34,7 +34,13 @@ def test_deck_reads_every_unit_and_segment_of_its_sample():
     assert "alter Vdd dc = 1.8\n" in text and "alter Vdd dc = 1.6\n" in text
     # the run's supply comes last, so the sweep and the capacitances use it
     assert text.index("alter Vdd dc = 1.6") > text.index("alter Vdd dc = 1.8")
-    assert text.index("dc temp") > text.index("alter Vdd dc = 1.6")
+    assert text.index("option temp=-40") > text.index("alter Vdd dc = 1.6")
+    # one operating point a temperature, each from the nodesets, with the
+    # network in its sampling state and NL, NR on the followers
+    assert text.count(f"wrdata {bench.SWEEP_FILE} temp ") == len(blocks.SWEEP_TEMPS_C)
+    assert ".nodeset v(PGATE)=0.600 " in text
+    assert text.index("alter @Enl[gain] = 1") < text.index("option temp=-40")
+    assert "dc temp" not in text
 
 
 def test_capacitance_states_close_one_group_each():
@@ -55,16 +61,83 @@ def test_capacitances_from_currents():
         blocks.with_capacitances(log.replace("current_trim", "current_trimx"))
 
 
-def test_sweep_missing_or_short_fails(tmp_path):
+def write_sweep(path, temps=None, offset=0.0, unit=0.45e-6):
+    """A sweep of the case front-end with QL and QR at 1 and 5 units and
+    Q2 at 5 less the bleed of V_B over 1.9 MOhm."""
+    front_end = front()
+    temps = temps if temps is not None else blocks.SWEEP_TEMPS_C
+    rows = []
+    for temp in temps:
+        values = {"vel": 0.62 - 0.002 * (temp - 30), "ver": 0.66 - 0.0019 * (temp - 30), "vb": 0.66,
+                  "va": 0.66 + offset, "vnl": -1e-9, "vnr": 2e-10}
+        shares = {"q1": unit, "q2": 5 * unit - 0.66 / 1.9e6, "ql": unit, "qr": 5 * unit}
+        for role, names in front_end.pnps.items():
+            values.update({name: shares[role] / len(names) for name in names})
+        rows.append(f"1.6 {temp} " + " ".join(repr(values[name]) for name in blocks.sweep_names(front_end)))
+    path.write_text("\n".join(rows) + "\n")
+    return front_end
+
+
+def test_sweep_missing_short_or_garbled_fails(tmp_path):
+    path = tmp_path / bench.SWEEP_FILE
+    with pytest.raises(blocks.BlockError):
+        blocks.read_sweep(path, front())
+    write_sweep(path, temps=blocks.SWEEP_TEMPS_C[:-1])
+    with pytest.raises(blocks.BlockError):
+        blocks.read_sweep(path, front())
+    write_sweep(path, temps=blocks.SWEEP_TEMPS_C[::-1])
+    with pytest.raises(blocks.BlockError):
+        blocks.read_sweep(path, front())
+    write_sweep(path)
+    path.write_text(path.read_text().replace(" 125.0 ", " 125.0 x", 1))
+    with pytest.raises(blocks.BlockError):
+        blocks.read_sweep(path, front())
+
+
+def test_sweep_out_of_balance_or_without_current_fails(tmp_path):
+    path = tmp_path / bench.SWEEP_FILE
+    write_sweep(path, offset=0.022)
+    with pytest.raises(blocks.BlockError, match="out of balance"):
+        blocks.read_sweep(path, front())
+    write_sweep(path, offset=-0.022)
+    with pytest.raises(blocks.BlockError, match="out of balance"):
+        blocks.read_sweep(path, front())
+    write_sweep(path, unit=0.05e-6)
+    with pytest.raises(blocks.BlockError, match="did not start"):
+        blocks.read_sweep(path, front())
+
+
+def test_sweep_profiles_of_ratios_offset_and_loads(tmp_path):
+    path = tmp_path / bench.SWEEP_FILE
+    front_end = write_sweep(path, offset=0.3e-3)
+    sweep = blocks.read_sweep(path, front_end)
+    r3 = (blocks.Segment(1.9e6, 0.0, 0.0, 0.0),)
+    found = blocks.profiles(sweep, front_end, r3)
+    assert found["ratio"].at(-40) == pytest.approx(5.0)
+    assert found["qr_ratio"].at(60) == pytest.approx(5.0)
+    assert found["ql_ratio"].at(125) == pytest.approx(1.0)
+    assert found["offset"].at(0) == pytest.approx(0.3e-3)
+    # current drawn from VEL is minus the current into the source's + node
+    assert found["load_l"].at(125) == pytest.approx(1e-9)
+    assert found["load_r"].at(125) == pytest.approx(-2e-10)
+
+
+@pytest.mark.parametrize("text", [
+    "Note: Starting source stepping\nWarning: source stepping failed\nNote: Transient op started\n"
+    "Note: Transient op finished successfully\n",
+    "Note: Transient op started\n",
+    "doAnalyses: iteration limit reached\ndc simulation(s) aborted\n",
+    "",
+])
+def test_log_with_a_transient_operating_point_fails(text):
     with pytest.raises(bench.BenchError):
-        bench.sweep(tmp_path)
-    rows = [f"{temp} 0.6 {temp} 0.04 {temp} 0.0" for temp in (-40, -7, 26, 59, 92)]
-    (tmp_path / bench.SWEEP_FILE).write_text("\n".join(rows) + "\n")
-    with pytest.raises(bench.BenchError):
-        bench.sweep(tmp_path)
-    (tmp_path / bench.SWEEP_FILE).write_text("\n".join(rows + ["125 0.5 125 0.05 125 x"]) + "\n")
-    with pytest.raises(bench.BenchError):
-        bench.sweep(tmp_path)
+        bench.check_log("Circuit: model\n" * bool(text) + text, "here")
+
+
+def test_log_with_gmin_stepping_that_completed_passes():
+    bench.check_log("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+                    "Note: Starting true gmin stepping\nNote: True gmin stepping completed\n"
+                    "Note: Starting source stepping\nNote: Source stepping completed\n", "here")
 
 
 def test_bench_outside_signoff_fails(monkeypatch):
@@ -133,3 +206,39 @@ def test_sources_record_their_failures(tmp_path):
     write_run(tmp_path, "ff_sample_2", "ff", 1.98, 2, 0.1)
     text = "\n".join(records.sources(tmp_path))
     assert "ff 1.98 V sample 1: error_c +2.400 C outside -2.0 to 2.0 C" in text
+
+
+# ---------------------------------------------------------------------------
+# Model against the sweep, in C
+# ---------------------------------------------------------------------------
+
+class StraightCore:
+    def voltages(self, temp_c):
+        kelvin = temp_c + 273.15
+        return 1.2 - 0.002 * kelvin, 8.617e-5 * kelvin * 1.6094
+
+    def unloaded(self):
+        return self
+
+
+def test_check_takes_the_differences_through_the_readout():
+    from model import modulator, readout, sensor
+    network = modulator.Network(dvbe=32 * 250e-15, vbe=2 * 250e-15, trim=2 * 250e-15,
+                                summing=36 * 250e-15, integrator=16 * 250e-15)
+    run = sensor.Sensor(StraightCore(), modulator.Modulator(network, modulator.Integrator(1e12, 0.0)))
+    fixed = readout.Readout(600.0, -290.0, 0.0, 0.5)
+    temps = (-40.0, 125.0)
+    core = StraightCore()
+    vel = [core.voltages(temp)[0] for temp in temps]
+    ver = [vel[0] + core.voltages(-40.0)[1], vel[1] + core.voltages(125.0)[1] - 10e-6]
+    sweep = blocks.Sweep(temps, {"vel": vel, "ver": ver, "va": [0, 0], "vb": [0, 0]}, {}, {})
+    vbe_mv, dvbe_mv, reading = bench.check(run, fixed, sweep)
+    assert vbe_mv == pytest.approx(0.0, abs=1e-9)
+    assert dvbe_mv == pytest.approx(0.010, rel=1e-3)
+    # mu = 16 dV / (16 dV + V), so d mu / d dV = 16 V / (16 dV + V)**2
+    vbe, dvbe = core.voltages(125.0)
+    expected = 600.0 * 16 * vbe * 10e-6 / (16 * dvbe + vbe) ** 2
+    assert reading == pytest.approx(expected, rel=0.01)
+    # the sign follows the model less the transistors
+    ver[1] += 20e-6
+    assert bench.check(run, fixed, sweep)[2] == pytest.approx(-expected, rel=0.01)
