@@ -260,9 +260,11 @@ def profiles(sweep, front, r3):
     # the current that the network draws is minus the current into the + node
     load_l = [-current for current in sweep.ports["vnl"]]
     load_r = [-current for current in sweep.ports["vnr"]]
-    return {name: Profile(temps, tuple(values)) for name, values in
-            (("ratio", ratio), ("offset", offset), ("ql_ratio", ql), ("qr_ratio", qr),
-             ("load_l", load_l), ("load_r", load_r))}
+    found = {name: Profile(temps, tuple(values)) for name, values in
+             (("ratio", ratio), ("offset", offset), ("ql_ratio", ql), ("qr_ratio", qr))}
+    found.update({name: Profile(temps, tuple(values), geometric=True) for name, values in
+                  (("load_l", load_l), ("load_r", load_r))})
+    return found
 
 
 @dataclass(frozen=True)

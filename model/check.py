@@ -10,7 +10,9 @@ from model import runs
 from model.sensor import worst
 
 LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "spread_tamer.limits.toml"
+CONFIG = Path(__file__).resolve().parent.parent / "signoff" / "spread_tamer.toml"
 ROW = "accuracy"
+CHECK_ROW = "model_check"
 SAYS = "model error outside the accuracy limits"
 
 

@@ -5,6 +5,7 @@
 import statistics
 import sys
 from collections import defaultdict
+from pathlib import Path
 
 import numpy
 
@@ -12,8 +13,9 @@ from model import check, runs, sensor
 from model.readout import fitted
 
 SOURCES = ("vbe_30_mv", "dvbe_30_mv", "unit_current_ua", "bias_ratio_ppm", "core_ratio_ppm",
-           "mirror_ratio_ppm", "opamp_offset_mv", "cap_ratio", "trim_ratio", "ota_gain_db",
-           "ota_offset_mv", "cds_residual_uv", "state_gain_ppm", "vbe_check_mv", "dvbe_check_mv")
+           "mirror_ratio_ppm", "opamp_offset_mv", "core_ratio_drift_ppm", "opamp_offset_drift_mv",
+           "load_vel_125_na", "load_ver_125_na", "cap_ratio", "trim_ratio", "ota_gain_db",
+           "ota_offset_mv", "cds_residual_uv", "state_gain_ppm", "vbe_check_mv", "dvbe_check_mv", "check_c")
 LONG_CYCLES = sensor.TRIM_CYCLES
 
 
@@ -88,11 +90,52 @@ def long_runs(folder):
     return lines + ["", "Failures:"] + (failures or ["  none"])
 
 
+def checks(folder):
+    """The model against its deck's transistors, every run, and the runs
+    that left no result, such as those whose operating point failed."""
+    low, high = check.limits(check.CONFIG, check.CHECK_ROW)
+    folders = sorted(path for path in Path(folder).glob("spec/model/*") if path.is_dir())
+    if not folders:
+        raise runs.RunError(f"no model runs under {folder}")
+    failures, found = [], []
+    for path in folders:
+        if not (path / runs.CURVES_FILE).exists():
+            log = (path / runs.COMMAND_LOG).read_text(errors="replace") if (path / runs.COMMAND_LOG).exists() else ""
+            last = [line for line in log.splitlines() if line.strip()][-1:] or ["no command log"]
+            failures.append(f"  {path.name}: no result: {last[0].strip()}")
+            continue
+        found += [run for run in runs.load_one(path)]
+    lines = [f"Model less transistors over the sweep: V_BE and Delta V_BE in mV, and both through the",
+             f"readout in C (row {check.CHECK_ROW}, {low} to {high} C), with the CPU time of the run.",
+             "", f"{'run':<28}{'V_BE mV':>10}{'dV_BE mV':>10}{'reading C':>11}{'time s':>8}"]
+    for run in found:
+        figures = run.figures
+        seconds = figures["spice_cpu_s"] + figures["model_cpu_s"]
+        lines.append(f"{run.label:<28}{figures['vbe_check_mv']:>+10.4f}{figures['dvbe_check_mv']:>+10.4f}"
+                     f"{figures['check_c']:>+11.4f}{seconds:>8.1f}")
+        if not low <= figures["check_c"] <= high:
+            failures.append(f"  {run.label}: check_c {figures['check_c']:+.4f} C outside {low} to {high} C")
+    for (corner, vdd), members in groups(found).items():
+        worst = sensor.worst([run.figures["check_c"] for run in members])
+        times = [run.figures["spice_cpu_s"] + run.figures["model_cpu_s"] for run in members]
+        lines += ["", f"{corner}, {vdd:.2f} V, {len(members)} runs: check_c worst {worst:+.4f} C, "
+                      f"V_BE worst {sensor.worst([run.figures['vbe_check_mv'] for run in members]):+.4f} mV, "
+                      f"Delta V_BE worst {sensor.worst([run.figures['dvbe_check_mv'] for run in members]):+.4f} mV, "
+                      f"time mean {statistics.fmean(times):.1f} s, greatest {max(times):.1f} s"]
+    lines += ["", "Failures:"] + (failures or ["  none"])
+    return lines, bool(failures)
+
+
 if __name__ == "__main__":
-    if len(sys.argv) != 3 or sys.argv[1] not in ("sources", "long"):
-        sys.exit("usage: python3 -m model.records sources|long RUN_FOLDER")
+    if len(sys.argv) != 3 or sys.argv[1] not in ("sources", "long", "checks"):
+        sys.exit("usage: python3 -m model.records sources|long|checks RUN_FOLDER")
+    failed = False
     try:
-        report = sources(sys.argv[2]) if sys.argv[1] == "sources" else long_runs(sys.argv[2])
-    except (runs.RunError, KeyError, ValueError, ArithmeticError) as error:
+        if sys.argv[1] == "checks":
+            report, failed = checks(sys.argv[2])
+        else:
+            report = sources(sys.argv[2]) if sys.argv[1] == "sources" else long_runs(sys.argv[2])
+    except (runs.RunError, KeyError, ValueError, ArithmeticError, OSError) as error:
         sys.exit(f"model records: {error}")
     print("\n".join(report))
+    sys.exit(1 if failed else 0)

@@ -59,19 +59,23 @@ def figures(text, where):
     return found
 
 
+def load_one(path):
+    """The run in one run folder, as a list of one."""
+    try:
+        text = (path / COMMAND_LOG).read_text(errors="replace")
+        curves = json.loads((path / CURVES_FILE).read_text())
+        corner, vdd, seed = curves["corner"], float(curves["vdd"]), int(curves["seed"])
+    except (OSError, ValueError, KeyError) as error:
+        raise RunError(f"{path}: the model run left no usable result ({error})") from None
+    return [Run(path, corner, vdd, seed, figures(text, path), curves)]
+
+
 def load(folder):
     """Every model run under folder (a signoff sim --out folder)."""
     runs = []
     for path in sorted(Path(folder).glob("spec/model/*")):
-        if not path.is_dir():
-            continue
-        try:
-            text = (path / COMMAND_LOG).read_text(errors="replace")
-            curves = json.loads((path / CURVES_FILE).read_text())
-            corner, vdd, seed = curves["corner"], float(curves["vdd"]), int(curves["seed"])
-        except (OSError, ValueError, KeyError) as error:
-            raise RunError(f"{path}: the model run left no usable result ({error})") from None
-        runs.append(Run(path, corner, vdd, seed, figures(text, path), curves))
+        if path.is_dir():
+            runs += load_one(path)
     if not runs:
         raise RunError(f"no model runs under {folder}")
     return runs

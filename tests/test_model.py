@@ -294,3 +294,11 @@ def test_unquantized_mu_carries_the_state_gain_of_a_long_conversion():
         # opposite signs at the two ends, and within 2e-5 of mu of the bit-true loop
         assert moved == pytest.approx(long - clean, abs=2e-5)
         assert abs(moved) > 5e-5
+
+
+def test_geometric_profile_follows_an_exponential_between_points():
+    leak = Profile((100.0, 125.0), (1e-9, 4e-9), geometric=True)
+    assert leak.at(112.5) == pytest.approx(2e-9)
+    assert Profile((100.0, 125.0), (1e-9, 4e-9)).at(112.5) == pytest.approx(2.5e-9)
+    # across a change of sign it is linear
+    assert Profile((0.0, 10.0), (-1e-12, 3e-12), geometric=True).at(5.0) == pytest.approx(1e-12)

@@ -242,3 +242,25 @@ def test_check_takes_the_differences_through_the_readout():
     # the sign follows the model less the transistors
     ver[1] += 20e-6
     assert bench.check(run, fixed, sweep)[2] == pytest.approx(-expected, rel=0.01)
+
+
+def test_check_record_lists_runs_without_result_and_outside_the_row(tmp_path):
+    write_run(tmp_path, "ss_vdd_1.6_sample_1", "ss", 1.6, 1, 0.3, check_c=0.02)
+    write_run(tmp_path, "ss_vdd_1.6_sample_2", "ss", 1.6, 2, 0.3, check_c=-0.13)
+    failed = tmp_path / "spec/model/ss_vdd_1.98_sample_22"
+    failed.mkdir()
+    (failed / runs.COMMAND_LOG).write_text("model: an operating point did not converge (Transient op)\n")
+    lines, bad = records.checks(tmp_path)
+    text = "\n".join(lines)
+    assert bad
+    assert "ss_vdd_1.98_sample_22: no result: model: an operating point did not converge" in text
+    assert "ss 1.60 V sample 2: check_c -0.1300 C outside -0.1 to 0.1 C" in text
+    assert "check_c worst -0.1300 C" in text
+    assert check.limits(check.CONFIG, check.CHECK_ROW) == (-0.1, 0.1)
+
+
+def test_check_record_of_clean_runs_has_no_failure(tmp_path):
+    write_run(tmp_path, "ss_vdd_1.6_sample_1", "ss", 1.6, 1, 0.3, check_c=0.05)
+    write_run(tmp_path, "ss_vdd_1.6_sample_2", "ss", 1.6, 2, 0.3, check_c=-0.02)
+    lines, bad = records.checks(tmp_path)
+    assert not bad and "check_c worst +0.0500 C" in "\n".join(lines)
