@@ -23,10 +23,6 @@ NOMINAL_VDD = 1.80
 TIMEOUT_S = 120
 SWEEP_FILE = runs.SWEEP_FILE
 
-# A dc temp sweep took some 600 Newton iterations a point whatever the
-# step, and fell back to stepping at one point in three, while an
-# operating point from the nodesets below takes a few dozen. The sweep is
-# therefore one operating point at each temperature.
 # ngspice gives up on a DC solution only through these messages: after a
 # failed source stepping it takes a transient operating point, which
 # leaves the bias loop where the ramp stopped.
@@ -154,8 +150,15 @@ def deck(front, vdd, header, netlist):
     control += operating_point("nom", NOMINAL_VDD, front)
     control += cards(front)
     control += operating_point("run", vdd, front)
+
+    # the OTA is not read from here on, and its supply is off
     control += ["alter Vdda dc = 0"]
     control += capacitances()
+
+    # A dc temp sweep took some 600 Newton iterations a point whatever the
+    # step and fell back to stepping at one point in three, while an
+    # operating point from the nodesets takes a few dozen, so the sweep is
+    # one operating point a temperature.
     control += sampling_state()
     control += ["set appendwrite", "set wr_singlescale"]
     for temp in blocks.SWEEP_TEMPS_C:

@@ -436,18 +436,22 @@ emission coefficient. bias.py solves the loop
 
 .. math::
 
-   V_{EB}(Q_1, I) + I R_1 = V_{EB}(Q_2, I_2) + I_{B2} R_2 + V_{OS},
-   \qquad I_2 = r\,I - \frac{V_B}{R_3}
+   V_{EB}(Q_1, I) + I R_1 = V_{EB}(Q_2, I_2) + I_{B2} R_2 + V_{OS}(T),
+   \qquad I_2 = r(T)\,I - \frac{V_B}{R_3}
 
-at each temperature, where r is the measured ratio of Q2's source stack to
-Q1's and every resistor is a chain of segments whose bodies carry the kit's
-tc1 and tc2 about 30 °C and whose heads carry none. core.py gives QL and QR
-their copies of the unit current through the measured core ratios and
-derives V_BE and ΔV_BE from each unit's own I_S, xti and β. modulator.py
-converts through the bit-true loop with the measured α and trim weight, the
-state loss of the OTA's finite gain, the offset left after CDS and kT/C
-noise from a fixed seed. readout.py holds T = A·μ + B + C·(μ − μ_30)², whose
-curvature term is zero at the trim temperature.
+at each temperature, where r(T) is the measured ratio of Q2's source stack
+to Q1's, V_OS(T) the op-amp's measured offset, and every resistor is a chain
+of segments whose bodies carry the kit's tc1 and tc2 about 30 °C and whose
+heads carry none. core.py gives QL and QR their copies of the unit current
+through the measured core ratios at that temperature, takes off the current
+that the sampling network draws from VEL and VER, and derives V_BE and ΔV_BE
+from each unit's own I_S, xti and β. profile.py holds these figures against
+temperature, linear between the measured points, and in its logarithm for
+the network's leakage. modulator.py converts through the bit-true loop with
+the measured α and trim weight, the state loss of the OTA's finite gain,
+the offset that CDS leaves and kT/C noise from a fixed seed. readout.py holds
+T = A·μ + B + C·(μ − μ_30)², whose curvature term is zero at the trim
+temperature.
 
 3.2 Parameters from block simulations
 -------------------------------------
@@ -460,24 +464,125 @@ then at the run's supply, give each PNP unit's emitter current and model
 card, the resistor bodies and heads and V_A − V_B. The OTA runs in unity
 gain with CMC at its settled value for its offset and its gain at 1 Hz. Six
 ac analyses at 100 kHz with sets of switches closed give the capacitance of
-each sampling group, C_INT and the summing node. A short temperature sweep
-feeds the model check. A run takes 9.7 s of one thread on average and 12.7 s
-at most over the 120 runs of ``make model-sources``, against 15 s.
+each sampling group, C_INT and the summing node. The OTA's supply is then
+switched off, the network is set to its PHI1 switches with its input ports
+on followers of VEL and VER, and one operating point at each of −40, −20, 0,
+30, 50, 75, 100 and 125 °C gives every unit's emitter current, V_A, V_B,
+VEL, VER and the current that the network draws from each port.
 
-Against the transistors of the same deck, the model's V_BE stays within
-0.14 mV and its ΔV_BE within 0.04 mV from −40 to 125 °C in every one of
-those runs. The bench prints both differences.
+From these points the model takes the bias ratio, the op-amp offset, the
+core ratios and the network's load at each temperature. The points at the
+run's supply are pinned to its 30 °C operating point, and the 1.80 V
+parameters that the trim uses take the same points shifted to their own
+30 °C values. Over the 20 samples at tt and 1.60 V the core ratio QR/5·QL
+moves by −162 ppm on average between −40 and 125 °C with a σ of 1070 ppm,
+and the op-amp offset by +0.08 mV, which the earlier model, holding the
+30 °C values, did not see.
 
-3.3 Trim and error
+Every operating point is a converged DC solution. The deck gives nodesets
+for the bias loop's nodes, reltol = 1e-6 and the KLU solver, and gmin
+stepping over three decades then source stepping take over where direct
+Newton fails. The bench fails the run when ngspice reports a failed source
+stepping, a transient operating point or an iteration limit, and
+model/blocks.py fails it when V_A − V_B at a temperature exceeds 5 mV or the
+unit current is below 0.2 µA. The runs of ``make model-sources`` took 5.1 s
+of one thread on average and 9.0 s at most, against 15 s.
+
+The offset left after CDS is not visible to a DC analysis, and a transient
+of the integrator takes about a minute. Every sample therefore carries the
+largest residue of the ten transistor samples of ``make cds-offset``
+(benches/cds_offset.sp, schematic, tt) with its sign. Taken from the state
+at the first and last PHI2 of each of those runs, the drift referred to
+ΔV_BE is listed in the following table, and the model carries −14.2 µV a
+cycle.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Sample
+     - OTA offset
+     - Residue a cycle
+   * - 1
+     - −0.71 mV
+     - +1.1 µV
+   * - 2
+     - +0.85 mV
+     - +13.8 µV
+   * - 3
+     - +0.15 mV
+     - −6.4 µV
+   * - 4
+     - −1.38 mV
+     - −1.9 µV
+   * - 5
+     - −2.87 mV
+     - +11.0 µV
+   * - 6
+     - −0.07 mV
+     - −14.2 µV
+   * - 7
+     - −4.08 mV
+     - −4.0 µV
+   * - 8
+     - −2.89 mV
+     - −11.4 µV
+   * - 9
+     - −0.06 mV
+     - −9.2 µV
+   * - 10
+     - +1.93 mV
+     - +13.1 µV
+
+The residue does not follow the OTA offset, so it is not the offset over
+(1 + A) that the model carried before (−0.57 to +0.65 µV).
+
+The load on VEL comes from the V_BE units' switches. In PHI1 the N half's
+V_BE plate rests at VSS behind its open switch to VEL, and the P half's
+plate sits on VEL behind its open switch to VSS, and the bs = 1 phase
+mirrors this, so at the end of every phase VEL feeds about one and a half
+open 4/0.15 switches at V_DS = V_BE. The deck measures it in the PHI1 state,
+where it is 2.98 nA on average at ff, 125 °C (2.55 to 3.51 nA), 1.26 nA at
+tt and 0.77 nA at ss. VER carries only the junction leakage of its switch
+drains, 0.36 nA at 125 °C. The model lowers the emitter current of QL and QR
+by these currents, which moves VEL by the core's own emitter resistance.
+
+3.3 Model against its deck
+--------------------------
+
+At each of the sweep's temperatures the bench compares the model's V_BE and
+ΔV_BE, without the network's load, with VEL and VER of the same operating
+point, and takes both differences through the readout to a reading in °C.
+The row model_check of the project's own configuration holds that reading
+within ±0.1 °C on the accuracy row's 120 runs, a tenth of the stretch bound
+and a third of a 2048-cycle count. ``make model-sources`` gave −0.017 to
++0.013 °C, with V_BE within 0.008 mV and ΔV_BE within 0.007 mV. The model
+with the 30 °C currents and offset reached 0.0385 mV of ΔV_BE at ss, about
+0.17 °C at −40 °C, so taking them at each temperature cut the check by a
+factor of about six in ΔV_BE and ten in °C. What is left is nearly the same
+in every sample, so it lies in the model's laws rather than in the
+sample's parameters.
+
+``make model-check-ss`` (doc/records/model_check_ss.txt) runs 40 samples at
+ss at 1.60 and 1.98 V, among them samples 22, 29 and 39, whose temperature
+sweep once fell back to a transient operating point. All 80 runs converged,
+the check stayed within +0.0116 to +0.0126 °C, and a run took 4.5 s of one
+thread on average and 8.9 s at most.
+
+3.4 Trim and error
 ------------------
 
 The trim word of a sample is searched at 30 °C with the 1.80 V parameters,
 from 8191-cycle conversions, and the word whose reading lies closest to
 30 °C is kept. The error after trim is then taken from 2048-cycle
 conversions at the run's supply every 5 °C from −40 to 125 °C, and the bench
-prints the largest. The readout constants were fitted once by
-``make model-fit`` at tt, 1.80 V and without mismatch (A = 608.73 °C,
-B = −288.74 °C, C = −12.08 °C), and the fit leaves at most 0.06 °C.
+prints the largest. The unquantized μ carries the finite gain's state loss
+as g·(Q − V_BE)/2 over Q + V_BE, the loss of a first-order loop whose state
+spreads evenly from −V_BE to the bs = 0 charge Q. The readout constants were
+fitted once by ``make model-fit`` at tt, 1.80 V and without mismatch
+(A = 608.70 °C, B = −288.67 °C, C = −16.17 °C). The fit leaves at most
+0.05 °C from −40 to 100 °C and 0.10 °C at 125 °C, where the network's load
+grows faster than the quadratic term follows.
 
 The σ of each source over 20 samples at tt and 1.60 V, from
 ``make model-sources`` (doc/records/model_sources.txt), is listed in the
@@ -498,16 +603,25 @@ following table.
      - 42.54 mV
    * - Core ratio QR / 5·QL
      - 1831 ppm
-     - +23 ppm
+     - +17 ppm
+   * - Core ratio's change from −40 to 125 °C
+     - 1070 ppm
+     - −162 ppm
    * - Bias ratio Q2 / 5·Q1
      - 1808 ppm
-     - +132 ppm
+     - +119 ppm
    * - Mirror QL / Q1
      - 2093 ppm
-     - +263 ppm
+     - +253 ppm
    * - Bias op-amp V_A − V_B
      - 0.51 mV
      - +0.02 mV
+   * - Its change from −40 to 125 °C
+     - 0.06 mV
+     - +0.08 mV
+   * - Network load on VEL at 125 °C
+     - 0.07 nA
+     - 1.26 nA
    * - α
      - 0.005
      - 15.998
@@ -517,39 +631,119 @@ following table.
    * - OTA offset
      - 1.7 mV
      - +0.45 mV
-   * - Offset left after CDS
-     - 0.36 µV
-     - +0.10 µV
+   * - Offset left after CDS (carried)
+     - 0
+     - −14.2 µV
    * - State gain a cycle (finite gain)
      - 12 ppm
      - −471 ppm
 
-The worst error after trim over the 120 runs is −0.715 °C (ss, sample 13),
-and the errors of each corner lie within −0.66 to +0.60 °C at tt,
-−0.72 to +0.30 °C at ss and −0.61 to +0.60 °C at ff, the same at 1.60 and
-1.98 V. The supply moves the ratios by about 60 ppm and the op-amp offset by
-about 15 µV, which rarely changes a 2048-cycle count. In a separate
-unquantized analysis, giving QR the units of QL brought the worst error from
-about 0.6 °C to 0.35 to 0.44 °C and removing the core ratio error to 0.39
-to 0.57 °C, so the QL/QR I_S and xti mismatch is the largest source and the
-core ratio the second. The op-amp offset, α, the β of Q2 against QR and the
-bias ratio each move it by 0.04 °C or less. These random lines together are
-above the 0.41 °C that the error budget assumed, but the total stays well
-inside the limit.
+The worst error after trim over the 120 runs is +0.848 °C (ff, 1.60 V,
+sample 8), and the errors of each corner lie within −0.71 to +0.55 °C at
+tt, −0.76 to +0.55 °C at ss and −0.49 to +0.85 °C at ff, the same at 1.60
+and 1.98 V. The worst error moved from −0.715 °C, mostly by the network's
+load, which reads high at 125 °C by up to 0.42 °C at ff (see the budget
+below).
+
+``make model-budget`` (model/budget.py, doc/records/model_budget.txt)
+rebuilds each of the 120 samples from its run folder, which keeps the deck's
+log, netlist and sweep, and takes the error after trim with one source at
+a time and every other source at its ideal value, less the error of the
+ideal sample itself. The ideal sample has one mean PNP unit for all sixteen,
+exact ratios, no offset, α = 16, infinite gain, no residue and no load, and
+keeps the sample's resistors and the kit's laws. These errors are
+unquantized, with the real-valued trim, and the quantization line is the
+2048-cycle error of the run less the unquantized error with every source.
+The worst and 3σ errors in °C over 40 runs at each corner (20 samples at
+1.60 and 1.98 V) are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Source, worst / 3σ
+     - tt
+     - ss
+     - ff
+   * - Ideal sample, its own error
+     - −0.152 / 0.029
+     - −0.249 / 0.029
+     - −0.199 / 0.029
+   * - QL/QR I_S and xti mismatch
+     - +0.376 / 0.503
+     - +0.371 / 0.474
+     - +0.382 / 0.539
+   * - Q1/Q2 I_S and xti mismatch
+     - −0.035 / 0.046
+     - −0.035 / 0.046
+     - −0.035 / 0.046
+   * - Core current ratios
+     - +0.368 / 0.534
+     - +0.406 / 0.602
+     - +0.329 / 0.468
+   * - Bias ratio
+     - −0.013 / 0.020
+     - −0.015 / 0.023
+     - −0.012 / 0.017
+   * - Bias op-amp offset
+     - +0.101 / 0.157
+     - +0.102 / 0.158
+     - +0.099 / 0.154
+   * - Capacitor ratio and trim unit
+     - +0.094 / 0.114
+     - +0.092 / 0.113
+     - +0.097 / 0.115
+   * - Offset left by CDS
+     - +0.051 / 0.000
+     - +0.051 / 0.000
+     - +0.052 / 0.000
+   * - Finite OTA gain
+     - −0.043 / 0.004
+     - −0.040 / 0.003
+     - −0.046 / 0.004
+   * - Network load on VEL and VER
+     - +0.188 / 0.031
+     - +0.118 / 0.012
+     - +0.419 / 0.093
+   * - Every source above at once
+     - +0.814 / 0.853
+     - +0.793 / 0.878
+     - +0.967 / 0.855
+   * - Quantization and integer trim
+     - −0.225 / 0.379
+     - −0.238 / 0.389
+     - −0.231 / 0.337
+
+The mismatch of QL and QR and the core current ratios lead, at 0.37 to
+0.41 °C each, followed at ff by the network's load (+0.42 °C at 125 °C).
+The op-amp offset and the capacitor ratio come next at about 0.1 °C, and
+the bias ratio, Q1 and Q2, the residue of CDS and the finite gain each
+stay within 0.05 °C. The residue of CDS is one figure carried by every
+sample, so it has no spread. The sources partly cancel, so every source at
+once reaches 0.79 to 0.97 °C rather than their sum.
 
 ``make model-long`` records the trim reading's own error, the unquantized
-reading with the chosen word less 30 °C, at 0.024 °C at most, and the worst
-errors over 8191 cycles at −0.558 °C (tt), −0.683 °C (ss) and +0.646 °C (ff).
+reading with the chosen word less 30 °C, at 0.058 °C at most, and the worst
+errors over 8191 cycles at −0.640 °C (tt), −0.751 °C (ss) and +0.898 °C
+(ff). The 8191-cycle reading at 30 °C lands on the same count, 0.008 °C
+below 30 °C, for every sample, and a count stands for a μ up to one count
+(0.074 °C) above it, so the unquantized reading with the chosen word lies
+0.04 to 0.06 °C above 30 °C in most samples.
 
-What the model leaves out is stated here. Settling, charge injection and
-leakage are not modelled, and the per-cycle gain is the finite-gain part
-alone (−471 ppm at tt), while the transistors show +370 ppm at tt with the
-INT switch charge (section 2.5). By the charge-balance model, 1000 ppm moves
-the 2048-cycle reading by at most 0.12 °C. The kT/C noise of every cycle
-takes the larger, bs = 0 spread. The current ratios and the op-amp offset
-are held at their 30 °C values.
+What the model leaves out is stated here. Settling and charge injection are
+not modelled, and the per-cycle gain is the finite-gain part alone
+(−471 ppm at tt), while the transistors show +370 ppm at tt with the INT
+switch charge (section 2.5). By the charge-balance model, 1000 ppm moves the
+2048-cycle reading by at most 0.12 °C. Three attempts to take the INT
+switch's part from the model's deck are described in section 5, and the
+row model_int_switch stays on the pending list. The network's load is
+measured in the PHI1 state alone and is held while VEL and VER settle. The
+residue of CDS is one transistor figure carried by every sample, not each
+sample's own. The kT/C noise of every cycle takes the larger, bs = 0
+spread. Between the sweep's temperatures the ratios and the offset are
+interpolated.
 
-3.4 Resolution
+3.5 Resolution
 --------------
 
 ngspice has no periodic noise analysis, so the noise of the reading is an
@@ -883,7 +1077,38 @@ Slow operating points in the model deck
    about 1 s an operating point. gminsteps = 0 goes straight to source
    stepping at about 0.5 s with the same solution. A 5 °C temperature sweep
    fell back to source stepping at every step and took 15 s, so the model
-   check sweeps six temperatures.
+   check swept six temperatures. That was later replaced (see the next
+   note).
+
+Transient operating points in the model's temperature sweep
+   With source stepping as the only fallback, the sweep lost its operating
+   point on three of 120 runs at ss (samples 22 and 29 at 1.98 V, 39 at
+   1.60 V). ngspice took a transient operating point, which left V_A − V_B
+   22 mV from balance at −40 °C, and the check printed V_BE 12 to 75 mV off
+   without failing. The cause is the start-up and bias loop, from which
+   direct Newton took 200 to 700 iterations from a cold start, and one
+   operating point in twenty failed. Nodesets near the loop's state bring an
+   operating point to a few dozen iterations, and the dc temp sweep, which
+   took about 600 iterations a point whatever the step, became one
+   operating point a temperature. KLU halved the time of an iteration, gmin
+   stepping over three decades (about 2000 iterations where the dynamic one
+   took 3000 to 13000) is the fallback ahead of source stepping, and the
+   bench fails any run whose log shows a failed source stepping or a
+   transient operating point. A run now takes 5 s on average against 10 s
+   before.
+
+Followers on NL and NR slowed the operating points
+   Tying the network's input ports to VEL and VER through followers, for
+   the load measurement, put most operating points into gmin stepping. The
+   followers start at zero gain and the ports on fixed sources, and only
+   the sweep turns them on.
+
+Network load in the readout fit
+   With the network's load in the model, the readout fitted at tt leaves
+   0.10 °C at 125 °C against 0.06 °C before, because the leakage grows
+   faster than the quadratic term. A linear interpolation of the load
+   between sweep points also put kinks of 0.02 °C into the fit, and the
+   load is now interpolated in its logarithm.
 
 V_BE of the model 40 µV low
    The model's V_BE lay 40 µV below the transistor's until the knee-current
@@ -911,6 +1136,26 @@ INT switch gain measured in the model's deck
    the temperature sweep after it failed in source stepping, and the run
    took 13 to 19 s against 15 s. It was not adopted, and the model keeps
    the finite-gain part alone.
+
+INT switch gain from operating points
+   The channel charge of the INT switch and of its dummy, read as BSIM4
+   terminal charges in operating points with the INT plate at 0.55 and
+   0.75 V, gives the state-dependent charge that lands on C_INT when INT
+   opens. With an even split of the switch's channel it adds +7 to +12 ppm
+   a cycle to the finite-gain loss, and with all of it on C_INT +231 ppm,
+   the same at tt, ss and ff (tt, ss and ff sample 1 at 1.60 V), for a total
+   of −434 to −491 or −215 to −267 ppm against +370, −235 and −367 ppm on
+   transistors. The split is set by the edge and by the OTA's output during
+   it, which an operating point does not see, so it was not adopted.
+
+INT switch gain from an edge with ideal sources
+   A 60 ns transient of the INT opening edge, with INTB rising 1 ns later
+   and the OTA outputs replaced by the deck's ideal sources at 0.55 and
+   0.75 V, moved the held plate by 3 to 14 µV, and its state dependence
+   came to −1, +7 and −14 ppm a cycle at tt, ss and ff. It took 2 s, but
+   with the OTA's output impedance gone the channel charge flows to the
+   sources, so the figure stays near zero where the transistors show
+   +370 ppm in total at tt. It was not adopted.
 
 Model deck outside signoff
    The same model deck run in plain ngspice gave an OTA gain of 71.7 dB

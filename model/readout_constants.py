@@ -3,7 +3,7 @@
 # ---------------------------------------------------------------------------
 # Written by model/fit.py from build/model-fit/spec/model/tt/model.json; do not edit.
 
-SLOPE_C     = 608.7324926771246
-OFFSET_C    = -288.7437758491671
-CURVATURE_C = -12.076050696519339
-MU_TRIM     = 0.5236439490102329
+SLOPE_C     = 608.7043215271268
+OFFSET_C    = -288.6656425782518
+CURVATURE_C = -16.170258163144823
+MU_TRIM     = 0.5235564142668374
