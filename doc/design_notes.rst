@@ -581,8 +581,9 @@ as g·(Q − V_BE)/2 over Q + V_BE, the loss of a first-order loop whose state
 spreads evenly from −V_BE to the bs = 0 charge Q. The readout constants were
 fitted once by ``make model-fit`` at tt, 1.80 V and without mismatch
 (A = 608.70 °C, B = −288.67 °C, C = −16.17 °C). The fit leaves at most
-0.05 °C from −40 to 100 °C and 0.10 °C at 125 °C, where the network's load
-grows faster than the quadratic term follows.
+0.05 °C from −35 to 115 °C, 0.08 °C at −40 °C and 0.10 °C at 125 °C, where
+the network's load grows faster than the quadratic term follows (0.06 °C
+before the load was modelled).
 
 The σ of each source over 20 samples at tt and 1.60 V, from
 ``make model-sources`` (doc/records/model_sources.txt), is listed in the
