@@ -10,6 +10,7 @@ from pathlib import Path
 from model import blocks
 
 LOG_FILE = "model_blocks.log"
+SWEEP_FILE = "model_sweep.txt"
 NETLIST_FILE = "cells.spice"
 CURVES_FILE = "model.json"
 COMMAND_LOG = "command.log"
@@ -39,7 +40,9 @@ class Run:
             netlist = (self.folder / NETLIST_FILE).read_text(errors="replace")
         except OSError as error:
             raise RunError(f"{self.folder}: {error}") from None
-        return blocks.sample(blocks.with_capacitances(log), blocks.frontend(netlist))
+        front = blocks.frontend(netlist)
+        sweep = blocks.read_sweep(self.folder / SWEEP_FILE, front)
+        return blocks.sample(blocks.with_capacitances(log), front, sweep)
 
 
 def figures(text, where):
@@ -56,19 +59,23 @@ def figures(text, where):
     return found
 
 
+def load_one(path):
+    """The run in one run folder, as a list of one."""
+    try:
+        text = (path / COMMAND_LOG).read_text(errors="replace")
+        curves = json.loads((path / CURVES_FILE).read_text())
+        corner, vdd, seed = curves["corner"], float(curves["vdd"]), int(curves["seed"])
+    except (OSError, ValueError, KeyError) as error:
+        raise RunError(f"{path}: the model run left no usable result ({error})") from None
+    return [Run(path, corner, vdd, seed, figures(text, path), curves)]
+
+
 def load(folder):
     """Every model run under folder (a signoff sim --out folder)."""
     runs = []
     for path in sorted(Path(folder).glob("spec/model/*")):
-        if not path.is_dir():
-            continue
-        try:
-            text = (path / COMMAND_LOG).read_text(errors="replace")
-            curves = json.loads((path / CURVES_FILE).read_text())
-            corner, vdd, seed = curves["corner"], float(curves["vdd"]), int(curves["seed"])
-        except (OSError, ValueError, KeyError) as error:
-            raise RunError(f"{path}: the model run left no usable result ({error})") from None
-        runs.append(Run(path, corner, vdd, seed, figures(text, path), curves))
+        if path.is_dir():
+            runs += load_one(path)
     if not runs:
         raise RunError(f"no model runs under {folder}")
     return runs
