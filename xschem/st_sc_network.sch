@@ -148,7 +148,7 @@ C {lab_pin.sym} 670 -1580 0 1 {name=l57 sig_type=std_logic lab=DP}
 C {lab_pin.sym} 630 -1550 0 0 {name=l58 sig_type=std_logic lab=D_R}
 C {lab_pin.sym} 670 -1520 0 1 {name=l59 sig_type=std_logic lab=VER}
 C {lab_pin.sym} 670 -1550 0 1 {name=l60 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 -1550 0 0 {name=MBPL
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 -1550 0 0 {name=MBPL1
 W=4
 L=0.15
 nf=1
@@ -162,13 +162,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 920 -1580 0 1 {name=l61 sig_type=std_logic lab=BP}
+C {lab_pin.sym} 920 -1580 0 1 {name=l61 sig_type=std_logic lab=XBP}
 C {lab_pin.sym} 880 -1550 0 0 {name=l62 sig_type=std_logic lab=B_L}
 C {lab_pin.sym} 920 -1520 0 1 {name=l63 sig_type=std_logic lab=VEL}
 C {lab_pin.sym} 920 -1550 0 1 {name=l64 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1150 -1550 0 0 {name=MBPS
-W=2
-L=0.15
+C {sky130_fd_pr/nfet_01v8.sym} 1150 -1550 0 0 {name=MBPS
+W=1
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -177,16 +177,15 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
+model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 1170 -1580 0 1 {name=l65 sig_type=std_logic lab=BP}
 C {lab_pin.sym} 1130 -1550 0 0 {name=l66 sig_type=std_logic lab=B_S}
 C {lab_pin.sym} 1170 -1520 0 1 {name=l67 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1170 -1550 0 1 {name=l68 sig_type=std_logic lab=VSS}
-T {to VSS: W=2 takes about the
-channel charge of a W=4 switch
-on VEL, in both halves} 1090 -1505 0 0 0.2 0.2 {}
+T {to VSS: regular V_t, 22 pA open
+at ff, 125 C, 0.42 V, 2 kOhm closed} 1090 -1505 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 -1550 0 0 {name=MTPL
 W=4
 L=0.15
@@ -427,9 +426,9 @@ C {lab_pin.sym} 670 -780 0 1 {name=l145 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 630 -750 0 0 {name=l146 sig_type=std_logic lab=D_R}
 C {lab_pin.sym} 670 -720 0 1 {name=l147 sig_type=std_logic lab=VEL}
 C {lab_pin.sym} 670 -750 0 1 {name=l148 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 -750 0 0 {name=MBNL
-W=2
-L=0.15
+C {sky130_fd_pr/nfet_01v8.sym} 900 -750 0 0 {name=MBNL
+W=1
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -438,17 +437,16 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
+model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 920 -780 0 1 {name=l149 sig_type=std_logic lab=BN}
 C {lab_pin.sym} 880 -750 0 0 {name=l150 sig_type=std_logic lab=B_L}
 C {lab_pin.sym} 920 -720 0 1 {name=l151 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 920 -750 0 1 {name=l152 sig_type=std_logic lab=VSS}
-T {to VSS: W=2 takes about the
-channel charge of a W=4 switch
-on VEL, in both halves} 840 -705 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1150 -750 0 0 {name=MBNS
+T {to VSS: regular V_t, 22 pA open
+at ff, 125 C, 0.42 V, 2 kOhm closed} 840 -705 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1150 -750 0 0 {name=MBNS1
 W=4
 L=0.15
 nf=1
@@ -462,7 +460,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 1170 -780 0 1 {name=l153 sig_type=std_logic lab=BN}
+C {lab_pin.sym} 1170 -780 0 1 {name=l153 sig_type=std_logic lab=XBN}
 C {lab_pin.sym} 1130 -750 0 0 {name=l154 sig_type=std_logic lab=B_S}
 C {lab_pin.sym} 1170 -720 0 1 {name=l155 sig_type=std_logic lab=VEL}
 C {lab_pin.sym} 1170 -750 0 1 {name=l156 sig_type=std_logic lab=VSS}
@@ -669,3 +667,87 @@ footprint=1206
 device="ceramic capacitor"}
 C {lab_pin.sym} 1650 -330 0 1 {name=l195 sig_type=std_logic lab=TN}
 C {lab_pin.sym} 1650 -270 0 1 {name=l196 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 -1380 0 0 {name=MBPL2
+W=4
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 920 -1410 0 1 {name=l197 sig_type=std_logic lab=BP}
+C {lab_pin.sym} 880 -1380 0 0 {name=l198 sig_type=std_logic lab=B_L}
+C {lab_pin.sym} 920 -1350 0 1 {name=l199 sig_type=std_logic lab=XBP}
+C {lab_pin.sym} 920 -1380 0 1 {name=l200 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1150 -1380 0 0 {name=MBPH
+W=0.42
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1170 -1410 0 1 {name=l201 sig_type=std_logic lab=B_S}
+C {lab_pin.sym} 1130 -1380 0 0 {name=l202 sig_type=std_logic lab=B_S}
+C {lab_pin.sym} 1170 -1350 0 1 {name=l203 sig_type=std_logic lab=XBP}
+C {lab_pin.sym} 1170 -1380 0 1 {name=l204 sig_type=std_logic lab=VSS}
+T {V_BE unit on VEL: two switches in
+series, 4.5 kOhm at 0.76 V, 37 kOhm
+at 0.85 V, ss, -40 C, 1.60 V} 840 -1335 0 0 0.2 0.2 {}
+T {holds XBP near B_S - V_t
+while MBPL1 is open, so no open
+switch on VEL has V_GS = 0 to VSS} 1090 -1335 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 -580 0 0 {name=MBNS2
+W=4
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 920 -610 0 1 {name=l205 sig_type=std_logic lab=BN}
+C {lab_pin.sym} 880 -580 0 0 {name=l206 sig_type=std_logic lab=B_S}
+C {lab_pin.sym} 920 -550 0 1 {name=l207 sig_type=std_logic lab=XBN}
+C {lab_pin.sym} 920 -580 0 1 {name=l208 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1150 -580 0 0 {name=MBNH
+W=0.42
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1170 -610 0 1 {name=l209 sig_type=std_logic lab=B_L}
+C {lab_pin.sym} 1130 -580 0 0 {name=l210 sig_type=std_logic lab=B_L}
+C {lab_pin.sym} 1170 -550 0 1 {name=l211 sig_type=std_logic lab=XBN}
+C {lab_pin.sym} 1170 -580 0 1 {name=l212 sig_type=std_logic lab=VSS}
+T {V_BE unit on VEL: two switches in
+series, 4.5 kOhm at 0.76 V, 37 kOhm
+at 0.85 V, ss, -40 C, 1.60 V} 840 -535 0 0 0.2 0.2 {}
+T {holds XBN near B_L - V_t
+while MBNS1 is open, so no open
+switch on VEL has V_GS = 0 to VSS} 1090 -535 0 0 0.2 0.2 {}
