@@ -24,6 +24,16 @@ Ccmpp INTP 0 3f
 Ccmpn INTN 0 3f
 
 * ---------------------------------------------------------------------------
+* Unloaded front-end
+* ---------------------------------------------------------------------------
+
+* A second st_bias without the network holds the levels of VEL and VER
+* that no switch leakage or sampling charge disturbs. Without mismatch both
+* copies are the same circuit. Under mismatch the copy draws a sample of
+* its own, and the end-of-phase figures below no longer hold.
+xref  VDD 0 PGATER VAR VBR VELR VERR st_bias
+
+* ---------------------------------------------------------------------------
 * Cycles: reset, two bs = 0, three idle, four bs = 1, three idle
 * ---------------------------------------------------------------------------
 
@@ -90,9 +100,28 @@ Rtr   T_R    0    1k
 * figures. At ss the two agreed within 1 uV.
 .control
 set num_threads=1
-save v(INTP) v(INTN) v(VEL) v(VER)
+save v(INTP) v(INTN) v(VEL) v(VER) v(VELR) v(VERR)
 tran 5n 130u 0 20n
 let state = v(INTP) - v(INTN)
 wrdata cycles.txt state v(VEL) v(VER)
+
+* VEL and VER at the end of each phase of the last idle cycle, where the
+* held state is near zero, less the unloaded front-end
+meas tran vel_phi1 find v(VEL) at=124.49u
+meas tran velr_phi1 find v(VELR) at=124.49u
+meas tran ver_phi1 find v(VER) at=124.49u
+meas tran verr_phi1 find v(VERR) at=124.49u
+meas tran vel_phi2 find v(VEL) at=129.49u
+meas tran velr_phi2 find v(VELR) at=129.49u
+meas tran ver_phi2 find v(VER) at=129.49u
+meas tran verr_phi2 find v(VERR) at=129.49u
+let vel_end_phi1_uv = (vel_phi1 - velr_phi1) * 1e6
+let vel_end_phi2_uv = (vel_phi2 - velr_phi2) * 1e6
+let ver_end_phi1_uv = (ver_phi1 - verr_phi1) * 1e6
+let ver_end_phi2_uv = (ver_phi2 - verr_phi2) * 1e6
+echo "vel_end_phi1_uv = $&vel_end_phi1_uv"
+echo "vel_end_phi2_uv = $&vel_end_phi2_uv"
+echo "ver_end_phi1_uv = $&ver_end_phi1_uv"
+echo "ver_end_phi2_uv = $&ver_end_phi2_uv"
 .endc
 .end
