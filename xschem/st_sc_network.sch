@@ -708,7 +708,8 @@ series, 4.5 kOhm at 0.76 V, 37 kOhm
 at 0.85 V, ss, -40 C, 1.60 V} 840 -1335 0 0 0.2 0.2 {}
 T {holds XBP near B_S - V_t
 while MBPL1 is open, so no open
-switch on VEL has V_GS = 0 to VSS} 1090 -1335 0 0 0.2 0.2 {}
+switch on VEL has V_GS = 0 to VSS; L = 1 um
+keeps its leakage from VEL at pA} 1090 -1335 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 -580 0 0 {name=MBNS2
 W=4
 L=0.15
@@ -750,4 +751,5 @@ series, 4.5 kOhm at 0.76 V, 37 kOhm
 at 0.85 V, ss, -40 C, 1.60 V} 840 -535 0 0 0.2 0.2 {}
 T {holds XBN near B_L - V_t
 while MBNS1 is open, so no open
-switch on VEL has V_GS = 0 to VSS} 1090 -535 0 0 0.2 0.2 {}
+switch on VEL has V_GS = 0 to VSS; L = 1 um
+keeps its leakage from VEL at pA} 1090 -535 0 0 0.2 0.2 {}
