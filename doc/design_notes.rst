@@ -113,11 +113,72 @@ nfet_01v8 matches better than the lvt device and a V_GS of 0.47 V at ff,
 into diodes through OUT = PGATE. C_C = 1.9 pF with R_Z = 1.6 MΩ places a
 left-half-plane zero.
 
-st_startup senses a unit stack into 2.7 MΩ. A detector nfet_01v8 drives a
-pull-down of about 6 µA on PGATE while the sensed current is below about
-0.18 µA, so it cannot release inside the basin below the bleed's second
-crossing. Its pull-up is gated from the sense node and draws nothing once
+st_startup senses a copy of the unit stack into 16 segments of
+res_high_po, 14.4 MΩ in all. The copy has the unit's four pfet_01v8_lvt of
+L = 20 µm but W = 0.7 µm, so it carries about 0.19 of the unit current and
+keeps the unit's speed. A detector nfet_01v8 drives a pull-down of about
+6 µA on PGATE while the unit current is below the release level, so it
+cannot release inside the basin below the bleed's second crossing, and it
+pulls again whenever the current falls below that level. Its pull-up, two
+pfet_01v8 of 0.42/20 µm gated from the sense node, draws nothing once
 released.
+
+The first form sensed a whole unit stack into 2.7 MΩ and drew 0.49 µA at
+tt, five times its 0.1 µA share of the supply current. The figures of both
+forms are listed in the following table, from
+``signoff sim signoff/spread_tamer.toml loop_break`` (release level,
+crossings, the start-up's own supply current and its pull on PGATE at the
+operating point) and ``signoff sim signoff/spread_tamer.toml startup``
+(row bias_startup), schematic start-up with the extracted front-end. The
+sense resistor is 14.4 mm of 0.35 µm poly, not yet drawn, against the
+2.7 mm of the first form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Second crossing of V_A − V_B
+     - 63.5 nA
+     - 79.5 nA
+     - 36.1 nA
+   * - Release level, whole unit stack into 2.7 MΩ
+     - 182.6 nA
+     - 178.6 nA
+     - 173.8 nA
+   * - Release level, narrow copy into 14.4 MΩ
+     - 194.2 nA
+     - 200.3 nA
+     - 176.0 nA
+   * - Start-up supply at the operating point, whole unit stack
+     - 488 nA
+     - 350 nA
+     - 606 nA
+   * - Start-up supply at the operating point, narrow copy
+     - 88.3 nA
+     - 59.4 nA
+     - 112.4 nA
+   * - Pull on PGATE at the operating point, narrow copy
+     - 0.71 pA
+     - 0.48 pA
+     - 11.1 pA
+   * - Settling from the ramp / from 50 nA, whole unit stack
+     - 49.7 / 55.2 µs
+     - 58.6 / 110.5 µs
+     - 16.0 / 24.5 µs
+   * - Settling from the ramp / from 50 nA, narrow copy
+     - 47.8 / 53.8 µs
+     - 50.5 / 130.5 µs
+     - 16.4 / 24.9 µs
+
+The narrow device's share of the unit current moves with the corner, so
+the release level spreads more than before, but it stays between 2.5 and
+4.9 times the second crossing and 150 nA below the operating point at ss.
+The held case at ss is slower, because the sense node now carries 14.4 MΩ,
+and it still settles 70 µs inside the 200 µs of bias_startup.
 
 1.5 Front-end layout
 --------------------
@@ -190,6 +251,10 @@ to two sources (D_L and D_R, B_L and B_S, T_L and T_R) never overlap,
 because each is gated by one of the delayed phases, which are 480 ns apart.
 INTB, the complement of INT, is taken from an inverter after the INT buffer,
 so the dummy switches on the C_INT plates close only once INT has opened.
+B_L and B_S also feed the hold devices of the V_BE units' switches
+(section 2.5), which draw about 6 nA from the high one of the two at ff,
+125 °C. The logic is unchanged by them, and the
+steering bench finds no logic error at tt, ss and ff.
 
 2.3 Integrator OTA
 ------------------
@@ -225,10 +290,11 @@ and eight units for C_INT, so the ratios track. The top plates stay on the
 summing nodes in both phases, which is what makes the sampling correlated
 double sampling: the OTA stores its offset on them in PHI1 and integrates
 around the same voltage in PHI2. The bottom-plate switches are
-nfet_01v8_lvt of 4/0.15 µm (19 kΩ at 0.85 V at ss, −40 °C, 1.60 V), and the
-switches to VSS are 2 µm wide so that both halves carry a similar channel
-charge. The INT switch is 1 µm wide because its channel charge lands on
-C_INT.
+nfet_01v8_lvt of 4/0.15 µm (19 kΩ at 0.85 V at ss, −40 °C, 1.60 V, and
+2.2 kΩ at the 0.76 V that VEL holds there). Each V_BE unit reaches VEL
+through two of them in series (37 kΩ at 0.85 V, 4.5 kΩ at 0.76 V) and VSS
+through an nfet_01v8 of 1/0.5 µm (2 kΩ), for the leakage reasons below.
+The INT switch is 1 µm wide because its channel charge lands on C_INT.
 
 That charge follows the output voltage, so it made the held state grow by
 791 ppm a cycle at tt. A 0.5 µm nfet_01v8_lvt dummy on each C_INT plate,
@@ -282,12 +348,135 @@ and fits the growth of the held state over the idle cycles.
      - −1.0 / −2.1 µV
      - −18.9 / +28.8 µV
      - −0.4 / −1.8 µV
+   * - State gain a cycle, with the V_BE switches split
+     - +357.6 ppm
+     - −253.5 ppm
+     - −377.1 ppm
+   * - VEL dip in PHI1 / PHI2, with the V_BE switches split
+     - 62.6 / 164.9 mV
+     - 93.6 / 229.9 mV
+     - 33.9 / 76.2 mV
+   * - VEL error 4 µs into PHI1 / PHI2, with the V_BE switches split
+     - −2.1 / +2.1 µV
+     - −18.3 / +30.3 µV
+     - −0.4 / −1.9 µV
 
 The charge-balance model takes the state gain as a parameter. Averaged over
 41 values of V_BE, 1000 ppm a cycle moves the 2048-cycle count by at most
 0.22 count at −40 °C and 0.41 count at 125 °C, so the row
 integrator_state_gain of the project's own configuration holds the figure
 within ±1000 ppm at every corner.
+
+At ss, −40 °C, 1.60 V the front-end does not settle within 1.5 µs of a
+phase edge, before or after the split of the V_BE switches. 1.5 µs into
+PHI1 / PHI2 VEL is still −2.61 / +1.39 mV from its end value with the
+single switches and −2.47 / +1.49 mV with the split ones, read with the
+kick function of measure/cycles.py at 1.5 µs from the waveform that the
+integrator_cycles deck writes. The PNPs' emitter resistance charging the
+sixteen ΔV_BE units sets that time, not the switches, whose resistance is
+2 to 5 kΩ at the levels of VEL and VER there.
+
+Leakage at 125 °C
+   At ff, 125 °C an open nfet_01v8_lvt of 4/0.15 µm with V_GS = 0 passes
+   1.4 nA at 0.42 V, and QL's emitter resistance, about 48 kΩ there, turns
+   each nanoampere taken from VEL into about 48 µV. Only the V_BE units
+   had an open switch with VEL on one side and VSS on the other. In PHI1,
+   and in both phases of a bs = 0 cycle, the unit on VEL had its open
+   switch to VSS (MBPS) across V_BE and the unit on VSS its open switch to
+   VEL (MBNS), and in PHI2 of a bs = 1 cycle the two swap. The ΔV_BE and
+   trim switches only ever lie between VEL, VER and plates at one of them,
+   so an open one has V_GS near −0.42 V and passes under 0.1 pA.
+
+The current drawn from VEL in the PHI1 state is split in the following
+table. It comes from an operating point of st_bias and st_sc_network at
+ff, with the summing nodes and OTA outputs held at 0.65 V, the switch
+controls at their PHI1 levels and an unloaded copy of st_bias beside it,
+read from the devices' drain and junction currents in plain ngspice with
+signoff's start-up file. That deck is not kept in the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - Path from VEL
+     - Single switches
+     - Split switches
+   * - Open switch to a plate on VSS (MBNS, then MBNS1)
+     - 1.39 nA
+     - 0.3 pA
+   * - Open switch from a plate on VEL to VSS (MBPS)
+     - 1.09 nA
+     - 22.5 pA
+   * - Hold device MBPH, its source on VEL
+     -
+     - 14 pA
+   * - Junctions of the switch sides on VEL and on plates at VEL
+     - 0.53 nA
+     - 0.61 nA
+   * - VEL less the unloaded front-end
+     - −144 µV
+     - −31 µV
+
+The V_BE unit's switch to VEL is now two nfet_01v8_lvt of 4/0.15 µm in
+series. While they are open, a diode-connected nfet_01v8 of 0.42/1 µm from
+the opposite control (B_S for the P unit, B_L for the N unit) holds the
+node between them near that control less a threshold, so the switch on VEL
+sees V_GS ≈ −V_BE and the one on the plate leaks from the control line.
+In the gaps, where both controls are low, the node floats. No VDD and no
+change to the steering are needed. The switches to VSS became nfet_01v8 of
+1/0.5 µm, which pass 0 V with the whole supply as gate drive and leak
+22 pA. What remains is the junction leakage of the 4 µm switches, about
+45 pA for each side at VEL.
+
+VEL and VER at the end of each phase of the last idle cycle, where the
+held state is near zero, against an unloaded copy of st_bias in the same
+deck, from ``signoff sim signoff/spread_tamer.toml integrator_cycles``
+(figures vel_end_phi1_uv to ver_end_phi2_uv, schematic network, extracted
+front-end), are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - End of PHI1 / PHI2
+     - tt
+     - ss
+     - ff
+   * - VEL, single switches
+     - 0.0 / −0.8 µV
+     - −0.2 / +9.5 µV
+     - −131.3 / −141.5 µV
+   * - VEL, split switches
+     - +0.2 / −0.2 µV
+     - −0.2 / +11.0 µV
+     - −18.5 / −28.9 µV
+   * - VER, single switches
+     - +0.1 / −0.1 µV
+     - +0.1 / +0.6 µV
+     - −1.0 / −3.0 µV
+   * - VER, split switches
+     - +0.1 / +0.1 µV
+     - +0.1 / +1.1 µV
+     - −1.2 / −3.5 µV
+
+At ff with high R and C (``signoff sim benches/crossings.toml
+integrator_cycles --corner ff_high_rc``) VEL ends PHI1 / PHI2 at
+−177.1 / −189.7 µV with the single switches and −25.9 / −38.4 µV with the
+split ones, and VER within 4.2 µV in both.
+
+VEL enters the V_BE sample and, with the opposite sign, the sixteen ΔV_BE
+samples, so through μ = 16ΔV_BE/(16ΔV_BE + V_BE) the errors at ff move the
+reading at 125 °C by about +0.36 °C with the single switches and +0.06 °C
+with the split ones (A = 608 °C, μ = 0.681). The 30 °C trim removes
+neither. The PHI2 figure at ss is the front-end still settling.
+
+In PHI2 of cycles with a large held state VEL ends lower still, by about
+100 µV at ff with a held state of 0.45 V (−236 µV before the split and
+−117 µV after it, in cycles 2 to 5 of the same bench's waveform), and VER
+by about 20 µV. That part is not leakage. The summing nodes' common mode
+falls by about 0.5 mV/µs through PHI2 in those cycles, and the 4.5 pF of
+sampling capacitance on each summing node draws about 2 nA from VEL and
+VER through the closed switches. It is not addressed here.
 
 2.6 Bench aids
 --------------
@@ -348,12 +537,29 @@ The model takes VEL and VER from the operating point of the counted
 transient itself, taken with every phase low, because
 ngspice draws a mismatch sample in the order in which a deck reads its
 devices and a separate deck could see another sample. The sampling
-capacitors draw no DC current, so these are the levels to which VEL and VER
-settle before each phase ends. The bench prints the difference at the end
-of the last cycle's phases. It stays within 1.5 µV at tt, over the five
-mismatch samples and at −40 °C, and reaches −110 µV on VEL at ff with high
-R and C, where the leakage of the switches at 125 °C loads QL. That is
-0.03 % of V_BE and does not move a 256-cycle count.
+capacitors draw no DC current, so these would be the levels to which VEL
+and VER settle before each phase ends if no switch leaked. The bench prints
+the difference at the end of the last cycle's phases. It stays within
+1.5 µV at tt, over the five mismatch samples and at −40 °C. With the single
+V_BE switches it reached −69 / −83 µV on VEL at ff in CI and −96 / −111 µV
+at ff with high R and C, because the open switches between VEL and VSS
+load QL at 125 °C (section 2.5). That does not move a 256-cycle count, but
+VEL is the V_BE sample and the low side of the sixteen ΔV_BE samples, so
+it moved the reading at 125 °C by about +0.2 to +0.3 °C, which the 30 °C
+trim cannot remove. The operating point with every phase low is itself
+loaded, by the floating plates' switches, and lay 62 µV below an unloaded
+front-end at ff before the split and 36 µV after it (the operating-point
+deck of section 2.5 with every control low), so the bench's figure
+understates the load on VEL. With the split V_BE switches the bench
+(``signoff sim signoff/spread_tamer.toml conversion --corner ff --samples 0``)
+gave vel_phi1_uv / vel_phi2_uv of +17.8 / +6.7 µV and ver_phi1_uv /
+ver_phi2_uv of +2.1 / +0.3 µV at ff, and counted 177 against the model's
+177. VEL now ends each phase above the operating point, because with every
+control low the hold devices are off, the node between the split switches
+floats, and the operating point carries more leakage than the phases do.
+Against the bench's own deck of st_bias alone (frontend_vel, 0.419156 V)
+the operating point lies −36.5 µV and the ends of PHI1 / PHI2 −18.7 /
+−29.8 µV.
 
 The transient runs at reltol = 1e-4 (section 5), and the three short
 trim-step transients at 1e-5. The trim step is read 50 ns before PHI2
@@ -698,6 +904,15 @@ Slow recovery from the forced 50 nA state
    is only about 9 mV near the release level. C_C = 1.9 pF with R_Z = 1.6 MΩ
    brought it to 112 µs.
 
+Start-up sense copy of five units in series
+   A sense copy of five unit stacks in series into 13.5 MΩ drew 96 nA at
+   tt, but the 20-device stack, five times as long as a unit, follows
+   PGATE far more slowly. The start-up kept pulling after the release
+   level, and at ss the loop went into a relaxation oscillation, with the
+   unit current swinging between 67 and 960 nA and still moving at 420 µs.
+   A copy of one stack at W = 0.7 µm keeps the unit's length and speed,
+   and settles.
+
 Start-up pull-up always on
    With its gate at VSS the detector's pull-up drew 0.12 µA at tt. Gating it
    from the sense node turned it off once released.
@@ -784,6 +999,15 @@ Floating the ΔV_BE group in bs = 1 cycles
    of three and four ones. The float also deepened the V_BE dip to 571 mV
    at tt, because the sixteen units on VEL had been acting as its
    reservoir. D_L went back to PHI1D or (PHI2D and BS).
+
+Leakage from VEL at 125 °C
+   At ff, 125 °C VEL ended each phase 131 to 142 µV below an unloaded
+   front-end, which moved the reading by about +0.36 °C. The open
+   nfet_01v8_lvt switches of the V_BE units, with VEL on one side and VSS
+   on the other and V_GS = 0, drew 2.5 of the 3.0 nA. The switch to VEL is
+   now two in series with the middle node held high while open, and the
+   switch to VSS is an nfet_01v8 of 1/0.5 µm, which leaves 18.5 to 28.9 µV,
+   mostly junction leakage.
 
 Reservoirs of 1.8 pF
    They cut the V_BE dip by four, but the settling error of a bs = 0 cycle
