@@ -3,7 +3,7 @@
 # ---------------------------------------------------------------------------
 # Written by model/fit.py from build/model-fit/spec/model/tt/model.json; do not edit.
 
-SLOPE_C     = 608.7043215271268
-OFFSET_C    = -288.6656425782518
-CURVATURE_C = -16.170258163144823
-MU_TRIM     = 0.5235564142668374
+SLOPE_C     = 608.871039195312
+OFFSET_C    = -288.75543527293496
+CURVATURE_C = -13.87190035777621
+MU_TRIM     = 0.5235541751082342
