@@ -21,8 +21,10 @@ sys.path.insert(0, str(ROOT))
 
 from measure import bitstream                  # noqa: E402
 from measure import levels                     # noqa: E402
+from measure import residue                    # noqa: E402
 from measure import trim_step                  # noqa: E402
 from model import charge_balance               # noqa: E402
+from model import readout                      # noqa: E402
 
 CYCLES = 256
 PERIOD = 10e-6
@@ -84,6 +86,17 @@ TRIM_WORDS = {"ff": 100}
 RELTOL = 1e-4
 TRIM_RELTOL = 1e-5
 
+# ngspice's truncation-error test scales with reltol * trtol. The deck
+# keeps trtol 7 and the 100 ns step limit: with trtol 70, which holds the
+# truncation test where reltol 1e-3 had it while Newton stays at 1e-4, the
+# comparator's SR latch fell from 1 to 0 within one time step early in PHI2
+# at ss, -40 C, and the count came out 2 to 5 above the model's, with a
+# 1 us limit or without. Gear integration kept the latch but moved the fine
+# reading at ss by -0.08 to -0.19 C. SIGNOFF_TRTOL and SIGNOFF_STEP_LIMIT
+# set both for the timing record.
+TRTOL = 7
+STEP_LIMIT = 100e-9
+
 
 class BenchError(RuntimeError):
     pass
@@ -102,15 +115,24 @@ def includes():
     return "\n".join(lines)
 
 
-def reltol():
-    text = os.environ.get("SIGNOFF_RELTOL", str(RELTOL))
+def setting(name, default, low, high):
+    text = os.environ.get(name, str(default))
     try:
         value = float(text)
     except ValueError:
-        raise BenchError(f"SIGNOFF_RELTOL is not a number: {text!r}") from None
-    if not 0 < value < 0.1:
-        raise BenchError(f"reltol {value} is out of range")
+        raise BenchError(f"{name} is not a number: {text!r}") from None
+    if not low < value < high:
+        raise BenchError(f"{name} {value} is out of range")
     return value
+
+
+def reltol():
+    return setting("SIGNOFF_RELTOL", RELTOL, 0, 0.1)
+
+
+def step_control():
+    """trtol and the step limit of the counted transient."""
+    return setting("SIGNOFF_TRTOL", TRTOL, 0, 1000), setting("SIGNOFF_STEP_LIMIT", STEP_LIMIT, 1e-9, PERIOD)
 
 
 def run_ngspice(deck_path, log_path, timeout):
@@ -251,7 +273,9 @@ Rten   ten_s   TRIM_EN  1k
 Rtneg  tneg_s  TRIM_NEG 1k"""
 
 
-def sensor_deck(vdd, temp, guess, tolerance, stop, controls, saves, measures):
+def sensor_deck(vdd, temp, guess, tolerance, stop, controls, saves, measures,
+                trtol=TRTOL, step_limit=None):
+    limit = f" 0 {step_limit:.4e}" if step_limit else ""
     return f"""* conversion of st_sensor
 {includes()}
 .temp {temp}
@@ -281,15 +305,14 @@ xload BS 0 0 VDD VDD BS_LOAD sky130_fd_sc_hd__inv_1
 .control
 set num_threads=1
 * Any XSPICE device lowers trtol from 7 to 1 for the whole circuit, which
-* tightens the time step of every analog node. xtrtol keeps the 7 of the
-* bench-driven decks.
-set xtrtol=7
+* tightens the time step of every analog node. xtrtol sets it here.
+set xtrtol={trtol:g}
 * xmu 0.4 damps trapezoidal ringing, which flipped the comparator's SR
 * latch within one large time step at ss.
 option reltol={tolerance:.1e} xmu=0.4 klu
 
 save {saves} v(xsensor.VEL) v(xsensor.VER)
-tran 100n {stop:.4e}
+tran 100n {stop:.4e}{limit}
 
 * The model takes VEL and VER from the transient's own operating point,
 * where every phase is low. The sampling capacitors draw no DC
@@ -305,6 +328,24 @@ rusage all
 .endc
 .end
 """
+
+
+# ---------------------------------------------------------------------------
+# Charge held on C_INT
+# ---------------------------------------------------------------------------
+
+# The state is read 50 ns before PHI2 falls, while INT still closes C_INT
+# around the OTA. Once PHI2D falls, the opening bottom-plate switches kick
+# the floating C_INT plates by 15 to 18 mV at ff, by an amount that depends
+# on which trim switches open, and a reading there put each trim ratio
+# about 0.25 low. The fine reading takes the held charge at the same
+# instant, in the reset cycle and in every converted cycle.
+STATE_READ = sum(PHI2) - 50e-9
+HELD_NODES = ["xsensor.xmod.INTP", "xsensor.xmod.INTN", "xsensor.xmod.SUMP", "xsensor.xmod.SUMN"]
+
+
+def held_instants():
+    return [(LEAD_CYCLES - 1 + cycle) * PERIOD + STATE_READ for cycle in range(CYCLES + 1)]
 
 
 SETTLING = [(node, phase) for node in ("vel", "ver") for phase in ("phi1", "phi2")]
@@ -360,43 +401,56 @@ def compile_controller(folder):
     return program
 
 
-def sensor_transient(folder, vdd, temp, guess, tolerance, word):
+USAGE = {"transient_cpu_s": "Total analysis time (seconds)",
+         "transient_load_s": "Transient load time",
+         "transient_points": "Accepted timepoints",
+         "transient_rejected": "Rejected timepoints",
+         "transient_iterations": "Transient iterations"}
+
+
+def read_usage(log):
+    """ngspice's own account of the transient, from rusage all."""
+    usage = {}
+    for name, label in USAGE.items():
+        match = re.search(rf"^{re.escape(label)}\s*=\s*([0-9.]+)\s*$", log, re.MULTILINE)
+        if not match:
+            raise BenchError(f"no '{label}' in the transient's log")
+        usage[name] = float(match.group(1))
+    return usage
+
+
+def sensor_transient(folder, vdd, temp, guess, tolerance, word, trtol, step_limit):
     stop = (CYCLES + LEAD_CYCLES) * PERIOD
+    held = " ".join(f"v({node})" for node in HELD_NODES)
     program = compile_controller(folder)
     measures = f"""meas tran supply avg i(Vdd) from={LEAD_CYCLES * PERIOD:.4e} to={stop:.4e}
 let supply_ua = -supply * 1e6
 echo "transient_supply_ua = $&supply_ua"
 {settling_measures()}
 {controller_measures(stop)}
-wrdata {folder / 'bs.txt'} v(BS)"""
-    saves = " ".join(["v(BS) i(Vdd) v(DONE)"] + [f"v(COUNT{bit})" for bit in range(COUNT_BITS)])
+wrdata {folder / 'bs.txt'} v(BS)
+wrdata {folder / 'held.txt'} {held}"""
+    saves = " ".join(["v(BS) i(Vdd) v(DONE)"] + [f"v(COUNT{bit})" for bit in range(COUNT_BITS)] + [held])
     deck = folder / "sensor.sp"
     deck.write_text(sensor_deck(vdd, temp, guess, tolerance, stop,
-                                controller_controls(vdd, program, word), saves, measures))
+                                controller_controls(vdd, program, word), saves, measures,
+                                trtol, step_limit))
     log = run_ngspice(deck, folder / "sensor.log", timeout=1800 * max(1, round(RELTOL / tolerance)))
     point = read_point(log)
     supply = read_value(log, "transient_supply_ua")
     settling = settling_errors(log, point)
     controller_count = read_controller(log, vdd)
-    cpu = re.search(r"Total analysis time \(seconds\) = ([0-9.]+)", log)
+    usage = read_usage(log)
     times, values = bitstream.read_wrdata(folder / "bs.txt")
     bits = bitstream.sample_bits(times, values, CYCLES, PERIOD,
                                  (LEAD_CYCLES - 1) * PERIOD + SAMPLE_OFFSET, vdd)
-    return (controller_count, bits, point, supply, settling,
-            float(cpu.group(1)) if cpu else float("nan"))
+    states = residue.read_states(folder / "held.txt", held_instants())
+    return controller_count, bits, states, point, supply, settling, usage
 
 
 # ---------------------------------------------------------------------------
 # Trim-unit step
 # ---------------------------------------------------------------------------
-
-# The state is read 50 ns before PHI2 falls, while INT still closes C_INT
-# around the OTA. Once PHI2D falls, the opening bottom-plate switches kick
-# the floating C_INT plates by 15 to 18 mV at ff, by an amount that depends
-# on which trim switches open, and a reading there put each trim ratio
-# about 0.25 low.
-STATE_READ = sum(PHI2) - 50e-9
-
 
 def bs1_step(folder, vdd, temp, guess, tolerance, name, trim_enable, trim_negative):
     """Integrator step of cycle 2, which follows a bs = 0 cycle and so has bs = 1."""
@@ -432,6 +486,26 @@ def trim_check(folder, vdd, temp, guess, tolerance, point):
     print(f"trim_minus_ratio = {ratio_minus:.3f}")
 
 
+def fine_reading(bits, states, word, vbe, dvbe):
+    """Transistors' reading below one count beside the model's unquantized one."""
+    fine = residue.fine_reading(states, bits, word)
+    scale = readout.fitted()
+    transistors = scale.temperature_c(fine.mu)
+    model = scale.temperature_c(charge_balance.ideal_mu(vbe, dvbe, trim=word))
+    print(f"fine_mu = {fine.mu:.7f}")
+    print(f"fine_c = {transistors:.4f}")
+    print(f"model_fine_c = {model:.4f}")
+    print(f"fine_error_c = {transistors - model:+.4f}")
+    print(f"fine_step_error_c = {scale.temperature_c(fine.step_mu) - model:+.4f}")
+    print(f"fine_rise_mv = {fine.rise * 1e3:.4f}")
+    print(f"fine_fall_mv = {fine.fall * 1e3:.4f}")
+    print(f"fine_trim_step_mv = {fine.trim_step * 1e3:.4f}")
+    print(f"fine_carries = {fine.carries}")
+    print(f"fine_residue_mv = {fine.residue * 1e3:.4f}")
+    print(f"fine_reset_mv = {fine.reset_state * 1e3:.4f}")
+    return transistors - model
+
+
 def check_bitstream(count, bits):
     """The controller's count must equal the ones that BS shows."""
     if len(bits) != CYCLES:
@@ -455,13 +529,15 @@ def main():
     word = trim_word(corner)
 
     tolerance = reltol()
+    trtol, step_limit = step_control()
     print(f"conversion at {corner}, {temp:g} C, {vdd:g} V, trim word {word}, "
-          f"reltol {tolerance:.0e}", file=sys.stderr, flush=True)
+          f"reltol {tolerance:.0e}, trtol {trtol:g}, step limit {step_limit * 1e9:g} ns",
+          file=sys.stderr, flush=True)
 
     guess = frontend_point(folder, vdd, temp)
     print("front-end nodesets found; 258-cycle transient started", file=sys.stderr, flush=True)
-    count, bits, point, supply, settling, cpu = sensor_transient(folder, vdd, temp, guess,
-                                                                 tolerance, word)
+    count, bits, states, point, supply, settling, usage = sensor_transient(
+        folder, vdd, temp, guess, tolerance, word, trtol, step_limit)
     check_bitstream(count, bits)
 
     vbe = point["vel"]
@@ -477,11 +553,15 @@ def main():
     print(f"count = {count}")
     print(f"count_error = {count - model.ones}")
     print(f"reading_c = {charge_balance.temperature_c(count / CYCLES):.2f}")
+    fine_reading(bits, states, word, vbe, dvbe)
     print(f"supply_ua = {supply:.3f}")
     for name, value in settling.items():
         print(f"{name} = {value:.1f}")
     print(f"transient_reltol = {tolerance:.1e}")
-    print(f"transient_cpu_s = {cpu:.1f}")
+    print(f"transient_trtol = {trtol:g}")
+    print(f"transient_step_limit_ns = {step_limit * 1e9:g}")
+    for name, value in usage.items():
+        print(f"{name} = {value:.1f}" if name.endswith("_s") else f"{name} = {value:.0f}")
 
     trim_check(folder, vdd, temp, guess, tolerance, point)
 
@@ -489,6 +569,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, bitstream.BitstreamError, trim_step.TrimStepError) as error:
+    except (BenchError, bitstream.BitstreamError, residue.ResidueError,
+            trim_step.TrimStepError) as error:
         print(f"conversion: {error}", file=sys.stderr)
         sys.exit(1)

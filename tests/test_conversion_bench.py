@@ -271,3 +271,103 @@ def test_trim_run_on_another_sample_fails(monkeypatch):
     monkeypatch.setattr(conversion, "bs1_step", fake_steps([], {"plus": shifted}))
     with pytest.raises(conversion.BenchError, match="trim plus"):
         conversion.trim_check(None, 1.8, 27, None, 1e-3, POINT)
+
+
+# ---------------------------------------------------------------------------
+# Step control and ngspice's account of the transient
+# ---------------------------------------------------------------------------
+
+def test_step_control_defaults_to_the_ci_values(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_TRTOL", raising=False)
+    monkeypatch.delenv("SIGNOFF_STEP_LIMIT", raising=False)
+    assert conversion.step_control() == (7, 100e-9)
+
+
+def test_step_control_is_taken_from_signoff(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TRTOL", "70")
+    monkeypatch.setenv("SIGNOFF_STEP_LIMIT", "1e-06")
+    assert conversion.step_control() == (70, 1e-6)
+
+
+@pytest.mark.parametrize("name, text", [("SIGNOFF_TRTOL", "7x"), ("SIGNOFF_TRTOL", "0"),
+                                        ("SIGNOFF_STEP_LIMIT", "1e-3"), ("SIGNOFF_STEP_LIMIT", "")])
+def test_garbled_step_control_fails(monkeypatch, name, text):
+    monkeypatch.setenv(name, text)
+    with pytest.raises(conversion.BenchError):
+        conversion.step_control()
+
+
+def test_counted_and_trim_decks_carry_their_own_step_control(monkeypatch, tmp_path):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.setenv(name, str(tmp_path / name))
+    guess = dict(vel=0.62, ver=0.66, pgate=1.0, va=0.7, vb=0.7)
+    counted = conversion.sensor_deck(1.8, 27, guess, 1e-4, 2.58e-3, "", "v(BS)", "", 70.0, 1e-6)
+    trim = conversion.sensor_deck(1.8, 27, guess, 1e-5, 3e-5, "", "v(BS)", "")
+    assert "set xtrtol=70" in counted.splitlines()
+    assert "tran 100n 2.5800e-03 0 1.0000e-06" in counted.splitlines()
+    assert "set xtrtol=7" in trim.splitlines()
+    assert "tran 100n 3.0000e-05" in trim.splitlines()
+
+
+USAGE_LOG = """Total elapsed time (seconds) = 101.091 
+Total iterations = 37211
+Transient iterations = 37177
+Transient timepoints = 9719
+Accepted timepoints = 8546
+Rejected timepoints = 1161
+Total analysis time (seconds) = 98.2132
+Transient load time = 69.2467
+Transient iterations for the last time point = 0
+"""
+
+
+def test_usage_is_read_from_rusage():
+    usage = conversion.read_usage(USAGE_LOG)
+    assert usage == {"transient_cpu_s": pytest.approx(98.2132), "transient_load_s": pytest.approx(69.2467),
+                     "transient_points": 8546, "transient_rejected": 1161, "transient_iterations": 37177}
+
+
+def test_usage_without_a_figure_fails():
+    with pytest.raises(conversion.BenchError, match="Rejected"):
+        conversion.read_usage(USAGE_LOG.replace("Rejected timepoints = 1161\n", ""))
+    with pytest.raises(conversion.BenchError, match="analysis time"):
+        conversion.read_usage(USAGE_LOG.replace("= 98.2132", "= n/a"))
+
+
+# ---------------------------------------------------------------------------
+# Fine reading
+# ---------------------------------------------------------------------------
+
+def test_held_charge_is_read_from_the_reset_cycle_to_the_last(monkeypatch):
+    instants = conversion.held_instants()
+    assert len(instants) == conversion.CYCLES + 1
+    assert instants[0] == pytest.approx(19.45e-6)
+    assert instants[1] == pytest.approx(29.45e-6)
+    assert instants[-1] == pytest.approx(2579.45e-6)
+    assert instants[-1] < (conversion.CYCLES + conversion.LEAD_CYCLES) * conversion.PERIOD
+    assert conversion.HELD_NODES == ["xsensor.xmod.INTP", "xsensor.xmod.INTN",
+                                     "xsensor.xmod.SUMP", "xsensor.xmod.SUMN"]
+
+
+def test_fine_reading_of_the_models_own_states_is_the_models(capsys):
+    vbe, dvbe, word = 0.6252127, 0.0421178, 100
+    model = conversion.charge_balance.convert(vbe, dvbe, conversion.CYCLES, trim=word)
+    states = [0.0]
+    for bit, carry in zip(model.bits, model.carries):
+        states.append(states[-1] + conversion.TRIM_GAIN * (-vbe + carry * dvbe if bit else 16 * dvbe))
+    error = conversion.fine_reading(model.bits, states, word, vbe, dvbe)
+    assert error == pytest.approx(0, abs=1e-9)
+    printed = capsys.readouterr().out
+    assert "fine_error_c = +0.0000" in printed
+    assert "fine_carries = " + str(sum(model.carries)) in printed
+
+
+def test_fine_reading_sees_a_charge_lost_every_cycle():
+    vbe, dvbe = 0.6252127, 0.0421178
+    model = conversion.charge_balance.convert(vbe, dvbe, conversion.CYCLES)
+    states = [0.0]
+    for bit in model.bits:
+        states.append(states[-1] + conversion.TRIM_GAIN * (-vbe if bit else 16 * dvbe) - 40e-6)
+    error = conversion.fine_reading(model.bits, states, 0, vbe, dvbe)
+    # 40 uV a cycle against a full step of about 0.324 V moves mu by about -1.2e-4
+    assert error == pytest.approx(-40e-6 / 0.3244 * 608.7, rel=0.05)
