@@ -355,11 +355,21 @@ mismatch samples and at −40 °C, and reaches −110 µV on VEL at ff with high
 R and C, where the leakage of the switches at 125 °C loads QL. That is
 0.03 % of V_BE and does not move a 256-cycle count.
 
-The transient runs at reltol = 1e-4 (section 5), and the three short
-trim-step transients at 1e-5. The trim step is read 50 ns before PHI2
-falls, while INT still closes C_INT around the OTA, because the opening
-bottom-plate switches kick the floating C_INT plates by an amount that
-depends on which trim switches open.
+The counted transient runs at reltol = 1e-4 with trtol = 7 and a 100 ns
+step limit (section 5), and the three short trim-step transients at
+reltol = 1e-5. At tt the counted transient took 1374 s of one thread, one
+run at a time on a machine shared with other work, with 130991 accepted and
+33520 rejected time points, 508 a cycle, 3.7 Newton iterations a point and
+70 % of the time in device loads (``make conversion-time``). Two earlier
+runs of the same deck took 1309 and 1313 s. The points crowd at the phase
+edges, where the standard cells of st_steering switch in steps of 10 to
+30 ps, and each edge of PHI1, PHI2 and STROBE costs 55 to 75 points. A
+looser truncation test with a 1 µs step limit cuts the time to 0.43 of it,
+but lets the comparator's latch jump at ss (section 5), so the step control
+is unchanged. The trim step is read 50 ns before PHI2 falls, while INT
+still closes C_INT around the OTA, because the opening bottom-plate
+switches kick the floating C_INT plates by an amount that depends on which
+trim switches open.
 
 2.8 Recorded runs
 -----------------
@@ -421,6 +431,137 @@ The comparator cleared and decided at every crossing, and the steering
 kept its 479 ns of non-overlap with no logic error. The first crossed run,
 at reltol = 1e-3 and before the INT dummies, counted 2 to 8 above the
 model at four crossings at −40 °C (section 5).
+
+2.9 Fine reading
+----------------
+
+One count of 256 cycles is about 2.4 °C, so the count alone cannot show an
+error of a few tenths of a degree between the transistors and the model.
+The conversion bench therefore also reads the residue that C_INT holds
+after the last cycle, the quantity that a residue reading on the chip
+would convert.
+
+C_INT's positive half lies between SUMP and INTN and its negative half
+between SUMN and INTP. The state S, in volts across C_INT, is the held
+charge
+
+.. math::
+
+   S = \bigl(V_{INTP} - V_{SUMN}\bigr) - \bigl(V_{INTN} - V_{SUMP}\bigr)
+
+taken 50 ns before PHI2 falls, where the trim step is read. It rises in
+bs = 0 cycles and falls in bs = 1 cycles, as the model's state does, and
+unlike V(INTP) − V(INTN) it carries no OTA offset. A bs = 0 cycle adds
+a = 2·(C_S/C_INT)·16·ΔV_BE, a bs = 1 cycle subtracts b = 2·(C_S/C_INT)·V_BE,
+and a trim carry adds t = 2·(C_S/C_INT)·ΔV_BE with the sign of the trim
+word. After N cycles with N1 ones and C signed carries, from the state S_0
+of the reset cycle,
+
+.. math::
+
+   S_N - S_0 = N a - N_1 (a + b) + C t,
+   \qquad
+   \mu = \frac{N_1}{N} + \frac{S_N - S_0 + (w N_1 - C)\,t}{N\,(a + b - w t)}
+
+with w the trim word over 256. The term (w·N1 − C)·t is the residue of the
+controller's trim accumulator, which the model holds as well, so the
+reading takes it out. a, b and t are the means of the held state's own
+steps (bs = 0, bs = 1 without a carry, and the change that a carry makes),
+so the reading needs neither the capacitor ratio nor the sampled voltages.
+The first converted cycle, which starts from the released reset, stays out
+of the means. The carries come from running the controller's accumulator
+on the sampled bitstream. measure/residue.py holds the arithmetic. It fails
+when the steps of one kind spread by more than 2 %, which a misread
+instant, a swapped node or a cycle that lost its charge balance causes.
+For the model's own state sequence the reading equals the model's
+unquantized μ to 1e-12 at trim words 0, +100, −77, +3 and −128.
+
+The bench prints the transistors' reading fine_c beside the model's
+unquantized reading model_fine_c, the readout of ideal_mu for the same VEL,
+VER and trim word, and their difference fine_error_c. Both go through the
+fitted readout (section 3.3). The step ratio a / (a + b − w·t) is printed
+as a cross-check (fine_step_error_c). The row conversion_fine holds the
+difference within ±0.15 °C at tt, ss and ff, and conversion_fine_mismatch
+on the five mismatch samples at tt. The bound is what remains when the
+model's worst error after trim, −0.715 °C, and what the model does not
+carry must stay together inside the stretch of ±1.0 °C.
+
+The fine readings of the transistors against the model are listed in the
+following table, at transistor level with the controller and the extracted
+front-end. The ss and ff rows come from ``signoff sim
+signoff/spread_tamer.toml conversion --corner ss`` and ``--corner ff``, the
+tt row from ``make conversion-time`` and the samples from ``--samples 5
+--corner tt``. The model's reading is the unquantized one, and the counts
+are the controller's against the model's 256-cycle count.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 18 18 12 12
+
+   * - Run
+     - Counts
+     - Transistors
+     - Model
+     - Difference
+     - Step ratio
+   * - tt
+     - 133 / 133
+     - 27.043 °C
+     - 27.026 °C
+     - +0.018 °C
+     - +0.018 °C
+   * - ss
+     - 105 / 105
+     - −40.068 °C
+     - −40.077 °C
+     - +0.010 °C
+     - +0.010 °C
+   * - ff, trim +100
+     - 177 / 177
+     - 132.939 °C
+     - 132.631 °C
+     - +0.308 °C
+     - +0.307 °C
+   * - tt, sample 1
+     - 133 / 133
+     - 27.157 °C
+     - 27.138 °C
+     - +0.019 °C
+     - +0.018 °C
+   * - tt, sample 2
+     - 132 / 133
+     - 26.409 °C
+     - 26.424 °C
+     - −0.015 °C
+     - −0.016 °C
+   * - tt, sample 3
+     - 133 / 133
+     - 27.366 °C
+     - 27.435 °C
+     - −0.069 °C
+     - −0.070 °C
+   * - tt, sample 4
+     - 133 / 133
+     - 26.837 °C
+     - 26.882 °C
+     - −0.044 °C
+     - −0.045 °C
+   * - tt, sample 5
+     - 133 / 133
+     - 26.937 °C
+     - 26.893 °C
+     - +0.044 °C
+     - +0.043 °C
+
+The residue and the step ratio agree within 0.002 °C, so the transistors'
+steps barely depend on the state, and the reading rests on the mean charge
+that each kind of cycle moves. At reltol = 1e-3 the reading at tt is
++0.004 °C (``make tolerance``), 0.014 °C from the reading at 1e-4, which
+gives the size of the solver's own share. On sample 2 the count is one
+below the model's while the fine reading lies 0.015 °C below it, so that
+count is quantization and not an error of the transistors. At ff, 125 °C
+the transistors read 0.31 °C above the model, outside the ±0.15 °C of
+conversion_fine, which a count of 2.4 °C could not show (section 5).
 
 3. Error model
 ==============
@@ -829,7 +970,9 @@ Conversion transient too slow
    100 ns limit and KLU kept, which takes 586 to 832 s of one thread in the
    crossed-corner run and 1242 to 1401 s with the controller, three runs at
    once, above the ten minutes that the CI budget allows for it. Device
-   bypass and a longer step limit did not help (below).
+   bypass, a longer step limit, a looser truncation test and gear
+   integration did not help (below). One run at a time, the run at tt
+   takes 1309 to 1374 s (section 2.7).
 
 Device bypass in the conversion transient
    Three quarters of the transient's time is device evaluation, so the
@@ -843,6 +986,58 @@ A 1 µs step limit in the conversion transient
    8 % at tt and ss, with the same counts, but the run took as long as
    before (1237 and 1267 s), because the points lie at the clock edges. The
    100 ns limit is kept.
+
+Truncation test of reltol 1e-3 with Newton at 1e-4
+   ngspice's truncation-error test scales with reltol·trtol, so trtol = 70
+   at reltol = 1e-4 holds it where reltol = 1e-3 had it while Newton keeps
+   1e-4. A 30-cycle trial at tt took 98 s against 177 s, with 8546 against
+   15271 accepted time points, and the held state stayed within 40 µV of
+   the former run's. With a 1 µs step limit as well the trial took 65 s,
+   and the full run at tt took 592 s against 1374 s, counted 133 and moved
+   the fine reading by −0.003 °C (``make conversion-time``). The full run
+   at ss
+   (``signoff sim signoff/spread_tamer.toml conversion --corner ss
+   --samples 0 --at trtol=70 --at step_limit=1e-6``) took 554 s against
+   1315 s but counted 110 against the model's 105. In five cycles BS fell
+   from 1 to 0 between 0.6 and 0.8 µs into PHI2, and the cycle integrated
+   as bs = 0. With the 100 ns limit the run took 639 s and counted 107,
+   with two such falls 0.3 µs into PHI2. In a 26-cycle run of the same deck with the
+   comparator's nodes saved, QI of the SR latch fell from 1.6 V to 0 V in a
+   single 1.45 ns step while SET, RESET and CLR were low and ON and OP
+   stayed at the supply, and at trtol = 7 the latch held. The jump is the
+   solver's, on a latch whose nodes are held through stacks of two and
+   three pfet_01v8 with a threshold near 1.16 V at ss, −40 °C and 1.60 V. trtol
+   stays at 7 until the latch holds more firmly. The fine reading's check
+   on the spread of the steps stopped both runs.
+
+Fine reading 0.31 °C above the model at ff
+   The fine reading at ff, 125 °C lies +0.308 °C from the model's, against
+   ±0.15 °C. Against the steps expected from the operating point, the
+   bs = 0 step is 0.080 % larger and the bs = 1 step 0.146 % smaller, which
+   is a common gain of +84 ppm and a charge of +0.16 mV across C_INT added
+   in every cycle whatever its bit. At tt the same split gives −691 ppm and
+   +0.009 mV, and at ss −563 ppm and +0.005 mV, which points to the leakage
+   of the switches at 125 °C. It also leaves VEL 69 to 83 µV low at the end
+   of the last phases (section 2.7). The fix, lower leakage on VEL in
+   st_sc_network and st_steering, is not in this revision, and
+   conversion_fine fails at ff until it is.
+
+Gear integration in the conversion transient
+   The same ss deck with gear integration, trtol = 70 and the 1 µs limit
+   counted 105 in 805 s, but moved the fine reading from +0.010 °C to
+   −0.074 °C. At trtol = 20 it moved it to −0.185 °C in 1232 s, and with
+   trtol = 70 and the 100 ns limit the latch fell twice and the count was
+   107 (914 s). At ss the sampled voltages are still settling when a phase
+   ends (VEL lies 19 to 29 µV from its final level 4 µs into a phase,
+   section 2.5), so the reading follows how the solver integrates the
+   settling tail. The integration stays trapezoidal with xmu = 0.4.
+
+Clock edge and count bridges in the conversion transient
+   In 30-cycle trials at trtol = 70, moving the clock's fall onto PHI2's
+   rise merged two breakpoints and cut the time points by 3.6 %, and
+   leaving out the bridges of the controller's count cut them by 0.6 %,
+   because the count changes just after the clock edge, where the steps
+   are already short. Neither is used.
 
 XSPICE lowers trtol
    Any XSPICE device makes ngspice set trtol from 7 to 1, and the
