@@ -4,7 +4,9 @@
 # ---------------------------------------------------------------------------
 """Command bench: the 256-cycle transient of st_sensor, sequenced and
 counted by st_controller through d_cosim, against the model, which takes
-VEL and VER from the transient's own operating point.
+VEL and VER from the transient's own operating point. The residue held on
+C_INT gives the transistors' reading below one count beside the model's
+unquantized one.
 
 Runs from the project root under signoff, which sets SIGNOFF_HEADER,
 SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD and SIGNOFF_TEMP.
