@@ -1437,9 +1437,21 @@ Fine reading 0.31 °C above the model at ff
    in every cycle whatever its bit. At tt the same split gives −691 ppm and
    +0.009 mV, and at ss −563 ppm and +0.005 mV, which points to the leakage
    of the switches at 125 °C. It also leaves VEL 69 to 83 µV low at the end
-   of the last phases (section 2.7). The fix, lower leakage on VEL in
-   st_sc_network and st_steering, is not in this revision, and
-   conversion_fine fails at ff until it is.
+   of the last phases (section 2.7). The V_BE switches on VEL were split
+   in two with the middle node held high while open (section 2.5), and the
+   fine reading at ff came to +0.062 °C, with the count still 177 against
+   177 (``signoff sim signoff/spread_tamer.toml conversion --corner ff
+   --samples 0``).
+
+Latch capacitors against the solver's jump
+   45 fF of cap_mim_m3_1 on each of QI and QBI, against the 5 fF of
+   wiring, were tried so that the latch would hold at trtol = 70 and the
+   1 µs limit. The tt and ff runs kept their counts (133 and 177) and
+   moved the fine reading by −0.008 and −0.016 °C, and tt took 717 s with
+   eight runs at once. At ss BS still fell 0.3 to 0.75 µs into PHI2 in
+   four cycles (cycles 49, 113, 114 and 144), and the fine reading's step
+   check stopped the run. The capacitors were not kept, and trtol stays
+   at 7.
 
 Gear integration in the conversion transient
    The same ss deck with gear integration, trtol = 70 and the 1 µs limit
