@@ -60,8 +60,8 @@ The findings are listed in the following table.
        source units sized for about 0.15 %, budget restated at 1.35 °C.
      - Row accuracy (model, 20 samples at tt, ss and ff and at 1.60 and
        1.98 V), whose model reads each unit's I_S and xti and the measured
-       current ratios. Worst −0.715 °C. The QL/QR term is still the largest
-       source.
+       current ratios. Worst −0.883 °C. The QL/QR term and the core
+       current ratios are the largest sources (``make model-budget``).
    * - R4
      - With the trim inputs driven by the bench and TRIM_EN low, the trim
        unit, its steering and the carry timing are never simulated. A carry
@@ -100,7 +100,7 @@ The findings are listed in the following table.
      - moderate
      - g_m of at least 25 µS at ss, −40 °C with high R and C.
      - Rows conversion (ss) and integrator_margin. The ota_loop bench also
-       prints the settling 4 µs into PHI2, which is 132 ppm at ss against
+       prints the settling 4 µs into PHI2, which is 119 ppm at ss against
        the 1e-4 of the budget because VEL and VER recover slowly. That
        miss is listed in signoff/pending.
    * - R9
@@ -211,3 +211,106 @@ there are listed in the following table in the same form.
      - Devices are named by side and type (MPIN_P, MPIN_N, MNLOAD_P,
        MNLOAD_N and so on).
      - The netlist, device for device the same.
+
+3. Review of the specified sensor
+=================================
+
+The sensor that met the specification was read as netlists, benches,
+records and the drawn front-end, and its CI run was repeated from a clean
+clone with an empty HOME. The cases found there are listed in the following
+table in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 9 28 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - At ff, 125 °C, VEL ended PHI1 and PHI2 69 and 83 µV below its
+       operating point in the conversion, and up to 111 µV below with high
+       R and C, while VER stayed within 1 µV. VEL is the V_BE sample and
+       the low side of the sixteen ΔV_BE samples, so the transistors read
+       +0.31 °C above the model at 125 °C, where the 30 °C trim cannot
+       remove it. The design notes called it harmless.
+     - serious
+     - The open V_BE switches on VEL leaked about 1.4 nA each towards their
+       bottom plates on VSS. Each is now two lvt devices in series whose
+       middle node is held high while open, and the switches to VSS are
+       nfet_01v8 of 1/0.5 µm. VEL's end-of-phase error at ff fell from
+       −131 / −142 µV to −19 / −29 µV against an unloaded front-end, and
+       what remains is junction leakage, which the model now carries as
+       the network's load on VEL and VER at each temperature. The note is
+       corrected.
+     - Row conversion_fine at ff (+0.062 °C in the run of the present
+       circuit, +0.308 °C before), the VEL and VER end-of-phase figures of
+       the integrator_cycles bench, and the network-load line of
+       ``make model-budget``.
+   * - D2
+     - The model took the current ratios and the bias op-amp's offset at
+       30 °C and used them at every temperature. Its check against the
+       transistors reached 0.0385 mV of ΔV_BE at ss, about 0.17 °C at
+       −40 °C, and no row held it.
+     - moderate
+     - The model deck solves an operating point at eight temperatures from
+       −40 to 125 °C and the model interpolates every emitter current and
+       the offset between them. The check is printed in °C.
+     - Row model_check of the project's own (±0.1 °C on the accuracy row's
+       120 runs, worst −0.017 °C in ``make model-sources``).
+   * - D3
+     - The model carried the OTA offset left after CDS as offset/(1 + A),
+       under 0.7 µV, while ten transistor samples of ``make cds-offset``
+       left 1.1 to 14.2 µV.
+     - moderate
+     - A transient per sample does not fit the model's 15 s, so every
+       sample carries the transistors' largest figure with its sign,
+       −14.2 µV a cycle. The residue is therefore not each sample's own.
+     - The OTA-offset line of ``make model-budget`` (+0.05 °C) and row
+       accuracy.
+   * - D4
+     - The datasheet ranked the error sources from an analysis with no make
+       target and no record.
+     - moderate
+     - ``make model-budget`` re-evaluates the accuracy row's 120 runs with
+       one source at a time and records each source's worst and 3σ error
+       after trim at each corner. QL/QR I_S and xti mismatch and the core
+       current ratios lead, at about the same size.
+     - doc/records/model_budget.txt and its table in the datasheet.
+   * - D5
+     - The datasheet said that core_unit_on_vel draws a core PNP unit on
+       VEL, and that the trim search takes eight conversions.
+     - minor
+     - The fault is described as one of QR's PMOS source rows wired to VEL,
+       and the trim procedure counts the six neighbouring words that the
+       search compares, fourteen conversions in all.
+     - The datasheet's texts.
+   * - D6
+     - The conversion rows held the 256-cycle count within ±2 counts of the
+       model, about ±4.8 °C, while the main figure is −0.715 °C. No run
+       compared transistors and model at the resolution of that figure,
+       which is how D1 went unseen.
+     - serious
+     - The conversion bench reads the charge held on C_INT at the end of
+       each PHI2 and turns the residue after the last cycle, scaled by the
+       bench's own steps and with the trim carries accounted for, into a
+       fine reading. It prints it beside the model's unquantized reading
+       for the same VEL, VER, trim word and reset.
+     - Rows conversion_fine (±0.15 °C at tt, ss and ff) and
+       conversion_fine_mismatch (the five samples at tt) of the project's
+       own.
+   * - D7
+     - With mismatch at ss the model deck's temperature sweep lost its
+       operating point in three of 120 runs (samples 22, 29 and 39), took a
+       transient operating point with the bias loop away from balance, and
+       the check printed V_BE up to 75 mV off without failing.
+     - moderate
+     - Every operating point of the deck starts from nodesets near the
+       loop's state, with gmin and source stepping where direct Newton
+       fails, and a run fails on a transient operating point, an iteration
+       limit, V_A − V_B beyond 5 mV or a unit current below 0.2 µA.
+     - Row model_check, and ``make model-check-ss``, whose 80 runs at ss
+       (40 samples, both supplies) all converged, samples 22, 29 and 39
+       included.
