@@ -242,8 +242,10 @@ where w is the trim word. The reading is
 with the constants of the following table. They were fitted once by
 ``make model-fit`` on the model at tt, 1.80 V and without mismatch, and are
 held since. The curvature term is zero at the trim temperature, so the trim
-alone sets the reading there. The fit leaves at most 0.06 °C from −40 to
-125 °C at that point.
+alone sets the reading there. The fit leaves at most 0.05 °C from −35 to
+115 °C at that point, 0.07 °C at −40 °C and 0.09 °C at 125 °C, where the
+junction leakage that the sampling network draws from VEL grows faster than
+the quadratic term.
 
 .. list-table::
    :header-rows: 1
@@ -253,16 +255,16 @@ alone sets the reading there. The fit leaves at most 0.06 °C from −40 to
      - Value
      - Unit
    * - A
-     - 608.733
+     - 608.871
      - °C
    * - B
-     - −288.744
+     - −288.755
      - °C
    * - C
-     - −12.076
+     - −13.872
      - °C
    * - μ_30
-     - 0.523644
+     - 0.523554
      -
 
 One count is 2.4 °C at N = 256, 0.30 °C at N = 2048 and 0.074 °C at
@@ -287,8 +289,8 @@ used at every supply from 1.60 to 1.98 V.
 
 A word of w moves the effective V_BE by −(w/256)·ΔV_BE, an exact PTAT shift
 of ±21 mV at the ends of its range. The 20 samples of the model needed words
-from −14 to +28 (``make model-sources``). The trim's own error, the
-unquantized reading with the chosen word less 30 °C, stays within 0.024 °C
+from −16 to +28 (``make model-sources``). The trim's own error, the
+unquantized reading with the chosen word less 30 °C, stays within 0.056 °C
 (``make model-long``).
 
 6. Accuracy
@@ -297,12 +299,16 @@ unquantized reading with the chosen word less 30 °C, stays within 0.024 °C
 The error after trim comes from the error model, whose parameters each
 sample takes from one deck of block simulations at its corner: st_bias with
 the extracted front-end, the sampling network and the OTA with its
-common-mode feedback. The model solves the bias loop with each PNP's I_S,
-temperature law and β, the resistor laws, the current ratios and the bias
-op-amp offset, and converts through the bit-true loop with the capacitor
-ratio, the OTA's finite gain, the offset left after CDS and kT/C noise. Its
-V_BE stays within 0.14 mV and its ΔV_BE within 0.04 mV of the transistors
-from −40 to 125 °C over the 120 runs.
+common-mode feedback. The deck solves converged operating points at eight
+temperatures from −40 to 125 °C. The model solves the bias loop with each
+PNP's I_S, temperature law and β, the resistor laws, and the current ratios
+and bias op-amp offset of each temperature, loads VEL and VER with the
+current that the sampling network draws from them, and converts through the
+bit-true loop with the capacitor ratio, the OTA's finite gain, the offset
+left after CDS and kT/C noise. Its V_BE stays within 0.008 mV and its
+ΔV_BE within 0.007 mV of the transistors of its own deck from −40 to
+125 °C over the 120 runs, which is at most 0.017 °C of reading (row
+model_check).
 
 The worst error over −40 to 125 °C after the 30 °C trim, from 2048-cycle
 conversions of 20 mismatch samples, is listed in the following table
@@ -317,36 +323,115 @@ conversions of 20 mismatch samples, is listed in the following table
      - 1.98 V
      - Trim words
    * - tt
-     - −0.658 to +0.596 °C
-     - −0.658 to +0.596 °C
-     - −11 to +22
+     - −0.691 to +0.634 °C
+     - −0.691 to +0.634 °C
+     - −13 to +22
    * - ss
-     - −0.715 to +0.301 °C
-     - −0.715 to +0.301 °C
-     - −7 to +28
+     - −0.883 to −0.232 °C
+     - −0.883 to −0.196 °C
+     - −9 to +28
    * - ff
-     - −0.608 to +0.596 °C
-     - −0.608 to +0.596 °C
-     - −14 to +16
+     - −0.696 to +0.634 °C
+     - −0.696 to +0.634 °C
+     - −16 to +16
 
-The limit is ±2.0 °C and the stretch bound ±1.0 °C. The error curves of all
-120 runs are shown below.
+Each entry is the range of the worst error of each sample, so at ss every
+sample's worst error lies at the hot end and is negative. The limit is
+±2.0 °C and the stretch bound ±1.0 °C. The error curves of all 120 runs
+are shown below.
 
 .. image:: model_error.png
    :width: 90%
 
-The largest sources are the I_S and xti mismatch of QL against QR, then the
-core current ratio. Over 8191 cycles the worst errors are −0.558 °C (tt),
-−0.683 °C (ss) and +0.646 °C (ff), so mismatch rather than quantization sets
-most of the error (``make model-long``).
+The error sources, each re-evaluated alone on the 120 runs with every other
+source at its ideal value, are listed in the following table (``make
+model-budget``, model, without quantization and with the real-valued trim).
+Each entry gives the worst error of any sample at any temperature and the
+largest 3σ over the samples at one temperature, in °C.
 
-The model leaves out settling, charge injection and leakage, and its
-per-cycle integrator gain is the finite-gain part alone (about −470 ppm at
-tt). The whole per-cycle gain measured on transistors, INT switch charge
-included, is +370 ppm at tt, −235 ppm at ss and −367 ppm at ff
-(integrator_cycles bench), and 1000 ppm moves the 2048-cycle reading by at
-most 0.12 °C. On transistors the 256-cycle count meets the model's count
-from the same reset at every corner (section 11).
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Source
+     - tt
+     - ss
+     - ff
+   * - QL/QR I_S and xti mismatch
+     - +0.578 / 0.683
+     - +0.536 / 0.662
+     - +0.622 / 0.709
+   * - Core current ratios QL/Q1, QR/Q1
+     - +0.531 / 0.565
+     - +0.597 / 0.643
+     - +0.466 / 0.488
+   * - Bias op-amp offset
+     - +0.146 / 0.158
+     - +0.148 / 0.161
+     - +0.145 / 0.157
+   * - Capacitor ratio and trim unit
+     - −0.060 / 0.093
+     - −0.060 / 0.092
+     - −0.058 / 0.093
+   * - Network load on VEL and VER
+     - +0.081 / 0.002
+     - +0.089 / 0.001
+     - +0.073 / 0.002
+   * - OTA offset left by CDS
+     - +0.052 / 0
+     - +0.051 / 0
+     - +0.052 / 0
+   * - Finite OTA gain
+     - −0.045 / 0.004
+     - −0.041 / 0.004
+     - −0.048 / 0.005
+   * - Q1/Q2 I_S and xti mismatch
+     - −0.035 / 0.042
+     - −0.034 / 0.042
+     - −0.035 / 0.042
+   * - Bias ratio Q2/Q1
+     - −0.011 / 0.021
+     - −0.013 / 0.025
+     - +0.010 / 0.018
+   * - Curvature of an ideal sample
+     - −0.100 / 0.029
+     - −0.185 / 0.030
+     - −0.190 / 0.029
+   * - Every source at once
+     - +0.660 / 0.944
+     - +0.703 / 0.983
+     - +0.632 / 0.922
+   * - Quantization and integer trim, 2048 cycles
+     - −0.239 / 0.350
+     - −0.237 / 0.337
+     - −0.243 / 0.375
+
+The I_S and xti mismatch of QL against QR and the core current ratios are
+the two largest sources and of about the same size. The bias op-amp offset
+follows at a quarter of them, and everything else stays below 0.1 °C. The
+OTA offset left by CDS is one transistor figure, −14.2 µV a cycle with its
+sign, the largest of ten samples of ``make cds-offset``, carried by every
+sample, so its 3σ is zero. Over 8191 cycles the worst errors are −0.612 °C
+(tt), −0.760 °C (ss) and +0.684 °C (ff), so mismatch rather than
+quantization sets most of the error (``make model-long``).
+
+The model leaves out settling and charge injection, and its per-cycle
+integrator gain is the finite-gain part alone (about −480 ppm at tt). The
+whole per-cycle gain measured on transistors, INT switch charge included,
+is +358 ppm at tt, −254 ppm at ss and −377 ppm at ff (integrator_cycles
+bench), and 1000 ppm moves the 2048-cycle reading by at most 0.12 °C.
+
+6.1 Transistors against the model
+---------------------------------
+
+The 256-cycle conversion of the whole sensor on transistors also gives a
+reading far below one count. The charge that C_INT holds after the last
+cycle, scaled by the integrator's own steps in that transient and with the
+trim carries accounted for, is turned into the transistors' unquantized
+reading, which is compared with the model's unquantized reading for the
+same VEL, VER, trim word and reset. The comparison is listed in section 11.
+It covers what the model leaves out, such as settling, charge injection and
+the INT switch's gain, while the count alone resolves only 2.4 °C.
 
 7. Resolution
 =============
@@ -421,7 +506,9 @@ reference.
 ===========
 
 st_startup pulls PGATE down until a copy of the unit current exceeds about
-0.18 µA and pulls again whenever it falls below. The bias loop's settling
+0.19 µA (176 to 200 nA over the corners, ``make loop-break``) and pulls
+again whenever it falls below. It senses a narrow copy of the unit stack at
+about a fifth of the unit current and draws 88 nA at tt. The bias loop's settling
 time, from the startup bench with the extracted front-end, is listed in the
 following table.
 

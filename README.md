@@ -32,10 +32,10 @@ The cells are listed in the following table.
 
 | Cell | Contents |
 |---|---|
-| st_startup | Pulls PGATE down until a unit-current copy exceeds about 0.18 µA |
+| st_startup | Pulls PGATE down until a unit-current copy exceeds about 0.19 µA, sensed by a narrow stack at a fifth of the unit current |
 | st_bias_amp | Two-stage Miller op-amp, pfet_01v8_lvt input pair with its well on its source |
 | st_frontend | 12 PMOS unit stacks (1+5 bias, 1+5 core), 4 PNP units each for Q1 Q2 QL QR, R1 R2 R3, drawn and extracted |
-| st_sc_network | Per half 16 ΔV_BE, 1 V_BE and 1 trim unit of 250 fF, C_INT, NMOS switches, dummy switches on the C_INT plates, two units on each of VEL and VER as reservoirs |
+| st_sc_network | Per half 16 ΔV_BE, 1 V_BE and 1 trim unit of 250 fF, C_INT, NMOS switches (the V_BE unit's switch on VEL split in two against leakage), dummy switches on the C_INT plates, two units on each of VEL and VER as reservoirs |
 | st_ota | Fully differential folded-cascode OTA, PMOS lvt input pair |
 | st_cmfb | Switched-capacitor common-mode feedback and its VCM reference |
 | st_comparator | StrongARM latch with an lvt input pair, SR latch cleared by CLR |
