@@ -37,7 +37,7 @@ front-end.
      - 1.60 to 1.98 V
      -
    * - Error after the 30 °C trim, 2048 cycles
-     - −0.72 to +0.60 °C
+     - −0.88 to +0.63 °C
      - model, 20 samples at tt, ss and ff and at 1.60 and 1.98 V
        (``make model-sources``)
    * - Conversion time
@@ -47,10 +47,10 @@ front-end.
      - σ 0.024 to 0.042 °C (quantization step 0.30 °C)
      - estimate from .noise and kT/C (``make resolution``)
    * - Supply current while converting
-     - 14.1 µA at tt, 1.80 V, 27 °C
+     - 13.7 µA at tt, 1.80 V, 27 °C
      - whole sensor on transistors, extracted front-end (conversion bench)
    * - Bias start-up
-     - at most 110.5 µs
+     - at most 130.5 µs
      - startup bench, ss, −40 °C, 1.60 V, extracted front-end
    * - Front-end area
      - 206.96 × 116.00 µm
@@ -489,13 +489,13 @@ listed in the following table.
      - Current
      - Limit
    * - tt, 1.80 V, 27 °C
-     - 14.1 µA
+     - 13.7 µA
      - 24 µA
    * - ss, 1.60 V, −40 °C
-     - 9.5 µA
+     - 9.2 µA
      -
    * - ff, 1.98 V, 125 °C
-     - 21.0 µA
+     - 20.5 µA
      -
 
 The current follows the PTAT unit current, which is 0.5 µA at tt. The
@@ -520,14 +520,14 @@ following table.
      - From a 10 µs supply ramp
      - From a forced 50 nA
    * - tt, 1.80 V, 27 °C
-     - 49.7 µs
-     - 55.2 µs
+     - 47.8 µs
+     - 53.8 µs
    * - ss, 1.60 V, −40 °C
-     - 58.6 µs
-     - 110.5 µs
+     - 50.5 µs
+     - 130.5 µs
    * - ff, 1.98 V, 125 °C
-     - 16.0 µs
-     - 24.5 µs
+     - 16.4 µs
+     - 24.9 µs
 
 A conversion should start once the bias has settled, 200 µs after the
 supply is up.
@@ -570,7 +570,8 @@ table.
    * - spread_tamer (whole sensor)
      - SIGNOFF PASS
      - Every row of the specification at tt, ss and ff, the project's own
-       rows, and three planted faults
+       rows, and three planted faults. The CI run took 31.8 minutes on 8
+       cores.
 
 The rows of the specification, with their worst figure in that run, are
 listed in the following table.
@@ -585,11 +586,11 @@ listed in the following table.
      - Source
    * - accuracy
      - ±2.0 °C
-     - −0.715 °C (ss, 1.60 V, sample 13)
+     - −0.883 °C (ss, 1.60 V, sample 15)
      - model from block simulations
    * - accuracy_stretch
      - ±1.0 °C, printed
-     - −0.715 °C
+     - −0.883 °C
      - model
    * - vbe_ptat
      - ±1 mV
@@ -597,15 +598,15 @@ listed in the following table.
      - extracted front-end
    * - bias_margin
      - ≥ 55°
-     - 65.2° (ff)
+     - 65.0° (ff)
      - extracted front-end, schematic op-amp
    * - bias_startup
      - ≤ 200 µs
-     - 110.5 µs (ss)
+     - 130.5 µs (ss)
      - extracted front-end, schematic start-up
    * - bias_offset
      - σ ≤ 1.0 mV
-     - 0.60 mV (ss, −40 °C)
+     - 0.66 mV (ss, −40 °C)
      - schematic, 20 samples
    * - ota_gain
      - ≥ 66 dB
@@ -625,7 +626,7 @@ listed in the following table.
      - whole sensor with st_controller, extracted front-end, against the model
    * - supply_current
      - ≤ 24 µA
-     - 14.1 µA (tt)
+     - 13.7 µA (tt)
      - whole sensor, extracted front-end
    * - logic_bench, logic_checks
      - 0 failures, ≥ 100 outputs
@@ -635,6 +636,94 @@ listed in the following table.
      - ≥ 0 ns, ≥ 0 ns, 0
      - 97.17 ns, 0.104 ns, 0
      - routed in the stock flow, slow and fast, 5 % derate
+
+The rows of the project's own that compare transistors and model, from the
+same run, are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 22 24 30
+
+   * - Row
+     - Limit
+     - Worst
+     - Source
+   * - conversion_mismatch
+     - ±2 counts
+     - 0 on five samples at tt
+     - whole sensor with st_controller, extracted front-end, against the model
+   * - conversion_fine
+     - ±0.15 °C
+     - +0.011 (tt), +0.014 (ss), +0.062 °C (ff)
+     - fine reading of the whole sensor against the model's unquantized
+       reading
+   * - conversion_fine_mismatch
+     - ±0.15 °C
+     - −0.078 °C (sample 1 of five at tt)
+     - the same on the mismatch samples
+   * - model_check
+     - ±0.1 °C
+     - −0.017 °C (ff)
+     - model against its deck's transistors, −40 to 125 °C
+   * - integrator_state_gain
+     - ±1000 ppm
+     - −377 ppm (ff)
+     - integrator_cycles bench, schematic with the extracted front-end
+
+The fine readings of the conversions, at transistor level with the
+controller and the extracted front-end, are listed in the following table
+beside the model's unquantized readings for the same VEL, VER, trim word and
+reset.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 22 18 16 16
+
+   * - Run
+     - Counts
+     - Transistors
+     - Model
+     - Difference
+   * - tt, 27 °C
+     - 133 / 133
+     - 27.097 °C
+     - 27.086 °C
+     - +0.011 °C
+   * - ss, −40 °C
+     - 105 / 105
+     - −40.042 °C
+     - −40.056 °C
+     - +0.014 °C
+   * - ff, 125 °C, trim +100
+     - 177 / 177
+     - 132.654 °C
+     - 132.592 °C
+     - +0.062 °C
+   * - tt, sample 1
+     - 133 / 133
+     - 27.554 °C
+     - 27.632 °C
+     - −0.078 °C
+   * - tt, sample 2
+     - 133 / 133
+     - 27.050 °C
+     - 27.088 °C
+     - −0.038 °C
+   * - tt, sample 3
+     - 133 / 133
+     - 27.167 °C
+     - 27.117 °C
+     - +0.051 °C
+   * - tt, sample 4
+     - 133 / 133
+     - 27.453 °C
+     - 27.443 °C
+     - +0.010 °C
+   * - tt, sample 5
+     - 132 / 132
+     - 26.286 °C
+     - 26.259 °C
+     - +0.027 °C
 
 The planted faults, each a patch applied to a copy, are listed in the
 following table, and every one is caught.
@@ -654,16 +743,15 @@ following table, and every one is caught.
      - LVS of the drawn front-end
    * - dvbe_unit_on_vss
      - one ΔV_BE sampling unit's bottom plate on VSS, α = 15.5
-     - the model at tt, whose error leaves ±2.0 °C (+3.8 °C)
+     - the model at tt, whose error leaves ±2.0 °C (+3.9 °C)
    * - trim_carry_late
      - the trim carry applied one bs = 1 cycle late
      - the controller bench (5166 failures)
 
 Items still open stand in the project's pending list, with their reason.
-The model's per-cycle integrator gain leaves out the INT switch's charge.
-The 258-cycle conversion transient takes 18 to 21 minutes of one thread in
-CI against the ten minutes of the plan, and the whole CI run takes about
-34 minutes on 8 cores against 30. The integrator settles to 132 ppm rather
-than 1e-4 within 4 µs of PHI2 at ss, and the start-up draws 0.49 µA against
-its 0.1 µA share of the current budget. None of these is a limit of the
-specification.
+The model's per-cycle integrator gain leaves out the INT switch's charge,
+after three attempts to take it from the model's deck. The 258-cycle
+conversion transient takes 19 to 21 minutes of one thread in CI against the
+ten minutes of the plan, and the whole CI run takes about 32 minutes on 8
+cores against 30. The integrator settles to 119 ppm rather than 1e-4 within
+4 µs of PHI2 at ss. None of these is a limit of the specification.

@@ -583,16 +583,20 @@ trim switches open.
 Four runs outside CI are recorded with the make targets that produce them.
 ``make loop-break`` sweeps V_A − V_B against the unit current at tt, ss and
 ff. It finds crossings at 63.5 and 501 nA (tt), 79.4 and 351 nA (ss) and
-36.1 and 727 nA (ff), with the start-up releasing at 183, 179 and 174 nA,
-so exactly one crossing lies above the release level at every corner.
-``make cds-offset`` integrates a zero input for ten cycles on ten mismatch
-samples at tt. The OTA offset spread over −4.1 to +1.9 mV (σ 1.9 mV), and
-the drift that CDS leaves, referred to the input, stayed between 1.1 and
-14.2 µV against 20 µV. Both records were made on the present network with
-the extracted front-end.
+36.1 and 727 nA (ff), with the start-up releasing at 194, 200 and 176 nA
+(183, 179 and 174 nA with the former sense copy), so exactly one crossing
+lies above the release level at every corner. ``make cds-offset``
+integrates a zero input for ten cycles on ten mismatch samples at tt. The
+OTA offset spread over −4.1 to +1.9 mV (σ 1.9 mV), and the drift that CDS
+leaves, referred to the input, stayed between 1.1 and 14.2 µV against
+20 µV. That record was made before the V_BE unit's switches on VEL were
+split, which does not touch the OTA or the summing nodes, and was not
+repeated.
 
 ``make tolerance`` runs the conversion at tt at reltol = 1e-3 and 1e-4, and
-both count 133 against the model's 133. ``make crossings`` runs each block's
+both count 133 against the model's 133. ``make crossings`` was last run
+before the V_BE switches on VEL were split and the start-up's sense copy
+narrowed, and its figures below are from that circuit. It runs each block's
 shortest bench and one conversion at the corners that the locked three do
 not cross, all at 1.60 V but one: ss at 125 °C, ff at 125 °C, ff at −40 °C
 and 1.98 V, sf and fs at −40 °C, ss with low R and C at −40 °C, and ff with

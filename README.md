@@ -61,22 +61,25 @@ The figures of the rows are listed in the following table, from the CI run of th
 
 | Row | Figure | Limit | tt | ss | ff | Worst, margin | From |
 |---|---|---|---|---|---|---|---|
-| vbe_ptat | V_BE error, −40 to 125 °C | ±1 mV | −0.66 to +0.03 mV | −0.74 to +0.04 mV | −0.65 to +0.02 mV | ss, 0.26 mV | extracted front-end |
-| bias_margin | bias loop phase margin | ≥ 55° | 73.3° | 94.7° | 65.2° | ff, 10.2° | extracted front-end, schematic op-amp |
-| bias_startup | settling from ramp / from 50 nA | ≤ 200 µs | 49.7 / 55.2 µs | 58.6 / 110.5 µs | 16.0 / 24.5 µs | ss, 89.5 µs | extracted front-end, schematic start-up |
-| bias_offset | σ of 20 samples at ss, −40 / 125 °C | ≤ 1.0 mV | | 0.60 / 0.59 mV | | ss, −40 °C, 0.40 mV | schematic |
+| vbe_ptat | V_BE error, −40 to 125 °C | ±1 mV | −0.66 to +0.03 mV | −0.74 to +0.04 mV | −0.64 to +0.02 mV | ss, 0.26 mV | extracted front-end |
+| bias_margin | bias loop phase margin | ≥ 55° | 73.9° | 95.5° | 65.0° | ff, 10.0° | extracted front-end, schematic op-amp |
+| bias_startup | settling from ramp / from 50 nA | ≤ 200 µs | 47.8 / 53.8 µs | 50.5 / 130.5 µs | 16.4 / 24.9 µs | ss, 69.5 µs | extracted front-end, schematic start-up |
+| bias_offset | σ of 20 samples at ss, −40 / 125 °C | ≤ 1.0 mV | | 0.66 / 0.65 mV | | ss, −40 °C, 0.34 mV | schematic |
 | ota_gain | OTA DC gain | ≥ 66 dB | 73.7 dB | 72.6 dB | 73.6 dB | ss, 6.6 dB | schematic |
-| integrator_margin | PHI1 / PHI2 | ≥ 55° | 107.3° / 97.0° | 109.1° / 99.1° | 104.9° / 95.5° | ff, 40.5° | schematic, extracted front-end |
-| cmfb_margin | PHI1 / PHI2 | ≥ 55° | 108.9° / 78.9° | 113.6° / 81.3° | 107.5° / 77.4° | ff, 22.4° | schematic, extracted front-end |
+| integrator_margin | PHI1 / PHI2 | ≥ 55° | 107.2° / 97.0° | 109.1° / 99.0° | 104.8° / 95.5° | ff, 40.5° | schematic, extracted front-end |
+| cmfb_margin | PHI1 / PHI2 | ≥ 55° | 108.9° / 78.8° | 113.5° / 81.3° | 107.5° / 77.4° | ff, 22.4° | schematic, extracted front-end |
 | conversion_typical, conversion | 256-cycle count of st_controller less the model's | ±2 counts | 0 (133 / 133) | 0 (105 / 105) | 0 (177 / 177, trim +100) | 2 counts | transistor level with the controller, extracted front-end, and model |
-| conversion_mismatch (own) | the same, 5 mismatch samples at tt | ±2 counts | 0, −1, 0, 0, 0 | | | sample 2, 1 count | transistor level, extracted front-end, and model |
-| supply_current | mean supply current while converting | ≤ 24 µA at tt | 14.1 µA | 9.5 µA | 21.0 µA | tt, 9.9 µA | transistor level, extracted front-end |
-| trim_step_plus (own) | bs = 1 step change, TRIM_NEG low | +0.8 to +1.2 C_S·ΔV_BE | +0.999 | +0.999 | +1.001 | ff, 0.199 | transistor level |
-| trim_step_minus (own) | bs = 1 step change, TRIM_NEG high | −1.2 to −0.8 C_S·ΔV_BE | −1.000 | −0.998 | −1.001 | ff, 0.199 | transistor level |
-| integrator_state_gain (own) | held-state gain a cycle | ±1000 ppm | +370 ppm | −235 ppm | −367 ppm | tt, 630 ppm | schematic, extracted front-end |
+| conversion_mismatch (own) | the same, 5 mismatch samples at tt | ±2 counts | 0, 0, 0, 0, 0 | | | 2 counts | transistor level, extracted front-end, and model |
+| conversion_fine (own) | reading from the count and the residue on C_INT less the model's unquantized reading | ±0.15 °C | +0.011 °C | +0.014 °C | +0.062 °C | ff, 0.088 °C | transistor level with the controller, extracted front-end, and model |
+| conversion_fine_mismatch (own) | the same, 5 mismatch samples at tt | ±0.15 °C | −0.078, −0.038, +0.051, +0.010, +0.027 °C | | | sample 1, 0.072 °C | transistor level, extracted front-end, and model |
+| supply_current | mean supply current while converting | ≤ 24 µA at tt | 13.7 µA | 9.2 µA | 20.5 µA | tt, 10.3 µA | transistor level, extracted front-end |
+| trim_step_plus (own) | bs = 1 step change, TRIM_NEG low | +0.8 to +1.2 C_S·ΔV_BE | +0.999 | +0.998 | +0.999 | ss, 0.198 | transistor level |
+| trim_step_minus (own) | bs = 1 step change, TRIM_NEG high | −1.2 to −0.8 C_S·ΔV_BE | −0.999 | −0.998 | −0.999 | ss, 0.198 | transistor level |
+| integrator_state_gain (own) | held-state gain a cycle | ±1000 ppm | +358 ppm | −254 ppm | −377 ppm | ff, 623 ppm | schematic, extracted front-end |
 | core_dvbe (own, st_frontend) | V(VER) − V(VEL) against V_T·ln 5 | ±3 % | +1.18 % | +1.21 % | +1.25 % | ff, 1.75 % | extracted front-end alone |
-| accuracy | worst error after the 30 °C trim, 20 samples, 1.60 and 1.98 V | ±2.0 °C | −0.658 to +0.596 °C | −0.715 to +0.301 °C | −0.608 to +0.596 °C | ss, 1.285 °C | model from block simulations of each sample |
-| accuracy_stretch | the same | ±1.0 °C, printed only | | | | ss, 0.285 °C | model |
+| accuracy | worst error after the 30 °C trim, 20 samples, 1.60 and 1.98 V | ±2.0 °C | −0.691 to +0.634 °C | −0.883 to −0.196 °C | −0.696 to +0.634 °C | ss, 1.117 °C | model from block simulations of each sample |
+| accuracy_stretch | the same | ±1.0 °C, printed only | | | | ss, 0.117 °C | model |
+| model_check (own) | model reading less that of its deck's transistor V_BE and ΔV_BE, −40 to 125 °C | ±0.1 °C | +0.012 to +0.013 °C | +0.012 to +0.013 °C | −0.017 to −0.015 °C | ff, 0.083 °C | model against the schematic with the extracted front-end |
 | logic_bench | controller bench failures | 0 | 0 | | | | RTL, Icarus |
 | logic_checks | controller outputs compared | ≥ 100 | 105297 | | | | RTL, Icarus |
 | flow_setup | worst setup slack, slow and fast, 5 % derate | ≥ 0 ns | 97.17 ns (slow) | | | | routed, stock flow |
@@ -85,20 +88,32 @@ The figures of the rows are listed in the following table, from the CI run of th
 
 The supply current is judged at tt alone, and the ss and ff figures are given for reference. The front-end's own configuration also passes DRC in the kit's KLayout deck and in Magic's full rules, and LVS with 81 devices and 7 ports. Its extracted wiring is 1750 fF on a block of 206.96 × 116.00 µm, whose picture is doc/st_frontend_layout.png.
 
-The conversion bench also prints the reading T = A·μ + B with the first estimates A = 608 °C and B = −288 °C, which gave 27.9 °C at tt (27 °C), −38.6 °C at ss (−40 °C) and 132.4 °C at ff (125 °C, where the trim word +100 adds about 7 °C), and the analysis time of the 258-cycle transient on one thread. The transient runs at reltol = 1e-4, because at 1e-3 a few cycles lost their charge balance at −40 °C. It took between 1074 and 1250 s per run in that CI run, where eight transients share eight cores with the model's 120 runs and the stock flow, against ten minutes in the CI budget, and the whole CI run took 34 minutes on 8 cores against 30 (both listed in `signoff/pending`). Figures outside the rows, from the same run, are the integrator settling 4 µs into PHI2 (3.6 ppm at tt, 132 ppm at ss, under 1 ppm at ff, from ota_loop, pending at ss) and the dips of VEL and VER when the sampling network connects (VEL 114 / 181 mV at tt, 143 / 234 mV at ss and 64 / 113 mV at ff in PHI1 / PHI2, from integrator_cycles).
+The conversion bench also reads the charge that C_INT holds at the end of each PHI2. The residue after the last cycle, scaled by the integrator's own steps in the same transient and with the trim carries accounted for, gives the transistors' reading far below one count, and the rows conversion_fine and conversion_fine_mismatch hold it against the model's unquantized reading for the same VEL, VER, trim word and reset. The fine readings of that CI run are listed in the following table (transistor level with the controller, extracted front-end).
+
+| Run | Count, model's count | Transistors | Model | Difference |
+|---|---|---|---|---|
+| tt, 27 °C | 133 / 133 | 27.097 °C | 27.086 °C | +0.011 °C |
+| ss, −40 °C | 105 / 105 | −40.042 °C | −40.056 °C | +0.014 °C |
+| ff, 125 °C, trim +100 | 177 / 177 | 132.654 °C | 132.592 °C | +0.062 °C |
+| tt, samples 1 to 5 | 133, 133, 133, 133, 132, each equal to the model's | | | −0.078, −0.038, +0.051, +0.010, +0.027 °C |
+
+The readings at ff include the trim word +100, which adds about 7 °C. The transient runs at reltol = 1e-4, because at 1e-3 a few cycles lost their charge balance at −40 °C. It took between 1152 and 1287 s of one thread per run in that CI run, where eight transients share eight cores with the model's 120 runs and the stock flow, against ten minutes in the CI budget, and the whole CI run took 31.8 minutes on 8 cores against 30 (both listed in `signoff/pending`). Figures outside the rows, from the same run, are the integrator settling 4 µs into PHI2 (3.6 ppm at tt, 119 ppm at ss, under 1 ppm at ff, from ota_loop, pending at ss), the dips of VEL and VER when the sampling network connects (VEL 63 / 165 mV at tt, 94 / 230 mV at ss and 34 / 76 mV at ff in PHI1 / PHI2, from integrator_cycles) and VEL at the end of each phase against an unloaded front-end, within 1 µV at tt and −18.5 / −28.9 µV at ff (integrator_cycles).
 
 The recorded runs outside CI are listed in the following table. Each names its command in doc/records.
 
 | Run | Result |
 |---|---|
-| Crossed corners (`make crossings`) | Every row met at ss, 125 °C, 1.60 V; ff, 125 °C, 1.60 V; ff, −40 °C, 1.98 V; sf and fs at −40 °C (125 °C for the bias loop) and 1.60 V; ss with low R and C; ff with high R and C. The thinnest are bias_margin 61.2° (sf, 125 °C), vbe_ptat −0.76 mV (ss with low R and C), cmfb_margin 76.0° (ff, −40 °C) and supply current 20.5 µA (ff, 125 °C, 1.60 V). All seven conversions count exactly the model's count |
+| Crossed corners (`make crossings`) | Made before the V_BE switches on VEL were split and the start-up's sense copy narrowed, and not repeated since. Every row met at ss, 125 °C, 1.60 V; ff, 125 °C, 1.60 V; ff, −40 °C, 1.98 V; sf and fs at −40 °C (125 °C for the bias loop) and 1.60 V; ss with low R and C; ff with high R and C. The thinnest are bias_margin 61.2° (sf, 125 °C), vbe_ptat −0.76 mV (ss with low R and C), cmfb_margin 76.0° (ff, −40 °C) and supply current 20.5 µA (ff, 125 °C, 1.60 V). All seven conversions count exactly the model's count |
 | Tolerance (`make tolerance`) | 133 against the model's 133 at tt at both reltol = 1e-3 and 1e-4 |
-| Loop break (`make loop-break`) | Crossings of V_A − V_B at 63.5 and 501 nA (tt), 79.5 and 351 nA (ss), 36.1 and 727 nA (ff), with the start-up releasing at 183, 179 and 174 nA, so exactly one crossing lies above the release level at every corner |
-| Error model (`make model-sources`) | The 120 runs of the accuracy row, with the σ of every source the model reads, in doc/records/model_sources.txt. Worst −0.715 °C (ss, sample 13). A run takes 9.7 s of one thread on average and 12.7 s at most |
-| Long model records (`make model-long`) | The trim reading's own error, at most 0.024 °C, and the worst error over 8191 cycles, −0.558 °C (tt), −0.683 °C (ss) and +0.646 °C (ff) |
-| Readout fit (`make model-fit`) | A = 608.73 °C, B = −288.74 °C, C = −12.08 °C at tt, 1.80 V and without mismatch, within 0.06 °C |
+| Loop break (`make loop-break`) | Crossings of V_A − V_B at 63.5 and 501 nA (tt), 79.5 and 351 nA (ss), 36.1 and 727 nA (ff), with the start-up releasing at 194, 200 and 176 nA, so exactly one crossing lies above the release level at every corner. The start-up draws 88, 59 and 112 nA |
+| Error model (`make model-sources`) | The 120 runs of the accuracy row, with the σ of every source the model reads, in doc/records/model_sources.txt. Worst −0.883 °C (ss, 1.60 V, sample 15). A run takes 5.3 s of one thread on average and 7.6 s at most |
+| Long model records (`make model-long`) | The trim reading's own error, at most 0.056 °C, and the worst error over 8191 cycles, −0.612 °C (tt), −0.760 °C (ss) and +0.684 °C (ff) |
+| Model budget (`make model-budget`) | Each source alone on the 120 runs, worst and 3σ after trim at each corner. QL/QR I_S and xti mismatch (worst +0.54 to +0.62 °C) and the core current ratios (+0.47 to +0.60 °C) lead, the bias op-amp offset follows at 0.15 °C |
+| Model check at ss (`make model-check-ss`) | 40 samples at 1.60 and 1.98 V, all 80 operating-point sweeps converged, check within +0.0127 °C |
+| Readout fit (`make model-fit`) | A = 608.87 °C, B = −288.76 °C, C = −13.87 °C at tt, 1.80 V and without mismatch, within 0.05 °C from −35 to 115 °C and 0.09 °C at the ends |
 | Resolution (`make resolution`) | σ of the 2048-cycle reading 0.033 °C (tt), 0.042 °C (ss) and 0.024 °C (ff), an estimate from .noise and kT/C. R1, R2 and R3 contribute noise in .noise |
-| CDS offset (`make cds-offset`) | Drift left by correlated double sampling between 1.1 and 14.2 µV referred to the input over ten samples at tt, against 20 µV, with an OTA offset σ of 1.9 mV |
+| CDS offset (`make cds-offset`) | Drift left by correlated double sampling between 1.1 and 14.2 µV referred to the input over ten samples at tt, against 20 µV, with an OTA offset σ of 1.9 mV. The model carries −14.2 µV a cycle in every sample |
+| Transient CPU time (`make conversion-time`) | 1374 s at tt with the deck's trtol 7 and 100 ns step limit, and 592 s with trtol 70 and a 1 µs limit, which lets the comparator's latch jump at ss and is not used. Made before the V_BE switches were split |
 
 ## 3. Use
 
@@ -107,7 +122,7 @@ A fresh machine of the chip kind has the kit, xschem, ngspice, Magic, netgen, KL
     make convert                                 # tt, 1.80 V, 27 °C
     make convert CORNER=ss TEMP=125 VDD=1.6      # any corner, temperature and supply
 
-which shows the transient's progress while it runs, for about a quarter of an hour. The tests, the netlists, the front-end layout and the whole sign-off run with
+which shows the transient's progress while it runs, for about 22 minutes on one thread. The tests, the netlists, the front-end layout and the whole sign-off run with
 
     make check
 
@@ -130,6 +145,9 @@ The runs that are too long for CI are make targets, and each writes its record i
 | make model-sources | The accuracy row's 120 model runs and the σ of each source |
 | make model-long | The trim reading's own error and the 8191-cycle error, from the runs of model-sources |
 | make model-plot | The error curves doc/model_error.png, from the runs of model-sources |
+| make model-budget | Each error source alone, worst and 3σ after trim at each corner, from the runs of model-sources |
+| make model-check-ss | The model against its deck's transistors over 40 samples at ss and both supply ends |
+| make conversion-time | The transient's CPU time at tt, alone, with the deck's step control and with trtol 70 and a 1 µs limit |
 | make resolution | The resolution estimate from .noise at tt, ss and ff |
 
 ## 4. Files
@@ -144,7 +162,7 @@ The runs that are too long for CI are make targets, and each writes its record i
 | rtl/ | st_controller |
 | tb/ | Controller bench and its vector generator |
 | flow/ | Stock-flow configuration and constraints of st_controller |
-| measure/ | Bitstream, trim-step, settling, state-gain, controller-count and report readers |
+| measure/ | Bitstream, trim-step, settling, state-gain, residue, controller-count and report readers |
 | signoff/ | Sign-off configurations, locked limits, pending list |
 | doc/ | Datasheet, design review, design notes, recorded runs, pictures |
 | tests/ | Unit tests (cases/, fixtures/, faults/) |
