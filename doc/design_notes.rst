@@ -698,10 +698,8 @@ carry must stay together inside the stretch of ±1.0 °C.
 
 The fine readings of the transistors against the model are listed in the
 following table, at transistor level with the controller and the extracted
-front-end. The ss and ff rows come from ``signoff sim
-signoff/spread_tamer.toml conversion --corner ss`` and ``--corner ff``, the
-tt row from ``make conversion-time`` and the samples from ``--samples 5
---corner tt``. The model's reading is the unquantized one, and the counts
+front-end, from the CI run of ``make check`` on the split V_BE switches
+(section 2.5). The model's reading is the unquantized one, and the counts
 are the controller's against the model's 256-cycle count.
 
 .. list-table::
@@ -716,62 +714,64 @@ are the controller's against the model's 256-cycle count.
      - Step ratio
    * - tt
      - 133 / 133
-     - 27.043 °C
-     - 27.026 °C
-     - +0.018 °C
-     - +0.018 °C
+     - 27.097 °C
+     - 27.086 °C
+     - +0.011 °C
+     - +0.011 °C
    * - ss
      - 105 / 105
-     - −40.068 °C
-     - −40.077 °C
-     - +0.010 °C
-     - +0.010 °C
+     - −40.042 °C
+     - −40.056 °C
+     - +0.014 °C
+     - +0.014 °C
    * - ff, trim +100
      - 177 / 177
-     - 132.939 °C
-     - 132.631 °C
-     - +0.308 °C
-     - +0.307 °C
+     - 132.654 °C
+     - 132.592 °C
+     - +0.062 °C
+     - +0.060 °C
    * - tt, sample 1
      - 133 / 133
-     - 27.157 °C
-     - 27.138 °C
-     - +0.019 °C
-     - +0.018 °C
+     - 27.554 °C
+     - 27.632 °C
+     - −0.078 °C
+     - −0.079 °C
    * - tt, sample 2
-     - 132 / 133
-     - 26.409 °C
-     - 26.424 °C
-     - −0.015 °C
-     - −0.016 °C
+     - 133 / 133
+     - 27.050 °C
+     - 27.088 °C
+     - −0.038 °C
+     - −0.039 °C
    * - tt, sample 3
      - 133 / 133
-     - 27.366 °C
-     - 27.435 °C
-     - −0.069 °C
-     - −0.070 °C
+     - 27.167 °C
+     - 27.117 °C
+     - +0.051 °C
+     - +0.051 °C
    * - tt, sample 4
      - 133 / 133
-     - 26.837 °C
-     - 26.882 °C
-     - −0.044 °C
-     - −0.045 °C
+     - 27.453 °C
+     - 27.443 °C
+     - +0.010 °C
+     - +0.009 °C
    * - tt, sample 5
-     - 133 / 133
-     - 26.937 °C
-     - 26.893 °C
-     - +0.044 °C
-     - +0.043 °C
+     - 132 / 132
+     - 26.286 °C
+     - 26.259 °C
+     - +0.027 °C
+     - +0.027 °C
 
 The residue and the step ratio agree within 0.002 °C, so the transistors'
 steps barely depend on the state, and the reading rests on the mean charge
 that each kind of cycle moves. At reltol = 1e-3 the reading at tt is
-+0.004 °C (``make tolerance``), 0.014 °C from the reading at 1e-4, which
-gives the size of the solver's own share. On sample 2 the count is one
-below the model's while the fine reading lies 0.015 °C below it, so that
-count is quantization and not an error of the transistors. At ff, 125 °C
-the transistors read 0.31 °C above the model, outside the ±0.15 °C of
-conversion_fine, which a count of 2.4 °C could not show (section 5).
+−0.002 °C (``make tolerance``), 0.013 °C from the reading at 1e-4, which
+gives the size of the solver's own share. Before the V_BE switches on VEL
+were split, the transistors read +0.308 °C above the model at ff, 125 °C,
+outside the ±0.15 °C of conversion_fine, which a count of 2.4 °C could not
+show (section 5). With the mismatch samples of the former circuit, sample 2
+counted one below the model while its fine reading lay only 0.015 °C below,
+so such a count difference is quantization and not an error of the
+transistors.
 
 3. Error model
 ==============

@@ -104,7 +104,7 @@ The recorded runs outside CI are listed in the following table. Each names its c
 | Run | Result |
 |---|---|
 | Crossed corners (`make crossings`) | Made before the V_BE switches on VEL were split and the start-up's sense copy narrowed, and not repeated since. Every row met at ss, 125 °C, 1.60 V; ff, 125 °C, 1.60 V; ff, −40 °C, 1.98 V; sf and fs at −40 °C (125 °C for the bias loop) and 1.60 V; ss with low R and C; ff with high R and C. The thinnest are bias_margin 61.2° (sf, 125 °C), vbe_ptat −0.76 mV (ss with low R and C), cmfb_margin 76.0° (ff, −40 °C) and supply current 20.5 µA (ff, 125 °C, 1.60 V). All seven conversions count exactly the model's count |
-| Tolerance (`make tolerance`) | 133 against the model's 133 at tt at both reltol = 1e-3 and 1e-4 |
+| Tolerance (`make tolerance`) | 133 against the model's 133 at tt at both reltol = 1e-3 and 1e-4, with fine readings −0.002 and +0.011 °C from the model's |
 | Loop break (`make loop-break`) | Crossings of V_A − V_B at 63.5 and 501 nA (tt), 79.5 and 351 nA (ss), 36.1 and 727 nA (ff), with the start-up releasing at 194, 200 and 176 nA, so exactly one crossing lies above the release level at every corner. The start-up draws 88, 59 and 112 nA |
 | Error model (`make model-sources`) | The 120 runs of the accuracy row, with the σ of every source the model reads, in doc/records/model_sources.txt. Worst −0.883 °C (ss, 1.60 V, sample 15). A run takes 5.3 s of one thread on average and 7.6 s at most |
 | Long model records (`make model-long`) | The trim reading's own error, at most 0.056 °C, and the worst error over 8191 cycles, −0.612 °C (tt), −0.760 °C (ss) and +0.684 °C (ff) |
