@@ -437,7 +437,7 @@ wrdata {folder / 'held.txt'} {held}"""
     deck.write_text(sensor_deck(vdd, temp, guess, tolerance, stop,
                                 controller_controls(vdd, program, word), saves, measures,
                                 trtol, step_limit))
-    log = run_ngspice(deck, folder / "sensor.log", timeout=1800 * max(1, round(RELTOL / tolerance)))
+    log = run_ngspice(deck, folder / "sensor.log", timeout=3600 * max(1, round(RELTOL / tolerance)))
     point = read_point(log)
     supply = read_value(log, "transient_supply_ua")
     settling = settling_errors(log, point)

@@ -1447,6 +1447,14 @@ Fine reading 0.31 °C above the model at ff
    177 (``signoff sim signoff/spread_tamer.toml conversion --corner ff
    --samples 0``).
 
+Conversion bench timed out in CI
+   In a second clean-clone CI run the eight transients took 1611 to
+   1757 s of CPU each, against 1152 to 1287 s in the first, and the
+   conversion command, with its front-end deck and three trim-step
+   transients after the counted transient, passed its 30-minute limit
+   during the trim steps. The bench's limit is now 60 minutes and the
+   counted transient's own time-out one hour, inside CI's two hours.
+
 Latch capacitors against the solver's jump
    45 fF of cap_mim_m3_1 on each of QI and QBI, against the 5 fF of
    wiring, were tried so that the latch would hold at trtol = 70 and the

@@ -97,7 +97,7 @@ The conversion bench also reads the charge that C_INT holds at the end of each P
 | ff, 125 °C, trim +100 | 177 / 177 | 132.654 °C | 132.592 °C | +0.062 °C |
 | tt, samples 1 to 5 | 133, 133, 133, 133, 132, each equal to the model's | | | −0.078, −0.038, +0.051, +0.010, +0.027 °C |
 
-The readings at ff include the trim word +100, which adds about 7 °C. The transient runs at reltol = 1e-4, because at 1e-3 a few cycles lost their charge balance at −40 °C. It took between 1152 and 1287 s of one thread per run in that CI run, where eight transients share eight cores with the model's 120 runs and the stock flow, against ten minutes in the CI budget, and the whole CI run took 31.8 minutes on 8 cores against 30 (both listed in `signoff/pending`). Figures outside the rows, from the same run, are the integrator settling 4 µs into PHI2 (3.6 ppm at tt, 119 ppm at ss, under 1 ppm at ff, from ota_loop, pending at ss), the dips of VEL and VER when the sampling network connects (VEL 63 / 165 mV at tt, 94 / 230 mV at ss and 34 / 76 mV at ff in PHI1 / PHI2, from integrator_cycles) and VEL at the end of each phase against an unloaded front-end, within 1 µV at tt and −18.5 / −28.9 µV at ff (integrator_cycles).
+The readings at ff include the trim word +100, which adds about 7 °C. The transient runs at reltol = 1e-4, because at 1e-3 a few cycles lost their charge balance at −40 °C. It took between 1152 and 1287 s of one thread per run in that CI run (1611 to 1757 s in a later clean-clone run on a slower machine, where the bench's former 30-minute limit stopped the conversions), where eight transients share eight cores with the model's 120 runs and the stock flow, against ten minutes in the CI budget, and the whole CI run took 31.8 minutes on 8 cores against 30 (both listed in `signoff/pending`). Figures outside the rows, from the same run, are the integrator settling 4 µs into PHI2 (3.6 ppm at tt, 119 ppm at ss, under 1 ppm at ff, from ota_loop, pending at ss), the dips of VEL and VER when the sampling network connects (VEL 63 / 165 mV at tt, 94 / 230 mV at ss and 34 / 76 mV at ff in PHI1 / PHI2, from integrator_cycles) and VEL at the end of each phase against an unloaded front-end, within 1 µV at tt and −18.5 / −28.9 µV at ff (integrator_cycles).
 
 The recorded runs outside CI are listed in the following table. Each names its command in doc/records.
 
