@@ -113,25 +113,49 @@ nfet_01v8 matches better than the lvt device and a V_GS of 0.47 V at ff,
 into diodes through OUT = PGATE. C_C = 1.9 pF with R_Z = 1.6 MΩ places a
 left-half-plane zero.
 
-st_startup senses a copy of the unit stack into 16 segments of
-res_high_po, 14.4 MΩ in all. The copy has the unit's four pfet_01v8_lvt of
-L = 20 µm but W = 0.7 µm, so it carries about 0.19 of the unit current and
-keeps the unit's speed. A detector nfet_01v8 drives a pull-down of about
-6 µA on PGATE while the unit current is below the release level, so it
-cannot release inside the basin below the bleed's second crossing, and it
-pulls again whenever the current falls below that level. Its pull-up, two
-pfet_01v8 of 0.42/20 µm gated from the sense node, draws nothing once
-released.
+st_startup compares a copy of the unit current with a fixed sink. The copy
+has the unit's four pfet_01v8_lvt of L = 20 µm at W = 1.1 µm, so it carries
+0.28 to 0.31 of the unit current at tt, ss and ff and keeps the unit's
+speed. The sink is 60 nfet_01v8 of 0.42/15 µm in series with their gates on
+VDD, 900 µm of channel, which takes 45 nA at 0.5 V on the comparator node S
+at tt. While the copy is the weaker, S stays low, the detector nfet_01v8 is
+off, the pull-up (two pfet_01v8 of 0.42/15 µm gated from S) holds T high,
+and the pull-down on PGATE carries about 6 µA. Near 0.16 µA of unit current
+at tt the copy overcomes the sink, S rises towards VDD, and the pull-down
+and the pull-up turn off. The start-up pulls again whenever the unit current
+falls below that level, so it cannot release inside the basin below the
+bleed's second crossing. Once released it draws the sink's current and
+nothing else.
 
-The first form sensed a whole unit stack into 2.7 MΩ and drew 0.49 µA at
-tt, five times its 0.1 µA share of the supply current. The figures of both
-forms are listed in the following table, from
-``signoff sim signoff/spread_tamer.toml loop_break`` (release level,
-crossings, the start-up's own supply current and its pull on PGATE at the
-operating point) and ``signoff sim signoff/spread_tamer.toml startup``
+The sink's current follows µ·(V_DD − V_t)², so it rises with the supply and
+falls with temperature, while the copy's share of the unit current hardly
+moves. The release level is therefore lowest at 125 °C, where the second
+crossing is lowest too, and highest at ff, −40 °C and 1.98 V, where the
+operating point is 456 nA. A level set by transistors alone cannot follow
+the resistors. At ss, −40 °C and 1.60 V the operating point is 351 nA with
+high R, and the second crossing is 106 nA with low R, so such a level keeps
+at most a factor 1.8 from both. The sizes put the release 1.46 times below
+the operating point at ff, −40 °C, 1.98 V and 1.47 times above the crossing
+at ss, −40 °C, 1.60 V with low R, the two ends of the crossed corners.
+
+The sink's gate holds about 3 pF of channel to VDD (378 µm² of thin
+oxide). After the bench's 10 µs supply ramp its inversion charge lifts S to
+near VDD − V_t, which reads as released, until the stack has drained it,
+30 to 40 µs later at 125 °C. At 125 °C the release level is also lower than
+before, and from there the loop slews PGATE on a tail current of about
+0.1 µA. The ramp case is therefore slower than with the resistor at ff
+(65 against 16 µs) and at fs, 125 °C, 1.60 V (168 against 50 µs, the
+startup command of the crossed corners below on either schematic). The held
+case at ss, the slowest before, is about the same (127 against 131 µs).
+
+The figures are listed in the following table, from
+``signoff sim signoff/spread_tamer.toml loop_break --corner tt,ss,ff -j 2``
+(``make loop-break``: second crossing, release level, the start-up's own
+supply current and its pull on PGATE at the operating point) and
+``signoff sim signoff/spread_tamer.toml startup --corner tt,ss,ff -j 2``
 (row bias_startup), schematic start-up with the extracted front-end. The
-sense resistor is 14.4 mm of 0.35 µm poly, not yet drawn, against the
-2.7 mm of the first form.
+rows of the previous form, the narrow copy at W = 0.7 µm into the sense
+resistor RS, come from the same commands on that schematic.
 
 .. list-table::
    :header-rows: 1
@@ -145,40 +169,158 @@ sense resistor is 14.4 mm of 0.35 µm poly, not yet drawn, against the
      - 63.5 nA
      - 79.5 nA
      - 36.1 nA
-   * - Release level, whole unit stack into 2.7 MΩ
-     - 182.6 nA
-     - 178.6 nA
-     - 173.8 nA
-   * - Release level, narrow copy into 14.4 MΩ
+   * - Operating point (upper crossing)
+     - 501 nA
+     - 351 nA
+     - 727 nA
+   * - Release level, current comparator
+     - 158.7 nA
+     - 156.2 nA
+     - 129.8 nA
+   * - Release level, narrow copy into RS
      - 194.2 nA
      - 200.3 nA
      - 176.0 nA
-   * - Start-up supply at the operating point, whole unit stack
-     - 488 nA
-     - 350 nA
-     - 606 nA
-   * - Start-up supply at the operating point, narrow copy
+   * - Start-up supply at the operating point, current comparator
+     - 63.5 nA
+     - 50.5 nA
+     - 67.0 nA
+   * - Start-up supply at the operating point, narrow copy into RS
      - 88.3 nA
      - 59.4 nA
      - 112.4 nA
-   * - Pull on PGATE at the operating point, narrow copy
+   * - Pull on PGATE at the operating point, current comparator
      - 0.71 pA
      - 0.48 pA
      - 11.1 pA
-   * - Settling from the ramp / from 50 nA, whole unit stack
-     - 49.7 / 55.2 µs
-     - 58.6 / 110.5 µs
-     - 16.0 / 24.5 µs
-   * - Settling from the ramp / from 50 nA, narrow copy
+   * - Settling from the ramp / from 50 nA, current comparator
+     - 49.9 / 56.4 µs
+     - 77.0 / 126.9 µs
+     - 65.2 / 25.6 µs
+   * - Settling from the ramp / from 50 nA, narrow copy into RS
      - 47.8 / 53.8 µs
      - 50.5 / 130.5 µs
      - 16.4 / 24.9 µs
 
-The narrow device's share of the unit current moves with the corner, so
-the release level spreads more than before, but it stays between 2.5 and
-4.9 times the second crossing and 150 nA below the operating point at ss.
-The held case at ss is slower, because the sense node now carries 14.4 MΩ,
-and it still settles 70 µs inside the 200 µs of bias_startup.
+The release level lies 2.5, 2.0 and 3.6 times above the second crossing and
+3.2, 2.2 and 5.6 times below the operating point at tt, ss and ff. The
+start-up's supply current is inside its 0.1 µA share at all three corners,
+where the narrow copy into RS drew 112 nA at ff. vbe_ptat and bias_loop
+give the same figures as before (−0.74 to +0.04 mV and a phase margin of
+65.0 to 95.3°).
+
+The crossed corners are listed in the following table, from
+``signoff sim benches/crossings.toml loop_break --corner ss_hot,ff_hot_low,ff_cold,ss_low_rc,ff_high_rc,sf_cold,fs_cold,sf_hot,fs_hot --samples 0 -j 2``
+and the same command for startup, schematic start-up with the extracted
+front-end. The ratio columns give the release level over the second
+crossing and the operating point over the release level.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 11 11 11 13 12 17
+
+   * - Corner
+     - Second crossing
+     - Release
+     - Operating point
+     - Ratios
+     - Start-up supply
+     - Settling, ramp / 50 nA
+   * - ss, 125 °C, 1.60 V, high R
+     - 29.3 nA
+     - 73.2 nA
+     - 573 nA
+     - 2.50 / 7.83
+     - 30.1 nA
+     - 45.7 / 29.7 µs
+   * - ff, 125 °C, 1.60 V, low R
+     - 36.1 nA
+     - 85.8 nA
+     - 727 nA
+     - 2.38 / 8.48
+     - 39.8 nA
+     - 84.2 / 25.3 µs
+   * - ff, −40 °C, 1.98 V, low R
+     - 98.7 nA
+     - 311.4 nA
+     - 456 nA
+     - 3.15 / 1.46
+     - 126.0 nA
+     - 67.3 / 70.8 µs
+   * - ss, −40 °C, 1.60 V, low R
+     - 106.2 nA
+     - 156.2 nA
+     - 465 nA
+     - 1.47 / 2.98
+     - 50.5 nA
+     - 59.8 / 101.2 µs
+   * - ff, 125 °C, 1.98 V, high R
+     - 27.1 nA
+     - 129.8 nA
+     - 546 nA
+     - 4.79 / 4.20
+     - 67.0 nA
+     - 43.7 / 43.2 µs
+   * - sf, −40 °C, 1.60 V
+     - 86.6 nA
+     - 182.1 nA
+     - 445 nA
+     - 2.10 / 2.44
+     - 65.1 nA
+     - 52.0 / 99.5 µs
+   * - fs, −40 °C, 1.60 V
+     - 87.5 nA
+     - 162.8 nA
+     - 376 nA
+     - 1.86 / 2.31
+     - 54.4 nA
+     - 93.0 / 96.5 µs
+   * - sf, 125 °C, 1.60 V
+     - 31.9 nA
+     - 79.7 nA
+     - 669 nA
+     - 2.50 / 8.39
+     - 37.6 nA
+     - 37.1 / 21.6 µs
+   * - fs, 125 °C, 1.60 V
+     - 32.1 nA
+     - 79.1 nA
+     - 624 nA
+     - 2.46 / 7.89
+     - 32.1 nA
+     - 168.1 / 56.1 µs
+
+Exactly one crossing lies above the release level at every crossed corner.
+The start-up draws 126 nA at ff, −40 °C, 1.98 V, where the sink is
+strongest, which is over its 0.1 µA share at that corner.
+
+Five fixed-seed mismatch samples at ss
+(``signoff sim signoff/spread_tamer.toml loop_break --corner ss --samples 5 -j 2``
+and the same for startup) put the release level at 153.9 to 156.4 nA
+against second crossings of 79.0 to 79.7 nA and operating points of 350 to
+353 nA, and the start-up draws 50.5 to 50.6 nA. The sink's 900 µm of
+channel and the copy's 88 µm² leave little to mismatch, so no sample comes
+near the basin. The startup samples settle in 76.3 to 80.3 µs from the ramp
+and 118.9 to 139.7 µs from 50 nA. The two decks draw different samples, so
+each figure belongs to its own deck.
+
+The start-up is not drawn. The gate areas of its devices add up to 483 µm²
+(sense copy 88, sink 378, pull-up 12.6, pull-down 3.4 and detector 1.0 µm²).
+Drawn as ten rows of six sink devices sharing their diffusion, about 92 µm
+long at a pitch near 1.3 µm, with the PMOS in one n-well along them, it
+would take about 92 × 22 µm, some 2,000 µm². That is an estimate from the
+design rules, not a layout.
+
+The first form sensed a whole unit stack into 2.7 MΩ and drew 0.49 µA at
+tt, five times its 0.1 µA share of the supply current. The second sensed
+the narrow copy into RS, 16 segments of res_high_po_0p35 of L = 900 µm.
+RS is 16.0 MΩ by the kit's fixed-width model of that resistor
+(900 µm × 1112.41 Ω/µm + 590 Ω a segment). The continuous model that the
+benches simulate gives 14.3 MΩ at tt, 27 °C, 15.3 MΩ at ss, −40 °C with high
+R and 13.4 MΩ at ff, 125 °C with low R (ngspice operating point of the 16
+segments with the corner models that signoff includes). The two kit models
+differ by 12 % on this device. Its body alone, 14.4 mm of 0.35 µm poly,
+would have taken about 12,000 µm² (section 5).
 
 1.5 Front-end layout
 --------------------
@@ -1256,6 +1398,31 @@ Start-up sense copy of five units in series
 Start-up pull-up always on
    With its gate at VSS the detector's pull-up drew 0.12 µA at tt. Gating it
    from the sense node turned it off once released.
+
+Start-up sense resistor sized from the schematic alone
+   RS, the sense resistor of the narrow copy, was 16 segments of
+   res_high_po_0p35 of L = 900 µm, 14.4 mm of 0.35 µm poly. It was sized on
+   the schematic and never drawn, and its body alone would have taken about
+   12,000 µm², half the drawn front-end, to save 0.4 µA of supply current.
+   The documents gave it as 14.4 MΩ, close to the continuous model's
+   14.3 MΩ at tt, and the kit's fixed-width model gives 16.0 MΩ. A current
+   comparator of the sense copy against a long nfet sink replaced it
+   (section 1.4).
+
+Long 0.42 µm devices in a model bin with negative pclm
+   nfet_01v8 and pfet_01v8 of W = 0.42 µm and L = 20 µm get a negative
+   pclm at ss from their kit bin. ngspice's model check stops on it, but the
+   benches run with the check turned off, and such an nfet with its gate on
+   VDD then carries 219 µA at ss, 125 °C, against 1.7 µA at L = 15 µm. The
+   start-up's pull-up pair had that size. The pull-up pair and the sink now
+   use L = 15 µm.
+
+Capacitor on the start-up's comparator node
+   A 0.5 pF MIM capacitor on S, meant to hold the pull for longer after the
+   release so that the loop starts from a higher current at 125 °C, turned
+   the held case at ss into a relaxation oscillation between about 50 and
+   490 nA that still ran at 420 µs. 0.2 pF gained only 12 µs at fs, 125 °C,
+   1.60 V, so the capacitor was left out.
 
 Comparator latch flipped in the conversion transient
    At ss the 256-cycle count came out 5 above the model's, with four runs of
