@@ -66,7 +66,7 @@ meas tran offset_last find summing at=104.4u
 * a bs = 0 cycle moves the state by 4 dV_BE, so the drift over 4 is the
 * input-referred residue
 let drift = (state_last - state_first) / 8
-let residual = abs(drift) / 4 * 1e6
+let residual = drift / 4 * 1e6
 let offset = (offset_first + offset_last) / 2 * 1e3
 echo "ota_offset_mv = $&offset"
 echo "cds_residual_uv = $&residual"

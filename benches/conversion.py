@@ -12,10 +12,12 @@ Runs from the project root under signoff, which sets SIGNOFF_HEADER,
 SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD and SIGNOFF_TEMP.
 """
 
+import math
 import os
 import re
 import subprocess
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -27,6 +29,7 @@ from measure import residue                    # noqa: E402
 from measure import trim_step                  # noqa: E402
 from model import charge_balance               # noqa: E402
 from model import readout                      # noqa: E402
+from model.modulator import Integrator, Modulator, Network   # noqa: E402
 
 CYCLES = 256
 PERIOD = 10e-6
@@ -488,17 +491,207 @@ def trim_check(folder, vdd, temp, guess, tolerance, point):
     print(f"trim_minus_ratio = {ratio_minus:.3f}")
 
 
-def fine_reading(bits, states, word, vbe, dvbe):
-    """Transistors' reading below one count beside the model's unquantized one."""
+# ---------------------------------------------------------------------------
+# Error-model parameters of the transient's own sample
+# ---------------------------------------------------------------------------
+
+# ngspice draws the mismatch in the order in which a deck reads its
+# devices, so this deck begins exactly as the transient's does, with
+# st_sensor first, and what it adds comes after. Its operating point must
+# give the transient's VEL and VER.
+NETWORK = "xsensor.xmod.xnet"
+MIM_GROUPS = {
+    "dvbe":       [f"xcd{half}{unit}" for half in "pn" for unit in range(1, 17)],
+    "vbe":        ["xcbp", "xcbn"],
+    "trim":       ["xctp", "xctn"],
+    "integrator": [f"xci{half}{unit}" for half in "pn" for unit in range(1, 9)],
+}
+SUMMING_WIRES = ["cw1", "cw2"]
+PROBE_CURRENT = 1e-9
+SHORT_OPEN = 1e15
+SHORT_CLOSED = 1e-3
+
+# The residue is the drift of the held state over bs = 0 cycles with VER
+# shorted to VEL and the strobe held low, so the comparator keeps bs = 0
+# from its reset. It is read from the end of cycle 2 to the end of cycle 5.
+RESIDUE_CYCLES = (2, 5)
+
+
+def sample_deck(vdd, temp, guess, tolerance):
+    """Capacitors, OTA gain and offset, and the CDS residue of the sample."""
+    caps = [(group, name) for group, names in MIM_GROUPS.items() for name in names]
+    lines = [f"let cap_{name} = @c.{NETWORK}.{name}.c1[capacitance]" for _, name in caps]
+    lines += [f"let wire_{name} = @c.{NETWORK}.{name}[capacitance]" for name in SUMMING_WIRES]
+    lines += [f"print {' '.join(f'cap_{name}' for _, name in caps[index:index + 8])}"
+              for index in range(0, len(caps), 8)]
+    lines += [f"print {' '.join(f'wire_{name}' for name in SUMMING_WIRES)}"]
+    capacitors = "\n".join(lines)
+    probes = []
+    for side, (on, off) in (("sum", (("Isump", "Isumn"), ("Ioutn", "Ioutp"))),
+                            ("out", (("Ioutn", "Ioutp"), ("Isump", "Isumn")))):
+        probes += [f"alter @{name}[acmag] = {PROBE_CURRENT:g}" for name in on]
+        probes += [f"alter @{name}[acmag] = 0" for name in off]
+        probes += ["ac lin 1 1 1",
+                   "let vin = v(xsensor.xmod.SUMP) - v(xsensor.xmod.SUMN)",
+                   "let vout = v(xsensor.xmod.OUTP) - v(xsensor.xmod.OUTN)"]
+        probes += [f"let {part}_{name}_{side} = {part}({name})" for name in ("vin", "vout") for part in ("real", "imag")]
+        probes += [f"print real_vin_{side} imag_vin_{side} real_vout_{side} imag_vout_{side}"]
+    gain_probes = "\n".join(probes)
+    first, last = RESIDUE_CYCLES
+    held = "let held = (v(xsensor.xmod.INTP) - v(xsensor.xmod.SUMN)) - (v(xsensor.xmod.INTN) - v(xsensor.xmod.SUMP))"
+    return f"""* error-model parameters of the sample of st_sensor
+{includes()}
+.temp {temp}
+Vdd VDD 0 {vdd}
+xsensor VDD 0 PHI1 PHI2 PHI1D PHI2D STROBE INT_RST TRIM_EN TRIM_NEG BS st_sensor
+
+* clocks through 1 kOhm, PHI1 and PHI1D held high for the OTA's operating point
+Vphi1  phi1_p  0 {pulse(*PHI1, vdd)}
+Vphi2  phi2_s  0 {pulse(*PHI2, vdd)}
+Vphi1d phi1d_p 0 {pulse(*PHI1, vdd, DELAYED_FALL)}
+Vphi2d phi2d_s 0 {pulse(*PHI2, vdd, DELAYED_FALL)}
+Vhold1  phi1_s  phi1_p  0
+Vhold1d phi1d_s phi1d_p 0
+Vstrb  strb_s  0 0
+Rphi1  phi1_s  PHI1     1k
+Rphi2  phi2_s  PHI2     1k
+Rphi1d phi1d_s PHI1D    1k
+Rphi2d phi2d_s PHI2D    1k
+Rstrb  strb_s  STROBE   1k
+
+{bench_controls(vdd, 0, 0)}
+
+* probes on both sides of the UG switches for the OTA gain, and VER onto
+* VEL for the residue
+Isump 0 xsensor.xmod.SUMP dc 0 ac {PROBE_CURRENT:g}
+Isumn 0 xsensor.xmod.SUMN dc 0 ac {PROBE_CURRENT:g} 180
+Ioutn 0 xsensor.xmod.OUTN dc 0 ac 0
+Ioutp 0 xsensor.xmod.OUTP dc 0 ac 0 180
+Rshort  xsensor.VER xsensor.VEL {SHORT_OPEN:g}
+
+* An operating point cannot hold the switched CMFB's charge, so for the
+* gain CMC is tied to the value at which that charge settles, as in the
+* model's own deck.
+Bcmc    cmc_set 0 V = v(xsensor.xmod.xcmfb.vb) + (v(xsensor.xmod.OUTP) + v(xsensor.xmod.OUTN)) / 2 - v(xsensor.xmod.xcmfb.vcm)
+Rcmc    cmc_set xsensor.xmod.CMC {SHORT_OPEN:g}
+
+.nodeset v(xsensor.PGATE)={guess['pgate']:.4f} v(xsensor.VA)={guess['va']:.4f}
++ v(xsensor.VB)={guess['vb']:.4f} v(xsensor.VEL)={guess['vel']:.4f} v(xsensor.VER)={guess['ver']:.4f}
+
+.control
+set num_threads=1
+option reltol={tolerance:.1e} klu
+set numdgt=10
+op
+let op_vel = v(xsensor.VEL)
+let op_ver = v(xsensor.VER)
+print op_vel op_ver
+{capacitors}
+
+* The OTA's offset and gain in unity gain, as the model takes them. A
+* current into the summing nodes crosses the closed UG switches, and the
+* same current put straight into the outputs does not, so the difference
+* of the two ac runs moves the inputs and outputs by the OTA's gain alone.
+alter Vhold1 dc = {vdd}
+alter Vhold1d dc = {vdd}
+alter Rcmc = {SHORT_CLOSED:g}
+op
+let ota_offset = v(xsensor.xmod.SUMP) - v(xsensor.xmod.SUMN)
+let output_cm = (v(xsensor.xmod.OUTP) + v(xsensor.xmod.OUTN)) / 2
+print ota_offset output_cm
+{gain_probes}
+alter Vhold1 dc = 0
+alter Vhold1d dc = 0
+alter Rcmc = {SHORT_OPEN:g}
+
+alter Rshort = {SHORT_CLOSED:g}
+save v(xsensor.xmod.INTP) v(xsensor.xmod.INTN) v(xsensor.xmod.SUMP) v(xsensor.xmod.SUMN)
+tran 100n {(last + 1) * PERIOD:.4e}
+{held}
+meas tran held_first find held at={first * PERIOD + STATE_READ:.4e}
+meas tran held_last find held at={last * PERIOD + STATE_READ:.4e}
+let held_drift = (held_last - held_first) / {last - first}
+print held_drift
+.endc
+.end
+"""
+
+
+def ota_gain(log):
+    """Output over input of the difference of the two ac runs."""
+    def phasor(name, side):
+        return complex(read_value(log, f"real_{name}_{side}"), read_value(log, f"imag_{name}_{side}"))
+    moved_in = phasor("vin", "sum") - phasor("vin", "out")
+    moved_out = phasor("vout", "sum") - phasor("vout", "out")
+    if moved_in == 0:
+        raise BenchError("the gain probes did not move the OTA's inputs")
+    return abs(moved_out / moved_in)
+
+
+@dataclass(frozen=True)
+class SampleParameters:
+    point: dict
+    network: Network
+    integrator: Integrator
+    drift: float
+
+
+def read_sample(log):
+    """Network, OTA and residue of the sample from its deck's log."""
+    groups = {group: sum(read_value(log, f"cap_{name}") for name in names)
+              for group, names in MIM_GROUPS.items()}
+    summing = (groups["dvbe"] + groups["vbe"] + groups["trim"]
+               + sum(read_value(log, f"wire_{name}") for name in SUMMING_WIRES))
+    if min(groups.values()) <= 0:
+        raise BenchError(f"a capacitor group of the sample has no capacitance: {groups}")
+    network = Network(groups["dvbe"], groups["vbe"], groups["trim"], summing, groups["integrator"])
+    gain = ota_gain(log)
+    if gain <= 1:
+        raise BenchError(f"OTA gain {gain} of the sample")
+    drift = read_value(log, "held_drift")
+    # a bs = 0 cycle moves the held state by 2 * dvbe / C_INT times Delta V_BE
+    residue = drift / (2 * network.dvbe / network.integrator)
+    integrator = Integrator(gain, read_value(log, "ota_offset"), residue)
+    return SampleParameters(read_point(log), network, integrator, drift)
+
+
+def sample_parameters(folder, vdd, temp, guess, tolerance):
+    """The sample's parameters; the caller holds its VEL and VER to the transient's."""
+    deck = folder / "sample.sp"
+    deck.write_text(sample_deck(vdd, temp, guess, tolerance))
+    return read_sample(run_ngspice(deck, folder / "sample.log", timeout=600))
+
+
+def model_reading(parameters, vbe, dvbe, word):
+    """The error model's unquantized mu for the sample's own network,
+    OTA and residue, at VEL, VER and the trim word of the transient."""
+    modulator = Modulator(parameters.network, parameters.integrator)
+    effective = vbe - word / charge_balance.TRIM_FULL_SCALE * parameters.network.trim_weight * dvbe
+    return modulator.ideal_mu(effective, dvbe), modulator
+
+
+def fine_reading(bits, states, word, vbe, dvbe, parameters):
+    """Transistors' reading below one count beside the error model's
+    unquantized one for the same sample, and the ideal charge balance's."""
     fine = residue.fine_reading(states, bits, word)
     scale = readout.fitted()
     transistors = scale.temperature_c(fine.mu)
-    model = scale.temperature_c(charge_balance.ideal_mu(vbe, dvbe, trim=word))
+    mu, modulator = model_reading(parameters, vbe, dvbe, word)
+    model = scale.temperature_c(mu)
+    ideal = scale.temperature_c(charge_balance.ideal_mu(vbe, dvbe, trim=word))
     print(f"fine_mu = {fine.mu:.7f}")
     print(f"fine_c = {transistors:.4f}")
     print(f"model_fine_c = {model:.4f}")
+    print(f"ideal_fine_c = {ideal:.4f}")
     print(f"fine_error_c = {transistors - model:+.4f}")
+    print(f"ideal_fine_error_c = {transistors - ideal:+.4f}")
     print(f"fine_step_error_c = {scale.temperature_c(fine.step_mu) - model:+.4f}")
+    print(f"model_alpha = {parameters.network.alpha:.5f}")
+    print(f"model_trim_weight = {parameters.network.trim_weight:.5f}")
+    print(f"model_ota_gain_db = {20 * math.log10(parameters.integrator.gain):.2f}")
+    print(f"model_ota_offset_mv = {parameters.integrator.offset * 1e3:.3f}")
+    print(f"model_state_gain_ppm = {modulator.state_gain * 1e6:.1f}")
+    print(f"model_cds_residual_uv = {parameters.integrator.residue * 1e6:+.2f}")
     print(f"fine_rise_mv = {fine.rise * 1e3:.4f}")
     print(f"fine_fall_mv = {fine.fall * 1e3:.4f}")
     print(f"fine_trim_step_mv = {fine.trim_step * 1e3:.4f}")
@@ -537,7 +730,9 @@ def main():
           file=sys.stderr, flush=True)
 
     guess = frontend_point(folder, vdd, temp)
-    print("front-end nodesets found; 258-cycle transient started", file=sys.stderr, flush=True)
+    parameters = sample_parameters(folder, vdd, temp, guess, tolerance)
+    print("front-end nodesets and the sample's model parameters found; 258-cycle transient started",
+          file=sys.stderr, flush=True)
     count, bits, states, point, supply, settling, usage = sensor_transient(
         folder, vdd, temp, guess, tolerance, word, trtol, step_limit)
     check_bitstream(count, bits)
@@ -555,7 +750,8 @@ def main():
     print(f"count = {count}")
     print(f"count_error = {count - model.ones}")
     print(f"reading_c = {charge_balance.temperature_c(count / CYCLES):.2f}")
-    fine_reading(bits, states, word, vbe, dvbe)
+    check_same_sample(point, parameters.point, "model parameters")
+    fine_reading(bits, states, word, vbe, dvbe, parameters)
     print(f"supply_ua = {supply:.3f}")
     for name, value in settling.items():
         print(f"{name} = {value:.1f}")

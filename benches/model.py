@@ -22,6 +22,7 @@ from model.readout import fitted                          # noqa: E402
 NOMINAL_VDD = 1.80
 TIMEOUT_S = 120
 SWEEP_FILE = runs.SWEEP_FILE
+BETWEEN_FILE = runs.BETWEEN_FILE
 
 # ngspice gives up on a DC solution only through these messages: after a
 # failed source stepping it takes a transient operating point, which
@@ -164,6 +165,11 @@ def deck(front, vdd, header, netlist):
     for temp in blocks.SWEEP_TEMPS_C:
         control += [f"option temp={temp:g}", "op", f"let temp = {temp:g}",
                     f"wrdata {SWEEP_FILE} temp {' '.join(vectors)}"]
+
+    # points between the fit's, where the model interpolates, for the check
+    for temp in blocks.BETWEEN_TEMPS_C:
+        control += [f"option temp={temp:g}", "op", f"let temp = {temp:g}",
+                    f"wrdata {BETWEEN_FILE} temp {' '.join(vectors)}"]
     body = "\n".join(control)
     return f"""* model: block simulations of one sample
 .include {header}
@@ -241,6 +247,7 @@ def run_ngspice(folder, text):
     path.write_text(text)
     # the sweep's rows are appended, so a rerun starts without them
     (folder / SWEEP_FILE).unlink(missing_ok=True)
+    (folder / BETWEEN_FILE).unlink(missing_ok=True)
     try:
         subprocess.run(["ngspice", "-b", "-o", str(log_path), str(path)], cwd=folder,
                        stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT,
@@ -288,6 +295,25 @@ def check(run_sensor, readout, sweep):
     return vbe_worst, dvbe_worst, reading_worst
 
 
+def worse_sign(outcomes):
+    """The outcome, one for each sign of the residue, whose worst error
+    lies furthest from zero; the first where both lie equally far."""
+    if not outcomes:
+        raise ValueError("no outcome to compare")
+    return max(outcomes, key=lambda outcome: abs(outcome["error_c"]))
+
+
+def outcome(log, front, sweep, readout, seed, residue):
+    """Trim and error curve of the sample with one signed residue."""
+    sample = blocks.sample(log, front, sweep, residue)
+    rng = numpy.random.default_rng(seed)
+    nominal, run = sample.sensors["nom"], sample.sensors["run"]
+    trim = sensor.find_trim(nominal, readout, rng)
+    errors = sensor.error_curve(run, readout, trim, rng=rng)
+    return {"sample": sample, "trim": trim, "errors": errors,
+            "error_c": sensor.worst([error for _, error in errors])}
+
+
 def main():
     started = time.process_time()
     header = environment("SIGNOFF_HEADER")
@@ -297,25 +323,28 @@ def main():
     seed = int(os.environ.get("SIGNOFF_SEED") or 0)
 
     front = blocks.frontend(Path(netlist).read_text())
-    log = run_ngspice(folder, deck(front, vdd, header, netlist))
-
+    log = blocks.with_capacitances(run_ngspice(folder, deck(front, vdd, header, netlist)))
     sweep = blocks.read_sweep(folder / SWEEP_FILE, front)
-    sample = blocks.sample(blocks.with_capacitances(log), front, sweep)
+    between = blocks.read_sweep(folder / BETWEEN_FILE, front, blocks.BETWEEN_TEMPS_C)
     readout = fitted()
-    rng = numpy.random.default_rng(seed)
 
-    nominal, run = sample.sensors["nom"], sample.sensors["run"]
-    trim = sensor.find_trim(nominal, readout, rng)
-    errors = sensor.error_curve(run, readout, trim, rng=rng)
-    error_c = sensor.worst([error for _, error in errors])
-    vbe_check, dvbe_check, check_c = check(run, readout, sweep)
+    # The residue's sign is not known for the sample, so both are run and
+    # the worse is kept.
+    chosen = worse_sign([outcome(log, front, sweep, readout, seed, sign * blocks.CDS_RESIDUE_V)
+                         for sign in (1, -1)])
+    sample, trim, errors = chosen["sample"], chosen["trim"], chosen["errors"]
+    run = sample.sensors["run"]
+    vbe_check, dvbe_check, check_fit = check(run, readout, sweep)
+    vbe_between, dvbe_between, check_between = check(run, readout, between)
 
     print(f"model at {os.environ.get('SIGNOFF_CORNER', '?')}, {vdd:g} V, seed {seed}")
-    print(f"error_c = {error_c:.3f}")
+    print(f"error_c = {chosen['error_c']:.3f}")
     print(f"trim_word = {trim}")
-    print(f"vbe_check_mv = {vbe_check:.4f}")
-    print(f"dvbe_check_mv = {dvbe_check:.4f}")
-    print(f"check_c = {check_c:.4f}")
+    print(f"vbe_check_mv = {sensor.worst([vbe_check, vbe_between]):.4f}")
+    print(f"dvbe_check_mv = {sensor.worst([dvbe_check, dvbe_between]):.4f}")
+    print(f"check_c = {sensor.worst([check_fit, check_between]):.4f}")
+    print(f"check_fit_c = {check_fit:.4f}")
+    print(f"check_between_c = {check_between:.4f}")
     for name, number in sample.sources.items():
         print(f"{name} = {number:.6g}")
     children = os.times()

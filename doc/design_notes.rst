@@ -800,7 +800,7 @@ from each unit's own I_S, xti and β. profile.py holds these figures against
 temperature, linear between the measured points, and in its logarithm for
 the network's leakage. modulator.py converts through the bit-true loop with
 the measured α and trim weight, the state loss of the OTA's finite gain,
-the offset that CDS leaves and kT/C noise from a fixed seed. readout.py holds
+the charge that CDS leaves in every cycle and kT/C noise from a fixed seed. readout.py holds
 T = A·μ + B + C·(μ − μ_30)², whose curvature term is zero at the trim
 temperature.
 
@@ -819,7 +819,8 @@ each sampling group, C_INT and the summing node. The OTA's supply is then
 switched off, the network is set to its PHI1 switches with its input ports
 on followers of VEL and VER, and one operating point at each of −40, −20, 0,
 30, 50, 75, 100 and 125 °C gives every unit's emitter current, V_A, V_B,
-VEL, VER and the current that the network draws from each port.
+VEL, VER and the current that the network draws from each port. A second
+sweep between those temperatures serves only the check of section 3.3.
 
 From these points the model takes the bias ratio, the op-amp offset, the
 core ratios and the network's load at each temperature. The points at the
@@ -836,16 +837,34 @@ stepping over three decades then source stepping take over where direct
 Newton fails. The bench fails the run when ngspice reports a failed source
 stepping, a transient operating point or an iteration limit, and
 model/blocks.py fails it when V_A − V_B at a temperature exceeds 5 mV or the
-unit current is below 0.2 µA. The runs of ``make model-sources`` took 5.1 s
-of one thread on average and 9.0 s at most, against 15 s.
+unit current is below 0.2 µA. The runs of ``make model-sources`` took 2.5 s
+of one thread on average and 3.4 s at most, against 15 s, with both signs
+of the residue and the second sweep of section 3.3 (an earlier record on a
+slower machine gave 5.1 and 9.0 s without them).
 
-The offset left after CDS is not visible to a DC analysis, and a transient
-of the integrator takes about a minute. Every sample therefore carries the
-largest residue of the ten transistor samples of ``make cds-offset``
-(benches/cds_offset.sp, schematic, tt) with its sign. Taken from the state
-at the first and last PHI2 of each of those runs, the drift referred to
-ΔV_BE is listed in the following table, and the model carries −14.2 µV a
-cycle.
+The offset left after CDS is not visible to a DC analysis. Every sampling
+capacitor keeps its top plate on the summing node in both phases, so the
+charge that CDS leaves (the summing node's move between the end of PHI1 and
+the end of PHI2 on all of its capacitance, and the charge of the UG and INT
+switches) lands on C_INT in every cycle, whatever bs. With a residue q in
+V_BE-unit volts a cycle, a bs = 0 cycle moves the state by A + q and a
+bs = 1 cycle by q − V_BE, so
+
+.. math::
+
+   \mu = \frac{A + q + g\,\bar{S}}{A + V_{BE}},
+   \qquad
+   \bar{S} = \frac{A - V_{BE}}{2} + q
+
+with A = α·ΔV_BE, g the state gain and S̄ the mean held state. The
+bit-true loop and the unquantized μ both use this law. The budget and the
+model check once put q into the bs = 0 charge alone, (A + q)/(A + q + V_BE),
+which lay 0.04 to 0.07 °C from the loop's law before trim.
+
+``make cds-offset`` (benches/cds_offset.sp, schematic, tt, 10 samples)
+integrates with both network inputs on VEL in bs = 0 cycles and takes the
+signed drift of the held state from the first to the last PHI2. The drift
+referred to ΔV_BE is listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -855,38 +874,45 @@ cycle.
      - OTA offset
      - Residue a cycle
    * - 1
-     - −0.71 mV
-     - +1.1 µV
+     - −2.30 mV
+     - −1.7 µV
    * - 2
-     - +0.85 mV
-     - +13.8 µV
+     - +0.81 mV
+     - +10.1 µV
    * - 3
-     - +0.15 mV
-     - −6.4 µV
+     - +0.81 mV
+     - +12.8 µV
    * - 4
-     - −1.38 mV
-     - −1.9 µV
+     - +0.72 mV
+     - +2.5 µV
    * - 5
-     - −2.87 mV
-     - +11.0 µV
+     - +1.67 mV
+     - −8.3 µV
    * - 6
-     - −0.07 mV
-     - −14.2 µV
+     - +1.24 mV
+     - +5.1 µV
    * - 7
-     - −4.08 mV
-     - −4.0 µV
+     - −3.05 mV
+     - −5.1 µV
    * - 8
-     - −2.89 mV
-     - −11.4 µV
+     - −1.23 mV
+     - +1.9 µV
    * - 9
-     - −0.06 mV
-     - −9.2 µV
+     - +0.22 mV
+     - −7.5 µV
    * - 10
-     - +1.93 mV
-     - +13.1 µV
+     - +2.38 mV
+     - −4.0 µV
 
-The residue does not follow the OTA offset, so it is not the offset over
-(1 + A) that the model carried before (−0.57 to +0.65 µV).
+The residue has a mean of −0.2 µV and a σ of 7.2 µV, and it does not
+follow the OTA offset (samples 2 and 3 have the same offset and 10.1 and
+12.8 µV), so no law from the offset can stand in for a sample's own
+figure. A transient of the integrator in the model's deck would cost more
+than the run's 15 s, so every sample carries the largest magnitude of the
+ten, 12.8 µV, and the bench runs the trim and the error curve with each
+sign and keeps the sign whose worst error lies further from zero. The
+record of magnitudes that the model used before (−14.2 µV in every sample)
+was taken before the V_BE switches were split and had no sign.
 
 The load on VEL comes from the V_BE units' switches. In PHI1 the N half's
 V_BE plate rests at VSS behind its open switch to VEL, and the P half's
@@ -901,24 +927,34 @@ by these currents, which moves VEL by the core's own emitter resistance.
 3.3 Model against its deck
 --------------------------
 
-At each of the sweep's temperatures the bench compares the model's V_BE and
+At each temperature of the sweep the bench compares the model's V_BE and
 ΔV_BE, without the network's load, with VEL and VER of the same operating
 point, and takes both differences through the readout to a reading in °C.
-The row model_check of the project's own configuration holds that reading
-within ±0.1 °C on the accuracy row's 120 runs, a tenth of the stretch bound
-and a third of a 2048-cycle count. ``make model-sources`` gave −0.017 to
-+0.013 °C, with V_BE within 0.008 mV and ΔV_BE within 0.007 mV. The model
-with the 30 °C currents and offset reached 0.0385 mV of ΔV_BE at ss, about
-0.17 °C at −40 °C, so taking them at each temperature cut the check by a
-factor of about six in ΔV_BE and ten in °C. What is left is nearly the same
-in every sample, so it lies in the model's laws rather than in the
-sample's parameters.
+At the sweep's own eight temperatures the model's ratio and offset profiles
+are the sweep's values, so that comparison cannot see the interpolation.
+The deck therefore runs a second sweep at −30, −10, 15, 40, 62.5, 87.5 and
+112.5 °C, each between two fit points, which the model does not read, and
+the bench compares the model there as well. The row model_check of the
+project's own configuration holds the worse of the two within ±0.1 °C on
+the accuracy row's 120 runs, a tenth of the stretch bound and a third of a
+2048-cycle count.
+
+``make model-sources`` gave −0.017 to +0.014 °C over both sweeps, with V_BE
+within 0.009 mV and ΔV_BE within 0.007 mV. Between the fit points alone the
+check lay within −0.015 to +0.015 °C, no larger than at the fit points, so
+the linear interpolation of the ratios and the offset adds nothing that the
+row can see. The model with the 30 °C currents and offset reached 0.0385 mV
+of ΔV_BE at ss, about 0.17 °C at −40 °C, so taking them at each temperature
+cut the check by a factor of about six in ΔV_BE and ten in °C. What is left
+is nearly the same in every sample, so it lies in the model's laws rather
+than in the sample's parameters.
 
 ``make model-check-ss`` (doc/records/model_check_ss.txt) runs 40 samples at
 ss at 1.60 and 1.98 V, among them samples 22, 29 and 39, whose temperature
-sweep once fell back to a transient operating point. All 80 runs converged,
-the check stayed within +0.0116 to +0.0126 °C, and a run took 4.5 s of one
-thread on average and 8.9 s at most.
+sweep once fell back to a transient operating point. All 80 runs
+converged, the check stayed within +0.0115 to +0.0137 °C (+0.0107 to
++0.0137 °C between the fit points), and a run took 2.4 s of one thread on
+average and 3.0 s at most.
 
 3.4 Trim and error
 ------------------
@@ -948,66 +984,78 @@ following table.
      - σ
      - Mean
    * - Core V_BE at 30 °C
-     - 0.44 mV
+     - 0.47 mV
      - 619.2 mV
    * - Core ΔV_BE at 30 °C
-     - 0.071 mV
-     - 42.54 mV
+     - 0.074 mV
+     - 42.55 mV
    * - Core ratio QR / 5·QL
-     - 1831 ppm
-     - +17 ppm
-   * - Core ratio's change from −40 to 125 °C
-     - 1070 ppm
+     - 1920 ppm
      - −162 ppm
+   * - Core ratio's change from −40 to 125 °C
+     - 1136 ppm
+     - −29 ppm
    * - Bias ratio Q2 / 5·Q1
-     - 1808 ppm
-     - +119 ppm
+     - 1931 ppm
+     - +250 ppm
    * - Mirror QL / Q1
-     - 2093 ppm
-     - +253 ppm
+     - 2574 ppm
+     - +468 ppm
    * - Bias op-amp V_A − V_B
-     - 0.51 mV
-     - +0.02 mV
+     - 0.55 mV
+     - +0.11 mV
    * - Its change from −40 to 125 °C
-     - 0.06 mV
-     - +0.08 mV
+     - 0.04 mV
+     - +0.07 mV
    * - Network load on VEL at 125 °C
-     - 0.07 nA
-     - 1.26 nA
+     - 0.003 nA
+     - 0.64 nA
    * - α
-     - 0.005
-     - 15.998
+     - 0.004
+     - 16.000
    * - OTA gain
-     - 0.22 dB
-     - 73.6 dB
+     - 0.26 dB
+     - 73.5 dB
    * - OTA offset
      - 1.7 mV
-     - +0.45 mV
-   * - Offset left after CDS (carried)
-     - 0
-     - −14.2 µV
+     - −0.67 mV
+   * - Offset left after CDS (carried, ±12.8 µV)
+     - 9.4 µV
+     - +9.0 µV
    * - State gain a cycle (finite gain)
-     - 12 ppm
-     - −471 ppm
+     - 14 ppm
+     - −476 ppm
 
-The worst error after trim over the 120 runs is +0.848 °C (ff, 1.60 V,
-sample 8), and the errors of each corner lie within −0.71 to +0.55 °C at
-tt, −0.76 to +0.55 °C at ss and −0.49 to +0.85 °C at ff, the same at 1.60
-and 1.98 V. The worst error moved from −0.715 °C, mostly by the network's
-load, which reads high at 125 °C by up to 0.42 °C at ff (see the budget
-below).
+The CDS line holds only the sign that each sample kept (+12.8 µV in 17 of
+the 20 samples), so its σ is that of the choice and not of a measured
+spread.
+
+The model's worst error after trim is −0.931 °C (ss, 1.60 V, sample 15),
+from the 120 runs of ``make model-sources`` (model, tt, ss and ff at 1.60
+and 1.98 V, 20 samples each). The errors of each corner lie within −0.883
+to +0.634 °C at tt, −0.931 to +0.339 °C at ss and −0.696 to +0.634 °C at
+ff, the same at both supplies. This is the one worst figure of the model
+that the other documents quote. The former −0.715, −0.883, +0.848 and
+−0.958 °C came from earlier model runs, the last from the 40 samples of
+``make model-check-ss`` with −14.2 µV in every sample. Those 40 samples now
+reach −1.137 °C (ss, 1.60 V, sample 30, with +12.8 µV), outside the
+stretch bound of ±1.0 °C, while the 20 samples of the accuracy row stay
+within it. With no residue that sample reads −0.958 °C, and the residue of
++12.8 µV moves its unquantized error from −0.887 to −0.953 °C, which the
+2048-cycle count takes one count further, to −1.137 °C.
 
 ``make model-budget`` (model/budget.py, doc/records/model_budget.txt)
 rebuilds each of the 120 samples from its run folder, which keeps the deck's
-log, netlist and sweep, and takes the error after trim with one source at
-a time and every other source at its ideal value, less the error of the
-ideal sample itself. The ideal sample has one mean PNP unit for all sixteen,
-exact ratios, no offset, α = 16, infinite gain, no residue and no load, and
-keeps the sample's resistors and the kit's laws. These errors are
-unquantized, with the real-valued trim, and the quantization line is the
-2048-cycle error of the run less the unquantized error with every source.
-The worst and 3σ errors in °C over 40 runs at each corner (20 samples at
-1.60 and 1.98 V) are listed in the following table.
+log, netlist and sweep and the residue's sign that the run kept, and takes
+the error after trim with one source at a time and every other source at
+its ideal value, less the error of the ideal sample itself. The ideal sample
+has one mean PNP unit for all sixteen, exact ratios, no offset, α = 16,
+infinite gain, no residue and no load, and keeps the sample's resistors and
+the kit's laws. These errors are unquantized, with the real-valued trim,
+and the quantization line is the 2048-cycle error of the run less the
+unquantized error with every source. The worst and 3σ errors in °C over 40
+runs at each corner (20 samples at 1.60 and 1.98 V) are listed in the
+following table.
 
 .. list-table::
    :header-rows: 1
@@ -1018,82 +1066,83 @@ The worst and 3σ errors in °C over 40 runs at each corner (20 samples at
      - ss
      - ff
    * - Ideal sample, its own error
-     - −0.152 / 0.029
-     - −0.249 / 0.029
-     - −0.199 / 0.029
+     - −0.100 / 0.029
+     - −0.185 / 0.030
+     - −0.190 / 0.029
    * - QL/QR I_S and xti mismatch
-     - +0.376 / 0.503
-     - +0.371 / 0.474
-     - +0.382 / 0.539
+     - +0.578 / 0.683
+     - +0.536 / 0.662
+     - +0.622 / 0.709
    * - Q1/Q2 I_S and xti mismatch
-     - −0.035 / 0.046
-     - −0.035 / 0.046
-     - −0.035 / 0.046
+     - −0.035 / 0.042
+     - −0.034 / 0.042
+     - −0.035 / 0.042
    * - Core current ratios
-     - +0.368 / 0.534
-     - +0.406 / 0.602
-     - +0.329 / 0.468
+     - +0.531 / 0.565
+     - +0.597 / 0.643
+     - +0.466 / 0.488
    * - Bias ratio
-     - −0.013 / 0.020
-     - −0.015 / 0.023
-     - −0.012 / 0.017
+     - −0.011 / 0.021
+     - −0.013 / 0.025
+     - +0.010 / 0.018
    * - Bias op-amp offset
-     - +0.101 / 0.157
-     - +0.102 / 0.158
-     - +0.099 / 0.154
+     - +0.146 / 0.158
+     - +0.148 / 0.161
+     - +0.145 / 0.157
    * - Capacitor ratio and trim unit
-     - +0.094 / 0.114
-     - +0.092 / 0.113
-     - +0.097 / 0.115
+     - −0.060 / 0.093
+     - −0.060 / 0.092
+     - −0.058 / 0.093
    * - Offset left by CDS
-     - +0.051 / 0.000
-     - +0.051 / 0.000
-     - +0.052 / 0.000
+     - +0.067 / 0.145
+     - +0.067 / 0.144
+     - +0.067 / 0.176
    * - Finite OTA gain
-     - −0.043 / 0.004
-     - −0.040 / 0.003
-     - −0.046 / 0.004
+     - −0.045 / 0.004
+     - −0.041 / 0.004
+     - −0.048 / 0.005
    * - Network load on VEL and VER
-     - +0.188 / 0.031
-     - +0.118 / 0.012
-     - +0.419 / 0.093
+     - +0.081 / 0.002
+     - +0.089 / 0.001
+     - +0.073 / 0.002
    * - Every source above at once
-     - +0.814 / 0.853
-     - +0.793 / 0.878
-     - +0.967 / 0.855
+     - +0.675 / 1.046
+     - +0.719 / 1.064
+     - +0.703 / 1.054
    * - Quantization and integer trim
-     - −0.225 / 0.379
-     - −0.238 / 0.389
-     - −0.231 / 0.337
+     - −0.277 / 0.342
+     - −0.247 / 0.354
+     - −0.261 / 0.338
 
-The mismatch of QL and QR and the core current ratios lead, at 0.37 to
-0.41 °C each, followed at ff by the network's load (+0.42 °C at 125 °C).
-The op-amp offset and the capacitor ratio come next at about 0.1 °C, and
-the bias ratio, Q1 and Q2, the residue of CDS and the finite gain each
-stay within 0.05 °C. The residue of CDS is one figure carried by every
-sample, so it has no spread. The sources partly cancel, so every source at
-once reaches 0.79 to 0.97 °C rather than their sum.
+The mismatch of QL and QR and the core current ratios lead, at 0.47 to
+0.62 °C each, followed by the op-amp offset at about 0.15 °C. The network's
+load, the residue of CDS and the capacitor ratio come next at 0.06 to
+0.09 °C, and the finite gain, Q1 and Q2 and the bias ratio each stay
+within 0.05 °C. The residue's 3σ is that of a figure of ±12.8 µV whose
+sign each sample chose, not a spread of the samples. The sources partly
+cancel, so every source at once reaches 0.68 to 0.72 °C rather than their
+sum.
 
 ``make model-long`` records the trim reading's own error, the unquantized
-reading with the chosen word less 30 °C, at 0.058 °C at most, and the worst
-errors over 8191 cycles at −0.640 °C (tt), −0.751 °C (ss) and +0.898 °C
-(ff). The 8191-cycle reading at 30 °C lands on the same count, 0.008 °C
-below 30 °C, for every sample, and a count stands for a μ up to one count
-(0.074 °C) above it, so the unquantized reading with the chosen word lies
-0.04 to 0.06 °C above 30 °C in most samples.
+reading with the chosen word less 30 °C, at 0.048 °C at most, and the worst
+errors over 8191 cycles at −0.738 °C (tt), −0.886 °C (ss) and −0.665 °C
+(ff). The 8191-cycle reading at 30 °C lands 0.011 °C below 30 °C for every
+sample but one at ff (0.085 °C below), because a count stands for a μ up to
+one count (0.074 °C) above it.
 
 What the model leaves out is stated here. Settling and charge injection are
 not modelled, and the per-cycle gain is the finite-gain part alone
-(−471 ppm at tt), while the transistors show +370 ppm at tt with the INT
+(−476 ppm at tt), while the transistors show +358 ppm at tt with the INT
 switch charge (section 2.5). By the charge-balance model, 1000 ppm moves the
 2048-cycle reading by at most 0.12 °C. Three attempts to take the INT
 switch's part from the model's deck are described in section 5, and the
 row model_int_switch stays on the pending list. The network's load is
 measured in the PHI1 state alone and is held while VEL and VER settle. The
-residue of CDS is one transistor figure carried by every sample, not each
-sample's own. The kT/C noise of every cycle takes the larger, bs = 0
-spread. Between the sweep's temperatures the ratios and the offset are
-interpolated.
+residue of CDS is the largest of ten transistor samples at tt with the
+worse sign, not each sample's own, and a 3σ figure of the ten (22 µV) would
+move the error by about 0.05 °C more. The kT/C noise of every cycle takes
+the larger, bs = 0 spread. The readout was fitted with the former residue
+law and −14.2 µV and was not refitted.
 
 3.5 Resolution
 --------------
@@ -1144,6 +1193,43 @@ segment of R1, R2 and R3 contributes noise in .noise (1.48, 0.82 and
 0.12 µV rms on ΔV_BE at tt), and only the dummy segments with every
 terminal on VSS are silent. Quantization, at 0.30 °C a count at 2048
 cycles, stays the larger step.
+
+3.6 Fine check against the model
+--------------------------------
+
+The conversion bench compares the transistors' fine reading (section 2.9)
+with the error model's own unquantized reading for the same sample, VEL,
+VER and trim word, so that the row conversion_fine_mismatch holds only what
+the model leaves out. It prints the ideal charge balance's reading (α = 16,
+no finite gain, residue or state gain) beside it as ideal_fine_c and
+ideal_fine_error_c.
+
+The model needs the sample's network ratios, OTA gain and CDS residue.
+ngspice draws the mismatch in the order in which a deck reads its devices,
+so a second deck (sample.sp in the run folder) begins exactly as the
+transient's does, with the same includes and st_sensor as its first
+device, and everything it adds comes after it. Its operating point must
+give the transient's VEL and VER within 1 µV, or the bench fails. The deck
+takes:
+
+* the capacitance of every MIM unit of the network, and the summing nodes'
+  wiring capacitors, for α, the trim weight, C_INT and the summing
+  capacitance (the switches' few femtofarads are left out, 0.3 % of the
+  summing capacitance and about 1 ppm of state gain);
+* the OTA's offset and gain in unity gain, with PHI1 held high and CMC tied
+  to its settled value as in the model's deck. A 1 nA ac current into the
+  summing nodes crosses the closed UG switches, and the same current into
+  the outputs does not, so the difference of the two ac runs moves the
+  OTA's inputs and outputs by its gain alone;
+* the residue, from a transient of six cycles with VER shorted to VEL and
+  the strobe held low, so the comparator keeps bs = 0 from its reset, as
+  the drift of the held state from the end of cycle 2 to the end of cycle 5.
+
+The deck took 7 s of one thread at tt. At tt and 27 °C without mismatch it
+gives α = 16.000, a trim weight of 1.000, a residue of +0.02 µV and a gain
+of 71.7 dB, against 73.8 dB from the model's own deck at 30 °C and 1.80 V.
+That difference moves the state gain by about 120 ppm and the reading by at
+most 0.005 °C, and it is not resolved.
 
 4. Controller
 =============
@@ -1607,3 +1693,29 @@ Model deck outside signoff
    check. signoff's start-up file sets the kit's compatibility mode, so the
    model's decks and the make targets that record them run through
    ``signoff sim``.
+
+CDS residue carried by two laws
+   The bit-true loop added the residue in every cycle, while the
+   unquantized μ that the budget and the model check used put it in the
+   bs = 0 charge alone, 0.04 to 0.07 °C apart before trim. The residue's
+   charge comes from the summing node and the UG and INT switches, which
+   act in every cycle, so both now add it in every cycle (section 3.2).
+
+CDS residue without a sign
+   The cds_offset bench took the magnitude of the drift, and the −14.2 µV
+   that every sample carried had a sign from an earlier run of another
+   network. The bench now prints the signed drift, and the model runs both
+   signs of the largest residue and keeps the worse.
+
+OTA gain from one probe across the UG switch
+   A 1 nA ac current into the summing nodes, with the OTA in unity gain,
+   read a gain of 0.95, because the same current also enters the OTA's
+   output and moves it through the output resistance. The same current put
+   straight into the outputs moves them equally, and the difference of the
+   two runs leaves the OTA's gain alone.
+
+OTA gain with the CMFB unsettled
+   In an operating point of the whole sensor with PHI1 held high the
+   switched CMFB holds no charge, and the outputs' common mode sat 0.1 V
+   above VCM. CMC is tied to its settled value for that operating point,
+   as in the model's deck, and released for the transient.

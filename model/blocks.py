@@ -30,11 +30,13 @@ SWEEP_LAST_C = SWEEP_TEMPS_C[-1]
 TRIM_TEMP_C = 30.0
 
 # No DC analysis sees what CDS leaves of the OTA offset, and a transient
-# of the integrator takes about a minute, so every sample carries the
-# largest of ten transistor-level samples at tt with its sign: the drift
-# of a zero-input integration of sample 6 of make cds-offset, -14.2 uV a
-# cycle referred to Delta V_BE (the ten span -14.2 to +13.8 uV).
-CDS_RESIDUE_V = -14.2e-6
+# of the integrator would triple the run, so every sample carries the
+# largest of ten transistor-level samples at tt (make cds-offset, signed
+# drift of a zero-input integration, -8.3 to +12.8 uV a cycle referred to
+# Delta V_BE) with the sign that makes its own error worse. The residue
+# does not follow the OTA offset, so no law from the offset stands in.
+CDS_RESIDUE_V = 12.8e-6
+BETWEEN_TEMPS_C = (-30.0, -10.0, 15.0, 40.0, 62.5, 87.5, 112.5)
 
 # The op-amp's offset has a sigma of 0.6 mV, so a V_A - V_B of 5 mV marks a
 # point where the loop was not solved, such as a transient operating point.
@@ -202,7 +204,7 @@ def sweep_names(front):
     return list(SWEEP_NODES) + list(SWEEP_PORTS) + [name for names in front.pnps.values() for name in names]
 
 
-def read_sweep(path, front):
+def read_sweep(path, front, want=SWEEP_TEMPS_C):
     """The rows that the deck writes, one an operating point: a scale
     column that ngspice adds, the temperature, then the vectors of
     sweep_names."""
@@ -227,8 +229,8 @@ def read_sweep(path, front):
         temps.append(row[0])
         for index, item in enumerate(row[1:]):
             vectors[index].append(item)
-    if len(temps) != len(SWEEP_TEMPS_C) or any(abs(temp - want) > 1e-6 for temp, want in zip(temps, SWEEP_TEMPS_C)):
-        raise BlockError(f"temperature sweep has the temperatures {temps}, not {list(SWEEP_TEMPS_C)}")
+    if len(temps) != len(want) or any(abs(temp - expected) > 1e-6 for temp, expected in zip(temps, want)):
+        raise BlockError(f"temperature sweep has the temperatures {temps}, not {list(want)}")
     found = dict(zip(names, vectors))
     result = Sweep(tuple(temps), {name: tuple(found[name]) for name in SWEEP_NODES},
                    {name: tuple(found[name]) for name in SWEEP_PORTS},
@@ -274,8 +276,9 @@ class Sample:
     sources: dict          # figure name -> value, at the run's supply
 
 
-def sample(log, front, sweep):
-    """The sample's sensors at the nominal and the run's supply.
+def sample(log, front, sweep, residue):
+    """The sample's sensors at the nominal and the run's supply, with the
+    CDS residue `residue` in volts a cycle referred to Delta V_BE.
 
     The sweep runs at the run's supply, so its profiles are pinned to the
     run's 30 C operating point, and the nominal supply takes them shifted
@@ -323,7 +326,7 @@ def sample(log, front, sweep):
         gain = value(log, f"{supply}_ota_gain")
         if gain <= 1:
             raise BlockError(f"OTA gain {gain} at {supply} supply")
-        integrator = Integrator(gain, value(log, f"{supply}_ota_offset"), CDS_RESIDUE_V)
+        integrator = Integrator(gain, value(log, f"{supply}_ota_offset"), residue)
         sensors[supply] = Sensor(core, Modulator(network, integrator))
 
     run = at_30["run"]

@@ -36,9 +36,11 @@ class Integrator:
     """OTA of gain `gain` and input offset `offset`, in CDS.
 
     residue is what CDS leaves each cycle, referred to the Delta V_BE
-    input as the drift of a zero-input integration is. The held state
-    loses summing / (gain * C_INT) of itself each cycle to the
-    virtual-ground error.
+    input as the drift of a zero-input integration is. Every sampling
+    plate stays on the summing node in both phases, so the residue's
+    charge lands in every cycle, whatever bs. The held state loses
+    summing / (gain * C_INT) of itself each cycle to the virtual-ground
+    error.
     """
     gain: float
     offset: float
@@ -84,9 +86,12 @@ class Modulator:
                                       noise=noise, trim_weight=self.network.trim_weight)
 
     def ideal_mu(self, vbe, dvbe):
-        """mu without quantization or noise. The state gain g takes g times
-        the held state each cycle, and the state of a first-order loop
-        spreads evenly from -vbe to the bs = 0 charge, so mu moves by g
-        times the mean state over the charge of a bs = 0 and a bs = 1 cycle."""
-        charge = self.network.alpha * dvbe + self.offset_charge
-        return (charge + self.state_gain * (charge - vbe) / 2) / (charge + vbe)
+        """mu without quantization or noise, with the residue q in every
+        cycle as convert adds it: N0 * (A + q) - N1 * (vbe - q) = 0 gives
+        (A + q) / (A + vbe). The state gain g takes g times the held state
+        each cycle, and the state of a first-order loop spreads evenly from
+        q - vbe to A + q, so mu moves by g times that mean over A + vbe."""
+        charge = self.network.alpha * dvbe
+        residue = self.offset_charge
+        mean_state = (charge - vbe) / 2 + residue
+        return (charge + residue + self.state_gain * mean_state) / (charge + vbe)

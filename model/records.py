@@ -15,7 +15,8 @@ from model.readout import fitted
 SOURCES = ("vbe_30_mv", "dvbe_30_mv", "unit_current_ua", "bias_ratio_ppm", "core_ratio_ppm",
            "mirror_ratio_ppm", "opamp_offset_mv", "core_ratio_drift_ppm", "opamp_offset_drift_mv",
            "load_vel_125_na", "load_ver_125_na", "cap_ratio", "trim_ratio", "ota_gain_db",
-           "ota_offset_mv", "cds_residual_uv", "state_gain_ppm", "vbe_check_mv", "dvbe_check_mv", "check_c")
+           "ota_offset_mv", "cds_residual_uv", "state_gain_ppm", "vbe_check_mv", "dvbe_check_mv", "check_c",
+           "check_fit_c", "check_between_c")
 LONG_CYCLES = sensor.TRIM_CYCLES
 
 
@@ -105,20 +106,24 @@ def checks(folder):
             failures.append(f"  {path.name}: no result: {last[0].strip()}")
             continue
         found += [run for run in runs.load_one(path)]
-    lines = [f"Model less transistors over the sweep: V_BE and Delta V_BE in mV, and both through the",
-             f"readout in C (row {check.CHECK_ROW}, {low} to {high} C), with the CPU time of the run.",
-             "", f"{'run':<28}{'V_BE mV':>10}{'dV_BE mV':>10}{'reading C':>11}{'time s':>8}"]
+    lines = [f"Model less transistors over both sweeps: V_BE and Delta V_BE in mV, and both through the",
+             f"readout in C (row {check.CHECK_ROW}, {low} to {high} C), with the reading at the fit's own",
+             "temperatures and at the temperatures between them apart, and the CPU time of the run.",
+             "", f"{'run':<28}{'V_BE mV':>10}{'dV_BE mV':>10}{'reading C':>11}{'fit C':>9}{'between C':>11}{'time s':>8}"]
     for run in found:
         figures = run.figures
         seconds = figures["spice_cpu_s"] + figures["model_cpu_s"]
         lines.append(f"{run.label:<28}{figures['vbe_check_mv']:>+10.4f}{figures['dvbe_check_mv']:>+10.4f}"
-                     f"{figures['check_c']:>+11.4f}{seconds:>8.1f}")
+                     f"{figures['check_c']:>+11.4f}{figures['check_fit_c']:>+9.4f}"
+                     f"{figures['check_between_c']:>+11.4f}{seconds:>8.1f}")
         if not low <= figures["check_c"] <= high:
             failures.append(f"  {run.label}: check_c {figures['check_c']:+.4f} C outside {low} to {high} C")
     for (corner, vdd), members in groups(found).items():
         worst = sensor.worst([run.figures["check_c"] for run in members])
         times = [run.figures["spice_cpu_s"] + run.figures["model_cpu_s"] for run in members]
-        lines += ["", f"{corner}, {vdd:.2f} V, {len(members)} runs: check_c worst {worst:+.4f} C, "
+        between = sensor.worst([run.figures["check_between_c"] for run in members])
+        lines += ["", f"{corner}, {vdd:.2f} V, {len(members)} runs: check_c worst {worst:+.4f} C "
+                      f"(between the fit's temperatures {between:+.4f} C), "
                       f"V_BE worst {sensor.worst([run.figures['vbe_check_mv'] for run in members]):+.4f} mV, "
                       f"Delta V_BE worst {sensor.worst([run.figures['dvbe_check_mv'] for run in members]):+.4f} mV, "
                       f"time mean {statistics.fmean(times):.1f} s, greatest {max(times):.1f} s"]

@@ -11,6 +11,7 @@ from model import blocks
 
 LOG_FILE = "model_blocks.log"
 SWEEP_FILE = "model_sweep.txt"
+BETWEEN_FILE = "model_between.txt"
 NETLIST_FILE = "cells.spice"
 CURVES_FILE = "model.json"
 COMMAND_LOG = "command.log"
@@ -40,9 +41,11 @@ class Run:
             netlist = (self.folder / NETLIST_FILE).read_text(errors="replace")
         except OSError as error:
             raise RunError(f"{self.folder}: {error}") from None
+        if "cds_residual_uv" not in self.figures:
+            raise RunError(f"{self.folder}: the run names no CDS residue")
         front = blocks.frontend(netlist)
         sweep = blocks.read_sweep(self.folder / SWEEP_FILE, front)
-        return blocks.sample(blocks.with_capacitances(log), front, sweep)
+        return blocks.sample(blocks.with_capacitances(log), front, sweep, 1e-6 * self.figures["cds_residual_uv"])
 
 
 def figures(text, where):

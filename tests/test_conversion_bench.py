@@ -5,6 +5,8 @@
 import importlib.util
 from pathlib import Path
 
+import re
+
 import pytest
 
 BENCH = Path(__file__).resolve().parent.parent / "benches" / "conversion.py"
@@ -349,13 +351,89 @@ def test_held_charge_is_read_from_the_reset_cycle_to_the_last(monkeypatch):
                                      "xsensor.xmod.SUMP", "xsensor.xmod.SUMN"]
 
 
+C_UNIT = 250e-15
+
+
+def ideal_parameters(residue=0.0, gain=1e12, alpha=16.0):
+    network = conversion.Network(dvbe=2 * alpha * C_UNIT, vbe=2 * C_UNIT, trim=2 * C_UNIT,
+                                 summing=36 * C_UNIT, integrator=16 * C_UNIT)
+    return conversion.SampleParameters({"vel": 0.6, "ver": 0.64}, network,
+                                       conversion.Integrator(gain, 0.0, residue), 0.0)
+
+
+@pytest.mark.parametrize("residue", [-10e-6, +10e-6])
+def test_fine_reading_is_held_to_the_models_residue_and_shows_the_ideal_beside(residue, capsys):
+    # A residue of r referred to Delta V_BE adds 4 r to the held state in
+    # every cycle. The error model that carries it reads what the
+    # transistors read, and the ideal balance is off by about 7300 r.
+    vbe, dvbe = 0.6252127, 0.0421178
+    parameters = ideal_parameters(residue)
+    model = conversion.model_reading(parameters, vbe, dvbe, 0)[1].convert(vbe, dvbe, conversion.CYCLES, 27.0)
+    states = [0.0]
+    for bit in model.bits:
+        states.append(states[-1] + conversion.TRIM_GAIN * ((-vbe if bit else 16 * dvbe) + 16 * residue))
+    error = conversion.fine_reading(model.bits, states, 0, vbe, dvbe, parameters)
+    assert error == pytest.approx(0, abs=1e-6)
+    printed = capsys.readouterr().out
+    ideal_error = float(re.search(r"^ideal_fine_error_c = (\S+)$", printed, re.MULTILINE).group(1))
+    assert ideal_error == pytest.approx(608.7 * 16 * residue / (16 * dvbe + vbe), rel=0.02)
+    assert f"model_cds_residual_uv = {residue * 1e6:+.2f}" in printed
+
+
+def test_ota_gain_is_the_ratio_of_the_two_runs_differences():
+    log = "\n".join(f"{part}_{name}_{side} = {value}" for (part, name, side), value in {
+        ("real", "vin", "sum"): 9.66e-5 + 2e-9, ("imag", "vin", "sum"): 0.0,
+        ("real", "vout", "sum"): -9.66e-5 + 1e-5, ("imag", "vout", "sum"): 0.0,
+        ("real", "vin", "out"): 9.66e-5, ("imag", "vin", "out"): 0.0,
+        ("real", "vout", "out"): -9.66e-5, ("imag", "vout", "out"): 0.0}.items())
+    assert conversion.ota_gain(log) == pytest.approx(5000, rel=1e-6)
+    with pytest.raises(conversion.BenchError):
+        conversion.ota_gain(log.replace("real_vin_out", "real_vin_outer"))
+
+
+def test_sample_is_read_from_its_capacitors_gain_and_drift():
+    values = {f"cap_{name}": C_UNIT * (1.001 if group == "dvbe" else 1.0)
+              for group, names in conversion.MIM_GROUPS.items() for name in names}
+    values.update({f"wire_{name}": 10e-15 for name in conversion.SUMMING_WIRES})
+    values.update({"op_vel": 0.62, "op_ver": 0.66, "ota_offset": -2e-3, "held_drift": -32e-6,
+                   "real_vin_sum": 2e-9, "imag_vin_sum": 0.0, "real_vout_sum": 1e-5, "imag_vout_sum": 0.0,
+                   "real_vin_out": 0.0, "imag_vin_out": 0.0, "real_vout_out": 0.0, "imag_vout_out": 0.0})
+    log = "\n".join(f"{name} = {value!r}" for name, value in values.items())
+    sample = conversion.read_sample(log)
+    assert sample.network.alpha == pytest.approx(16.016)
+    assert sample.network.trim_weight == pytest.approx(1.0)
+    assert sample.network.summing == pytest.approx((32 * 1.001 + 4) * C_UNIT + 20e-15)
+    assert sample.network.integrator == pytest.approx(16 * C_UNIT)
+    # a bs = 0 cycle moves the held state by 4.004 times Delta V_BE
+    assert sample.integrator.residue == pytest.approx(-32e-6 / 4.004)
+    assert sample.integrator.gain == pytest.approx(5000)
+    with pytest.raises(conversion.BenchError):
+        conversion.read_sample(log.replace("held_drift", "held_drifts"))
+    with pytest.raises(conversion.BenchError):
+        conversion.read_sample(log.replace("cap_xcbn = ", "cap_xcbn = x"))
+
+
+def test_sample_deck_draws_as_the_transient_does(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    guess = {"vel": 0.62, "ver": 0.66, "pgate": 0.69, "va": 0.66, "vb": 0.66}
+    sample = conversion.sample_deck(1.8, 27, guess, 1e-4).splitlines()
+    transient = conversion.sensor_deck(1.8, 27, guess, 1e-4, 1e-5, "", "", "").splitlines()
+    devices = [line for line in sample if line[:1].lower() in "xcrlqmdvbie" and not line.startswith("*")]
+    sensor = transient.index(next(line for line in transient if line.startswith("xsensor")))
+    # every line ahead of st_sensor but the title is the transient's, and
+    # st_sensor is the deck's first device
+    assert sample[1:sensor + 1] == transient[1:sensor + 1]
+    assert devices[1].startswith("xsensor") and devices[0].startswith("Vdd")
+
+
 def test_fine_reading_of_the_models_own_states_is_the_models(capsys):
     vbe, dvbe, word = 0.6252127, 0.0421178, 100
     model = conversion.charge_balance.convert(vbe, dvbe, conversion.CYCLES, trim=word)
     states = [0.0]
     for bit, carry in zip(model.bits, model.carries):
         states.append(states[-1] + conversion.TRIM_GAIN * (-vbe + carry * dvbe if bit else 16 * dvbe))
-    error = conversion.fine_reading(model.bits, states, word, vbe, dvbe)
+    error = conversion.fine_reading(model.bits, states, word, vbe, dvbe, ideal_parameters())
     assert error == pytest.approx(0, abs=1e-9)
     printed = capsys.readouterr().out
     assert "fine_error_c = +0.0000" in printed
@@ -368,6 +446,6 @@ def test_fine_reading_sees_a_charge_lost_every_cycle():
     states = [0.0]
     for bit in model.bits:
         states.append(states[-1] + conversion.TRIM_GAIN * (-vbe if bit else 16 * dvbe) - 40e-6)
-    error = conversion.fine_reading(model.bits, states, 0, vbe, dvbe)
+    error = conversion.fine_reading(model.bits, states, 0, vbe, dvbe, ideal_parameters())
     # 40 uV a cycle against a full step of about 0.324 V moves mu by about -1.2e-4
     assert error == pytest.approx(-40e-6 / 0.3244 * 608.7, rel=0.05)

@@ -104,9 +104,28 @@ def test_state_gain_and_offset_charge_of_the_integrator():
     assert modulator.state_gain == pytest.approx(1 / (1 + ratio) - 1)
     # the residue adds like Delta V_BE in every cycle, with its sign
     assert modulator.offset_charge == pytest.approx(-16 * 5e-6)
-    charge = 16 * (0.04 - 5e-6)
-    mean_state = (charge - 0.6) / 2
-    assert modulator.ideal_mu(0.6, 0.04) == pytest.approx((charge + modulator.state_gain * mean_state) / (charge + 0.6))
+    residue = -16 * 5e-6
+    mean_state = (16 * 0.04 - 0.6) / 2 + residue
+    expected = (16 * 0.04 + residue + modulator.state_gain * mean_state) / (16 * 0.04 + 0.6)
+    assert modulator.ideal_mu(0.6, 0.04) == pytest.approx(expected, rel=1e-12)
+
+
+@pytest.mark.parametrize("residue", [-14e-6, +14e-6])
+def test_unquantized_mu_and_the_loop_carry_the_residue_by_one_law(residue):
+    # The bit-true loop adds the residue in every cycle. The unquantized mu
+    # must follow it, and the law with the residue in the bs = 0 charge
+    # alone, (A + q) / (A + q + V), must not.
+    modulator = Modulator(ideal_network(), Integrator(gain=1e12, offset=0.0, residue=residue))
+    clean = ideal_modulator()
+    for vbe, dvbe in ((0.77, 0.0326), (0.42, 0.0547)):
+        cycles = 200000
+        loop = modulator.convert(vbe, dvbe, cycles, 30.0).mu - clean.convert(vbe, dvbe, cycles, 30.0).mu
+        moved = modulator.ideal_mu(vbe, dvbe) - clean.ideal_mu(vbe, dvbe)
+        assert moved == pytest.approx(16 * residue / (16 * dvbe + vbe), rel=1e-3)
+        assert loop == pytest.approx(moved, abs=2e-5)
+        charge = 16 * dvbe + 16 * residue
+        other_law = charge / (charge + vbe) - clean.ideal_mu(vbe, dvbe)
+        assert abs(other_law - moved) > 2e-5
 
 
 def test_worst_error_keeps_its_sign_in_either_order():

@@ -38,6 +38,11 @@ def test_deck_reads_every_unit_and_segment_of_its_sample():
     # one operating point a temperature, each from the nodesets, with the
     # network in its sampling state and NL, NR on the followers
     assert text.count(f"wrdata {bench.SWEEP_FILE} temp ") == len(blocks.SWEEP_TEMPS_C)
+    # the check's second sweep lies between the fit's temperatures
+    assert text.count(f"wrdata {bench.BETWEEN_FILE} temp ") == len(blocks.BETWEEN_TEMPS_C)
+    assert not set(blocks.BETWEEN_TEMPS_C) & set(blocks.SWEEP_TEMPS_C)
+    assert all(any(low < temp < high for low, high in zip(blocks.SWEEP_TEMPS_C, blocks.SWEEP_TEMPS_C[1:]))
+               for temp in blocks.BETWEEN_TEMPS_C)
     assert ".nodeset v(PGATE)=0.600 " in text
     assert text.index("alter @Enl[gain] = 1") < text.index("option temp=-40")
     assert "dc temp" not in text
@@ -264,3 +269,30 @@ def test_check_record_of_clean_runs_has_no_failure(tmp_path):
     write_run(tmp_path, "ss_vdd_1.6_sample_2", "ss", 1.6, 2, 0.3, check_c=-0.02)
     lines, bad = records.checks(tmp_path)
     assert not bad and "check_c worst +0.0500 C" in "\n".join(lines)
+
+
+def test_check_record_gives_the_worst_between_the_fit_points_in_either_order(tmp_path):
+    write_run(tmp_path, "ss_vdd_1.6_sample_1", "ss", 1.6, 1, 0.3, check_c=0.05, check_between_c=0.03)
+    write_run(tmp_path, "ss_vdd_1.6_sample_2", "ss", 1.6, 2, 0.3, check_c=0.05, check_between_c=-0.04)
+    write_run(tmp_path, "ff_vdd_1.6_sample_1", "ff", 1.6, 1, 0.3, check_c=0.05, check_between_c=-0.04)
+    write_run(tmp_path, "ff_vdd_1.6_sample_2", "ff", 1.6, 2, 0.3, check_c=0.05, check_between_c=0.03)
+    text = "\n".join(records.checks(tmp_path)[0])
+    assert text.count("between the fit's temperatures -0.0400 C") == 2
+
+
+@pytest.mark.parametrize("first, second", [(-0.30, +0.50), (+0.50, -0.30), (-0.50, +0.30)])
+def test_worse_residue_sign_is_kept_in_either_order(first, second):
+    outcomes = [{"error_c": first, "sign": 1}, {"error_c": second, "sign": -1}]
+    kept = bench.worse_sign(outcomes)
+    assert kept["error_c"] == max(first, second, key=abs)
+    assert bench.worse_sign(outcomes[::-1])["error_c"] == kept["error_c"]
+    with pytest.raises(ValueError):
+        bench.worse_sign([])
+
+
+def test_run_without_its_residue_cannot_rebuild_its_sample(tmp_path):
+    write_run(tmp_path, "tt_sample_1", "tt", 1.6, 1, 0.3)
+    run = runs.load(tmp_path)[0]
+    del run.figures["cds_residual_uv"]
+    with pytest.raises(runs.RunError, match="residue"):
+        run.sample()
