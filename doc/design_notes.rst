@@ -861,6 +861,14 @@ bit-true loop and the unquantized μ both use this law. The budget and the
 model check once put q into the bs = 0 charge alone, (A + q)/(A + q + V_BE),
 which lay 0.04 to 0.07 °C from the loop's law before trim.
 
+A variant of the cds_offset deck with both network inputs at 0 V, so that
+the V_BE units move no charge either, drove the switches as bs = 0 and as
+bs = 1 cycles on the decks of samples 3 and 5 below. It gave +12.81 and
+−8.94 µV a cycle in bs = 0 cycles and +12.58 and −10.15 µV in bs = 1
+cycles, so the residue enters both kinds of cycle at about the same size.
+It ran in plain ngspice with signoff's start-up file, and that deck is not
+kept in the project.
+
 ``make cds-offset`` (benches/cds_offset.sp, schematic, tt, 10 samples)
 integrates with both network inputs on VEL in bs = 0 cycles and takes the
 signed drift of the held state from the first to the last PHI2. The drift
@@ -1230,6 +1238,210 @@ gives α = 16.000, a trim weight of 1.000, a residue of +0.02 µV and a gain
 of 71.7 dB, against 73.8 dB from the model's own deck at 30 °C and 1.80 V.
 That difference moves the state gain by about 120 ppm and the reading by at
 most 0.005 °C, and it is not resolved.
+
+The fine readings at ss, −40 °C, 1.60 V, from ``signoff sim
+signoff/spread_tamer.toml conversion --corner ss --samples 5 -j 2``
+(transistor level with the controller and the extracted front-end, trim
+word 0), are listed in the following table in °C. The residue is the
+sample's own from its deck, and the differences are the transistors less
+the error model and less the ideal balance.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 12 12 12 12 12
+
+   * - Run
+     - Counts
+     - Transistors
+     - Model
+     - Ideal
+     - Residue
+     - Less model
+     - Less ideal
+   * - ss
+     - 105 / 105
+     - −40.042
+     - −40.026
+     - −40.056
+     - +0.03 µV
+     - −0.016
+     - +0.014
+   * - ss, sample 1
+     - 105 / 105
+     - −39.384
+     - −39.415
+     - −39.363
+     - −6.54 µV
+     - +0.032
+     - −0.021
+   * - ss, sample 2
+     - 105 / 105
+     - −39.568
+     - −39.567
+     - −39.549
+     - −7.69 µV
+     - −0.001
+     - −0.018
+   * - ss, sample 3
+     - 105 / 105
+     - −39.829
+     - −39.821
+     - −39.886
+     - +7.47 µV
+     - −0.008
+     - +0.057
+   * - ss, sample 4
+     - 105 / 105
+     - −39.769
+     - −39.750
+     - −39.784
+     - +3.26 µV
+     - −0.019
+     - +0.016
+   * - ss, sample 5
+     - 104 / 104
+     - −40.811
+     - −40.785
+     - −40.835
+     - −0.21 µV
+     - −0.026
+     - +0.025
+
+Against the error model the five samples lie within −0.026 to +0.032 °C
+(σ 0.022 °C), against −0.021 to +0.057 °C (σ 0.032 °C) from the ideal
+balance. At −40 °C a residue of r moves the reading by
+A·16·r/(16·ΔV_BE + V_BE), about 0.0076 °C per µV, so sample 3's residue of
++7.47 µV alone gives +0.057 °C of its reading against the ideal balance.
+A sample that read +0.132 °C from the ideal balance would read
+0.0076 °C per µV of its own residue lower from the error model, which
+for a residue of +10 µV leaves +0.056 °C. Every transient took 280 to
+317 s of ngspice's analysis time on this machine.
+
+The same comparison at tt (27 °C, 1.80 V, trim word 0) and ff (125 °C,
+1.98 V, trim word +100), from ``signoff sim signoff/spread_tamer.toml
+conversion --corner tt,ff --samples 5 -j 2``, is listed in the following
+table in °C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 12 12 12 12 12
+
+   * - Run
+     - Counts
+     - Transistors
+     - Model
+     - Ideal
+     - Residue
+     - Less model
+     - Less ideal
+   * - tt
+     - 133 / 133
+     - 27.097
+     - 27.081
+     - 27.086
+     - +0.03 µV
+     - +0.016
+     - +0.011
+   * - tt, sample 1
+     - 133 / 133
+     - 27.554
+     - 27.541
+     - 27.632
+     - −6.82 µV
+     - +0.013
+     - −0.078
+   * - tt, sample 2
+     - 133 / 133
+     - 27.050
+     - 27.040
+     - 27.088
+     - −7.44 µV
+     - +0.010
+     - −0.038
+   * - tt, sample 3
+     - 133 / 133
+     - 27.167
+     - 27.152
+     - 27.117
+     - +8.53 µV
+     - +0.016
+     - +0.051
+   * - tt, sample 4
+     - 133 / 133
+     - 27.453
+     - 27.443
+     - 27.443
+     - +3.29 µV
+     - +0.010
+     - +0.010
+   * - tt, sample 5
+     - 132 / 132
+     - 26.286
+     - 26.279
+     - 26.259
+     - +0.22 µV
+     - +0.008
+     - +0.027
+   * - ff
+     - 177 / 177
+     - 132.654
+     - 132.537
+     - 132.592
+     - +0.02 µV
+     - +0.117
+     - +0.062
+   * - ff, sample 1
+     - 177 / 177
+     - 132.947
+     - 132.828
+     - 132.978
+     - −8.32 µV
+     - +0.119
+     - −0.031
+   * - ff, sample 2
+     - 177 / 177
+     - 132.062
+     - 131.945
+     - 132.063
+     - −9.56 µV
+     - +0.118
+     - −0.000
+   * - ff, sample 3
+     - 177 / 177
+     - 132.617
+     - 132.510
+     - 132.509
+     - +10.57 µV
+     - +0.107
+     - +0.108
+   * - ff, sample 4
+     - 177 / 177
+     - 133.083
+     - 132.980
+     - 133.022
+     - +4.44 µV
+     - +0.104
+     - +0.062
+   * - ff, sample 5
+     - 177 / 177
+     - 131.790
+     - 131.678
+     - 131.713
+     - +0.06 µV
+     - +0.112
+     - +0.077
+
+At tt the samples' own residues take the spread from −0.078 to +0.051 °C
+against the ideal balance down to +0.008 to +0.016 °C against the error
+model. At ff every run reads +0.104 to +0.119 °C above the error model,
+0.031 °C inside the row's ±0.15 °C. The model's finite-gain loss alone
+(−475 ppm a cycle) puts its reading 0.055 °C below the ideal balance
+there, while the transistors' whole state gain is −377 ppm with the INT
+switch charge (section 2.5), and VEL ends each phase about 20 to 30 µV
+below its operating point (section 2.5), which the model's reading, taken
+at the operating point's VEL and VER, does not see. The former
+comparison with the ideal balance hid part of this behind the model's
+own finite-gain term.
 
 4. Controller
 =============
