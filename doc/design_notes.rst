@@ -1220,16 +1220,16 @@ device, and everything it adds comes after it. Its operating point must
 give the transient's VEL and VER within 1 µV, or the bench fails. The deck
 takes:
 
-* the capacitance of every MIM unit of the network, and the summing nodes'
+* The capacitance of every MIM unit of the network, and the summing nodes'
   wiring capacitors, for α, the trim weight, C_INT and the summing
   capacitance (the switches' few femtofarads are left out, 0.3 % of the
-  summing capacitance and about 1 ppm of state gain);
-* the OTA's offset and gain in unity gain, with PHI1 held high and CMC tied
+  summing capacitance and about 1 ppm of state gain).
+* The OTA's offset and gain in unity gain, with PHI1 held high and CMC tied
   to its settled value as in the model's deck. A 1 nA ac current into the
   summing nodes crosses the closed UG switches, and the same current into
   the outputs does not, so the difference of the two ac runs moves the
-  OTA's inputs and outputs by its gain alone;
-* the residue, from a transient of six cycles with VER shorted to VEL and
+  OTA's inputs and outputs by its gain alone.
+* The residue, from a transient of six cycles with VER shorted to VEL and
   the strobe held low, so the comparator keeps bs = 0 from its reset, as
   the drift of the held state from the end of cycle 2 to the end of cycle 5.
 
