@@ -1233,11 +1233,12 @@ takes:
   the strobe held low, so the comparator keeps bs = 0 from its reset, as
   the drift of the held state from the end of cycle 2 to the end of cycle 5.
 
-The deck took 7 s of one thread at tt. At tt and 27 °C without mismatch it
-gives α = 16.000, a trim weight of 1.000, a residue of +0.02 µV and a gain
-of 71.7 dB, against 73.8 dB from the model's own deck at 30 °C and 1.80 V.
-That difference moves the state gain by about 120 ppm and the reading by at
-most 0.005 °C, and it is not resolved.
+The deck took about 7 s of one thread at tt, timed outside signoff. In the
+conversion run at tt without mismatch (27 °C, 1.80 V) it gave α = 16.000, a
+trim weight of 1.000, a residue of +0.03 µV and a gain of 73.72 dB, against
+73.76 dB from the model's own deck at 30 °C. The same deck in plain ngspice
+gave 71.7 dB, the difference that the note on the model deck outside
+signoff in section 5 describes.
 
 The fine readings at ss, −40 °C, 1.60 V, from ``signoff sim
 signoff/spread_tamer.toml conversion --corner ss --samples 5 -j 2``
