@@ -115,11 +115,11 @@ tolerance: netlist layout
 	$(call RECORD,conversion_reltol,--corner tt --at reltol=1e-3$(comma)1e-4 -j 2,benches/tolerance.toml)
 
 # CPU time of the counted transient at tt, alone, with the deck's step
-# control and with the fastest attempt (trtol 70, 1 us step limit), which
-# lost the charge balance at ss; a benchmark record, not a test
+# control and with the former one (trtol 7, 100 ns step limit); a
+# benchmark record, not a test
 TIMING_RUN     := conversion --corner tt --samples 0 -j 1
-TIMING_ATTEMPT := --at trtol=70 --at step_limit=1e-6
-TIMING_FIGURES := 'count|fine_error|transient_'
+TIMING_ATTEMPT := --at trtol=7 --at step_limit=1e-7
+TIMING_FIGURES := 'count|fine_c|fine_error|transient_'
 
 conversion-time: netlist layout
 	@mkdir -p doc/records

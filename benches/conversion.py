@@ -88,16 +88,16 @@ TRIM_WORDS = {"ff": 100}
 RELTOL = 1e-4
 TRIM_RELTOL = 1e-5
 
-# ngspice's truncation-error test scales with reltol * trtol. The deck
-# keeps trtol 7 and the 100 ns step limit: with trtol 70, which holds the
-# truncation test where reltol 1e-3 had it while Newton stays at 1e-4, the
-# comparator's SR latch fell from 1 to 0 within one time step early in PHI2
-# at ss, -40 C, and the count came out 2 to 5 above the model's, with a
-# 1 us limit or without. Gear integration kept the latch but moved the fine
-# reading at ss by -0.08 to -0.19 C. SIGNOFF_TRTOL and SIGNOFF_STEP_LIMIT
-# set both for the timing record.
-TRTOL = 7
-STEP_LIMIT = 100e-9
+# ngspice's truncation-error test scales with reltol * trtol, so trtol 70
+# holds it where reltol 1e-3 had it while Newton stays at 1e-4. This step
+# control relies on the comparator's strobe-gated latch: the former latch
+# flipped within one time step early in PHI2 at ss, -40 C, and the count
+# came out 2 to 12 above the model's. The three-cycle trim-step transients
+# keep trtol 7 and no limit. SIGNOFF_TRTOL and SIGNOFF_STEP_LIMIT override
+# the counted transient's setting for the timing record.
+TRTOL = 70
+STEP_LIMIT = 1e-6
+TRIM_TRTOL = 7
 
 
 class BenchError(RuntimeError):
@@ -276,7 +276,7 @@ Rtneg  tneg_s  TRIM_NEG 1k"""
 
 
 def sensor_deck(vdd, temp, guess, tolerance, stop, controls, saves, measures,
-                trtol=TRTOL, step_limit=None):
+                trtol=TRIM_TRTOL, step_limit=None):
     limit = f" 0 {step_limit:.4e}" if step_limit else ""
     return f"""* conversion of st_sensor
 {includes()}

@@ -238,9 +238,55 @@ net turns the 1:5 ratio into 4:2, 4:1 or 6:1, which lies 11 % or more away.
 
 st_comparator is a StrongARM latch with an nfet_01v8_lvt input pair of
 6/0.35 µm, which still decides within 44 ns at 0.5 V common mode at ss,
-−40 °C and 1.60 V. Two equal inverters read its outputs into an SR latch in
-which CLR wins over any decision, so the first converted cycle after a reset
-has bs = 0. Every PMOS of the latch logic has L = 0.25 µm for leakage.
+−40 °C and 1.60 V. Two equal inverters read its outputs ON and OP into SET
+and RESET. These reach the SR latch only through two three-input NAND
+gates with STROBE and CLRB, whose outputs SN and RN are active low, so the
+latch can be set or reset only while the StrongARM evaluates, and nothing
+that reaches ON and OP between strobes can move it. The latch itself is a
+pair of NAND gates, QI = !(SN·QBI) and QBI = !(RN·QI·CLRB), and BS is QBI
+inverted. CLR holds SN and RN high and forces QBI high, so it wins over any
+decision and the first converted cycle after a reset has bs = 0.
+
+In a NAND latch each high node is held by one pfet_01v8 and the stacks are
+in nfets. The pfet threshold is near 1.16 V at ss, −40 °C and 1.60 V, where
+the former NOR latch held QI high through three pfets in series. The hold
+pfets are 1.5/0.25 µm and the stacked nfets 0.84/0.15 µm. QI, QBI, SN and
+RN carry 5, 5, 2 and 2 fF of wiring. Every PMOS of the comparator has
+L = 0.25 µm for leakage.
+
+The comparator's own benches, run on the schematic with
+``signoff sim signoff/spread_tamer.toml comparator --corner tt,ss,ff -j 3``
+and the same for comparator_kickback (``make comparator`` records both with
+the steering bench), give the figures in the following table. The former
+latch gave the same offset, delays of 1.63, 3.18 and 1.04 ns and an idle
+current of 0.12, 0.10 and 1.13 nA, and the peak kickback differed by at
+most 2.3 µV. Every clear and decision of the benches was right, and the
+steering bench is unchanged.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Corner
+     - Offset
+     - Delay at 1 mV
+     - Peak kickback
+     - Idle current
+   * - tt
+     - 0.092 mV
+     - 1.66 ns
+     - 0.565 mV
+     - 0.13 nA
+   * - ss
+     - 0.092 mV
+     - 3.14 ns
+     - 0.632 mV
+     - 0.11 nA
+   * - ff
+     - 0.092 mV
+     - 1.14 ns
+     - 0.463 mV
+     - 1.19 nA
 
 2.2 Steering
 ------------
@@ -561,21 +607,104 @@ Against the bench's own deck of st_bias alone (frontend_vel, 0.419156 V)
 the operating point lies −36.5 µV and the ends of PHI1 / PHI2 −18.7 /
 −29.8 µV.
 
-The counted transient runs at reltol = 1e-4 with trtol = 7 and a 100 ns
-step limit (section 5), and the three short trim-step transients at
-reltol = 1e-5. At tt the counted transient took 1374 s of one thread, one
-run at a time on a machine shared with other work, with 130991 accepted and
-33520 rejected time points, 508 a cycle, 3.7 Newton iterations a point and
-70 % of the time in device loads (``make conversion-time``). Two earlier
-runs of the same deck took 1309 and 1313 s. The points crowd at the phase
-edges, where the standard cells of st_steering switch in steps of 10 to
-30 ps, and each edge of PHI1, PHI2 and STROBE costs 55 to 75 points. A
-looser truncation test with a 1 µs step limit cuts the time to 0.43 of it,
-but lets the comparator's latch jump at ss (section 5), so the step control
-is unchanged. The trim step is read 50 ns before PHI2 falls, while INT
-still closes C_INT around the OTA, because the opening bottom-plate
-switches kick the floating C_INT plates by an amount that depends on which
-trim switches open.
+The counted transient runs at reltol = 1e-4 with trtol = 70 and a 1 µs
+step limit, and the three short trim-step transients at reltol = 1e-5 with
+trtol = 7 and no limit. ngspice's truncation-error test scales with
+reltol·trtol, so trtol = 70 holds it where reltol = 1e-3 had it while
+Newton keeps 1e-4. The points crowd at the phase edges, where the standard
+cells of st_steering switch in steps of 10 to 30 ps, and each edge of
+PHI1, PHI2 and STROBE costs 55 to 75 points. CPU time differs three to
+four times between machines for the same points, so the transient is
+budgeted in points and Newton iterations. Its cost at tt is listed in the
+following table (``make conversion-time``, one run at a time on a
+machine shared with other work, and its first command on the former deck
+for the first row). The two runs at trtol = 7 show how far the CPU time
+wanders with the machine's load for nearly the same points.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 18 16
+
+   * - Deck
+     - Accepted points
+     - Rejected points
+     - Newton iterations
+     - CPU
+   * - Former latch, trtol 7, 100 ns
+     - 130400
+     - 32691
+     - 615788
+     - 221.3 s
+   * - Gated latch, trtol 7, 100 ns
+     - 130702
+     - 33123
+     - 639102
+     - 243.6 s
+   * - Gated latch, trtol 70, 1 µs
+     - 55789
+     - 10088
+     - 293964
+     - 117.3 s
+
+That is 216 accepted points a cycle, 0.43 of the former deck's points and
+0.48 of its iterations. The counts and fine readings are listed against
+those of the former deck in the following table, from ``signoff sim
+signoff/spread_tamer.toml conversion --corner tt,ss,ff -j 3`` and
+``--corner tt --samples 5 -j 3`` (schematic modulator, extracted
+front-end). The former readings at tt and ss are from ``--samples 0`` runs
+of the former deck on the same machine, and those at ff and of the samples
+from the CI run of section 2.9.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Run
+     - Count (model)
+     - fine_error_c, former
+     - fine_error_c, now
+   * - tt
+     - 133 (133)
+     - +0.011 °C
+     - +0.010 °C
+   * - ss
+     - 105 (105)
+     - +0.014 °C
+     - +0.008 °C
+   * - ff
+     - 177 (177)
+     - +0.062 °C
+     - +0.045 °C
+   * - tt, sample 1
+     - 133 (133)
+     - −0.078 °C
+     - −0.089 °C
+   * - tt, sample 2
+     - 133 (133)
+     - −0.038 °C
+     - −0.056 °C
+   * - tt, sample 3
+     - 133 (133)
+     - +0.051 °C
+     - +0.057 °C
+   * - tt, sample 4
+     - 133 (133)
+     - +0.010 °C
+     - +0.013 °C
+   * - tt, sample 5
+     - 132 (132)
+     - +0.027 °C
+     - +0.017 °C
+
+No count moved, and no fine reading moved by more than 0.018 °C. The gated
+latch alone leaves the reading at ff at +0.061 °C (trtol = 7, 100 ns), so
+the change at ff comes from the step control, which moves the reading by up
+to 0.018 °C and not in one direction (section 5). ``make tolerance`` counts
+133 against the model's 133 at reltol = 1e-3 and at 1e-4.
+
+The trim step is read 50 ns before PHI2 falls, while INT still closes C_INT
+around the OTA, because the opening bottom-plate switches kick the floating
+C_INT plates by an amount that depends on which trim switches open.
 
 2.8 Recorded runs
 -----------------
@@ -1395,7 +1524,8 @@ Conversion transient too slow
    once, above the ten minutes that the CI budget allows for it. Device
    bypass, a longer step limit, a looser truncation test and gear
    integration did not help (below). One run at a time, the run at tt
-   takes 1309 to 1374 s (section 2.7).
+   took 1309 to 1374 s. With the gated latch of section 2.1 and trtol = 70
+   it takes 0.43 of the former time points (section 2.7).
 
 Device bypass in the conversion transient
    Three quarters of the transient's time is device evaluation, so the
@@ -1408,7 +1538,7 @@ A 1 µs step limit in the conversion transient
    Raising the step limit from 100 ns to 1 µs cut the time points by 6 to
    8 % at tt and ss, with the same counts, but the run took as long as
    before (1237 and 1267 s), because the points lie at the clock edges. The
-   100 ns limit is kept.
+   100 ns limit was kept at trtol = 7, and trtol = 70 uses the 1 µs limit.
 
 Truncation test of reltol 1e-3 with Newton at 1e-4
    ngspice's truncation-error test scales with reltol·trtol, so trtol = 70
@@ -1429,9 +1559,9 @@ Truncation test of reltol 1e-3 with Newton at 1e-4
    single 1.45 ns step while SET, RESET and CLR were low and ON and OP
    stayed at the supply, and at trtol = 7 the latch held. The jump is the
    solver's, on a latch whose nodes are held through stacks of two and
-   three pfet_01v8 with a threshold near 1.16 V at ss, −40 °C and 1.60 V. trtol
-   stays at 7 until the latch holds more firmly. The fine reading's check
-   on the spread of the steps stopped both runs.
+   three pfet_01v8 with a threshold near 1.16 V at ss, −40 °C and 1.60 V.
+   The fine reading's check on the spread of the steps stopped both runs.
+   The latch was replaced (SR latch set between strobes, below).
 
 Fine reading 0.31 °C above the model at ff
    The fine reading at ff, 125 °C lies +0.308 °C from the model's, against
@@ -1462,8 +1592,42 @@ Latch capacitors against the solver's jump
    moved the fine reading by −0.008 and −0.016 °C, and tt took 717 s with
    eight runs at once. At ss BS still fell 0.3 to 0.75 µs into PHI2 in
    four cycles (cycles 49, 113, 114 and 144), and the fine reading's step
-   check stopped the run. The capacitors were not kept, and trtol stays
-   at 7.
+   check stopped the run. The capacitors were not kept.
+
+SR latch set between strobes
+   With the former latch, a 30-cycle run at ss with trtol = 70, the 1 µs
+   limit and the comparator's nodes saved showed QI fall from 1.600 V to
+   3 mV and QBI rise to 1.58 V within one 34 ns step, 0.33 µs into PHI2 of
+   cycle 5. At the accepted points on both sides ON, OP and VDD sat at
+   1.600 V and SET, RESET and CLR at 0 V, so no glitch on the latch's
+   inputs was resolved. After the jump QI and QBI rang by ±2 mV in
+   alternate steps, and INTP and INTN moved by 155 and 78 mV as the
+   steering followed BS. Over 258 cycles the latch fell in 12 cycles, 0.3
+   to 0.8 µs into PHI2, and BS counted 117 against the model's 105. With
+   SET and RESET gated by STROBE ahead of the unchanged latch, the same
+   deck never fell at trtol = 70 or 200, each with the 1 µs and the 100 ns
+   limit, and counted 105. The jump therefore came in through the set and
+   reset paths, most likely driven by the solver's iterations between
+   accepted points while the StrongARM is precharged. A NAND latch behind
+   the gates, at minimum widths, still fell once at trtol = 70 with the
+   100 ns limit (count 106) while SN and RN stayed at 1.60 V. With its hold
+   pfets at 1.5 µm and its stacked nfets at 0.84 µm it held at trtol = 70
+   with both limits and at trtol = 100 with the 100 ns limit, and counted
+   105. That latch is used (section 2.1), and the counted transient runs at
+   trtol = 70 with the 1 µs limit (section 2.7). These were ss runs of the
+   bench's own deck for 258 cycles with the comparator replaced in the
+   netlist, outside signoff.
+
+Step control against the fine reading
+   With the gated latch the fine reading at ff was +0.061 °C at trtol = 7
+   with the 100 ns limit and +0.045 °C at trtol = 70 with the 1 µs limit.
+   trtol = 40 moved it to +0.074 °C and took 66821 points at tt, above the
+   budget of 65000, and trtol = 70 with a 300 ns limit read +0.045 °C with
+   59540 points at tt (``signoff sim signoff/spread_tamer.toml conversion
+   --corner tt,ff --samples 0 -j 2`` with ``--at trtol=40`` or ``--at
+   step_limit=3e-7``). The reading moves by up to 0.018 °C with the step
+   control and not in one direction, so the setting with the fewest
+   points, trtol = 70 with the 1 µs limit, is kept.
 
 Gear integration in the conversion transient
    The same ss deck with gear integration, trtol = 70 and the 1 µs limit
@@ -1485,8 +1649,8 @@ Clock edge and count bridges in the conversion transient
 XSPICE lowers trtol
    Any XSPICE device makes ngspice set trtol from 7 to 1, and the
    transient with the controller ran about 40 % slower. The deck sets
-   xtrtol = 7, and a 12-cycle trial then took 51.5 s against 50.8 s with
-   bench-driven controls.
+   trtol through xtrtol, and at xtrtol = 7 a 12-cycle trial then took
+   51.5 s against 50.8 s with bench-driven controls.
 
 Unknown states from the adc bridges
    Bridges with thresholds at 0.3 and 0.7 of the supply pass an unknown

@@ -350,7 +350,7 @@ C {lab_pin.sym} 530 100 0 0 {name=l70 sig_type=std_logic lab=OP}
 C {lab_pin.sym} 570 130 0 1 {name=l71 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 570 100 0 1 {name=l72 sig_type=std_logic lab=VSS}
 T {SR latch, CLR wins over a decision} 700 -260 0 0 0.35 0.35 {}
-T {minimum widths, PMOS at L=0.25 for leakage: the latch only holds} 700 -230 0 0 0.2 0.2 {}
+T {PMOS at L=0.25 for leakage} 700 -230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 750 -100 0 0 {name=MLC1
 W=0.84
 L=0.25
@@ -388,224 +388,6 @@ C {lab_pin.sym} 770 70 0 1 {name=l77 sig_type=std_logic lab=CLRB}
 C {lab_pin.sym} 730 100 0 0 {name=l78 sig_type=std_logic lab=CLR}
 C {lab_pin.sym} 770 130 0 1 {name=l79 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 770 100 0 1 {name=l80 sig_type=std_logic lab=VSS}
-T {QI = !(RESET | CLR | QBI)} 900 -200 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 950 -100 0 0 {name=MLA1
-W=0.84
-L=0.25
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 970 -130 0 1 {name=l81 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 930 -100 0 0 {name=l82 sig_type=std_logic lab=RESET}
-C {lab_pin.sym} 970 -70 0 1 {name=l83 sig_type=std_logic lab=SA1}
-C {lab_pin.sym} 970 -100 0 1 {name=l84 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 950 50 0 0 {name=MLA2
-W=0.84
-L=0.25
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 970 20 0 1 {name=l85 sig_type=std_logic lab=SA1}
-C {lab_pin.sym} 930 50 0 0 {name=l86 sig_type=std_logic lab=CLR}
-C {lab_pin.sym} 970 80 0 1 {name=l87 sig_type=std_logic lab=SA2}
-C {lab_pin.sym} 970 50 0 1 {name=l88 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 950 200 0 0 {name=MLA3
-W=0.84
-L=0.25
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 970 170 0 1 {name=l89 sig_type=std_logic lab=SA2}
-C {lab_pin.sym} 930 200 0 0 {name=l90 sig_type=std_logic lab=QBI}
-C {lab_pin.sym} 970 230 0 1 {name=l91 sig_type=std_logic lab=QI}
-C {lab_pin.sym} 970 200 0 1 {name=l92 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 950 400 0 0 {name=MLA4
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 970 370 0 1 {name=l93 sig_type=std_logic lab=QI}
-C {lab_pin.sym} 930 400 0 0 {name=l94 sig_type=std_logic lab=RESET}
-C {lab_pin.sym} 970 430 0 1 {name=l95 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 970 400 0 1 {name=l96 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 400 0 0 {name=MLA5
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1120 370 0 1 {name=l97 sig_type=std_logic lab=QI}
-C {lab_pin.sym} 1080 400 0 0 {name=l98 sig_type=std_logic lab=CLR}
-C {lab_pin.sym} 1120 430 0 1 {name=l99 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1120 400 0 1 {name=l100 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1250 400 0 0 {name=MLA6
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1270 370 0 1 {name=l101 sig_type=std_logic lab=QI}
-C {lab_pin.sym} 1230 400 0 0 {name=l102 sig_type=std_logic lab=QBI}
-C {lab_pin.sym} 1270 430 0 1 {name=l103 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1270 400 0 1 {name=l104 sig_type=std_logic lab=VSS}
-T {QBI = !((SET & CLRB) | QI)} 1300 -200 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1350 -100 0 0 {name=MLB1
-W=0.84
-L=0.25
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1370 -130 0 1 {name=l105 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1330 -100 0 0 {name=l106 sig_type=std_logic lab=SET}
-C {lab_pin.sym} 1370 -70 0 1 {name=l107 sig_type=std_logic lab=SB1}
-C {lab_pin.sym} 1370 -100 0 1 {name=l108 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 -100 0 0 {name=MLB2
-W=0.84
-L=0.25
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1520 -130 0 1 {name=l109 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1480 -100 0 0 {name=l110 sig_type=std_logic lab=CLRB}
-C {lab_pin.sym} 1520 -70 0 1 {name=l111 sig_type=std_logic lab=SB1}
-C {lab_pin.sym} 1520 -100 0 1 {name=l112 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1350 50 0 0 {name=MLB3
-W=0.84
-L=0.25
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1370 20 0 1 {name=l113 sig_type=std_logic lab=SB1}
-C {lab_pin.sym} 1330 50 0 0 {name=l114 sig_type=std_logic lab=QI}
-C {lab_pin.sym} 1370 80 0 1 {name=l115 sig_type=std_logic lab=QBI}
-C {lab_pin.sym} 1370 50 0 1 {name=l116 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1350 250 0 0 {name=MLB4
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1370 220 0 1 {name=l117 sig_type=std_logic lab=QBI}
-C {lab_pin.sym} 1330 250 0 0 {name=l118 sig_type=std_logic lab=SET}
-C {lab_pin.sym} 1370 280 0 1 {name=l119 sig_type=std_logic lab=SB2}
-C {lab_pin.sym} 1370 250 0 1 {name=l120 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1350 400 0 0 {name=MLB5
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1370 370 0 1 {name=l121 sig_type=std_logic lab=SB2}
-C {lab_pin.sym} 1330 400 0 0 {name=l122 sig_type=std_logic lab=CLRB}
-C {lab_pin.sym} 1370 430 0 1 {name=l123 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1370 400 0 1 {name=l124 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 250 0 0 {name=MLB6
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1520 220 0 1 {name=l125 sig_type=std_logic lab=QBI}
-C {lab_pin.sym} 1480 250 0 0 {name=l126 sig_type=std_logic lab=QI}
-C {lab_pin.sym} 1520 280 0 1 {name=l127 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1520 250 0 1 {name=l128 sig_type=std_logic lab=VSS}
 T {output inverters} 1700 -260 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 -100 0 0 {name=MOQ1
 W=1.3
@@ -682,3 +464,421 @@ C {lab_pin.sym} 1870 70 0 1 {name=l141 sig_type=std_logic lab=QB}
 C {lab_pin.sym} 1830 100 0 0 {name=l142 sig_type=std_logic lab=QI}
 C {lab_pin.sym} 1870 130 0 1 {name=l143 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1870 100 0 1 {name=l144 sig_type=std_logic lab=VSS}
+T {set and reset pass only while STROBE is high} 900 520 0 0 0.35 0.35 {}
+T {SN = !(STROBE & SET & CLRB)} 900 560 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 950 650 0 0 {name=MSN1
+W=0.84
+L=0.25
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 970 620 0 1 {name=l301 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 930 650 0 0 {name=l302 sig_type=std_logic lab=STROBE}
+C {lab_pin.sym} 970 680 0 1 {name=l303 sig_type=std_logic lab=SN}
+C {lab_pin.sym} 970 650 0 1 {name=l304 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 650 0 0 {name=MSN2
+W=0.84
+L=0.25
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1120 620 0 1 {name=l305 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1080 650 0 0 {name=l306 sig_type=std_logic lab=SET}
+C {lab_pin.sym} 1120 680 0 1 {name=l307 sig_type=std_logic lab=SN}
+C {lab_pin.sym} 1120 650 0 1 {name=l308 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1250 650 0 0 {name=MSN3
+W=0.84
+L=0.25
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1270 620 0 1 {name=l309 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1230 650 0 0 {name=l310 sig_type=std_logic lab=CLRB}
+C {lab_pin.sym} 1270 680 0 1 {name=l311 sig_type=std_logic lab=SN}
+C {lab_pin.sym} 1270 650 0 1 {name=l312 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 950 800 0 0 {name=MSN4
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 970 770 0 1 {name=l313 sig_type=std_logic lab=SN}
+C {lab_pin.sym} 930 800 0 0 {name=l314 sig_type=std_logic lab=STROBE}
+C {lab_pin.sym} 970 830 0 1 {name=l315 sig_type=std_logic lab=SN1}
+C {lab_pin.sym} 970 800 0 1 {name=l316 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 950 950 0 0 {name=MSN5
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 970 920 0 1 {name=l317 sig_type=std_logic lab=SN1}
+C {lab_pin.sym} 930 950 0 0 {name=l318 sig_type=std_logic lab=SET}
+C {lab_pin.sym} 970 980 0 1 {name=l319 sig_type=std_logic lab=SN2}
+C {lab_pin.sym} 970 950 0 1 {name=l320 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 950 1100 0 0 {name=MSN6
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 970 1070 0 1 {name=l321 sig_type=std_logic lab=SN2}
+C {lab_pin.sym} 930 1100 0 0 {name=l322 sig_type=std_logic lab=CLRB}
+C {lab_pin.sym} 970 1130 0 1 {name=l323 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 970 1100 0 1 {name=l324 sig_type=std_logic lab=VSS}
+T {nothing that reaches ON and OP between
+strobes can move the latch} 890 1145 0 0 0.2 0.2 {}
+T {RN = !(STROBE & RESET & CLRB)} 1400 560 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1450 650 0 0 {name=MRN1
+W=0.84
+L=0.25
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1470 620 0 1 {name=l325 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1430 650 0 0 {name=l326 sig_type=std_logic lab=STROBE}
+C {lab_pin.sym} 1470 680 0 1 {name=l327 sig_type=std_logic lab=RN}
+C {lab_pin.sym} 1470 650 0 1 {name=l328 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 650 0 0 {name=MRN2
+W=0.84
+L=0.25
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1620 620 0 1 {name=l329 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1580 650 0 0 {name=l330 sig_type=std_logic lab=RESET}
+C {lab_pin.sym} 1620 680 0 1 {name=l331 sig_type=std_logic lab=RN}
+C {lab_pin.sym} 1620 650 0 1 {name=l332 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1750 650 0 0 {name=MRN3
+W=0.84
+L=0.25
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1770 620 0 1 {name=l333 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1730 650 0 0 {name=l334 sig_type=std_logic lab=CLRB}
+C {lab_pin.sym} 1770 680 0 1 {name=l335 sig_type=std_logic lab=RN}
+C {lab_pin.sym} 1770 650 0 1 {name=l336 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1450 800 0 0 {name=MRN4
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1470 770 0 1 {name=l337 sig_type=std_logic lab=RN}
+C {lab_pin.sym} 1430 800 0 0 {name=l338 sig_type=std_logic lab=STROBE}
+C {lab_pin.sym} 1470 830 0 1 {name=l339 sig_type=std_logic lab=RN1}
+C {lab_pin.sym} 1470 800 0 1 {name=l340 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1450 950 0 0 {name=MRN5
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1470 920 0 1 {name=l341 sig_type=std_logic lab=RN1}
+C {lab_pin.sym} 1430 950 0 0 {name=l342 sig_type=std_logic lab=RESET}
+C {lab_pin.sym} 1470 980 0 1 {name=l343 sig_type=std_logic lab=RN2}
+C {lab_pin.sym} 1470 950 0 1 {name=l344 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1450 1100 0 0 {name=MRN6
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1470 1070 0 1 {name=l345 sig_type=std_logic lab=RN2}
+C {lab_pin.sym} 1430 1100 0 0 {name=l346 sig_type=std_logic lab=CLRB}
+C {lab_pin.sym} 1470 1130 0 1 {name=l347 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1470 1100 0 1 {name=l348 sig_type=std_logic lab=VSS}
+T {matches SN} 1390 1145 0 0 0.2 0.2 {}
+T {QI = !(SN & QBI)} 900 -200 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 950 -100 0 0 {name=MLA1
+W=1.5
+L=0.25
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 970 -130 0 1 {name=l349 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 930 -100 0 0 {name=l350 sig_type=std_logic lab=SN}
+C {lab_pin.sym} 970 -70 0 1 {name=l351 sig_type=std_logic lab=QI}
+C {lab_pin.sym} 970 -100 0 1 {name=l352 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -100 0 0 {name=MLA2
+W=1.5
+L=0.25
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1120 -130 0 1 {name=l353 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1080 -100 0 0 {name=l354 sig_type=std_logic lab=QBI}
+C {lab_pin.sym} 1120 -70 0 1 {name=l355 sig_type=std_logic lab=QI}
+C {lab_pin.sym} 1120 -100 0 1 {name=l356 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 950 100 0 0 {name=MLA3
+W=0.84
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 970 70 0 1 {name=l357 sig_type=std_logic lab=QI}
+C {lab_pin.sym} 930 100 0 0 {name=l358 sig_type=std_logic lab=SN}
+C {lab_pin.sym} 970 130 0 1 {name=l359 sig_type=std_logic lab=SA1}
+C {lab_pin.sym} 970 100 0 1 {name=l360 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 950 250 0 0 {name=MLA4
+W=0.84
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 970 220 0 1 {name=l361 sig_type=std_logic lab=SA1}
+C {lab_pin.sym} 930 250 0 0 {name=l362 sig_type=std_logic lab=QBI}
+C {lab_pin.sym} 970 280 0 1 {name=l363 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 970 250 0 1 {name=l364 sig_type=std_logic lab=VSS}
+T {each high node is held by one pfet and
+the stacks are nfets, because the pfet
+threshold is near 1.16 V at ss, -40 C, 1.60 V} 890 295 0 0 0.2 0.2 {}
+T {QBI = !(RN & QI & CLRB)} 1300 -200 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1350 -100 0 0 {name=MLB1
+W=1.5
+L=0.25
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1370 -130 0 1 {name=l365 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1330 -100 0 0 {name=l366 sig_type=std_logic lab=RN}
+C {lab_pin.sym} 1370 -70 0 1 {name=l367 sig_type=std_logic lab=QBI}
+C {lab_pin.sym} 1370 -100 0 1 {name=l368 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -100 0 0 {name=MLB2
+W=1.5
+L=0.25
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1520 -130 0 1 {name=l369 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1480 -100 0 0 {name=l370 sig_type=std_logic lab=QI}
+C {lab_pin.sym} 1520 -70 0 1 {name=l371 sig_type=std_logic lab=QBI}
+C {lab_pin.sym} 1520 -100 0 1 {name=l372 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1350 50 0 0 {name=MLB3
+W=1.5
+L=0.25
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1370 20 0 1 {name=l373 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1330 50 0 0 {name=l374 sig_type=std_logic lab=CLRB}
+C {lab_pin.sym} 1370 80 0 1 {name=l375 sig_type=std_logic lab=QBI}
+C {lab_pin.sym} 1370 50 0 1 {name=l376 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 100 0 0 {name=MLB4
+W=0.84
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1520 70 0 1 {name=l377 sig_type=std_logic lab=QBI}
+C {lab_pin.sym} 1480 100 0 0 {name=l378 sig_type=std_logic lab=RN}
+C {lab_pin.sym} 1520 130 0 1 {name=l379 sig_type=std_logic lab=SB1}
+C {lab_pin.sym} 1520 100 0 1 {name=l380 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 250 0 0 {name=MLB5
+W=0.84
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1520 220 0 1 {name=l381 sig_type=std_logic lab=SB1}
+C {lab_pin.sym} 1480 250 0 0 {name=l382 sig_type=std_logic lab=QI}
+C {lab_pin.sym} 1520 280 0 1 {name=l383 sig_type=std_logic lab=SB2}
+C {lab_pin.sym} 1520 250 0 1 {name=l384 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 400 0 0 {name=MLB6
+W=0.84
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1520 370 0 1 {name=l385 sig_type=std_logic lab=SB2}
+C {lab_pin.sym} 1480 400 0 0 {name=l386 sig_type=std_logic lab=CLRB}
+C {lab_pin.sym} 1520 430 0 1 {name=l387 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1520 400 0 1 {name=l388 sig_type=std_logic lab=VSS}
+T {CLR forces QBI high and holds SN and RN high} 1290 445 0 0 0.2 0.2 {}
+C {capa.sym} 1900 -450 0 0 {name=CW9
+m=1
+value=2f}
+C {lab_pin.sym} 1900 -480 0 1 {name=l389 sig_type=std_logic lab=SN}
+C {lab_pin.sym} 1900 -420 0 1 {name=l390 sig_type=std_logic lab=VSS}
+C {capa.sym} 2050 -450 0 0 {name=CW10
+m=1
+value=2f}
+C {lab_pin.sym} 2050 -480 0 1 {name=l391 sig_type=std_logic lab=RN}
+C {lab_pin.sym} 2050 -420 0 1 {name=l392 sig_type=std_logic lab=VSS}
