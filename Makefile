@@ -133,11 +133,13 @@ conversion-time: netlist layout
 
 # Crossed corners, outside CI because CI runs every configuration in
 # signoff/. The skewed corners sit at each block's hardest end: hot for the
-# bias loop's margin, cold for the rest.
+# bias loop's margin, cold for the rest. The start-up's release and settling
+# run at both ends, because its sink is slowest after a hot supply ramp.
 CROSSINGS := benches/crossings.toml
 CROSSED   := ss_hot,ff_hot_low,ff_cold,ss_low_rc,ff_high_rc
 CROSS_RUNS := "bias_loop --corner $(CROSSED),sf_hot,fs_hot" \
-              "startup vbe_ptat ota_gain ota_loop comparator steering conversion --corner $(CROSSED),sf_cold,fs_cold"
+              "startup loop_break --corner $(CROSSED),sf_hot,fs_hot,sf_cold,fs_cold" \
+              "vbe_ptat ota_gain ota_loop comparator steering conversion --corner $(CROSSED),sf_cold,fs_cold"
 
 crossings: netlist layout
 	@mkdir -p doc/records

@@ -3,7 +3,7 @@
 # ---------------------------------------------------------------------------
 # Written by model/fit.py from build/model-fit/spec/model/tt/model.json; do not edit.
 
-SLOPE_C     = 608.871039195312
-OFFSET_C    = -288.75543527293496
-CURVATURE_C = -13.87190035777621
-MU_TRIM     = 0.5235541751082342
+SLOPE_C     = 608.9935925288307
+OFFSET_C    = -288.96620894447574
+CURVATURE_C = -13.915877867594437
+MU_TRIM     = 0.5237949042486183
