@@ -91,16 +91,16 @@ TRIM_WORDS = {"ff": 100}
 RELTOL = 1e-4
 TRIM_RELTOL = 1e-5
 
-# ngspice's truncation-error test scales with reltol * trtol, so trtol 70
-# holds it where reltol 1e-3 had it while Newton stays at 1e-4. This step
-# control relies on the comparator's strobe-gated latch: the former latch
-# flipped within one time step early in PHI2 at ss, -40 C, and the count
-# came out 2 to 12 above the model's. The three-cycle trim-step transients
-# keep trtol 7 and no limit. SIGNOFF_TRTOL and SIGNOFF_STEP_LIMIT override
-# the counted transient's setting for the timing record.
-TRTOL = 70
-STEP_LIMIT = 1e-6
-TRIM_TRTOL = 7
+# ngspice's truncation-error test scales with reltol * trtol. The deck
+# keeps trtol 7 and the 100 ns step limit. At trtol 70 with a 1 us limit the
+# transient takes half the time points, but the comparator's SR latch can
+# settle into its other state within one long time step early in PHI2 at
+# ss, -40 C, while every input of the latch holds still: the former latch
+# did so in 5 to 11 cycles of a run, and the strobe-gated latch in one cycle
+# of one run at ss. SIGNOFF_TRTOL and SIGNOFF_STEP_LIMIT set both for the
+# timing record.
+TRTOL = 7
+STEP_LIMIT = 100e-9
 
 
 class BenchError(RuntimeError):
@@ -279,7 +279,7 @@ Rtneg  tneg_s  TRIM_NEG 1k"""
 
 
 def sensor_deck(vdd, temp, guess, tolerance, stop, controls, saves, measures,
-                trtol=TRIM_TRTOL, step_limit=None):
+                trtol=TRTOL, step_limit=None):
     limit = f" 0 {step_limit:.4e}" if step_limit else ""
     return f"""* conversion of st_sensor
 {includes()}

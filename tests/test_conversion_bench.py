@@ -282,13 +282,13 @@ def test_trim_run_on_another_sample_fails(monkeypatch):
 def test_step_control_defaults_to_the_ci_values(monkeypatch):
     monkeypatch.delenv("SIGNOFF_TRTOL", raising=False)
     monkeypatch.delenv("SIGNOFF_STEP_LIMIT", raising=False)
-    assert conversion.step_control() == (70, 1e-6)
+    assert conversion.step_control() == (7, 100e-9)
 
 
 def test_step_control_is_taken_from_signoff(monkeypatch):
-    monkeypatch.setenv("SIGNOFF_TRTOL", "7")
-    monkeypatch.setenv("SIGNOFF_STEP_LIMIT", "1e-07")
-    assert conversion.step_control() == (7, 100e-9)
+    monkeypatch.setenv("SIGNOFF_TRTOL", "70")
+    monkeypatch.setenv("SIGNOFF_STEP_LIMIT", "1e-06")
+    assert conversion.step_control() == (70, 1e-6)
 
 
 @pytest.mark.parametrize("name, text", [("SIGNOFF_TRTOL", "7x"), ("SIGNOFF_TRTOL", "0"),
