@@ -37,7 +37,7 @@ front-end.
      - 1.60 to 1.98 V
      -
    * - Error after the 30 °C trim, 2048 cycles
-     - −0.88 to +0.63 °C
+     - −0.77 to +0.51 °C
      - model, 20 samples at tt, ss and ff and at 1.60 and 1.98 V
        (``make model-sources``)
    * - Conversion time
@@ -50,11 +50,14 @@ front-end.
      - 13.7 µA at tt, 1.80 V, 27 °C
      - whole sensor on transistors, extracted front-end (conversion bench)
    * - Bias start-up
-     - at most 130.5 µs
+     - at most 126.8 µs
      - startup bench, ss, −40 °C, 1.60 V, extracted front-end
    * - Front-end area
      - 206.96 × 116.00 µm
      - drawn layout
+   * - Start-up area
+     - about 2,000 µm² (483 µm² of gate area)
+     - estimate, not drawn
 
 The blocks are shown below. The analog blocks are transistor-level cells
 built from the kit's devices, and the controller is the only synthesised
@@ -207,7 +210,8 @@ table.
      - Bottom-plate switches of PHI2
    * - STROBE
      - 9.6 to 9.8 µs
-     - Comparator decision on the held C_INT plates
+     - Comparator decision on the held C_INT plates. BS can change only
+       while STROBE is high, or when INT_RST clears it
    * - clk
      - rising at 9.9 µs
      - Controller takes BS and sets INT_RST and the trim inputs
@@ -300,15 +304,16 @@ The error after trim comes from the error model, whose parameters each
 sample takes from one deck of block simulations at its corner: st_bias with
 the extracted front-end, the sampling network and the OTA with its
 common-mode feedback. The deck solves converged operating points at eight
-temperatures from −40 to 125 °C. The model solves the bias loop with each
-PNP's I_S, temperature law and β, the resistor laws, and the current ratios
-and bias op-amp offset of each temperature, loads VEL and VER with the
-current that the sampling network draws from them, and converts through the
-bit-true loop with the capacitor ratio, the OTA's finite gain, the offset
-left after CDS and kT/C noise. Its V_BE stays within 0.008 mV and its
-ΔV_BE within 0.007 mV of the transistors of its own deck from −40 to
-125 °C over the 120 runs, which is at most 0.017 °C of reading (row
-model_check).
+temperatures from −40 to 125 °C and at seven temperatures between them. The
+model solves the bias loop with each PNP's I_S, temperature law and β, the
+resistor laws, and the current ratios and bias op-amp offset of each
+temperature, loads VEL and VER with the current that the sampling network
+draws from them, and converts through the bit-true loop with the capacitor
+ratio, the OTA's finite gain, the offset left after CDS and kT/C noise. Its
+V_BE stays within 0.009 mV and its ΔV_BE within 0.007 mV of the
+transistors of its own deck from −40 to 125 °C over the 120 runs, at the
+fit temperatures and between them, which is at most 0.017 °C of reading
+(row model_check).
 
 The worst error over −40 to 125 °C after the 30 °C trim, from 2048-cycle
 conversions of 20 mismatch samples, is listed in the following table
@@ -323,22 +328,21 @@ conversions of 20 mismatch samples, is listed in the following table
      - 1.98 V
      - Trim words
    * - tt
-     - −0.691 to +0.634 °C
-     - −0.691 to +0.634 °C
-     - −13 to +22
+     - −0.674 to +0.507 °C
+     - −0.674 to +0.507 °C
+     - −14 to +11
    * - ss
-     - −0.883 to −0.232 °C
-     - −0.883 to −0.196 °C
-     - −9 to +28
+     - −0.767 to +0.507 °C
+     - −0.767 to +0.507 °C
+     - −9 to +17
    * - ff
-     - −0.696 to +0.634 °C
-     - −0.696 to +0.634 °C
-     - −16 to +16
+     - −0.560 to +0.507 °C
+     - −0.560 to +0.507 °C
+     - −18 to +6
 
-Each entry is the range of the worst error of each sample, so at ss every
-sample's worst error lies at the hot end and is negative. The limit is
-±2.0 °C and the stretch bound ±1.0 °C. The error curves of all 120 runs
-are shown below.
+Each entry is the range of the worst error of each sample. The worst is
+−0.767 °C (ss, 1.60 V, sample 6). The limit is ±2.0 °C and the stretch
+bound ±1.0 °C. The error curves of all 120 runs are shown below.
 
 .. image:: model_error.png
    :width: 90%
@@ -358,68 +362,72 @@ largest 3σ over the samples at one temperature, in °C.
      - ss
      - ff
    * - QL/QR I_S and xti mismatch
-     - +0.578 / 0.683
-     - +0.536 / 0.662
-     - +0.622 / 0.709
+     - −0.434 / 0.597
+     - −0.417 / 0.574
+     - −0.461 / 0.630
    * - Core current ratios QL/Q1, QR/Q1
-     - +0.531 / 0.565
-     - +0.597 / 0.643
-     - +0.466 / 0.488
+     - −0.377 / 0.503
+     - −0.423 / 0.564
+     - −0.333 / 0.441
    * - Bias op-amp offset
-     - +0.146 / 0.158
-     - +0.148 / 0.161
-     - +0.145 / 0.157
+     - −0.112 / 0.155
+     - −0.113 / 0.157
+     - −0.113 / 0.152
    * - Capacitor ratio and trim unit
-     - −0.060 / 0.093
-     - −0.060 / 0.092
-     - −0.058 / 0.093
+     - +0.097 / 0.104
+     - +0.095 / 0.103
+     - +0.100 / 0.105
    * - Network load on VEL and VER
-     - +0.081 / 0.002
-     - +0.089 / 0.001
-     - +0.073 / 0.002
+     - +0.081 / 0.004
+     - +0.090 / 0.004
+     - +0.073 / 0.003
    * - OTA offset left by CDS
-     - +0.052 / 0
-     - +0.051 / 0
-     - +0.052 / 0
+     - +0.067 / 0.202
+     - +0.067 / 0.181
+     - +0.067 / 0.199
    * - Finite OTA gain
-     - −0.045 / 0.004
+     - −0.044 / 0.004
      - −0.041 / 0.004
-     - −0.048 / 0.005
+     - −0.047 / 0.005
    * - Q1/Q2 I_S and xti mismatch
-     - −0.035 / 0.042
-     - −0.034 / 0.042
-     - −0.035 / 0.042
+     - −0.028 / 0.041
+     - −0.027 / 0.041
+     - −0.028 / 0.041
    * - Bias ratio Q2/Q1
-     - −0.011 / 0.021
-     - −0.013 / 0.025
-     - +0.010 / 0.018
+     - −0.024 / 0.029
+     - −0.027 / 0.033
+     - −0.021 / 0.025
    * - Curvature of an ideal sample
-     - −0.100 / 0.029
-     - −0.185 / 0.030
-     - −0.190 / 0.029
+     - −0.161 / 0.029
+     - −0.094 / 0.029
+     - −0.258 / 0.029
    * - Every source at once
-     - +0.660 / 0.944
-     - +0.703 / 0.983
-     - +0.632 / 0.922
+     - −0.552 / 0.912
+     - −0.532 / 0.889
+     - −0.585 / 0.878
    * - Quantization and integer trim, 2048 cycles
-     - −0.239 / 0.350
-     - −0.237 / 0.337
-     - −0.243 / 0.375
+     - −0.279 / 0.327
+     - −0.247 / 0.294
+     - −0.247 / 0.350
 
 The I_S and xti mismatch of QL against QR and the core current ratios are
 the two largest sources and of about the same size. The bias op-amp offset
-follows at a quarter of them, and everything else stays below 0.1 °C. The
-OTA offset left by CDS is one transistor figure, −14.2 µV a cycle with its
-sign, the largest of ten samples of ``make cds-offset``, carried by every
-sample, so its 3σ is zero. Over 8191 cycles the worst errors are −0.612 °C
-(tt), −0.760 °C (ss) and +0.684 °C (ff), so mismatch rather than
+follows at a quarter of them, and everything else stays near or below
+0.1 °C. The OTA offset left by CDS is one transistor figure, the largest of
+ten samples of ``make cds-offset`` (12.8 µV a cycle), carried by every
+sample with the sign that makes that sample's error worse, so its 3σ is the
+spread of that choice and not of a measured residue. The residue's charge
+enters every cycle, whatever the bit, because the sampling plates stay on
+the summing nodes in both phases. Over 8191 cycles the worst errors are
+−0.520 °C (tt), −0.668 °C (ss) and +0.557 °C (ff), so mismatch rather than
 quantization sets most of the error (``make model-long``).
 
 The model leaves out settling and charge injection, and its per-cycle
-integrator gain is the finite-gain part alone (about −480 ppm at tt). The
-whole per-cycle gain measured on transistors, INT switch charge included,
-is +358 ppm at tt, −254 ppm at ss and −377 ppm at ff (integrator_cycles
-bench), and 1000 ppm moves the 2048-cycle reading by at most 0.12 °C.
+integrator gain is the finite-gain part alone (−417 to −552 ppm).
+The whole per-cycle gain measured on transistors, INT switch charge
+included, is +358 ppm at tt, −254 ppm at ss and −377 ppm at ff
+(integrator_cycles bench), and 1000 ppm moves the 2048-cycle reading by at
+most 0.12 °C.
 
 6.1 Transistors against the model
 ---------------------------------
@@ -428,10 +436,13 @@ The 256-cycle conversion of the whole sensor on transistors also gives a
 reading far below one count. The charge that C_INT holds after the last
 cycle, scaled by the integrator's own steps in that transient and with the
 trim carries accounted for, is turned into the transistors' unquantized
-reading, which is compared with the model's unquantized reading for the
-same VEL, VER, trim word and reset. The comparison is listed in section 11.
-It covers what the model leaves out, such as settling, charge injection and
-the INT switch's gain, while the count alone resolves only 2.4 °C.
+reading. A short deck that instantiates the sensor exactly as the transient
+does, and so draws the same mismatch sample, gives the error model that
+sample's capacitors, OTA gain and offset and CDS residue, and the error
+model's unquantized reading for the same VEL, VER, trim word and reset is
+the reference. The comparison is listed in section 11. It covers what the
+model leaves out, such as settling, charge injection and the INT switch's
+gain, while the count alone resolves only 2.4 °C.
 
 7. Resolution
 =============
@@ -505,12 +516,16 @@ reference.
 9. Start-up
 ===========
 
-st_startup pulls PGATE down until a copy of the unit current exceeds about
-0.19 µA (176 to 200 nA over the corners, ``make loop-break``) and pulls
-again whenever it falls below. It senses a narrow copy of the unit stack at
-about a fifth of the unit current and draws 88 nA at tt. The bias loop's settling
-time, from the startup bench with the extracted front-end, is listed in the
-following table.
+st_startup pulls PGATE down until a copy of the unit current overcomes a
+long NMOS sink, and pulls again whenever it falls below. The copy is a
+narrow unit stack at about 0.3 of the unit current, and the sink is 60
+nfet_01v8 of 0.42/15 µm in series with their gates on VDD, so the release
+needs no large resistor. It releases at 159, 156 and 130 nA of unit current
+at tt, ss and ff, between the bias loop's low crossing (63.5, 79.5 and
+36.1 nA) and its operating point, and draws 64, 51 and 67 nA
+(``make loop-break``). The bias loop's settling time, from the startup
+bench with the extracted front-end, is listed in the following table
+(CI run of revision 12a993e, schematic start-up).
 
 .. list-table::
    :header-rows: 1
@@ -520,15 +535,21 @@ following table.
      - From a 10 µs supply ramp
      - From a forced 50 nA
    * - tt, 1.80 V, 27 °C
-     - 47.8 µs
-     - 53.8 µs
+     - 49.9 µs
+     - 56.4 µs
    * - ss, 1.60 V, −40 °C
-     - 50.5 µs
-     - 130.5 µs
+     - 77.1 µs
+     - 126.8 µs
    * - ff, 1.98 V, 125 °C
-     - 16.4 µs
-     - 24.9 µs
+     - 65.2 µs
+     - 25.6 µs
 
+The slowest crossed corner is fs at 125 °C and 1.60 V, at 168.1 µs from
+the supply ramp, because the sink's channel capacitance holds the detector's
+node high for 30 to 40 µs after the ramp (``make crossings``). The start-up
+is not drawn yet. Its devices take 483 µm² of gate area, most of it the
+sink's 378 µm², and about 2,000 µm² (92 × 22 µm) is estimated for its
+layout from the design rules.
 A conversion should start once the bias has settled, 200 µs after the
 supply is up.
 
@@ -554,8 +575,9 @@ netlist.
 The sensor is signed off by the command ``signoff``, which the project
 needs and does not contain. ``make check`` runs it on both configurations of
 the project, and only its verdict SIGNOFF PASS is signed off. The verdicts
-of the CI run of this revision on a clean clone are listed in the following
-table.
+of one CI run of revision 12a993e on a clean clone with an empty HOME are
+listed in the following table. Later revisions change only documents and
+records.
 
 .. list-table::
    :header-rows: 1
@@ -570,8 +592,10 @@ table.
    * - spread_tamer (whole sensor)
      - SIGNOFF PASS
      - Every row of the specification at tt, ss and ff, the project's own
-       rows, and three planted faults. The CI run took 31.8 minutes on 8
-       cores.
+       rows, and three planted faults. The CI run took 10 min 2 s on
+       8 cores and 3309 s of CPU, most of it in eight conversion transients
+       of 123430 to 130693 accepted time points and 575195 to 638284 Newton
+       iterations each.
 
 The rows of the specification, with their worst figure in that run, are
 listed in the following table.
@@ -586,11 +610,11 @@ listed in the following table.
      - Source
    * - accuracy
      - ±2.0 °C
-     - −0.883 °C (ss, 1.60 V, sample 15)
+     - −0.767 °C (ss, 1.60 V, sample 6)
      - model from block simulations
    * - accuracy_stretch
      - ±1.0 °C, printed
-     - −0.883 °C
+     - −0.767 °C
      - model
    * - vbe_ptat
      - ±1 mV
@@ -602,11 +626,11 @@ listed in the following table.
      - extracted front-end, schematic op-amp
    * - bias_startup
      - ≤ 200 µs
-     - 130.5 µs (ss)
+     - 126.8 µs (ss)
      - extracted front-end, schematic start-up
    * - bias_offset
      - σ ≤ 1.0 mV
-     - 0.66 mV (ss, −40 °C)
+     - 0.57 mV (ss, −40 °C)
      - schematic, 20 samples
    * - ota_gain
      - ≥ 66 dB
@@ -650,16 +674,16 @@ same run, are listed in the following table.
      - Source
    * - conversion_mismatch
      - ±2 counts
-     - 0 on five samples at tt
+     - 0 on five samples at ss
      - whole sensor with st_controller, extracted front-end, against the model
    * - conversion_fine
      - ±0.15 °C
-     - +0.011 (tt), +0.014 (ss), +0.062 °C (ff)
-     - fine reading of the whole sensor against the model's unquantized
-       reading
+     - +0.017 (tt), −0.016 (ss), +0.117 °C (ff)
+     - fine reading of the whole sensor against the error model's
+       unquantized reading for the same sample
    * - conversion_fine_mismatch
      - ±0.15 °C
-     - −0.078 °C (sample 1 of five at tt)
+     - −0.046 °C (sample 5 of five at ss)
      - the same on the mismatch samples
    * - model_check
      - ±0.1 °C
@@ -672,58 +696,67 @@ same run, are listed in the following table.
 
 The fine readings of the conversions, at transistor level with the
 controller and the extracted front-end, are listed in the following table
-beside the model's unquantized readings for the same VEL, VER, trim word and
-reset.
+beside the error model's unquantized readings for the same sample, VEL,
+VER, trim word and reset, and the difference from the ideal charge balance.
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 22 18 16 16
+   :widths: 24 14 16 16 15 15
 
    * - Run
      - Counts
      - Transistors
-     - Model
+     - Error model
      - Difference
+     - From the ideal balance
    * - tt, 27 °C
      - 133 / 133
-     - 27.097 °C
-     - 27.086 °C
+     - 26.950 °C
+     - 26.933 °C
+     - +0.017 °C
      - +0.011 °C
    * - ss, −40 °C
      - 105 / 105
-     - −40.042 °C
-     - −40.056 °C
+     - −40.204 °C
+     - −40.188 °C
+     - −0.016 °C
      - +0.014 °C
    * - ff, 125 °C, trim +100
      - 177 / 177
-     - 132.654 °C
-     - 132.592 °C
+     - 132.528 °C
+     - 132.411 °C
+     - +0.117 °C
      - +0.062 °C
-   * - tt, sample 1
-     - 133 / 133
-     - 27.554 °C
-     - 27.632 °C
-     - −0.078 °C
-   * - tt, sample 2
-     - 133 / 133
-     - 27.050 °C
-     - 27.088 °C
-     - −0.038 °C
-   * - tt, sample 3
-     - 133 / 133
-     - 27.167 °C
-     - 27.117 °C
-     - +0.051 °C
-   * - tt, sample 4
-     - 133 / 133
-     - 27.453 °C
-     - 27.443 °C
-     - +0.010 °C
-   * - tt, sample 5
-     - 132 / 132
-     - 26.286 °C
-     - 26.259 °C
-     - +0.027 °C
+   * - ss, sample 1
+     - 105 / 105
+     - −40.325 °C
+     - −40.321 °C
+     - −0.003 °C
+     - +0.067 °C
+   * - ss, sample 2
+     - 105 / 105
+     - −39.763 °C
+     - −39.787 °C
+     - +0.023 °C
+     - −0.088 °C
+   * - ss, sample 3
+     - 105 / 105
+     - −40.050 °C
+     - −40.055 °C
+     - +0.005 °C
+     - +0.038 °C
+   * - ss, sample 4
+     - 105 / 105
+     - −40.354 °C
+     - −40.355 °C
+     - +0.002 °C
+     - +0.045 °C
+   * - ss, sample 5
+     - 105 / 105
+     - −40.076 °C
+     - −40.030 °C
+     - −0.046 °C
+     - −0.029 °C
 
 The planted faults, each a patch applied to a copy, are listed in the
 following table, and every one is caught.
@@ -737,21 +770,22 @@ following table, and every one is caught.
      - Caught by
    * - q2_base_bypass
      - Q2's bases tied to VSS, bypassing R2
-     - row vbe_ptat
+     - row vbe_ptat (−1.71 mV at ff)
    * - core_unit_on_vel
      - one of QR's PMOS source rows wired to VEL in the layout, core ratio 2:4
      - LVS of the drawn front-end
    * - dvbe_unit_on_vss
      - one ΔV_BE sampling unit's bottom plate on VSS, α = 15.5
-     - the model at tt, whose error leaves ±2.0 °C (+3.9 °C)
+     - the model at tt, whose error leaves ±2.0 °C (+4.05 °C)
    * - trim_carry_late
      - the trim carry applied one bs = 1 cycle late
      - the controller bench (5166 failures)
 
 Items still open stand in the project's pending list, with their reason.
 The model's per-cycle integrator gain leaves out the INT switch's charge,
-after three attempts to take it from the model's deck. The 258-cycle
-conversion transient takes 19 to 21 minutes of one thread in CI against the
-ten minutes of the plan, and the whole CI run takes about 32 minutes on 8
-cores against 30. The integrator settles to 119 ppm rather than 1e-4 within
-4 µs of PHI2 at ss. None of these is a limit of the specification.
+after three attempts to take it from the model's deck. The conversion
+transient takes about 130000 time points and 640000 Newton iterations at
+tt, twice what a CI run on two slow cores can afford once the modulator is
+extracted, and the step control that halves it let the comparator's latch
+jump at ss. The integrator settles to 119 ppm rather than 1e-4 within 4 µs
+of PHI2 at ss. None of these is a limit of the specification.

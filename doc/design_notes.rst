@@ -207,7 +207,9 @@ The release level lies 2.5, 2.0 and 3.6 times above the second crossing and
 start-up's supply current is inside its 0.1 µA share at all three corners,
 where the narrow copy into RS drew 112 nA at ff. vbe_ptat and bias_loop
 give the same figures as before (−0.74 to +0.04 mV and a phase margin of
-65.0 to 95.3°).
+65.0 to 95.3°). With the gated comparator of section 2.1 in the bench's
+modulator, the CI run of revision 12a993e gave settling times of 49.9 /
+56.4, 77.1 / 126.8 and 65.2 / 25.6 µs.
 
 The crossed corners are listed in the following table, from
 ``signoff sim benches/crossings.toml loop_break --corner ss_hot,ff_hot_low,ff_cold,ss_low_rc,ff_high_rc,sf_cold,fs_cold,sf_hot,fs_hot --samples 0 -j 2``
@@ -749,19 +751,16 @@ Against the bench's own deck of st_bias alone (frontend_vel, 0.419156 V)
 the operating point lies −36.5 µV and the ends of PHI1 / PHI2 −18.7 /
 −29.8 µV.
 
-The counted transient runs at reltol = 1e-4 with trtol = 70 and a 1 µs
+The counted transient runs at reltol = 1e-4 with trtol = 7 and a 100 ns
 step limit, and the three short trim-step transients at reltol = 1e-5 with
-trtol = 7 and no limit. ngspice's truncation-error test scales with
-reltol·trtol, so trtol = 70 holds it where reltol = 1e-3 had it while
-Newton keeps 1e-4. The points crowd at the phase edges, where the standard
-cells of st_steering switch in steps of 10 to 30 ps, and each edge of
-PHI1, PHI2 and STROBE costs 55 to 75 points. CPU time differs three to
+trtol = 7 and no limit. The points crowd at the phase edges, where the
+standard cells of st_steering switch in steps of 10 to 30 ps, and each edge
+of PHI1, PHI2 and STROBE costs 55 to 75 points. CPU time differs three to
 four times between machines for the same points, so the transient is
 budgeted in points and Newton iterations. Its cost at tt is listed in the
-following table (``make conversion-time``, one run at a time on a
-machine shared with other work, and its first command on the former deck
-for the first row). The two runs at trtol = 7 show how far the CPU time
-wanders with the machine's load for nearly the same points.
+following table (``make conversion-time``, one run at a time on one
+machine, the first row on revision d8bf93a, before the gated latch and the
+start-up's sink).
 
 .. list-table::
    :header-rows: 1
@@ -772,77 +771,32 @@ wanders with the machine's load for nearly the same points.
      - Rejected points
      - Newton iterations
      - CPU
-   * - Former latch, trtol 7, 100 ns
+   * - Revision d8bf93a (former latch, sense resistor), trtol 7, 100 ns
      - 130400
      - 32691
      - 615788
-     - 221.3 s
-   * - Gated latch, trtol 7, 100 ns
-     - 130702
-     - 33123
-     - 639102
-     - 243.6 s
-   * - Gated latch, trtol 70, 1 µs
-     - 55789
-     - 10088
-     - 293964
-     - 117.3 s
+     - 212.1 s
+   * - Present circuit, trtol 7, 100 ns
+     - 130693
+     - 33141
+     - 638284
+     - 291.5 s
+   * - Present circuit, trtol 70, 1 µs (not used)
+     - 55796
+     - 10091
+     - 294189
+     - 119.0 s
 
-That is 216 accepted points a cycle, 0.43 of the former deck's points and
-0.48 of its iterations. The counts and fine readings are listed against
-those of the former deck in the following table, from ``signoff sim
-signoff/spread_tamer.toml conversion --corner tt,ss,ff -j 3`` and
-``--corner tt --samples 5 -j 3`` (schematic modulator, extracted
-front-end). The former readings at tt and ss are from ``--samples 0`` runs
-of the former deck on the same machine, and those at ff and of the samples
-from the CI run of section 2.9.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 22 26 26 26
-
-   * - Run
-     - Count (model)
-     - fine_error_c, former
-     - fine_error_c, now
-   * - tt
-     - 133 (133)
-     - +0.011 °C
-     - +0.010 °C
-   * - ss
-     - 105 (105)
-     - +0.014 °C
-     - +0.008 °C
-   * - ff
-     - 177 (177)
-     - +0.062 °C
-     - +0.045 °C
-   * - tt, sample 1
-     - 133 (133)
-     - −0.078 °C
-     - −0.089 °C
-   * - tt, sample 2
-     - 133 (133)
-     - −0.038 °C
-     - −0.056 °C
-   * - tt, sample 3
-     - 133 (133)
-     - +0.051 °C
-     - +0.057 °C
-   * - tt, sample 4
-     - 133 (133)
-     - +0.010 °C
-     - +0.013 °C
-   * - tt, sample 5
-     - 132 (132)
-     - +0.027 °C
-     - +0.017 °C
-
-No count moved, and no fine reading moved by more than 0.018 °C. The gated
-latch alone leaves the reading at ff at +0.061 °C (trtol = 7, 100 ns), so
-the change at ff comes from the step control, which moves the reading by up
-to 0.018 °C and not in one direction (section 5). ``make tolerance`` counts
-133 against the model's 133 at reltol = 1e-3 and at 1e-4.
+The gated latch and the start-up's sink leave the points within 0.2 % and
+the iterations within 3.7 % of the former deck's, but the run takes 37 %
+more CPU time, because the sink's sixty devices and the latch's gates add
+about a fifth to the devices that every iteration evaluates. The attempt
+at trtol = 70 with the 1 µs limit takes half the points and iterations and
+counts right at tt, but the latch jumped at ss in a CI run (section 5), so
+it is not used, and the transient's work stays on the pending list as
+conversion_time.
+``make tolerance`` counts 133 against the model's 133 at reltol = 1e-3 and
+at 1e-4, with fine readings +0.003 and +0.017 °C from the error model's.
 
 The trim step is read 50 ns before PHI2 falls, while INT still closes C_INT
 around the OTA, because the opening bottom-plate switches kick the floating
@@ -853,27 +807,26 @@ C_INT plates by an amount that depends on which trim switches open.
 
 Four runs outside CI are recorded with the make targets that produce them.
 ``make loop-break`` sweeps V_A − V_B against the unit current at tt, ss and
-ff. It finds crossings at 63.5 and 501 nA (tt), 79.4 and 351 nA (ss) and
-36.1 and 727 nA (ff), with the start-up releasing at 194, 200 and 176 nA
-(183, 179 and 174 nA with the former sense copy), so exactly one crossing
-lies above the release level at every corner. ``make cds-offset``
+ff. It finds crossings at 63.5 and 501 nA (tt), 79.5 and 351 nA (ss) and
+36.1 and 727 nA (ff), with the start-up releasing at 159, 156 and 130 nA
+(194, 200 and 176 nA with the former sense resistor), so exactly one
+crossing lies above the release level at every corner. ``make cds-offset``
 integrates a zero input for ten cycles on ten mismatch samples at tt. The
-OTA offset spread over −4.1 to +1.9 mV (σ 1.9 mV), and the drift that CDS
-leaves, referred to the input, stayed between 1.1 and 14.2 µV against
-20 µV. That record was made before the V_BE unit's switches on VEL were
-split, which does not touch the OTA or the summing nodes, and was not
-repeated.
+OTA offset spread over −3.5 to +5.4 mV (σ 2.6 mV), and the signed drift
+that CDS leaves, referred to the input, stayed between −11.4 and +6.0 µV
+against 20 µV (section 3.2).
 
 ``make tolerance`` runs the conversion at tt at reltol = 1e-3 and 1e-4, and
-both count 133 against the model's 133. ``make crossings`` was last run
-before the V_BE switches on VEL were split and the start-up's sense copy
-narrowed, and its figures below are from that circuit. It runs each block's
+both count 133 against the model's 133, with fine readings +0.003 and
++0.017 °C from the error model's. ``make crossings`` runs each block's
 shortest bench and one conversion at the corners that the locked three do
 not cross, all at 1.60 V but one: ss at 125 °C, ff at 125 °C, ff at −40 °C
 and 1.98 V, sf and fs at −40 °C, ss with low R and C at −40 °C, and ff with
 high R and C at 125 °C and 1.98 V. The bias loop runs sf and fs at 125 °C,
-where its margin is lowest, and every other block runs them at −40 °C,
-where thresholds are highest and settling and decisions are slowest. Every
+where its margin is lowest, the start-up and the loop break run sf and fs
+at both ends, and every other block runs them at −40 °C, where thresholds
+are highest and settling and decisions are slowest. The record was made on
+the present circuit (start-up with the sink, gated latch, trtol = 7). Every
 row is met there. The thinnest figures are listed in the following table.
 
 .. list-table::
@@ -884,11 +837,20 @@ row is met there. The thinnest figures are listed in the following table.
      - Worst
      - Crossing
    * - bias_margin
-     - 61.2°
+     - 60.2°
      - sf, 125 °C, 1.60 V
    * - bias_startup
-     - 93.9 µs
-     - sf, −40 °C, 1.60 V
+     - 168.1 µs
+     - fs, 125 °C, 1.60 V, from the supply ramp
+   * - Release over the second crossing
+     - 1.47 (156.2 against 106.2 nA)
+     - ss with low R and C, −40 °C
+   * - Operating point over the release
+     - 1.46 (456 against 311 nA)
+     - ff, −40 °C, 1.98 V
+   * - Start-up supply
+     - 126 nA
+     - ff, −40 °C, 1.98 V
    * - vbe_ptat
      - −0.76 mV
      - ss with low R and C, −40 °C
@@ -903,15 +865,20 @@ row is met there. The thinnest figures are listed in the following table.
      - ff, −40 °C, 1.98 V
    * - conversion
      - 0 counts at all seven
-     - 
+     -
+   * - conversion_fine
+     - −0.066 to +0.071 °C
+     - +0.071 °C at ff, 125 °C, 1.60 V
    * - supply current
-     - 20.5 µA
+     - 20.1 µA
      - ff, 125 °C, 1.60 V
 
 The comparator cleared and decided at every crossing, and the steering
-kept its 479 ns of non-overlap with no logic error. The first crossed run,
-at reltol = 1e-3 and before the INT dummies, counted 2 to 8 above the
-model at four crossings at −40 °C (section 5).
+kept its 479 ns of non-overlap with no logic error. The start-up's supply
+exceeds its 0.1 µA share only at ff, −40 °C and 1.98 V, which is not a
+limit of the specification. The first crossed run, at reltol = 1e-3 and
+before the INT dummies, counted 2 to 8 above the model at four crossings
+at −40 °C (section 5).
 
 2.9 Fine reading
 ----------------
@@ -957,92 +924,110 @@ instant, a swapped node or a cycle that lost its charge balance causes.
 For the model's own state sequence the reading equals the model's
 unquantized μ to 1e-12 at trim words 0, +100, −77, +3 and −128.
 
-The bench prints the transistors' reading fine_c beside the model's
-unquantized reading model_fine_c, the readout of ideal_mu for the same VEL,
-VER and trim word, and their difference fine_error_c. Both go through the
-fitted readout (section 3.3). The step ratio a / (a + b − w·t) is printed
+The bench prints the transistors' reading fine_c beside the error model's
+unquantized reading model_fine_c for the same sample, VEL, VER, trim word
+and reset (section 3.6), and their difference fine_error_c. The ideal
+charge balance (α = 16, no finite gain, residue or state gain) is printed
+beside them as ideal_fine_c and ideal_fine_error_c. All go through the
+fitted readout (section 3.4). The step ratio a / (a + b − w·t) is printed
 as a cross-check (fine_step_error_c). The row conversion_fine holds the
 difference within ±0.15 °C at tt, ss and ff, and conversion_fine_mismatch
-on the five mismatch samples at tt. The bound is what remains when the
-model's worst error after trim, −0.715 °C, and what the model does not
+on the five mismatch samples at ss. The bound is what remains when the
+model's worst error after trim, −0.767 °C, and what the model does not
 carry must stay together inside the stretch of ±1.0 °C.
 
-The fine readings of the transistors against the model are listed in the
-following table, at transistor level with the controller and the extracted
-front-end, from the CI run of ``make check`` on the split V_BE switches
-(section 2.5). The model's reading is the unquantized one, and the counts
-are the controller's against the model's 256-cycle count.
+The fine readings of the transistors against the error model are listed in
+the following table, at transistor level with the controller and the
+extracted front-end, from a CI run of revision 12a993e on a clean clone.
+The counts are the controller's against the model's 256-cycle count.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 18 18 18 12 12
+   :widths: 20 14 16 16 12 11 11
 
    * - Run
      - Counts
      - Transistors
-     - Model
+     - Error model
      - Difference
      - Step ratio
+     - Ideal balance
    * - tt
      - 133 / 133
-     - 27.097 °C
-     - 27.086 °C
-     - +0.011 °C
+     - 26.950 °C
+     - 26.933 °C
+     - +0.017 °C
+     - +0.016 °C
      - +0.011 °C
    * - ss
      - 105 / 105
-     - −40.042 °C
-     - −40.056 °C
-     - +0.014 °C
+     - −40.204 °C
+     - −40.188 °C
+     - −0.016 °C
+     - −0.016 °C
      - +0.014 °C
    * - ff, trim +100
      - 177 / 177
-     - 132.654 °C
-     - 132.592 °C
+     - 132.528 °C
+     - 132.411 °C
+     - +0.117 °C
+     - +0.115 °C
      - +0.062 °C
-     - +0.060 °C
-   * - tt, sample 1
-     - 133 / 133
-     - 27.554 °C
-     - 27.632 °C
-     - −0.078 °C
-     - −0.079 °C
-   * - tt, sample 2
-     - 133 / 133
-     - 27.050 °C
-     - 27.088 °C
-     - −0.038 °C
-     - −0.039 °C
-   * - tt, sample 3
-     - 133 / 133
-     - 27.167 °C
-     - 27.117 °C
-     - +0.051 °C
-     - +0.051 °C
-   * - tt, sample 4
-     - 133 / 133
-     - 27.453 °C
-     - 27.443 °C
-     - +0.010 °C
-     - +0.009 °C
-   * - tt, sample 5
-     - 132 / 132
-     - 26.286 °C
-     - 26.259 °C
-     - +0.027 °C
-     - +0.027 °C
+   * - ss, sample 1
+     - 105 / 105
+     - −40.325 °C
+     - −40.321 °C
+     - −0.003 °C
+     - −0.003 °C
+     - +0.067 °C
+   * - ss, sample 2
+     - 105 / 105
+     - −39.763 °C
+     - −39.787 °C
+     - +0.023 °C
+     - +0.024 °C
+     - −0.088 °C
+   * - ss, sample 3
+     - 105 / 105
+     - −40.050 °C
+     - −40.055 °C
+     - +0.005 °C
+     - +0.005 °C
+     - +0.038 °C
+   * - ss, sample 4
+     - 105 / 105
+     - −40.354 °C
+     - −40.355 °C
+     - +0.002 °C
+     - +0.002 °C
+     - +0.045 °C
+   * - ss, sample 5
+     - 105 / 105
+     - −40.076 °C
+     - −40.030 °C
+     - −0.046 °C
+     - −0.046 °C
+     - −0.029 °C
 
 The residue and the step ratio agree within 0.002 °C, so the transistors'
 steps barely depend on the state, and the reading rests on the mean charge
-that each kind of cycle moves. At reltol = 1e-3 the reading at tt is
-−0.002 °C (``make tolerance``), 0.013 °C from the reading at 1e-4, which
-gives the size of the solver's own share. Before the V_BE switches on VEL
-were split, the transistors read +0.308 °C above the model at ff, 125 °C,
+that each kind of cycle moves. Against the error model the five ss samples
+lie within −0.046 to +0.023 °C, against −0.088 to +0.067 °C from the ideal
+balance, because the model carries each sample's capacitor ratio, OTA gain
+and CDS residue. At ff the error model reads 0.055 °C below the ideal
+balance through its finite-gain loss (about −475 ppm a cycle), while the
+transistors' whole state gain there is −377 ppm with the INT switch's
+charge, which the model does not carry (model_int_switch on the pending
+list), and VEL ends each phase 19 to 29 µV below the operating point from
+which the model reads. At reltol = 1e-3 the reading at tt is +0.003 °C
+(``make tolerance``), 0.014 °C from the reading at 1e-4, which gives the
+size of the solver's own share. Before the V_BE switches on VEL were split,
+the transistors read +0.308 °C above the ideal balance at ff, 125 °C,
 outside the ±0.15 °C of conversion_fine, which a count of 2.4 °C could not
-show (section 5). With the mismatch samples of the former circuit, sample 2
-counted one below the model while its fine reading lay only 0.015 °C below,
-so such a count difference is quantization and not an error of the
-transistors.
+show (section 5). With the mismatch samples of an earlier circuit, one
+sample counted one below the model while its fine reading lay only
+0.015 °C below, so such a count difference is quantization and not an
+error of the transistors.
 
 3. Error model
 ==============
@@ -1108,10 +1093,11 @@ stepping over three decades then source stepping take over where direct
 Newton fails. The bench fails the run when ngspice reports a failed source
 stepping, a transient operating point or an iteration limit, and
 model/blocks.py fails it when V_A − V_B at a temperature exceeds 5 mV or the
-unit current is below 0.2 µA. The runs of ``make model-sources`` took 2.5 s
-of one thread on average and 3.4 s at most, against 15 s, with both signs
-of the residue and the second sweep of section 3.3 (an earlier record on a
-slower machine gave 5.1 and 9.0 s without them).
+unit current is below 0.2 µA. The runs of ``make model-sources`` took 3.4 s
+of one thread on average and 7.8 s at most with three at once beside other
+work, against 15 s, with both signs of the residue and the second sweep of
+section 3.3 (an earlier record on a slower machine gave 5.1 and 9.0 s
+without them).
 
 The offset left after CDS is not visible to a DC analysis. Every sampling
 capacitor keeps its top plate on the summing node in both phases, so the
@@ -1143,7 +1129,8 @@ kept in the project.
 ``make cds-offset`` (benches/cds_offset.sp, schematic, tt, 10 samples)
 integrates with both network inputs on VEL in bs = 0 cycles and takes the
 signed drift of the held state from the first to the last PHI2. The drift
-referred to ΔV_BE is listed in the following table.
+referred to ΔV_BE, on the ten samples drawn before the start-up's sink
+changed the draw order, is listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -1183,10 +1170,12 @@ referred to ΔV_BE is listed in the following table.
      - +2.38 mV
      - −4.0 µV
 
-The residue has a mean of −0.2 µV and a σ of 7.2 µV, and it does not
-follow the OTA offset (samples 2 and 3 have the same offset and 10.1 and
-12.8 µV), so no law from the offset can stand in for a sample's own
-figure. A transient of the integrator in the model's deck would cost more
+The ten samples of the present draw give −11.4 to +6.0 µV (σ 6.8 µV,
+doc/records/cds_offset.txt), inside the figure that every sample carries.
+The former draw's residue has a mean of −0.2 µV and a σ of 7.2 µV, and
+it does not follow the OTA offset (samples 2 and 3 have the same offset
+and 10.1 and 12.8 µV), so no law from the offset can stand in for a
+sample's own figure. A transient of the integrator in the model's deck would cost more
 than the run's 15 s, so every sample carries the largest magnitude of the
 ten, 12.8 µV, and the bench runs the trim and the error curve with each
 sign and keeps the sign whose worst error lies further from zero. The
@@ -1246,8 +1235,9 @@ prints the largest. The unquantized μ carries the finite gain's state loss
 as g·(Q − V_BE)/2 over Q + V_BE, the loss of a first-order loop whose state
 spreads evenly from −V_BE to the bs = 0 charge Q. The readout constants were
 fitted once by ``make model-fit`` at tt, 1.80 V and without mismatch
-(A = 608.70 °C, B = −288.67 °C, C = −16.17 °C). The fit leaves at most
-0.05 °C from −35 to 115 °C, 0.08 °C at −40 °C and 0.10 °C at 125 °C, where
+(A = 608.99 °C, B = −288.97 °C, C = −13.92 °C, with the residue law
+below). The fit leaves at most 0.05 °C from −35 to 115 °C, 0.07 °C at
+−40 °C and 0.09 °C at 125 °C, where
 the network's load grows faster than the quadratic term follows (0.06 °C
 before the load was modelled).
 
@@ -1263,65 +1253,66 @@ following table.
      - σ
      - Mean
    * - Core V_BE at 30 °C
-     - 0.47 mV
-     - 619.2 mV
+     - 0.40 mV
+     - 619.0 mV
    * - Core ΔV_BE at 30 °C
-     - 0.074 mV
+     - 0.061 mV
      - 42.55 mV
    * - Core ratio QR / 5·QL
-     - 1920 ppm
-     - −162 ppm
+     - 1706 ppm
+     - +261 ppm
    * - Core ratio's change from −40 to 125 °C
-     - 1136 ppm
-     - −29 ppm
+     - 992 ppm
+     - −318 ppm
    * - Bias ratio Q2 / 5·Q1
-     - 1931 ppm
-     - +250 ppm
+     - 2611 ppm
+     - −529 ppm
    * - Mirror QL / Q1
-     - 2574 ppm
-     - +468 ppm
+     - 3029 ppm
+     - −395 ppm
    * - Bias op-amp V_A − V_B
-     - 0.55 mV
-     - +0.11 mV
+     - 0.51 mV
+     - −0.13 mV
    * - Its change from −40 to 125 °C
      - 0.04 mV
-     - +0.07 mV
+     - +0.08 mV
    * - Network load on VEL at 125 °C
      - 0.003 nA
      - 0.64 nA
    * - α
-     - 0.004
-     - 16.000
+     - 0.005
+     - 15.999
    * - OTA gain
-     - 0.26 dB
-     - 73.5 dB
+     - 0.27 dB
+     - 73.6 dB
    * - OTA offset
-     - 1.7 mV
-     - −0.67 mV
+     - 2.2 mV
+     - −0.17 mV
    * - Offset left after CDS (carried, ±12.8 µV)
-     - 9.4 µV
-     - +9.0 µV
+     - 13.1 µV
+     - +1.3 µV
    * - State gain a cycle (finite gain)
-     - 14 ppm
-     - −476 ppm
+     - 15 ppm
+     - −474 ppm
 
-The CDS line holds only the sign that each sample kept (+12.8 µV in 17 of
+The CDS line holds only the sign that each sample kept (+12.8 µV in 11 of
 the 20 samples), so its σ is that of the choice and not of a measured
 spread.
 
-The model's worst error after trim is −0.931 °C (ss, 1.60 V, sample 15),
+The model's worst error after trim is −0.767 °C (ss, 1.60 V, sample 6),
 from the 120 runs of ``make model-sources`` (model, tt, ss and ff at 1.60
-and 1.98 V, 20 samples each). The errors of each corner lie within −0.883
-to +0.634 °C at tt, −0.931 to +0.339 °C at ss and −0.696 to +0.634 °C at
-ff, the same at both supplies. This is the one worst figure of the model
-that the other documents quote. The former −0.715, −0.883, +0.848 and
-−0.958 °C came from earlier model runs, the last from the 40 samples of
-``make model-check-ss`` with −14.2 µV in every sample. Those 40 samples now
-reach −1.137 °C (ss, 1.60 V, sample 30, with +12.8 µV), outside the
-stretch bound of ±1.0 °C, while the 20 samples of the accuracy row stay
-within it. With no residue that sample reads −0.958 °C, and the residue of
-+12.8 µV moves its unquantized error from −0.887 to −0.953 °C, which the
-2048-cycle count takes one count further, to −1.137 °C.
+and 1.98 V, 20 samples each), and the CI run of the same revision gave the
+same figure. The errors of each corner lie within −0.674 to +0.507 °C at
+tt, −0.767 to +0.507 °C at ss and −0.560 to +0.507 °C at ff, the same at
+both supplies. This is the one worst figure of the model that the other
+documents quote. The samples are new draws of the same seeds: the
+start-up's sixty sink devices changed the order in which ngspice reads the
+devices, and so every sample's draw. The former −0.715, −0.883, −0.931 and
++0.848 °C came from the former draws and the former residue, and the 40
+samples of ``make model-check-ss`` on the former draw reached −1.137 °C
+(sample 30 at 1.60 V, with +12.8 µV of residue), outside the stretch
+bound. On the present draw those 40 samples lie within −0.767 to
++0.802 °C.
 
 ``make model-budget`` (model/budget.py, doc/records/model_budget.txt)
 rebuilds each of the 120 samples from its run folder, which keeps the deck's
@@ -1345,73 +1336,74 @@ following table.
      - ss
      - ff
    * - Ideal sample, its own error
-     - −0.100 / 0.029
-     - −0.185 / 0.030
-     - −0.190 / 0.029
+     - −0.161 / 0.029
+     - −0.094 / 0.029
+     - −0.258 / 0.029
    * - QL/QR I_S and xti mismatch
-     - +0.578 / 0.683
-     - +0.536 / 0.662
-     - +0.622 / 0.709
+     - −0.434 / 0.597
+     - −0.417 / 0.574
+     - −0.461 / 0.630
    * - Q1/Q2 I_S and xti mismatch
-     - −0.035 / 0.042
-     - −0.034 / 0.042
-     - −0.035 / 0.042
+     - −0.028 / 0.041
+     - −0.027 / 0.041
+     - −0.028 / 0.041
    * - Core current ratios
-     - +0.531 / 0.565
-     - +0.597 / 0.643
-     - +0.466 / 0.488
+     - −0.377 / 0.503
+     - −0.423 / 0.564
+     - −0.333 / 0.441
    * - Bias ratio
-     - −0.011 / 0.021
-     - −0.013 / 0.025
-     - +0.010 / 0.018
+     - −0.024 / 0.029
+     - −0.027 / 0.033
+     - −0.021 / 0.025
    * - Bias op-amp offset
-     - +0.146 / 0.158
-     - +0.148 / 0.161
-     - +0.145 / 0.157
+     - −0.112 / 0.155
+     - −0.113 / 0.157
+     - −0.113 / 0.152
    * - Capacitor ratio and trim unit
-     - −0.060 / 0.093
-     - −0.060 / 0.092
-     - −0.058 / 0.093
+     - +0.097 / 0.104
+     - +0.095 / 0.103
+     - +0.100 / 0.105
    * - Offset left by CDS
-     - +0.067 / 0.145
-     - +0.067 / 0.144
-     - +0.067 / 0.176
+     - +0.067 / 0.202
+     - +0.067 / 0.181
+     - +0.067 / 0.199
    * - Finite OTA gain
-     - −0.045 / 0.004
+     - −0.044 / 0.004
      - −0.041 / 0.004
-     - −0.048 / 0.005
+     - −0.047 / 0.005
    * - Network load on VEL and VER
-     - +0.081 / 0.002
-     - +0.089 / 0.001
-     - +0.073 / 0.002
+     - +0.081 / 0.004
+     - +0.090 / 0.004
+     - +0.073 / 0.003
    * - Every source above at once
-     - +0.675 / 1.046
-     - +0.719 / 1.064
-     - +0.703 / 1.054
+     - −0.552 / 0.912
+     - −0.532 / 0.889
+     - −0.585 / 0.878
    * - Quantization and integer trim
-     - −0.277 / 0.342
-     - −0.247 / 0.354
-     - −0.261 / 0.338
+     - −0.279 / 0.327
+     - −0.247 / 0.294
+     - −0.247 / 0.350
 
-The mismatch of QL and QR and the core current ratios lead, at 0.47 to
-0.62 °C each, followed by the op-amp offset at about 0.15 °C. The network's
-load, the residue of CDS and the capacitor ratio come next at 0.06 to
-0.09 °C, and the finite gain, Q1 and Q2 and the bias ratio each stay
-within 0.05 °C. The residue's 3σ is that of a figure of ±12.8 µV whose
-sign each sample chose, not a spread of the samples. The sources partly
-cancel, so every source at once reaches 0.68 to 0.72 °C rather than their
-sum.
+The mismatch of QL and QR and the core current ratios lead, at 0.33 to
+0.46 °C worst and 0.44 to 0.63 °C 3σ each, followed by the op-amp offset
+at about 0.11 °C (3σ 0.15 °C). The capacitor ratio, the network's load and
+the residue of CDS come next at 0.07 to 0.10 °C, and the finite gain, Q1
+and Q2 and the bias ratio each stay within 0.05 °C. This confirms the
+ranking on which the element-matching and swap modes are planned. The
+residue's 3σ is that of a figure of ±12.8 µV whose sign each sample chose,
+not a spread of the samples. The sources partly cancel, so every source at
+once reaches 0.53 to 0.59 °C rather than their sum.
 
 ``make model-long`` records the trim reading's own error, the unquantized
-reading with the chosen word less 30 °C, at 0.048 °C at most, and the worst
-errors over 8191 cycles at −0.738 °C (tt), −0.886 °C (ss) and −0.665 °C
-(ff). The 8191-cycle reading at 30 °C lands 0.011 °C below 30 °C for every
-sample but one at ff (0.085 °C below), because a count stands for a μ up to
-one count (0.074 °C) above it.
+reading with the chosen word less 30 °C, at 0.045 °C at most, and the worst
+errors over 8191 cycles at −0.520 °C (tt), −0.668 °C (ss) and +0.557 °C
+(ff). The 8191-cycle reading at 30 °C lands 0.009 °C below 30 °C in 114 of
+the 120 runs and 0.083 °C below in the other six, because a count stands
+for a μ up to one count (0.074 °C) above it.
 
 What the model leaves out is stated here. Settling and charge injection are
 not modelled, and the per-cycle gain is the finite-gain part alone
-(−476 ppm at tt), while the transistors show +358 ppm at tt with the INT
+(about −470 ppm at tt), while the transistors show +358 ppm at tt with the INT
 switch charge (section 2.5). By the charge-balance model, 1000 ppm moves the
 2048-cycle reading by at most 0.12 °C. Three attempts to take the INT
 switch's part from the model's deck are described in section 5, and the
@@ -1420,8 +1412,8 @@ measured in the PHI1 state alone and is held while VEL and VER settle. The
 residue of CDS is the largest of ten transistor samples at tt with the
 worse sign, not each sample's own, and a 3σ figure of the ten (22 µV) would
 move the error by about 0.05 °C more. The kT/C noise of every cycle takes
-the larger, bs = 0 spread. The readout was fitted with the former residue
-law and −14.2 µV and was not refitted.
+the larger, bs = 0 spread. The readout was refitted with the present
+residue law (``make model-fit``).
 
 3.5 Resolution
 --------------
@@ -1511,7 +1503,10 @@ trim weight of 1.000, a residue of +0.03 µV and a gain of 73.72 dB, against
 gave 71.7 dB, the difference that the note on the model deck outside
 signoff in section 5 describes.
 
-The fine readings at ss, −40 °C, 1.60 V, from ``signoff sim
+The two tables below were made on the circuit before the start-up's sink
+and the gated latch, so their samples are other draws than today's, whose
+readings section 2.9 lists. They show what the comparison with the error
+model changes. The fine readings at ss, −40 °C, 1.60 V, from ``signoff sim
 signoff/spread_tamer.toml conversion --corner ss --samples 5 -j 2``
 (transistor level with the controller and the extracted front-end, trim
 word 0), are listed in the following table in °C. The residue is the
@@ -1990,8 +1985,9 @@ Conversion transient too slow
    once, above the ten minutes that the CI budget allows for it. Device
    bypass, a longer step limit, a looser truncation test and gear
    integration did not help (below). One run at a time, the run at tt
-   took 1309 to 1374 s. With the gated latch of section 2.1 and trtol = 70
-   it takes 0.43 of the former time points (section 2.7).
+   took 1309 to 1374 s. With the gated latch of section 2.1, trtol = 70
+   takes 0.43 of the former time points, but the latch still jumped once
+   at ss (below), so the deck stays at trtol = 7 (section 2.7).
 
 Device bypass in the conversion transient
    Three quarters of the transient's time is device evaluation, so the
@@ -2004,7 +2000,8 @@ A 1 µs step limit in the conversion transient
    Raising the step limit from 100 ns to 1 µs cut the time points by 6 to
    8 % at tt and ss, with the same counts, but the run took as long as
    before (1237 and 1267 s), because the points lie at the clock edges. The
-   100 ns limit was kept at trtol = 7, and trtol = 70 uses the 1 µs limit.
+   100 ns limit was kept at trtol = 7, and the trials at trtol = 70 used
+   the 1 µs limit.
 
 Truncation test of reltol 1e-3 with Newton at 1e-4
    ngspice's truncation-error test scales with reltol·trtol, so trtol = 70
@@ -2079,10 +2076,10 @@ SR latch set between strobes
    100 ns limit (count 106) while SN and RN stayed at 1.60 V. With its hold
    pfets at 1.5 µm and its stacked nfets at 0.84 µm it held at trtol = 70
    with both limits and at trtol = 100 with the 100 ns limit, and counted
-   105. That latch is used (section 2.1), and the counted transient runs at
-   trtol = 70 with the 1 µs limit (section 2.7). These were ss runs of the
+   105. That latch is used (section 2.1). These were ss runs of the
    bench's own deck for 258 cycles with the comparator replaced in the
-   netlist, outside signoff.
+   netlist, outside signoff. The transient's step control went back to
+   trtol = 7 after the gated latch jumped in a CI run (next note but one).
 
 Step control against the fine reading
    With the gated latch the fine reading at ff was +0.061 °C at trtol = 7
@@ -2093,7 +2090,33 @@ Step control against the fine reading
    --corner tt,ff --samples 0 -j 2`` with ``--at trtol=40`` or ``--at
    step_limit=3e-7``). The reading moves by up to 0.018 °C with the step
    control and not in one direction, so the setting with the fewest
-   points, trtol = 70 with the 1 µs limit, is kept.
+   points, trtol = 70 with the 1 µs limit, was chosen.
+
+Gated latch jumped at ss at trtol = 70
+   In a CI run on a clean clone with the gated latch, the start-up's sink
+   and trtol = 70 with the 1 µs limit, the ss conversion counted 106
+   against the model's 105. BS fell 0.74 µs into PHI2 of the 249th
+   converted cycle, the cycle integrated as bs = 0, and the fine reading's
+   step check stopped the run. The same deck, rerun outside signoff with
+   signoff's start-up file and the comparator's nodes saved, showed QI
+   fall from 1.600 V to 1 mV and QBI rise to 1.597 V within one 75 ns
+   step, while SN, RN, CLRB, ON and OP stayed at 1.600 V and SET and
+   RESET at 0 V, and INTP and INTN moved by 147 and 47 mV in the same
+   step. The gates ahead of the latch therefore held, and the latch
+   settled into its other state inside the solver's step. The run is
+   repeatable: three copies at once took 53042 accepted points each, as
+   in CI. The sparse solver in place of KLU held in that deck and in 17
+   more runs (tt and ff, and five samples at each of tt, ss and ff), but
+   the former latch fell in 11 cycles of the ss deck without KLU (count
+   112), so KLU is not the cause. On that former-latch deck xmu = 0.3 (count 113),
+   xmu = 0.2 (108), itl4 = 5 or 7 (112) and a 300 ns limit (114) all
+   failed, and chgtol = 1e-16 or 1e-17, which lets the truncation test see
+   the latch's few femtocoulombs, took 84451 or 107925 accepted points at
+   ss. No setting was found that keeps the latch and halves the work, so
+   the counted transient runs at trtol = 7 and the 100 ns limit again,
+   where no latch has jumped in any recorded run, and conversion_time stays
+   on the pending list. These were ngspice runs of the CI deck outside
+   signoff, with signoff's start-up file.
 
 Gear integration in the conversion transient
    The same ss deck with gear integration, trtol = 70 and the 1 µs limit

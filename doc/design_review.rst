@@ -33,8 +33,10 @@ The findings are listed in the following table.
        Below it the loop falls to zero current. A start-up that lets go once
        any current flows releases inside that basin.
      - serious
-     - st_startup holds its pull until a mirror copy of the unit current
-       exceeds 0.2 µA and pulls again below it.
+     - st_startup holds its pull until a copy of the unit current
+       overcomes a fixed sink, above the second crossing at every corner
+       (159, 156 and 130 nA at tt, ss and ff, case E1), and pulls again
+       below it.
      - Row bias_startup (startup bench, from a supply ramp and from a forced
        50 nA, every corner) and the loop-break sweep (``make loop-break``,
        recorded in the design notes).
@@ -60,7 +62,7 @@ The findings are listed in the following table.
        source units sized for about 0.15 %, budget restated at 1.35 °C.
      - Row accuracy (model, 20 samples at tt, ss and ff and at 1.60 and
        1.98 V), whose model reads each unit's I_S and xti and the measured
-       current ratios. Worst −0.883 °C. The QL/QR term and the core
+       current ratios. Worst −0.767 °C. The QL/QR term and the core
        current ratios are the largest sources (``make model-budget``).
    * - R4
      - With the trim inputs driven by the bench and TRIM_EN low, the trim
@@ -299,8 +301,8 @@ table in the same form.
        fine reading. It prints it beside the model's unquantized reading
        for the same VEL, VER, trim word and reset.
      - Rows conversion_fine (±0.15 °C at tt, ss and ff) and
-       conversion_fine_mismatch (the five samples at tt) of the project's
-       own.
+       conversion_fine_mismatch (the five samples, at ss since case E5) of
+       the project's own.
    * - D7
      - With mismatch at ss the model deck's temperature sweep lost its
        operating point in three of 120 runs (samples 22, 29 and 39), took a
@@ -314,3 +316,103 @@ table in the same form.
      - Row model_check, and ``make model-check-ss``, whose 80 runs at ss
        (40 samples, both supplies) all converged, samples 22, 29 and 39
        included.
+
+4. Review of the fine check
+===========================
+
+The sensor with the fine check, the split V_BE switches and the narrow
+start-up sense was read as netlists, benches, records and waveforms, and its
+CI run was repeated from a clean clone with an empty HOME. The cases found
+there are listed in the following table in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 9 28 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - The start-up's sense resistor RS was 16 segments of res_high_po_0p35
+       of L = 900 µm, 14.4 mm of poly. The documents gave 14.4 MΩ, the
+       continuous model that the benches simulate gives 14.3 MΩ at tt and
+       the kit's fixed-width model 16.0 MΩ. At the front-end's stripe pitch
+       it would take about 12,000 µm², half of the drawn front-end, and it
+       was neither drawn nor counted in the area.
+     - serious
+     - The sense copy (four pfet_01v8_lvt of 1.1/20 µm) now works against
+       a sink of 60 nfet_01v8 of 0.42/15 µm in series with their gates on
+       VDD, as a current comparator. The release lies at 159, 156 and 130 nA of unit
+       current at tt, ss and ff, between the bias loop's low crossing and
+       its operating point, and the start-up draws 64, 51 and 67 nA there. Its
+       devices take 483 µm² of gate area, about 2,000 µm² as an estimate
+       of the layout.
+     - Row bias_startup (126.8 µs at ss in the CI run of revision 12a993e, 168.1 µs at the slowest crossed corner), ``make loop-break`` and
+       ``make crossings`` (release against the low crossing at every
+       crossed corner).
+   * - E2
+     - The fine rows compared the transistors with the ideal charge
+       balance (α = 16, no finite gain, residue or state gain), so they
+       held the modelled and the unmodelled terms together. The documents
+       gave four different worst errors of the model.
+     - serious
+     - The conversion bench runs a short deck that instantiates st_sensor
+       exactly as the transient does, so it draws the same mismatch sample,
+       and reads the sample's capacitors, OTA gain and offset and CDS
+       residue. It fails unless that deck's VEL and VER equal the
+       transient's within 1 µV. The error model's unquantized reading is
+       the row's reference, with the ideal balance printed beside it. The
+       documents give one worst figure, −0.767 °C (``make model-sources``, ss, 1.60 V, sample 6).
+     - Rows conversion_fine and conversion_fine_mismatch.
+   * - E3
+     - The model carried −14.2 µV of CDS residue in every sample from a
+       record of magnitudes made before the V_BE switch split. ``convert``
+       added it in every cycle and ``ideal_mu`` in the bs = 0 charge only,
+       0.04 to 0.07 °C apart before trim.
+     - serious
+     - The cds_offset bench prints the drift with its sign (−8.3 to
+       +12.8 µV over ten samples at tt). The residue follows no law of the
+       OTA offset, so every sample carries 12.8 µV with the sign that makes
+       its own error worse. The plates stay on the summing nodes in both
+       phases, so the residue enters every cycle, and ``convert``,
+       ``ideal_mu``, the budget and the check use that one law.
+     - ``make cds-offset``, row model_check and the CDS line of
+       ``make model-budget``.
+   * - E4
+     - model_check was taken only at the eight temperatures of the deck's
+       sweep, where the interpolated profiles equal the sweep's own values.
+     - moderate
+     - The model deck runs a second sweep at seven temperatures between
+       the fit points, and the check is the worse of the two sweeps.
+     - Row model_check (−0.015 to +0.015 °C between the fit points).
+   * - E5
+     - The fine check under mismatch ran at tt alone, while a new draw at
+       ss, −40 °C, 1.60 V read +0.132 °C from the ideal balance.
+     - serious
+     - The transient's work was not halved (E6), so the five samples run
+       at ss in place of tt. The fine rows compare with the error model fed
+       with that sample's own CDS residue, read from a six-cycle transient
+       of the same sample.
+     - Rows conversion_mismatch and conversion_fine_mismatch at ss (every
+       count equal to the model's, fine readings −0.046 to +0.023 °C in the
+       CI run of revision 12a993e).
+   * - E6
+     - The README claimed a SIGNOFF PASS for a revision whose full CI had
+       not run, and CI's cost was given in minutes of one machine, which
+       differ three to four times between machines.
+     - moderate
+     - The transient's cost is stated in accepted and rejected time points
+       and Newton iterations, and each claim of a sign-off names the
+       revision of the run that made it. The comparator's SR latch now
+       takes SET and RESET only while STROBE is high, through NAND gates
+       into a NAND latch with firmer hold devices. At trtol 70 with a 1 µs
+       step limit that halves the work (55789 points and 293964 iterations
+       at tt), but the latch still settled into its other state inside one
+       step at ss in a CI run, so the transient stays at trtol 7 and
+       100 ns (130693 points, 638284 iterations at tt) and the halving is
+       not reached.
+     - doc/records/conversion_time.txt (``make conversion-time``), the
+       README's results, which name their run, and conversion_time on the
+       pending list with its attempts.

@@ -31,10 +31,12 @@ TRIM_TEMP_C = 30.0
 
 # No DC analysis sees what CDS leaves of the OTA offset, and a transient
 # of the integrator would triple the run, so every sample carries the
-# largest of ten transistor-level samples at tt (make cds-offset, signed
-# drift of a zero-input integration, -8.3 to +12.8 uV a cycle referred to
-# Delta V_BE) with the sign that makes its own error worse. The residue
-# does not follow the OTA offset, so no law from the offset stands in.
+# largest of the transistor-level samples at tt with the sign that makes
+# its own error worse (make cds-offset, signed drift of a zero-input
+# integration referred to Delta V_BE: -8.3 to +12.8 uV a cycle over ten
+# samples, and -11.4 to +6.0 uV over the ten drawn once the start-up's
+# sink changed the draw order). The residue does not follow the OTA
+# offset, so no law from the offset stands in.
 CDS_RESIDUE_V = 12.8e-6
 BETWEEN_TEMPS_C = (-30.0, -10.0, 15.0, 40.0, 62.5, 87.5, 112.5)
 
