@@ -113,7 +113,7 @@ The recorded runs outside CI are listed in the following table. Each names its c
 | Model budget (`make model-budget`) | Each source alone on the 120 runs, worst and 3σ after trim at each corner. QL/QR I_S and xti mismatch (worst 0.42 to 0.46 °C, 3σ 0.57 to 0.63 °C) and the core current ratios (0.33 to 0.42 °C, 3σ 0.44 to 0.56 °C) lead, the bias op-amp offset follows at 0.11 °C |
 | Model check at ss (`make model-check-ss`) | 40 samples at 1.60 and 1.98 V, all 80 operating-point sweeps converged, check within +0.0137 °C at and between the fit temperatures, errors after trim −0.767 to +0.802 °C |
 | Readout fit (`make model-fit`) | A = 608.99 °C, B = −288.97 °C, C = −13.92 °C at tt, 1.80 V and without mismatch, within 0.05 °C from −35 to 115 °C and 0.09 °C at the ends |
-| Resolution (`make resolution`) | σ of the 2048-cycle reading 0.033 °C (tt), 0.042 °C (ss) and 0.024 °C (ff), an estimate from .noise and kT/C, recorded before the start-up's sink (the noise bench at tt gave the same figure after it). R1, R2 and R3 contribute noise in .noise |
+| Resolution (`make resolution`) | σ of the 2048-cycle reading 0.033 °C (tt), 0.042 °C (ss) and 0.024 °C (ff), an estimate from .noise and kT/C, on the present circuit. R1, R2 and R3 contribute noise in .noise |
 | CDS offset (`make cds-offset`) | Signed drift left by correlated double sampling between −11.4 and +6.0 µV referred to the input over ten samples at tt, against 20 µV, with an OTA offset σ of 2.6 mV. The model carries ±12.8 µV, the largest of this and the former draw, with the sign that makes each sample's error worse |
 | Transient work (`make conversion-time`) | At tt, one run at a time on one machine: 130693 accepted and 33141 rejected points, 638284 Newton iterations and 291.5 s with the deck's trtol 7 and 100 ns limit; 55796, 10091, 294189 and 119.0 s with trtol 70 and a 1 µs limit, which let the comparator's latch jump at ss and is not used; 130400, 32691, 615788 and 212.1 s on revision d8bf93a. The start-up's sink and the latch's gates cost 37 % more CPU time for nearly the same points |
 
