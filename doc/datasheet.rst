@@ -466,7 +466,7 @@ the following table.
      - Total
    * - tt, 1.80 V, 27 °C
      - 0.030 °C
-     - 0.011 °C
+     - 0.012 °C
      - 0.006 °C
      - 0.033 °C
    * - ss, 1.60 V, −40 °C

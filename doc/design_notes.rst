@@ -1429,7 +1429,7 @@ samples add in bs = 0 cycles and subtract in bs = 1 cycles, and the OTA term
 is PHI2 less PHI1), adds 18·kT/C_S a cycle, and refers the total to the
 reading through 16·ΔV_BE + V_BE and A.
 
-The σ of the 2048-cycle reading (doc/records/resolution.txt, extracted
+The σ of the 2048-cycle reading (``make resolution``, extracted
 front-end, schematic modulator) is listed in the following table.
 
 .. list-table::
@@ -1443,7 +1443,7 @@ front-end, schematic modulator) is listed in the following table.
      - Total
    * - tt
      - 0.030 °C
-     - 0.011 °C
+     - 0.012 °C
      - 0.006 °C
      - 0.033 °C
    * - ss
@@ -1460,7 +1460,7 @@ front-end, schematic modulator) is listed in the following table.
 The front-end term is mostly flicker noise of ΔV_BE below 100 Hz, and
 above 100 Hz it is only 0.004 to 0.005 °C. Noise below the sweep's 1 Hz
 floor is left out, and so is the correlation between VEL and ΔV_BE. Every
-segment of R1, R2 and R3 contributes noise in .noise (1.48, 0.82 and
+segment of R1, R2 and R3 contributes noise in .noise (1.54, 0.85 and
 0.12 µV rms on ΔV_BE at tt), and only the dummy segments with every
 terminal on VSS are silent. Quantization, at 0.30 °C a count at 2048
 cycles, stays the larger step.
