@@ -278,26 +278,39 @@ Rten   ten_s   TRIM_EN  1k
 Rtneg  tneg_s  TRIM_NEG 1k"""
 
 
-def sensor_deck(vdd, temp, guess, tolerance, stop, controls, saves, measures,
-                trtol=TRTOL, step_limit=None):
-    limit = f" 0 {step_limit:.4e}" if step_limit else ""
-    return f"""* conversion of st_sensor
-{includes()}
+# ngspice draws a mismatch sample in the order in which a deck reads its
+# devices, so every deck of the sensor opens with these lines.
+def sensor_head(vdd, temp):
+    return f"""{includes()}
 .temp {temp}
 Vdd VDD 0 {vdd}
-xsensor VDD 0 PHI1 PHI2 PHI1D PHI2D STROBE INT_RST TRIM_EN TRIM_NEG BS st_sensor
+xsensor VDD 0 PHI1 PHI2 PHI1D PHI2D STROBE INT_RST TRIM_EN TRIM_NEG BS st_sensor"""
 
-* clocks through 1 kOhm
-Vphi1  phi1_s  0 {pulse(*PHI1, vdd)}
+
+def clock_sources(vdd, phi1_node, phi1d_node, strobe):
+    """Phase and strobe sources through 1 kOhm. The PHI1 pair's sources
+    drive phi1_node and phi1d_node, so a deck may hold them apart from
+    phi1_s and phi1d_s."""
+    return f"""Vphi1  {phi1_node}  0 {pulse(*PHI1, vdd)}
 Vphi2  phi2_s  0 {pulse(*PHI2, vdd)}
-Vphi1d phi1d_s 0 {pulse(*PHI1, vdd, DELAYED_FALL)}
+Vphi1d {phi1d_node} 0 {pulse(*PHI1, vdd, DELAYED_FALL)}
 Vphi2d phi2d_s 0 {pulse(*PHI2, vdd, DELAYED_FALL)}
-Vstrb  strb_s  0 {pulse(*STROBE, vdd)}
+Vstrb  strb_s  0 {strobe}
 Rphi1  phi1_s  PHI1     1k
 Rphi2  phi2_s  PHI2     1k
 Rphi1d phi1d_s PHI1D    1k
 Rphi2d phi2d_s PHI2D    1k
-Rstrb  strb_s  STROBE   1k
+Rstrb  strb_s  STROBE   1k"""
+
+
+def sensor_deck(vdd, temp, guess, tolerance, stop, controls, saves, measures,
+                trtol=TRTOL, step_limit=None):
+    limit = f" 0 {step_limit:.4e}" if step_limit else ""
+    return f"""* conversion of st_sensor
+{sensor_head(vdd, temp)}
+
+* clocks through 1 kOhm
+{clock_sources(vdd, "phi1_s", "phi1d_s", pulse(*STROBE, vdd))}
 
 {controls}
 
@@ -540,24 +553,12 @@ def sample_deck(vdd, temp, guess, tolerance):
     first, last = RESIDUE_CYCLES
     held = "let held = (v(xsensor.xmod.INTP) - v(xsensor.xmod.SUMN)) - (v(xsensor.xmod.INTN) - v(xsensor.xmod.SUMP))"
     return f"""* error-model parameters of the sample of st_sensor
-{includes()}
-.temp {temp}
-Vdd VDD 0 {vdd}
-xsensor VDD 0 PHI1 PHI2 PHI1D PHI2D STROBE INT_RST TRIM_EN TRIM_NEG BS st_sensor
+{sensor_head(vdd, temp)}
 
 * clocks through 1 kOhm, PHI1 and PHI1D held high for the OTA's operating point
-Vphi1  phi1_p  0 {pulse(*PHI1, vdd)}
-Vphi2  phi2_s  0 {pulse(*PHI2, vdd)}
-Vphi1d phi1d_p 0 {pulse(*PHI1, vdd, DELAYED_FALL)}
-Vphi2d phi2d_s 0 {pulse(*PHI2, vdd, DELAYED_FALL)}
+{clock_sources(vdd, "phi1_p", "phi1d_p", "0")}
 Vhold1  phi1_s  phi1_p  0
 Vhold1d phi1d_s phi1d_p 0
-Vstrb  strb_s  0 0
-Rphi1  phi1_s  PHI1     1k
-Rphi2  phi2_s  PHI2     1k
-Rphi1d phi1d_s PHI1D    1k
-Rphi2d phi2d_s PHI2D    1k
-Rstrb  strb_s  STROBE   1k
 
 {bench_controls(vdd, 0, 0)}
 
