@@ -576,9 +576,9 @@ The sensor is signed off by the command ``signoff``, which the project
 needs and does not contain. ``make check`` runs it on both configurations of
 the project, and only its verdict SIGNOFF PASS is signed off. The verdicts
 of one CI run of revision 12a993e on a clean clone with an empty HOME are
-listed in the following table. Later revisions change only documents,
-records and one comment, and a CI run of revision 1f9f86e on a clean clone
-gave the same verdicts and figures.
+listed in the following table. A CI run of revision 5e23ffa on a clean
+clone, whose conversion bench writes the same counted transient, gave the
+same verdicts and figures.
 
 .. list-table::
    :header-rows: 1

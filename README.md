@@ -57,7 +57,7 @@ The top-level ports of `st_sensor` are listed in the following table.
 
 st_frontend is drawn, and every bench simulates its extracted netlist (capacitance only). The other cells are simulated from their schematic netlists, with junction areas and estimated wire loads. The conversion transient runs st_controller through ngspice's d_cosim and Icarus Verilog, which resets the integrator, counts the 256 cycles and drives the trim unit. The model's count in the conversion rows comes from the charge-balance loop with the same trim word, fed with VEL and VER from the operating point of the same transient, so a mismatch sample meets its own model. The ff corner converts with the trim word +100.
 
-The figures below come from one CI run of revision 12a993e on a clean clone with an empty HOME (`bash .ci/run`, which runs `make check`, that is `signoff run signoff/st_frontend.toml` and `signoff run signoff/spread_tamer.toml`). Both configurations gave SIGNOFF PASS there, and every planted fault was caught. The commits after 12a993e change only documents, records and one comment, and a second clean-clone CI run on revision 1f9f86e gave the same verdicts and figures in 7 min 43 s. Rows marked "own" belong to the project's configuration and not to the locked limits. The margin is taken at the worst corner.
+The figures below come from one CI run of revision 12a993e on a clean clone with an empty HOME (`bash .ci/run`, which runs `make check`, that is `signoff run signoff/st_frontend.toml` and `signoff run signoff/spread_tamer.toml`). Both configurations gave SIGNOFF PASS there, and every planted fault was caught. The commits after 12a993e change documents, records, one comment and how the conversion bench writes its decks (the counted transient's deck is unchanged to the byte), and a clean-clone CI run on revision 5e23ffa gave the same verdicts and figures in 7 min 14 s. Rows marked "own" belong to the project's configuration and not to the locked limits. The margin is taken at the worst corner.
 
 | Row | Figure | Limit | tt | ss | ff | Worst, margin | From |
 |---|---|---|---|---|---|---|---|
