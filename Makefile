@@ -6,7 +6,6 @@ PYTHON   ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG   := signoff/spread_tamer.toml
-LAYOUT   := signoff/st_frontend.toml
 
 comma := ,
 
@@ -34,22 +33,26 @@ build/xschem/%.spice: xschem/%.sch
 	@test -s $@ || { cat build/xschem/$*.log; echo "no netlist for $*"; exit 1; }
 
 # ---------------------------------------------------------------------------
-# Front-end layout
+# Drawn leaves
 # ---------------------------------------------------------------------------
 
-layout: build/layout/st_frontend.gds
+# each has its Magic script in layout/ and its own sign-off in signoff/
+DRAWN   := st_frontend
+LAYOUTS := $(DRAWN:%=signoff/%.toml)
+
+layout: $(DRAWN:%=build/layout/%.gds)
 
 # magic does not fail on a script error, so the GDS, written last, is the test
-build/layout/st_frontend.gds: layout/st_frontend.tcl
+build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
 	rm -f $@
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< </dev/null >st_frontend.log 2>&1
-	@test -s $@ || { tail -20 build/layout/st_frontend.log; echo "no GDS for st_frontend"; exit 1; }
-	@grep 'st_frontend:' build/layout/st_frontend.log
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< </dev/null >$*.log 2>&1
+	@test -s $@ || { tail -20 build/layout/$*.log; echo "no GDS for $*"; exit 1; }
+	@grep '^$*:' build/layout/$*.log
 
-# doc/st_frontend_layout.png is generated here and committed
+# doc/<cell>_layout.png is generated here and committed
 layout-plot: layout
-	$(PYTHON_EXE) layout/plot_layout.py
+	for cell in $(DRAWN); do $(PYTHON_EXE) layout/plot_layout.py $$cell || exit 1; done
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off
@@ -62,11 +65,11 @@ test:
 check: netlist layout
 	$(PYTHON) -m pytest -q tests
 	@echo "Open items (signoff/pending):"; cat signoff/pending
-	signoff run $(LAYOUT)
+	for config in $(LAYOUTS); do signoff run $$config || exit 1; done
 	signoff run $(CONFIG)
 
 signoff: netlist layout
-	signoff run $(LAYOUT)
+	for config in $(LAYOUTS); do signoff run $$config || exit 1; done
 	signoff run $(CONFIG)
 
 # make convert CORNER=ss TEMP=125 VDD=1.6; the bench's log is shown as it runs

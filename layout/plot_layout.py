@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# plot_layout.py  Renders the front-end GDS into a PNG
+# plot_layout.py  Renders a drawn leaf's GDS into a PNG
 # ---------------------------------------------------------------------------
 
 import os
@@ -7,8 +7,6 @@ import sys
 
 import klayout.lay as lay
 
-GDS = "build/layout/st_frontend.gds"
-PNG = "doc/st_frontend_layout.png"
 WIDTH = 1400
 
 # layer, colour, dither pattern (0 solid, 1 hollow, 2 and up stipples)
@@ -21,15 +19,22 @@ LAYERS = [
     ("68/20", 0x2050FF, 2, "met1"),
     ("69/20", 0xE000E0, 3, "met2"),
     ("70/20", 0x00B0B0, 4, "met3"),
+    ("71/20", 0xFF8000, 1, "met4"),
+    ("89/44", 0x804000, 5, "capm"),
 ]
 
 
 def main():
-    if not os.path.exists(GDS):
-        sys.exit(f"{GDS} is missing; run make layout")
+    if len(sys.argv) != 2:
+        sys.exit("usage: plot_layout.py CELL")
+    cell = sys.argv[1]
+    gds = f"build/layout/{cell}.gds"
+    png = f"doc/{cell}_layout.png"
+    if not os.path.exists(gds):
+        sys.exit(f"{gds} is missing; run make layout")
 
     view = lay.LayoutView()
-    view.load_layout(GDS, False)
+    view.load_layout(gds, False)
     view.clear_layers()
     for source, colour, dither, name in LAYERS:
         node = lay.LayerPropertiesNode()
@@ -46,8 +51,8 @@ def main():
     view.set_config("text-visible", "false")
     box = view.cellview(0).layout().top_cell().dbbox().enlarged(2.0, 2.0)
     height = round(WIDTH * box.height() / box.width())
-    view.save_image_with_options(PNG, WIDTH, height, 0, 0, 0, box, False)
-    print(f"{PNG}: {WIDTH} x {height} px")
+    view.save_image_with_options(png, WIDTH, height, 0, 0, 0, box, False)
+    print(f"{png}: {WIDTH} x {height} px")
 
 
 if __name__ == "__main__":
