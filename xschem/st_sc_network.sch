@@ -596,77 +596,6 @@ C {lab_pin.sym} 2300 -270 0 1 {name=l202 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2420 -300 0 0 {name=CRR2 model=cap_mim_m3_1 W=11.03 L=11.03 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2420 -330 0 1 {name=l203 sig_type=std_logic lab=VER}
 C {lab_pin.sym} 2420 -270 0 1 {name=l204 sig_type=std_logic lab=VSS}
-T {Wire loads} 300 -450 0 0 0.35 0.35 {}
-C {capa.sym} 300 -300 0 0 {name=CW1
-m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 300 -330 0 1 {name=l177 sig_type=std_logic lab=SUMP}
-C {lab_pin.sym} 300 -270 0 1 {name=l178 sig_type=std_logic lab=VSS}
-C {capa.sym} 450 -300 0 0 {name=CW2
-m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 450 -330 0 1 {name=l179 sig_type=std_logic lab=SUMN}
-C {lab_pin.sym} 450 -270 0 1 {name=l180 sig_type=std_logic lab=VSS}
-C {capa.sym} 600 -300 0 0 {name=CW3
-m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 600 -330 0 1 {name=l181 sig_type=std_logic lab=DP}
-C {lab_pin.sym} 600 -270 0 1 {name=l182 sig_type=std_logic lab=VSS}
-C {capa.sym} 750 -300 0 0 {name=CW4
-m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 750 -330 0 1 {name=l183 sig_type=std_logic lab=DN}
-C {lab_pin.sym} 750 -270 0 1 {name=l184 sig_type=std_logic lab=VSS}
-C {capa.sym} 900 -300 0 0 {name=CW5
-m=1
-value=4f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 900 -330 0 1 {name=l185 sig_type=std_logic lab=INTP}
-C {lab_pin.sym} 900 -270 0 1 {name=l186 sig_type=std_logic lab=VSS}
-C {capa.sym} 1050 -300 0 0 {name=CW6
-m=1
-value=4f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 1050 -330 0 1 {name=l187 sig_type=std_logic lab=INTN}
-C {lab_pin.sym} 1050 -270 0 1 {name=l188 sig_type=std_logic lab=VSS}
-C {capa.sym} 1200 -300 0 0 {name=CW7
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 1200 -330 0 1 {name=l189 sig_type=std_logic lab=BP}
-C {lab_pin.sym} 1200 -270 0 1 {name=l190 sig_type=std_logic lab=VSS}
-C {capa.sym} 1350 -300 0 0 {name=CW8
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 1350 -330 0 1 {name=l191 sig_type=std_logic lab=BN}
-C {lab_pin.sym} 1350 -270 0 1 {name=l192 sig_type=std_logic lab=VSS}
-C {capa.sym} 1500 -300 0 0 {name=CW9
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 1500 -330 0 1 {name=l193 sig_type=std_logic lab=TP}
-C {lab_pin.sym} 1500 -270 0 1 {name=l194 sig_type=std_logic lab=VSS}
-C {capa.sym} 1650 -300 0 0 {name=CW10
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 1650 -330 0 1 {name=l195 sig_type=std_logic lab=TN}
-C {lab_pin.sym} 1650 -270 0 1 {name=l196 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 -1380 0 0 {name=MBPL2
 W=4
 L=0.15
