@@ -1029,6 +1029,163 @@ sample counted one below the model while its fine reading lay only
 0.015 °C below, so such a count difference is quantization and not an
 error of the transistors.
 
+2.10 Network layout
+-------------------
+
+st_sc_network is drawn by layout/st_sc_network.tcl, a Magic script that
+places the kit's generated MIM units and switches and wires them on metal1
+to metal5. The block is 148.11 × 152.75 µm, 22625 µm² as signoff prints
+it (st_sc_network.area_um2).
+
+The 56 units form a core of 8 columns by 7 rows at the generator's pitch
+of 14.09 × 12.63 µm, inside a ring of 34 dummy units whose plates are
+both on VSS. The two halves alternate as a checkerboard, and N is P
+mirrored about the vertical centre line. The core is shown below from the
+top row down, with the half as a suffix (D for ΔV_BE, B for V_BE, T for
+trim, I for C_INT, L and R for the VEL and VER reservoirs).
+
+::
+
+   Ip In Ip In Ip In Ip In
+   In Dp Dn Dp Dn Dp Dn Ip
+   Dp Dn Dp Dn Dp Dn Dp Dn
+   Tn Dp Dn Bp Bn Dp Dn Tp
+   Dp Dn Dp Dn Dp Dn Dp Dn
+   In Dp Dn Dp Dn Dp Dn Ip
+   Lp Rn Ip In Ip In Rp Ln
+
+Each V_BE unit sits next to the centre of the core, and the sixteen ΔV_BE
+units of its half form eight pairs point-symmetric about it, so a linear
+gradient in either axis leaves the 16:1 ratio unchanged. The checkerboard
+gives no unit a neighbour of its own half on any side. The capacitance
+between a summing node and a bottom plate is then only each unit's own
+wiring (its bottom plate's metal4 strip beside its top plate, and the
+summing lines that pass its edges), which is the same for the V_BE unit
+as for every ΔV_BE unit. C_INT fills the top and bottom rows and the ends
+of the edge columns. Its centroid is not that of the sampling units, which
+does not matter because C_INT sets the integrator's gain and not the
+charge ratio that the count reads. The reservoirs take the bottom corners, where their
+top plates leave the array on metal4 between two columns.
+
+The summing lines run in metal5 along the gaps between rows, SUMP in every
+second gap and SUMN in the others, so that neither crosses a top plate of
+the other half. Each unit reaches the line of its own half, above or below
+it, through a short metal5 stub over its own top plate. The stub is the
+same on every unit and mirrored from one row to the next. SUMP's bus runs
+down outside the left side of the ring and SUMN's outside the right, and
+each drops to metal3 beside the UG and reset switches of its half.
+
+Every bottom plate has a via2 on the plate's right margin and a metal2 jog
+under the plate to one of up to five metal1 trunks under its column. The
+trunks run under the bottom row of the ring into a channel of metal3
+lines, one for each plate net. The plate covers its own jog and the
+trunks, so the summing nodes see none of them.
+
+The 24 switches form one row below the plate channel, P's under the left
+half and N's under the right, three between the trunks of each column and
+the groups in mirrored order. Plate strips rise on metal2 to the plate
+channel, and sources and gates fall to a second channel below the row
+(VEL, VER, VSS, OUTP, OUTN and the ten controls), whose left ends carry
+the ports. The summing nodes therefore meet the drive lines only across
+the switch row. Each V_BE series pair joins its middle node on metal1, and
+the hold device reaches it on metal2. A p-tap strip runs above the row and
+is tied to both VSS lines.
+
+The sign-off of the drawn block, from ``signoff run
+signoff/st_sc_network.toml``, is listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Check
+     - Result
+   * - DRC, the kit's KLayout deck and Magic's full rules
+     - no violation
+   * - LVS against xschem/st_sc_network.sch
+     - 80 devices (56 MIM units, 24 switches) and 19 ports match, the 34
+       dummies dropped
+   * - Extracted wiring capacitance
+     - 1763 fF in 223 capacitors. Between the plates of each sampling unit
+       11.81 fF (ΔV_BE, mean of 16) and 11.83 fF (V_BE) in both halves.
+       SUMP to SUMN 68 fF, each summing node to VSS 73 to 74 fF and to its
+       C_INT plates 95 fF
+   * - Charge ratio of the ΔV_BE group to the V_BE unit against 16 (row
+       sampling_ratio, ±0.1 %)
+     - +0.023 % (tt), +0.021 % (ss), +0.032 % (ff), extracted, P half
+
+The sc_ratio bench holds SUMP and SUMN at 0.65 V with VEL at 0.60 V and
+VER at 0.80 V. It moves the ΔV_BE plates between VEL and VER, and then the
+V_BE plates between VEL and VSS, through the switches with the steering's
+levels, and integrates the current of each held node. On the schematic
+the ratio is 16 within 0.001 %. The N half reads +0.001 to +0.006 %. The
+P half's +0.02 to +0.03 % is cross coupling, because the ΔV_BE plates of
+N move opposite to those of P and SUMP sees them through the N units'
+strips beside its own top plates. Two of the sixteen ΔV_BE units of N sit
+at the right edge, where a dummy and not a P unit lies beside the strip,
+so SUMP takes 0.83 fF from each ΔV_BE unit of N against 0.91 fF from N's
+V_BE unit.
+
+Under the kit's MIM mismatch of 0.0047/√(area in µm²), 0.043 % a unit,
+five fixed-seed samples at tt (``make sc-ratio-mismatch``, extracted) read
++0.023 to +0.070 % for P and −0.055 to +0.034 % for N. The mismatch alone
+gives the ratio a sigma of about 0.044 %, so the ±0.1 % of the row bounds
+the layout and not every die.
+
+The extracted network holds 90 MIM instances (34 of them dummies with both
+terminals on VSS), the 24 switches and 223 wiring capacitors, against 56
+units, 24 switches and 10 estimated wire loads in the schematic. It adds
+no node. The following table lists the whole-sensor benches that the
+network feeds at tt, with the schematic network and its estimated wire
+loads (before) and with the extracted network (after), from ``signoff sim
+signoff/spread_tamer.toml BENCH --corner tt``. The front-end is extracted
+in both.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 27 27
+
+   * - Figure
+     - Schematic network
+     - Extracted network
+   * - integrator_state_gain (integrator_cycles)
+     - +357.7 ppm
+     - −156.8 ppm
+   * - VEL dip in PHI1 / PHI2
+     - 62.6 / 164.9 mV
+     - 80.6 / 129.2 mV
+   * - VER dip in PHI1 / PHI2
+     - 115.9 / 40.8 mV
+     - 75.8 / 13.5 mV
+   * - VEL error 4 µs into PHI1 / PHI2
+     - −2.08 / +2.05 µV
+     - −2.57 / +0.99 µV
+   * - Differential unity-gain frequency in PHI1 / PHI2 (ota_loop)
+     - 1.383 / 0.949 MHz
+     - 1.175 / 0.776 MHz
+   * - integrator_margin / cmfb_margin (ota_loop)
+     - 97.0 / 78.8°
+     - 95.8 / 80.1°
+   * - Settling error 4 µs into PHI2, bs = 0 / bs = 1 (ota_loop)
+     - 0.26 / 2.97 ppm
+     - 0.06 / 10.1 ppm
+   * - CDS residue (cds_offset)
+     - −0.03 µV
+     - −0.88 µV
+   * - ota_gain (ota_gain)
+     - 73.75 dB
+     - 73.75 dB
+
+The unity-gain frequencies fall by about 15 %, because each summing node
+now carries each unit's 11.8 fF of wiring, its lines to VSS and the 68 fF
+to the other summing node, against the 10 fF of the schematic's estimate.
+The cost of a transient was read on the integrator_cycles deck (13 cycles,
+tt) that signoff wrote, with ``rusage all`` added, run by plain ngspice
+one deck beside the other. Its figures agree with signoff's runs within
+0.3 µV. The extracted network takes 9764 time points (633 rejected) and
+24628 Newton iterations, against 9195 (433) and 23316 with the schematic,
+6 % more. The conversion transient itself was not run here.
+
 3. Error model
 ==============
 
@@ -2286,3 +2443,25 @@ OTA gain with the CMFB unsettled
    switched CMFB holds no charge, and the outputs' common mode sat 0.1 V
    above VCM. CMC is tied to its settled value for that operating point,
    as in the model's deck, and released for the transient.
+
+Mismatch samples on the network's ratio row
+   With samples = 5 on the sampling_ratio row, signoff ran only the five
+   samples at tt and left ss and ff out. The row now holds the three
+   corners without mismatch, and the five samples are a record of their
+   own (``make sc-ratio-mismatch``).
+
+Summing lines over every unit
+   The first drawing ran one SUMP and one SUMN line of metal5 over every
+   row, across the top plates of both halves, which put 201 fF between the
+   summing nodes. The differential unity-gain frequency of ota_loop fell
+   from 1.383 to 1.084 MHz at tt. The lines now run in the gaps between
+   rows and reach their own units through stubs, which leaves 68 fF and
+   1.175 MHz, with the 16:1 ratio unchanged within 0.003 %.
+
+MIM contact cut by a via4
+   Magic splits a MIM unit's top-plate contact where a via4 lands on it.
+   With the via4 4.3 or 4.54 µm from the unit's centre the split left
+   pieces under 0.32 µm, 78 errors of via3.1. At 3.2 µm, where the first
+   drawing had it, the rule passes, and the stub to the summing line is
+   longer instead.
+

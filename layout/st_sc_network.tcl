@@ -155,8 +155,11 @@ for {set j 0} {$j < 7} {incr j} {
         set trunk_top($i,$net) [expr {max($trunk_top($i,$net), [unit_y $j])}]
 
         if {$role eq "RL" || $role eq "RR"} continue
-        set yv [expr {[unit_y $j] + ($half eq "P" ? 3.2 : -3.2)}]
-        square via4 [expr {[unit_x $i] + $top_x}] $yv 0.59
+        set side [expr {(($j % 2) == 1) == ($half eq "P") ? 1 : -1}]
+        set xv [expr {[unit_x $i] + $top_x}]
+        set yv [expr {[unit_y $j] + $side * 3.2}]
+        square via4 $xv $yv 0.59
+        rect metal5 [expr {$xv - 0.8}] [expr {$yv - $side * 0.71}] [expr {$xv + 0.8}] [expr {[unit_y $j] + $side * 7.115}]
     }
 }
 
@@ -200,22 +203,30 @@ foreach key [array names trunk_top] {
 # Top plates
 # ---------------------------------------------------------------------------
 
-# One SUMP and one SUMN line in metal5 over every row, so every unit has
-# the same metal above it whichever half it belongs to. SUMP's bus runs
+# The summing lines run in metal5 along the gaps between rows, SUMP in the
+# even gaps (counted from the bottom of row 0) and SUMN in the odd ones, so
+# neither crosses a top plate of the other half. Each unit reaches the
+# line of its half above or below it through a stub over its own plate,
+# the same on every unit but mirrored from row to row. SUMP's bus runs
 # outside the left edge of the ring and SUMN's outside the right.
 set core_left  [expr {[unit_x 0] - 8.0}]
 set core_right [expr {[unit_x 7] + 8.0}]
 set sump_x  2.8
 set sumn_x  [expr {[unit_x 8] + 9.4}]
 
-for {set j 0} {$j < 7} {incr j} {
-    set y [unit_y $j]
-    rect metal5 [expr {$sump_x - 0.9}] [expr {$y + 2.4}] $core_right [expr {$y + 4.0}]
-    rect metal5 $core_left [expr {$y - 4.0}] [expr {$sumn_x + 0.9}] [expr {$y - 2.4}]
+proc gap_y {g} { global pitch_y; return [expr {[unit_y $g] - $pitch_y / 2}] }
+
+for {set g 0} {$g <= 7} {incr g} {
+    set y [gap_y $g]
+    if {$g % 2 == 0} {
+        rect metal5 [expr {$sump_x - 0.9}] [expr {$y - 0.8}] $core_right [expr {$y + 0.8}]
+    } else {
+        rect metal5 $core_left [expr {$y - 0.8}] [expr {$sumn_x + 0.9}] [expr {$y + 0.8}]
+    }
 }
 
 # buses down to the SUM line, through metal4 beside the channel
-foreach {net xb y_top} [list SUMP $sump_x [expr {[unit_y 6] + 4.0}] SUMN $sumn_x [expr {[unit_y 6] - 2.4}]] {
+foreach {net xb y_top} [list SUMP $sump_x [expr {[gap_y 6] + 0.8}] SUMN $sumn_x [expr {[gap_y 7] + 0.8}]] {
     rect metal5 [expr {$xb - 0.9}] [expr {[line_a SUM] + 0.6}] [expr {$xb + 0.9}] $y_top
     rect metal4 [expr {$xb - 0.9}] [expr {[line_a SUM] - 0.3}] [expr {$xb + 0.9}] [expr {[line_a SUM] + 2.4}]
     square via4 $xb [expr {[line_a SUM] + 1.5}] 0.59
@@ -417,10 +428,10 @@ set index 1
 foreach net {VEL VER VSS SUMP SUMN OUTP OUTN INTP INTN D_L D_R B_L B_S T_L T_R UG INT RST INTB} {
     switch -- $net {
         SUMP {
-            port_label $net metal5 [expr {$sump_x - 0.9}] [expr {[unit_y 3] + 2.4}] [expr {$sump_x + 0.9}] [expr {[unit_y 3] + 4.0}] $index
+            port_label $net metal5 [expr {$sump_x - 0.9}] [expr {[gap_y 4] - 0.8}] [expr {$sump_x + 0.9}] [expr {[gap_y 4] + 0.8}] $index
         }
         SUMN {
-            port_label $net metal5 [expr {$sumn_x - 0.9}] [expr {[unit_y 3] - 4.0}] [expr {$sumn_x + 0.9}] [expr {[unit_y 3] - 2.4}] $index
+            port_label $net metal5 [expr {$sumn_x - 0.9}] [expr {[gap_y 3] - 0.8}] [expr {$sumn_x + 0.9}] [expr {[gap_y 3] + 0.8}] $index
         }
         INTP - INTN {
             set x [lindex [lsort -real $reach_a($net)] 0]
