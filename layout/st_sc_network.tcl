@@ -57,12 +57,11 @@ set array_y 47.0
 proc unit_x {i} { global array_x pitch_x; return [expr {$array_x + ($i + 1) * $pitch_x}] }
 proc unit_y {j} { global array_y pitch_y; return [expr {$array_y + ($j + 1) * $pitch_y}] }
 
-# Plate nets under a unit's own origin, which is the centre of its metal3
-# plate. The top plate's metal4 spans x -6.05 to 4.59 and y +-5.32, the
-# bottom plate's via3 strip x 5.945 to 6.425.
-set top_x -0.73
-set strip_x 6.185
-set bottom_via_x 5.4
+# Offsets from a unit's origin, the centre of its metal3 plate. The top
+# plate's metal4 spans x -6.05 to 4.59 and y +-5.32, the bottom plate's
+# via3 strip x 5.945 to 6.425, and a via2 must keep 0.1 um off the MIM.
+set top_x        -0.73
+set bottom_via_x  5.4
 
 # Checkerboard of the two halves, P where i + j is even. P's V_BE unit sits
 # at (3, 3), and its sixteen dV_BE units in eight pairs point-symmetric
@@ -84,7 +83,6 @@ array set bottom_net {
     P,D DP    P,B BP    P,T TP    P,I INTN    P,RL VSS    P,RR VSS
     N,D DN    N,B BN    N,T TN    N,I INTP    N,RL VSS    N,RR VSS
 }
-array set top_net {P SUMP  N SUMN}
 
 for {set j 0} {$j < 7} {incr j} {
     set row [lindex $core_p $j]
@@ -145,7 +143,10 @@ proc bottom_tap {i j net} {
     return $xs
 }
 
-# core units: bottom plate to the trunk, top plate to its row line
+# Core units: bottom plate to its trunk, top plate up to a stub toward the
+# summing line. The via4 sits 3.2 um off the centre because Magic splits
+# the MIM contact under it, and nearer the edge the pieces fall below the
+# via3 width.
 for {set j 0} {$j < 7} {incr j} {
     for {set i 0} {$i < 8} {incr i} {
         lassign $unit($i,$j) half role
@@ -250,24 +251,24 @@ foreach {i net} {0 VEL 1 VER 6 VER 7 VEL} {
 # Switches
 # ---------------------------------------------------------------------------
 
-# Generated devices, one finger each. Per model: half width, half height, strip inner
-# and outer edge, strip half height, gate pad half width and its inner and
-# outer edge.
+# Generated devices, one finger each. Per model: half width, half height,
+# strip inner and outer edge, strip half height, gate pad half width and
+# its inner and outer edge.
 array set shape {
     lvt4   {0.365 2.44  0.105 0.335 2.0   0.145 2.16 2.39}
     lvt2   {0.54  1.44  0.28  0.51  1.0   0.23  1.16 1.39}
     lvt1   {0.365 0.94  0.105 0.335 0.5   0.145 0.66 0.89}
     lvt05  {0.365 0.69  0.105 0.335 0.25  0.145 0.41 0.64}
-    hv1    {0.54  0.94  0.28  0.51  0.5   0.23  0.66 0.89}
-    hv042  {0.79  0.65  0.53  0.76  0.21  0.48  0.37 0.60}
+    std1   {0.54  0.94  0.28  0.51  0.5   0.23  0.66 0.89}
+    std042 {0.79  0.65  0.53  0.76  0.21  0.48  0.37 0.60}
 }
 array set model {
-    lvt4  {sky130_fd_pr__nfet_01v8_lvt w 4 l 0.15}
-    lvt2  {sky130_fd_pr__nfet_01v8_lvt w 2 l 0.5}
-    lvt1  {sky130_fd_pr__nfet_01v8_lvt w 1 l 0.15}
-    lvt05 {sky130_fd_pr__nfet_01v8_lvt w 0.5 l 0.15}
-    hv1   {sky130_fd_pr__nfet_01v8 w 1 l 0.5}
-    hv042 {sky130_fd_pr__nfet_01v8 w 0.42 l 1}
+    lvt4   {sky130_fd_pr__nfet_01v8_lvt 4    0.15}
+    lvt2   {sky130_fd_pr__nfet_01v8_lvt 2    0.5}
+    lvt1   {sky130_fd_pr__nfet_01v8_lvt 1    0.15}
+    lvt05  {sky130_fd_pr__nfet_01v8_lvt 0.5  0.15}
+    std1   {sky130_fd_pr__nfet_01v8     1    0.5}
+    std042 {sky130_fd_pr__nfet_01v8     0.42 1}
 }
 
 # A strip is "up" to its plate line, "down" to its source line, or "local".
@@ -277,14 +278,14 @@ proc nfet {name kind x left_net left_dir right_net right_dir gate_net} {
     lassign $shape($kind) hw hh s1 s2 sh g1 gy1 gy2
     set y $switch_y
     box [at [expr {$x - $hw}]] [at [expr {$y - $hh}]] [at [expr {$x - $hw}]] [at [expr {$y - $hh}]]
-    lassign $model($kind) cell w_key w l_key l
+    lassign $model($kind) cell w l
     magic::gencell sky130::$cell $name w $w l $l nf 1 guard 0
 
     set pad_y [expr {$sh > 1.0 ? $sh / 2 : 0.0}]
     set pad_h [expr {max(0.2, min(0.25, $sh))}]
 
     foreach side {-1 1} net [list $left_net $right_net] dir [list $left_dir $right_dir] {
-        if {$dir eq "local" || $dir eq "none"} continue
+        if {$dir eq "local"} continue
         set xv [expr {$x + $side * ($s1 + 0.25)}]
         set yv [expr {$y + ($dir eq "up" ? $pad_y : -$pad_y)}]
         rect metal1 [expr {$x + $side * $s1}] [expr {$yv - $pad_h}] [expr {$x + $side * ($s1 + 0.5)}] [expr {$yv + $pad_h}]
@@ -302,7 +303,6 @@ proc nfet {name kind x left_net left_dir right_net right_dir gate_net} {
     rect metal1 [expr {$x - $g1}] [expr {$yl - 0.2}] [expr {$xl + 0.2}] [expr {$yl + 0.2}]
     via1 $xl $yl
     lappend risers [list $gate_net down $xl $yl]
-    return [list $x $s1 $s2 $sh $g1 $gy1 $gy2]
 }
 
 # strips of two neighbours joined on metal1 at mid height
@@ -315,45 +315,49 @@ proc strip_bridge {x_left x_right s1} {
 # under the left half and N's under the right, in mirrored order of groups.
 proc slot {c k} { return [expr {[unit_x $c] + 0.6 + 2.6 * $k}] }
 
+# dummy switches, both strips on their C_INT plate
+proc short_strips {x} {
+    global switch_y
+    rect metal1 [expr {$x - 0.335}] [expr {$switch_y - 0.12}] [expr {$x + 0.335}] [expr {$switch_y + 0.12}]
+}
+
 # P: unity-gain, reset, integrate and its dummy
-nfet MUGP   lvt1  [slot -1 0] OUTN down  SUMP up   UG
-nfet MRSTP  lvt2  [slot -1 1] SUMP up    INTN up   RST
-nfet MINTP  lvt1  [slot -1 2] OUTN down  INTN up   INT
-set x [slot 0 0]
-nfet MDINTP lvt05 $x          INTN local INTN up   INTB
-rect metal1 [expr {$x - 0.335}] [expr {$switch_y - 0.12}] [expr {$x + 0.335}] [expr {$switch_y + 0.12}]
+nfet MUGP   lvt1   [slot -1 0] OUTN down  SUMP up    UG
+nfet MRSTP  lvt2   [slot -1 1] SUMP up    INTN up    RST
+nfet MINTP  lvt1   [slot -1 2] OUTN down  INTN up    INT
+nfet MDINTP lvt05  [slot  0 0] INTN local INTN up    INTB
+short_strips [slot 0 0]
 
 # P: trim and dV_BE
-nfet MTPL   lvt4  [slot 0 1] VEL down TP up T_L
-nfet MTPR   lvt4  [slot 0 2] VER down TP up T_R
-nfet MDPL   lvt4  [slot 1 0] VEL down DP up D_L
-nfet MDPR   lvt4  [slot 1 1] VER down DP up D_R
+nfet MTPL   lvt4   [slot  0 1] VEL  down  TP   up    T_L
+nfet MTPR   lvt4   [slot  0 2] VER  down  TP   up    T_R
+nfet MDPL   lvt4   [slot  1 0] VEL  down  DP   up    D_L
+nfet MDPR   lvt4   [slot  1 1] VER  down  DP   up    D_R
 
 # P: V_BE, the series pair to VEL with its hold device, and the switch to VSS
-nfet MBPS   hv1   [slot 2 0] VSS down   BP up    B_S
-nfet MBPL1  lvt4  [slot 2 1] VEL down   XBP local B_L
-nfet MBPL2  lvt4  [slot 2 2] XBP local  BP up    B_L
+nfet MBPS   std1   [slot  2 0] VSS  down  BP   up    B_S
+nfet MBPL1  lvt4   [slot  2 1] VEL  down  XBP  local B_L
+nfet MBPL2  lvt4   [slot  2 2] XBP  local BP   up    B_L
 strip_bridge [slot 2 1] [slot 2 2] 0.105
-set xh [slot 3 0]
-nfet MBPH   hv042 $xh        XBP local  B_S local B_S
+nfet MBPH   std042 [slot  3 0] XBP  local B_S  local B_S
 
-# N mirrored: V_BE group first
-nfet MBNL   hv1   [slot 4 2] VSS down   BN up    B_L
-nfet MBNS1  lvt4  [slot 5 0] VEL down   XBN local B_S
-nfet MBNS2  lvt4  [slot 5 1] XBN local  BN up    B_S
+# N, groups in mirrored order
+nfet MBNL   std1   [slot  4 2] VSS  down  BN   up    B_L
+nfet MBNS1  lvt4   [slot  5 0] VEL  down  XBN  local B_S
+nfet MBNS2  lvt4   [slot  5 1] XBN  local BN   up    B_S
 strip_bridge [slot 5 0] [slot 5 1] 0.105
-nfet MBNH   hv042 [slot 5 2] XBN local  B_L local B_L
+nfet MBNH   std042 [slot  5 2] XBN  local B_L  local B_L
 
-nfet MDNR   lvt4  [slot 6 1] VEL down DN up D_R
-nfet MDNL   lvt4  [slot 6 2] VER down DN up D_L
-nfet MTNR   lvt4  [slot 7 0] VEL down TN up T_R
-nfet MTNL   lvt4  [slot 7 1] VER down TN up T_L
-set x [slot 7 2]
-nfet MDINTN lvt05 $x          INTP local INTP up   INTB
-rect metal1 [expr {$x - 0.335}] [expr {$switch_y - 0.12}] [expr {$x + 0.335}] [expr {$switch_y + 0.12}]
-nfet MINTN  lvt1  [slot 8 0] OUTP down  INTP up   INT
-nfet MRSTN  lvt2  [slot 8 1] SUMN up    INTP up   RST
-nfet MUGN   lvt1  [slot 8 2] OUTP down  SUMN up   UG
+nfet MDNR   lvt4   [slot  6 1] VEL  down  DN   up    D_R
+nfet MDNL   lvt4   [slot  6 2] VER  down  DN   up    D_L
+nfet MTNR   lvt4   [slot  7 0] VEL  down  TN   up    T_R
+nfet MTNL   lvt4   [slot  7 1] VER  down  TN   up    T_L
+
+nfet MDINTN lvt05  [slot  7 2] INTP local INTP up    INTB
+short_strips [slot 7 2]
+nfet MINTN  lvt1   [slot  8 0] OUTP down  INTP up    INT
+nfet MRSTN  lvt2   [slot  8 1] SUMN up    INTP up    RST
+nfet MUGN   lvt1   [slot  8 2] OUTP down  SUMN up    UG
 
 # Hold devices: drain onto the gate pad, source back to the pair's middle
 # node on metal2 at mid height, clear of the pair's own vias
@@ -384,7 +388,7 @@ foreach riser $risers {
     }
 }
 
-# p-tap strip above the switches, tied to both VSS lines at each end
+# p-tap strip above the switches, tied to both VSS lines at three places
 set row_x1 [expr {[slot -1 0] - 1.5}]
 set row_x2 [expr {[slot 8 2] + 1.5}]
 box [at $row_x1] [at [expr {$tap_y - 0.25}]] [at $row_x2] [at [expr {$tap_y + 0.25}]]
