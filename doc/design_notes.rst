@@ -1118,7 +1118,8 @@ The sc_ratio bench holds SUMP and SUMN at 0.65 V with VEL at 0.60 V and
 VER at 0.80 V. It moves the ΔV_BE plates between VEL and VER, and then the
 V_BE plates between VEL and VSS, through the switches with the steering's
 levels, and integrates the current of each held node. On the schematic
-the ratio is 16 within 0.001 %. The N half reads +0.001 to +0.006 %. The
+(``signoff sim signoff/st_sc_network.toml sc_ratio --corner tt,ss,ff
+--schematic``) the ratio is 16 within 0.003 % at every corner. The N half reads +0.001 to +0.006 %. The
 P half's +0.02 to +0.03 % is cross coupling, because the ΔV_BE plates of
 N move opposite to those of P and SUMP sees them through the N units'
 strips beside its own top plates. Two of the sixteen ΔV_BE units of N sit
