@@ -513,13 +513,57 @@ def trim_check(folder, vdd, temp, guess, tolerance, point):
 # st_sensor first, and what it adds comes after. Its operating point must
 # give the transient's VEL and VER.
 NETWORK = "xsensor.xmod.xnet"
-MIM_GROUPS = {
-    "dvbe":       [f"xcd{half}{unit}" for half in "pn" for unit in range(1, 17)],
-    "vbe":        ["xcbp", "xcbn"],
-    "trim":       ["xctp", "xctn"],
-    "integrator": [f"xci{half}{unit}" for half in "pn" for unit in range(1, 9)],
+NETWORK_CELL = "st_sc_network"
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+
+# The units of each group are found by the nets of their plates, top
+# first, because an extracted network numbers its devices afresh.
+MIM_PLATES = {
+    "dvbe":       [("SUMP", "DP"), ("SUMN", "DN")],
+    "vbe":        [("SUMP", "BP"), ("SUMN", "BN")],
+    "trim":       [("SUMP", "TP"), ("SUMN", "TN")],
+    "integrator": [("SUMP", "INTN"), ("SUMN", "INTP")],
 }
-SUMMING_WIRES = ["cw1", "cw2"]
+MIM_UNITS = {"dvbe": 32, "vbe": 2, "trim": 2, "integrator": 16}
+SUMMING_NODES = ("SUMP", "SUMN")
+
+
+@dataclass(frozen=True)
+class NetworkInstances:
+    groups: dict                                # group: MIM instance names
+    wires: dict                                 # capacitor name: summing-node ends
+
+
+def network_instances(netlist):
+    """The network's MIM units by group, and its wiring capacitors on the
+    summing nodes, from its subcircuit in the netlist."""
+    match = re.search(rf"^\.subckt\s+{NETWORK_CELL}\b.*?^\.ends", netlist,
+                      re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not match:
+        raise BenchError(f"no subcircuit {NETWORK_CELL} in the netlist")
+    body = re.sub(r"\n\+", " ", match.group(0))
+    plates = {pair: group for group, pairs in MIM_PLATES.items() for pair in pairs}
+    groups = {group: [] for group in MIM_PLATES}
+    wires = {}
+    for line in body.splitlines()[1:-1]:
+        words = line.split()
+        if not words or words[0][0] in "*.":
+            continue
+        name = words[0].lower()
+        nets = tuple(word.upper() for word in words[1:3])
+        if name[0] == "x" and MIM in words:
+            if nets in plates:
+                groups[plates[nets]].append(name)
+        elif name[0] == "c" and len(words) >= 4 and nets[0] != nets[1]:
+            ends = sum(net in SUMMING_NODES for net in nets)
+            if ends:
+                wires[name] = ends
+    for group, names in groups.items():
+        if len(names) != MIM_UNITS[group]:
+            raise BenchError(f"{len(names)} {group} units in {NETWORK_CELL}, not {MIM_UNITS[group]}")
+    return NetworkInstances(groups, wires)
+
+
 PROBE_CURRENT = 1e-9
 SHORT_OPEN = 1e15
 SHORT_CLOSED = 1e-3
@@ -530,14 +574,13 @@ SHORT_CLOSED = 1e-3
 RESIDUE_CYCLES = (2, 5)
 
 
-def sample_deck(vdd, temp, guess, tolerance):
+def sample_deck(vdd, temp, guess, tolerance, instances):
     """Capacitors, OTA gain and offset, and the CDS residue of the sample."""
-    caps = [(group, name) for group, names in MIM_GROUPS.items() for name in names]
-    lines = [f"let cap_{name} = @c.{NETWORK}.{name}.c1[capacitance]" for _, name in caps]
-    lines += [f"let wire_{name} = @c.{NETWORK}.{name}[capacitance]" for name in SUMMING_WIRES]
-    lines += [f"print {' '.join(f'cap_{name}' for _, name in caps[index:index + 8])}"
-              for index in range(0, len(caps), 8)]
-    lines += [f"print {' '.join(f'wire_{name}' for name in SUMMING_WIRES)}"]
+    caps = [name for names in instances.groups.values() for name in names]
+    lines = [f"let cap_{name} = @c.{NETWORK}.{name}.c1[capacitance]" for name in caps]
+    lines += [f"let wire_{name} = @c.{NETWORK}.{name}[capacitance]" for name in instances.wires]
+    names = [f"cap_{name}" for name in caps] + [f"wire_{name}" for name in instances.wires]
+    lines += [f"print {' '.join(names[index:index + 8])}" for index in range(0, len(names), 8)]
     capacitors = "\n".join(lines)
     probes = []
     for side, (on, off) in (("sum", (("Isump", "Isumn"), ("Ioutn", "Ioutp"))),
@@ -637,12 +680,13 @@ class SampleParameters:
     drift: float
 
 
-def read_sample(log):
+def read_sample(log, instances):
     """Network, OTA and residue of the sample from its deck's log."""
     groups = {group: sum(read_value(log, f"cap_{name}") for name in names)
-              for group, names in MIM_GROUPS.items()}
-    summing = (groups["dvbe"] + groups["vbe"] + groups["trim"]
-               + sum(read_value(log, f"wire_{name}") for name in SUMMING_WIRES))
+              for group, names in instances.groups.items()}
+    # a capacitor between SUMP and SUMN loads each of them
+    wiring = sum(ends * read_value(log, f"wire_{name}") for name, ends in instances.wires.items())
+    summing = groups["dvbe"] + groups["vbe"] + groups["trim"] + wiring
     if min(groups.values()) <= 0:
         raise BenchError(f"a capacitor group of the sample has no capacitance: {groups}")
     network = Network(groups["dvbe"], groups["vbe"], groups["trim"], summing, groups["integrator"])
@@ -658,9 +702,10 @@ def read_sample(log):
 
 def sample_parameters(folder, vdd, temp, guess, tolerance):
     """The sample's parameters; the caller holds its VEL and VER to the transient's."""
+    instances = network_instances(Path(environment("SIGNOFF_NETLIST")).read_text())
     deck = folder / "sample.sp"
-    deck.write_text(sample_deck(vdd, temp, guess, tolerance))
-    return read_sample(run_ngspice(deck, folder / "sample.log", timeout=600))
+    deck.write_text(sample_deck(vdd, temp, guess, tolerance, instances))
+    return read_sample(run_ngspice(deck, folder / "sample.log", timeout=600), instances)
 
 
 def model_reading(parameters, vbe, dvbe, word):

@@ -391,33 +391,72 @@ def test_ota_gain_is_the_ratio_of_the_two_runs_differences():
         conversion.ota_gain(log.replace("real_vin_out", "real_vin_outer"))
 
 
+def extracted_network(units=16, extra=""):
+    """A network in the extracted form: devices numbered afresh, a swapped
+    unit, a dummy and a reservoir, and wiring on and off the summing nodes."""
+    plates = []
+    for top, dvbe, vbe, trim, integrator in (("SUMP", "dp", "bp", "tp", "INTN"), ("SUMN", "dn", "bn", "tn", "INTP")):
+        plates += [(top, dvbe)] * units + [(top, vbe), (top, trim)] + [(top, integrator)] * 8
+    plates += [("VEL", "VSS"), ("VSS", "VSS"), ("dp", "SUMP")]
+    lines = [".subckt st_sc_network VEL VER VSS SUMP SUMN OUTP OUTN INTP INTN D_L D_R B_L B_S T_L T_R UG INT RST INTB"]
+    lines += [f"X{k} {top} {bottom} sky130_fd_pr__cap_mim_m3_1 l=11.03 w=11.03" for k, (top, bottom) in enumerate(plates)]
+    lines += ["X99 dp D_L VEL VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15",
+              "Cw0 SUMP VSS 7.3e-14", "Cw1 SUMP SUMN 6.8e-14", "Cw2 dp VSS 1.2e-14", "Cw3 SUMN INTP", "+ 9.5e-14",
+              extra, ".ends"]
+    return ".subckt st_frontend VDD VSS\nCw0 VDD VSS 1e-15\n.ends\n" + "\n".join(lines) + "\n"
+
+
+def test_network_units_are_found_by_their_plates():
+    instances = conversion.network_instances(extracted_network())
+    assert instances.groups["dvbe"] == [f"x{k}" for k in range(16)] + [f"x{k}" for k in range(26, 42)]
+    assert instances.groups["vbe"] == ["x16", "x42"]
+    assert instances.groups["trim"] == ["x17", "x43"]
+    assert instances.groups["integrator"] == [f"x{k}" for k in range(18, 26)] + [f"x{k}" for k in range(44, 52)]
+    # the swapped unit x54 is in no group, and SUMP-SUMN loads both nodes
+    assert instances.wires == {"cw0": 1, "cw1": 2, "cw3": 1}
+
+
+def test_network_with_a_unit_missing_or_no_network_fails():
+    with pytest.raises(conversion.BenchError):
+        conversion.network_instances(extracted_network(units=15))
+    with pytest.raises(conversion.BenchError):
+        conversion.network_instances(extracted_network(extra="X98 SUMP BP sky130_fd_pr__cap_mim_m3_1 l=11.03 w=11.03"))
+    with pytest.raises(conversion.BenchError):
+        conversion.network_instances(extracted_network().replace("st_sc_network", "st_network"))
+
+
 def test_sample_is_read_from_its_capacitors_gain_and_drift():
+    instances = conversion.network_instances(extracted_network())
     values = {f"cap_{name}": C_UNIT * (1.001 if group == "dvbe" else 1.0)
-              for group, names in conversion.MIM_GROUPS.items() for name in names}
-    values.update({f"wire_{name}": 10e-15 for name in conversion.SUMMING_WIRES})
+              for group, names in instances.groups.items() for name in names}
+    values.update({f"wire_{name}": 10e-15 for name in instances.wires})
     values.update({"op_vel": 0.62, "op_ver": 0.66, "ota_offset": -2e-3, "held_drift": -32e-6,
                    "real_vin_sum": 2e-9, "imag_vin_sum": 0.0, "real_vout_sum": 1e-5, "imag_vout_sum": 0.0,
                    "real_vin_out": 0.0, "imag_vin_out": 0.0, "real_vout_out": 0.0, "imag_vout_out": 0.0})
     log = "\n".join(f"{name} = {value!r}" for name, value in values.items())
-    sample = conversion.read_sample(log)
+    sample = conversion.read_sample(log, instances)
     assert sample.network.alpha == pytest.approx(16.016)
     assert sample.network.trim_weight == pytest.approx(1.0)
-    assert sample.network.summing == pytest.approx((32 * 1.001 + 4) * C_UNIT + 20e-15)
+    # four wiring ends of 10 fF: cw0, cw3 and both ends of cw1
+    assert sample.network.summing == pytest.approx((32 * 1.001 + 4) * C_UNIT + 40e-15)
     assert sample.network.integrator == pytest.approx(16 * C_UNIT)
     # a bs = 0 cycle moves the held state by 4.004 times Delta V_BE
     assert sample.integrator.residue == pytest.approx(-32e-6 / 4.004)
     assert sample.integrator.gain == pytest.approx(5000)
     with pytest.raises(conversion.BenchError):
-        conversion.read_sample(log.replace("held_drift", "held_drifts"))
+        conversion.read_sample(log.replace("held_drift", "held_drifts"), instances)
     with pytest.raises(conversion.BenchError):
-        conversion.read_sample(log.replace("cap_xcbn = ", "cap_xcbn = x"))
+        conversion.read_sample(log.replace("cap_x42 = ", "cap_x42 = x"), instances)
+    with pytest.raises(conversion.BenchError):
+        conversion.read_sample(log.replace("wire_cw1 = ", "wire_cw9 = "), instances)
 
 
 def test_sample_deck_draws_as_the_transient_does(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     guess = {"vel": 0.62, "ver": 0.66, "pgate": 0.69, "va": 0.66, "vb": 0.66}
-    sample = conversion.sample_deck(1.8, 27, guess, 1e-4).splitlines()
+    instances = conversion.network_instances(extracted_network())
+    sample = conversion.sample_deck(1.8, 27, guess, 1e-4, instances).splitlines()
     transient = conversion.sensor_deck(1.8, 27, guess, 1e-4, 1e-5, "", "", "").splitlines()
     devices = [line for line in sample if line[:1].lower() in "xcrlqmdvbie" and not line.startswith("*")]
     sensor = transient.index(next(line for line in transient if line.startswith("xsensor")))
@@ -425,6 +464,8 @@ def test_sample_deck_draws_as_the_transient_does(monkeypatch, tmp_path):
     # st_sensor is the deck's first device
     assert sample[1:sensor + 1] == transient[1:sensor + 1]
     assert devices[1].startswith("xsensor") and devices[0].startswith("Vdd")
+    assert "let cap_x42 = @c.xsensor.xmod.xnet.x42.c1[capacitance]" in sample
+    assert "let wire_cw1 = @c.xsensor.xmod.xnet.cw1[capacitance]" in sample
 
 
 def test_fine_reading_of_the_models_own_states_is_the_models(capsys):
