@@ -457,46 +457,3 @@ C {lab_pin.sym} 2320 -520 0 1 {name=l91 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2320 -550 0 1 {name=l92 sig_type=std_logic lab=VSS}
 T {matches MNS1} 2240 -505 0 0 0.2 0.2 {}
 T {OUTP - OUTN = +A (INP - INN)} 1500 -1350 0 0 0.3 0.3 {}
-T {Wire loads} 2700 -1300 0 0 0.35 0.35 {}
-C {capa.sym} 2700 -1100 0 0 {name=CW1
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 2700 -1130 0 1 {name=l93 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 2700 -1070 0 1 {name=l94 sig_type=std_logic lab=VSS}
-C {capa.sym} 2850 -1100 0 0 {name=CW2
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 2850 -1130 0 1 {name=l95 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 2850 -1070 0 1 {name=l96 sig_type=std_logic lab=VSS}
-C {capa.sym} 3000 -1100 0 0 {name=CW3
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 3000 -1130 0 1 {name=l97 sig_type=std_logic lab=TAIL}
-C {lab_pin.sym} 3000 -1070 0 1 {name=l98 sig_type=std_logic lab=VSS}
-C {capa.sym} 2700 -900 0 0 {name=CW4
-m=1
-value=3f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 2700 -930 0 1 {name=l99 sig_type=std_logic lab=FA}
-C {lab_pin.sym} 2700 -870 0 1 {name=l100 sig_type=std_logic lab=VSS}
-C {capa.sym} 2850 -900 0 0 {name=CW5
-m=1
-value=3f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 2850 -930 0 1 {name=l101 sig_type=std_logic lab=FB}
-C {lab_pin.sym} 2850 -870 0 1 {name=l102 sig_type=std_logic lab=VSS}
-C {capa.sym} 3000 -900 0 0 {name=CW6
-m=1
-value=3f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 3000 -930 0 1 {name=l103 sig_type=std_logic lab=CMC}
-C {lab_pin.sym} 3000 -870 0 1 {name=l104 sig_type=std_logic lab=VSS}
