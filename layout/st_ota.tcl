@@ -195,7 +195,7 @@ set row_nets(ncasc)   {VSS FA FB OUTN OUTP VN2}
 set row_nets(pair)    {TAIL FA FB}
 set row_nets(pcasc)   {VDD TA TB OUTN OUTP VP2}
 set row_nets(psource) {VDD TA TB VP1}
-set row_nets(tail)    {VDD TAIL VP1 VP2 VN2}
+set row_nets(tail)    {VDD TAIL VP1 VN2}
 set row_nets(stack)   {VDD PGATE}
 
 # tracks from BASE, then a tap strip; returns the y of the tap strip
@@ -420,7 +420,13 @@ foreach name $pcasc {
     }
 }
 gate_bar pcasc VP2 [lrange $pcasc 1 4]
-set tap(pcasc) [list n [expr {$axis - 11.0}] [expr {$axis + 11.0}] $tap_y]
+
+# MPB2, the 0.42/20 um diode of VP2, on the free side of the row
+mos MPB2 p 0.42 20 1 [expr {$axis - 9.7 - 10.47}] $ytop
+column_strap pcasc MPB2 0 VDD
+column_strap pcasc MPB2 1 VP2
+gate_bar pcasc VP2 {MPB2}
+set tap(pcasc) [list n [expr {$axis - 30.5}] [expr {$axis + 11.0}] $tap_y]
 set row_base [expr {$ytop + 1.4}]
 
 set tap_y [open_row psource $row_base]
@@ -445,26 +451,23 @@ set row_base [expr {$ytop + 1.4}]
 
 set tap_y [open_row tail $row_base]
 set ytop  [expr {$tap_y + 1.0 + 4.0}]
-set x [expr {$axis - 22.5}]
-foreach {name w l nf} {MPB2 0.42 20 1  MPB1 2 2 1  MPB3 2 2 1  MPT 4 2 7} {
+set x [expr {$axis - 19.6}]
+foreach {name w l nf} {MPB1 2 2 1  MPB3 2 2 1  MPT 2 2 14} {
     set width [expr {$nf * $l + ($nf + 1) * 0.29 + 0.36}]
     mos $name p $w $l $nf [expr {$x + $width / 2}] $ytop
     set x [expr {$x + $width + 0.4}]
 }
 set tail_x2 $x
 
-column_strap tail MPB2 0 VDD
-column_strap tail MPB2 1 VP2
 column_strap tail MPB1 0 VDD
 column_strap tail MPB1 1 VP1
 column_strap tail MPB3 0 VDD
 column_strap tail MPB3 1 VN2
-for {set k 0} {$k <= 7} {incr k} {
+for {set k 0} {$k <= 14} {incr k} {
     column_strap tail MPT $k [expr {$k % 2 ? "TAIL" : "VDD"}]
 }
-gate_bar tail VP2 {MPB2}
 gate_bar tail VP1 {MPB1 MPB3 MPT}
-set tap(tail) [list n [expr {$axis - 22.5}] [expr {$tail_x2 - 0.4}] $tap_y]
+set tap(tail) [list n [expr {$axis - 19.6}] [expr {$tail_x2 - 0.4}] $tap_y]
 set row_base [expr {$ytop + 1.4}]
 
 # ---------------------------------------------------------------------------
@@ -526,6 +529,11 @@ foreach key [lsort [array names tracks]] {
     }
     set xa [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
     set xb [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
+    # symmetric about the axis, so that OUTP's and OUTN's trunks and the
+    # two paths cross the same tracks
+    set reach [expr {max($axis - $xa, $xb - $axis)}]
+    set xa [expr {$axis - $reach}]
+    set xb [expr {$axis + $reach}]
     rect metal3 $xa [expr {$y - $track_width / 2}] $xb [expr {$y + $track_width / 2}]
 }
 

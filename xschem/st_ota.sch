@@ -344,7 +344,7 @@ T {matches MPS1} 2240 -1105 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -950 0 0 {name=MPC1
 W=4
 L=2
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -363,7 +363,7 @@ T {PMOS cascode} 1440 -905 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 -950 0 0 {name=MPC2
 W=4
 L=2
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -382,7 +382,7 @@ T {matches MPC1} 2240 -905 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 -750 0 0 {name=MNC1
 W=6
 L=6
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -401,7 +401,7 @@ T {NMOS cascode, long for gain} 1440 -705 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2300 -750 0 0 {name=MNC2
 W=6
 L=6
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -420,7 +420,7 @@ T {matches MNC1} 2240 -705 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 -550 0 0 {name=MNS1
 W=8
 L=4
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -440,7 +440,7 @@ CMC up pulls the outputs down} 1440 -505 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2300 -550 0 0 {name=MNS2
 W=8
 L=4
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
