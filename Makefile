@@ -15,7 +15,7 @@ CELLS := st_startup st_bias_amp st_frontend st_sc_network \
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all netlist layout layout-plot test check signoff convert tolerance crossings \
-        loop-break cds-offset comparator resolution clean model-fit model-check \
+        loop-break cds-offset ota-offset comparator resolution clean model-fit model-check \
         model-sources model-long model-plot model-check-ss model-budget conversion-time
 
 all: netlist
@@ -100,6 +100,10 @@ loop-break: netlist layout
 
 cds-offset: netlist layout
 	$(call RECORD,cds_offset,--corner tt --samples 10 -j 2)
+
+# the OTA's input offset over five mismatch samples, extracted
+ota-offset: netlist layout
+	$(call RECORD,ota_alone,--corner tt --samples 5 -j 1,signoff/st_ota.toml)
 
 comparator: netlist layout
 	$(call RECORD,comparator,--corner tt$(comma)ss$(comma)ff -j 2)

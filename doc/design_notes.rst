@@ -1029,6 +1029,85 @@ sample counted one below the model while its fine reading lay only
 0.015 °C below, so such a count difference is quantization and not an
 error of the transistors.
 
+2.11 OTA and common-mode feedback layout
+----------------------------------------
+
+st_ota is drawn by layout/st_ota.tcl in the manner of the front-end. Every
+device is a generated pfet_01v8_lvt or nfet_01v8_lvt without its own guard
+ring. The devices stand in rows, each row with its metal3 tracks below it,
+one for every net of the row, and every source, drain and gate bar drops
+onto its track on a metal2 strap. The tracks reach metal2 trunks at the two
+sides of the block. The block is 84.16 × 101.94 µm, and ``signoff run
+signoff/st_ota.toml`` gives st_ota.area_um2 = 8579 µm².
+
+The rows run, from the bottom, bias NMOS, NMOS sinks, NMOS cascodes, input
+pair, PMOS cascodes (with the VP2 diode beside them), PMOS sources, tail
+with the PMOS bias, and the unit stack. The signal rows are centred on one
+axis, with path A (FA, TA, OUTN) on its left and path B (FB, TB, OUTP)
+mirrored on its right. Each track runs equally far to both sides of the
+axis, and the trunks of FA, OUTN and TA mirror those of FB, OUTP and TB,
+so both outputs cross the same wiring.
+
+The input pair is one row of 26 units of two 10/0.85 µm fingers around a
+drain, placed at the pitch where neighbouring units share their source
+column. Units 1 to 24 run A B B A six times (A is MP1 on INP), so both
+devices have their centroid at the centre of the row, and the two end
+units are dummies on TAIL. The A gates join on a bar above the row and the
+B gates on a bar below it, each through stubs from its own pads only. The
+pair has its own n-well on TAIL, tapped along both bars, 2.3 µm from the
+VDD well of the PMOS rows.
+
+The NMOS sinks (MNS, two 4/4 µm halves each), the NMOS cascodes (MNC, two
+3/6 µm halves) and the PMOS sources and cascodes (MPS and MPC, two 2/2 µm
+halves) each form a row of islands D A B B A D with a dummy at each end.
+The halves of the left and right side are mirror images, so each device
+has one half of either orientation. The tail is one 2/2 µm device of 14
+fingers and the unit stack four 4/20 µm devices that share their diffusion,
+as in the front-end. Every NMOS row has a p-tap strip below it and every
+PMOS row an n-tap strip, each tied to its supply trunk.
+
+The schematic gives MNS, MNC and MPC two fingers (nf = 2), as drawn, because
+the model bins by finger width. With one finger each, the schematic read
+73.8 dB of gain at tt against 71.8 dB for the extracted OTA, and the same
+schematic with two fingers reads 71.8 dB (``signoff sim signoff/st_ota.toml
+ota_alone --corner tt --schematic``).
+
+The extracted netlist holds 102 transistors and 117 capacitors, with
+1153 fF of wiring capacitance (st_ota.wiring_fF). Of this, 430 fF lies
+between VDD and VSS and 108 fF between TAIL and VSS. OUTP carries 33.7 fF
+and OUTN 36.7 fF, FA 102 fF and FB 94 fF.
+
+The bench ota_alone holds INP and INN at 0.65 V common mode and the outputs'
+common mode at 0.62 V with a difference amplifier of kit transistors onto
+CMC. Its inputs are two parallel pfet_01v8_lvt gates on OUTP and OUTN
+against two on the 0.62 V reference, with an nfet mirror load. A resistive
+common-mode sense cannot be used, because the OTA's outputs have about
+100 MΩ of output resistance and any practical res_high_po would lower the
+gain it measures. The bench first finds the differential input at which the
+outputs balance, and reads the operating point and the 1 mHz gain there.
+
+The sign-off of the drawn OTA, from ``signoff run signoff/st_ota.toml``, is
+listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Check
+     - Result
+   * - DRC, the kit's KLayout deck and Magic's full rules
+     - no violation
+   * - LVS against xschem/st_ota.sch
+     - 23 transistors (after parallel merging) and 8 ports match
+   * - Extracted wiring capacitance
+     - 1153 fF
+   * - Differential DC gain (row ota_alone_gain, at least 66 dB)
+     - 71.81 dB (tt), 71.44 dB (ss), 71.05 dB (ff), extracted
+
+Over five mismatch samples at tt (``make ota-offset``, extracted), the input
+offset lies between −0.86 and +1.70 mV with a standard deviation of
+1.01 mV, and the gain between 71.08 and 72.35 dB.
+
 3. Error model
 ==============
 
@@ -2286,3 +2365,42 @@ OTA gain with the CMFB unsettled
    switched CMFB holds no charge, and the outputs' common mode sat 0.1 V
    above VCM. CMC is tied to its settled value for that operating point,
    as in the model's deck, and released for the transient.
+
+OTA cascodes 0.5 µm off their places
+   The layout script halved an integer width (W = 3) in Tcl's integer
+   arithmetic, so the MNC halves stood 0.5 µm below the centre that the
+   straps were drawn to, and metal1 spacing failed. Widths and lengths are
+   now taken as real numbers.
+
+OTA dummies as wide metal1
+   A dummy tied by one metal1 plate over its whole device was wider than
+   3 µm and needed 0.28 µm to its own gate pads (met1.3b). Each dummy is now
+   tied by two column stubs and a bar over its top pads.
+
+OTA substrate and TAIL well untied
+   The tap strips had no metal1 over their contacts, so LVS found nine
+   NMOS bodies on an untied substrate and the pair's well apart from TAIL.
+   Every strip now carries metal1 out to its trunk.
+
+OTA via on a 0.42 µm device
+   The 0.5 µm via pad on MNB5's columns came 0.12 µm from the gate bar.
+   Devices narrower than 0.6 µm take a via with a 0.26 µm tall pad.
+
+OTA supply 10 % low when extracted
+   The tail was first drawn with seven 4 µm fingers against fourteen 2 µm
+   fingers in the schematic, and the extracted OTA drew 5.02 µA against
+   5.56 µA, because the model bins by finger width. Fourteen 2 µm fingers
+   give 5.57 µA.
+
+OTA gain at zero input under mismatch
+   With mismatch, a zero differential input drove the outputs of ota_alone
+   into the rails and read 28 to 40 dB. The bench now finds the input that
+   balances the outputs and reads the gain there.
+
+OTA NREF trunk beside the stack
+   The NREF trunk passed 0.08 µm from the metal2 strap of the unit stack's
+   drain column (met2.2). The trunk now rises straight onto that column.
+
+OTA VP2 diode beyond its tap
+   MPB2, moved beside the PMOS cascodes, lay more than 15 µm from the row's
+   n-tap strip (LU.3). The strip now runs under it.
