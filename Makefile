@@ -37,7 +37,7 @@ build/xschem/%.spice: xschem/%.sch
 # ---------------------------------------------------------------------------
 
 # each has its Magic script in layout/ and its own sign-off in signoff/
-DRAWN   := st_frontend st_ota
+DRAWN   := st_frontend st_ota st_cmfb
 LAYOUTS := $(DRAWN:%=signoff/%.toml)
 
 layout: $(DRAWN:%=build/layout/%.gds)

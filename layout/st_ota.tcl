@@ -111,7 +111,7 @@ proc strap {row net x y {narrow 0}} {
         via12 $x $y
     }
     set yt [track_y $row $net]
-    rect metal2 [expr {$x - 0.25}] [expr {$yt - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect metal2 [expr {$x - 0.25}] [expr {min($yt, $y) - 0.25}] [expr {$x + 0.25}] [expr {max($yt, $y) + 0.25}]
     via23 $x $yt
     add_point $row $net $x
 }

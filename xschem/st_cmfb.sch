@@ -418,39 +418,3 @@ C {lab_pin.sym} 680 -100 0 0 {name=l93 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 720 -70 0 1 {name=l94 sig_type=std_logic lab=CMC}
 C {lab_pin.sym} 720 -100 0 1 {name=l95 sig_type=std_logic lab=VSS}
 T {matches MCL1} 640 -55 0 0 0.2 0.2 {}
-T {Wire loads} 3000 -1300 0 0 0.35 0.35 {}
-C {capa.sym} 3000 -1100 0 0 {name=CW1
-m=1
-value=3f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 3000 -1130 0 1 {name=l96 sig_type=std_logic lab=CMC}
-C {lab_pin.sym} 3000 -1070 0 1 {name=l97 sig_type=std_logic lab=VSS}
-C {capa.sym} 3150 -1100 0 0 {name=CW2
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 3150 -1130 0 1 {name=l98 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 3150 -1070 0 1 {name=l99 sig_type=std_logic lab=VSS}
-C {capa.sym} 3300 -1100 0 0 {name=CW3
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 3300 -1130 0 1 {name=l100 sig_type=std_logic lab=VB}
-C {lab_pin.sym} 3300 -1070 0 1 {name=l101 sig_type=std_logic lab=VSS}
-C {capa.sym} 3450 -1100 0 0 {name=CW4
-m=1
-value=1f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 3450 -1130 0 1 {name=l102 sig_type=std_logic lab=MA}
-C {lab_pin.sym} 3450 -1070 0 1 {name=l103 sig_type=std_logic lab=VSS}
-C {capa.sym} 3600 -1100 0 0 {name=CW5
-m=1
-value=1f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 3600 -1130 0 1 {name=l104 sig_type=std_logic lab=MB}
-C {lab_pin.sym} 3600 -1070 0 1 {name=l105 sig_type=std_logic lab=VSS}
