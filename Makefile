@@ -15,7 +15,7 @@ CELLS := st_startup st_bias_amp st_frontend st_sc_network \
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all netlist layout layout-plot test check signoff convert tolerance crossings \
-        loop-break cds-offset ota-offset comparator resolution clean model-fit model-check \
+        loop-break cds-offset ota-offset cmfb-rejection comparator resolution clean model-fit model-check \
         model-sources model-long model-plot model-check-ss model-budget conversion-time
 
 all: netlist
@@ -104,6 +104,10 @@ cds-offset: netlist layout
 # the OTA's input offset over five mismatch samples, extracted
 ota-offset: netlist layout
 	$(call RECORD,ota_alone,--corner tt --samples 5 -j 1,signoff/st_ota.toml)
+
+# the CMFB's gain and differential rejection over five mismatch samples
+cmfb-rejection: netlist layout
+	$(call RECORD,cmfb_sense,--corner tt --samples 5 -j 1,signoff/st_cmfb.toml)
 
 comparator: netlist layout
 	$(call RECORD,comparator,--corner tt$(comma)ss$(comma)ff -j 2)
