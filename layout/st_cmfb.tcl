@@ -349,23 +349,25 @@ set row_base [expr {$row_base + 14.4 + 2.0}]
 # Decoupling capacitors and R1
 # ---------------------------------------------------------------------------
 
-# R1, eight 30.625 um segments in series between two dummies, both ends at
-# the top; CDC and CDB on either side
+# R1, fourteen 17.5 um segments in series between two dummies, both ends
+# at the top; CDC and CDB on either side
 set res_pitch 0.83
-set res_x [expr {$axis - 4.15}]
+set res_segments 14
+set res_count [expr {$res_segments + 2}]
+set res_x [expr {$axis - $res_count * $res_pitch / 2}]
 box [at $res_x] [at $row_base] [at $res_x] [at $row_base]
-magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 R1 l 30.625 nx 10 guard 0
+magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 R1 l 17.5 nx $res_count guard 0
 select cell R1
 lassign [lmap c [box values] { expr {$c * 0.005} }] rx1 ry1 rx2 ry2
 select clear
 set rxc [expr {($rx1 + $rx2) / 2}]
 set res_xs {}
-for {set k 0} {$k < 10} {incr k} {
-    lappend res_xs [expr {$rxc + ($k - 4.5) * $res_pitch}]
+for {set k 0} {$k < $res_count} {incr k} {
+    lappend res_xs [expr {$rxc + ($k - ($res_count - 1) / 2.0) * $res_pitch}]
 }
-foreach {a b end} {1 2 bottom 2 3 top 3 4 bottom 4 5 top 5 6 bottom 6 7 top 7 8 bottom} {
-    set ya [expr {$end eq "top" ? $ry2 - 0.53 : $ry1 + 0.03}]
-    rect metal1 [expr {[lindex $res_xs $a] - 0.125}] $ya [expr {[lindex $res_xs $b] + 0.125}] [expr {$ya + 0.5}]
+for {set k 1} {$k < $res_segments} {incr k} {
+    set ya [expr {$k % 2 ? $ry1 + 0.03 : $ry2 - 0.53}]
+    rect metal1 [expr {[lindex $res_xs $k] - 0.125}] $ya [expr {[lindex $res_xs [expr {$k + 1}]] + 0.125}] [expr {$ya + 0.5}]
 }
 
 set res_top [expr {$ry2 - 0.6}]
@@ -393,10 +395,10 @@ set tap(stack) [list n $stack_x1 $stack_x2 $tap_y]
 rect nwell [expr {$stack_x1 - 1.0}] [expr {$tap_y - 1.0}] [expr {$stack_x2 + 1.0}] [expr {$ytop + 1.4}]
 
 # R1's ends and dummies, and the decoupling plates, up to the stack's tracks
-foreach {k net} {1 VB 8 VCM} {
+foreach {k net} [list 1 VB $res_segments VCM] {
     strap stack $net [lindex $res_xs $k] $res_top
 }
-foreach k {0 9} {
+foreach k [list 0 [expr {$res_count - 1}]] {
     set x [lindex $res_xs $k]
     rect metal1 [expr {$x - 0.125}] [expr {$ry1 + 0.03}] [expr {$x + 0.125}] [expr {$ry2 - 0.03}]
     strap stack VSS $x $res_top
