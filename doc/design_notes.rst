@@ -1098,7 +1098,7 @@ listed in the following table.
    * - DRC, the kit's KLayout deck and Magic's full rules
      - no violation
    * - LVS against xschem/st_ota.sch
-     - 23 transistors (after parallel merging) and 8 ports match
+     - match, 31 devices and 21 nets in netgen's count
    * - Extracted wiring capacitance
      - 1153 fF
    * - Differential DC gain (row ota_alone_gain, at least 66 dB)
@@ -1107,6 +1107,82 @@ listed in the following table.
 Over five mismatch samples at tt (``make ota-offset``, extracted), the input
 offset lies between −0.86 and +1.70 mV with a standard deviation of
 1.01 mV, and the gain between 71.08 and 72.35 dB.
+
+st_cmfb is drawn by layout/st_cmfb.tcl with the same rows, tracks and
+trunks, OUTP's side left of the axis and OUTN's side its mirror image. The
+block is 91.26 × 85.16 µm, and ``signoff run signoff/st_cmfb.toml`` gives
+st_cmfb.area_um2 = 7772 µm².
+
+The rows run, from the bottom, the two followers with the VB replica MNR
+between them, the twelve switches, the switched and sense capacitors, the
+decoupling capacitors with R1, and the unit stack. The four 14 × 14 µm
+plates stand in one row as CSA1, CSB1, CSB2 and CSA2, so the A and B sets
+share one centroid, and the 3.4 × 3.4 µm sense capacitors CC1 and CC2 stand
+at its two ends. The right half of the row is mirrored, so each bottom
+plate's via column lies on the outer side of its plate on both halves.
+Every plate reaches its track on a metal4 drop, and no other metal3 comes
+within 1.3 µm of a plate.
+
+The switches stand in one row of three groups: OUTP's four (MSB4, MSB1,
+MSA1, MSA4) on the left, the plate switches of MA and MB (MSA6, MSA3,
+MSB3, MSB6) about the axis, and OUTN's four mirrored on the right. A
+1/0.15 µm switch has its two columns 0.44 µm apart, too close for two
+straps side by side, so the column towards the outputs, VCM, CMC or VB
+drops to a track below the row and the column on the capacitor plate rises
+to a track above it. Each gate leaves its bottom pad sideways to its phase
+track.
+
+R1 is fourteen res_high_po_0p35 segments of 17.5 µm in series between two
+dummy segments on VSS, with both ends at the top, and stands between CDC
+and CDB below the unit stack.
+
+The extracted netlist holds 43 devices (16 resistor segments with the two
+dummies, 8 capacitors and 19 transistors) and 160 capacitors, with 528 fF
+of wiring capacitance (st_cmfb.wiring_fF). OUTP carries 45.4 fF and OUTN
+45.9 fF, OA1 31.9 fF, OA2 33.6 fF, and OB1 and OB2 33.0 fF each. Each plate
+pair (MA to OA1, for instance) picks up about 19 fF of wiring between its
+two nodes.
+
+The bench cmfb_sense drives OUTP and OUTN through 1 kΩ, clocks PHI1 and PHI2
+at 100 kHz as in a conversion, and loads CMC with the two sinks of the OTA.
+It reads CMC at the end of PHI2 ten cycles after a 50 mV step of the output
+common mode, and again ten cycles after a 100 mV differential step. Once
+the plates settle, CMC = V_oc − (VCM − VB) for any ratio of the plates to
+the load on CMC, so the sense gain is set by the plates against the
+parasitic capacitance C_p of MA and MB to fixed nodes, C_S / (C_S + C_p),
+which is 1 on the schematic. The row allows 0.95 to 1.05. A plate on the
+wrong node, or a switch that never closes, leaves the capacitive division
+of CMC's load, about 0.6. A differential step moves CMC by
+(C_1 − C_2) / (2 (C_1 + C_2)) of it, zero for matched plates, and the row
+allows ±0.01, which at the OTA's ±0.3 V of swing is 3 mV of common mode.
+
+The sign-off of the drawn CMFB, from ``signoff run signoff/st_cmfb.toml``,
+is listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Check
+     - Result
+   * - DRC, the kit's KLayout deck and Magic's full rules
+     - no violation
+   * - LVS against xschem/st_cmfb.sch
+     - match, 36 devices and 19 nets in netgen's count
+   * - Extracted wiring capacitance
+     - 528 fF
+   * - Sense gain (row cmfb_sense_gain, 0.95 to 1.05)
+     - 0.9812 (tt), 0.9830 (ss), 0.9779 (ff), extracted
+   * - Differential to common mode (row cmfb_dm_rejection, ±0.01)
+     - 0.00104 (tt), 0.00085 (ss), 0.00147 (ff), extracted
+
+On the schematic the sense gain is 0.9947 to 0.9999 (``signoff sim
+signoff/st_cmfb.toml cmfb_sense --corner tt,ss,ff --schematic``). The
+extracted 0.98 corresponds to about 2 % of parasitic capacitance on MA and
+MB against the plates, and VCM − VB does not move with the step.
+Over five mismatch samples at tt (``make cmfb-rejection``, extracted) the
+sense gain lies between 0.9812 and 0.9814 and the differential to common
+mode between 0.00082 and 0.00109.
 
 3. Error model
 ==============
@@ -2404,3 +2480,20 @@ OTA NREF trunk beside the stack
 OTA VP2 diode beyond its tap
    MPB2, moved beside the PMOS cascodes, lay more than 15 µm from the row's
    n-tap strip (LU.3). The strip now runs under it.
+
+CMFB layout without shapes
+   A Tcl procedure named switch replaced Tcl's own switch command, which
+   the kit's generators use, and Magic wrote an empty top cell. The
+   procedure is now named plate_switch.
+
+CMFB switch vias and gate pads
+   On the 1/0.15 µm switches a 0.5 µm via pad centred on one column came
+   0.075 µm from the other column, the unused top gate pad was below the
+   minimum metal1 area, and facing gate vias of MSA3 and MSB3 were 0.1 µm
+   apart. The vias move 0.1 µm outwards, the top pad is grown to
+   0.29 × 0.33 µm, and the middle group stands 0.8 µm apart at the axis.
+
+CMFB straps rising from their via
+   The strap drawing assumed that every strap falls to a track below its
+   via, so the straps rising to the plate tracks started above their vias
+   and left eight plate nets open in LVS. A strap now covers both ends.
