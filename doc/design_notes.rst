@@ -1072,7 +1072,8 @@ the model bins by finger width. With one finger each, the schematic read
 schematic with two fingers reads 71.8 dB (``signoff sim signoff/st_ota.toml
 ota_alone --corner tt --schematic``).
 
-The extracted netlist holds 102 transistors and 117 capacitors, with
+The extracted netlist holds 102 transistors, dummies included, and 117
+capacitors, with
 1153 fF of wiring capacitance (st_ota.wiring_fF). Of this, 430 fF lies
 between VDD and VSS and 108 fF between TAIL and VSS. OUTP carries 33.7 fF
 and OUTN 36.7 fF, FA 102 fF and FB 94 fF.
