@@ -1073,10 +1073,9 @@ schematic with two fingers reads 71.8 dB (``signoff sim signoff/st_ota.toml
 ota_alone --corner tt --schematic``).
 
 The extracted netlist holds 102 transistors, dummies included, and 117
-capacitors, with
-1153 fF of wiring capacitance (st_ota.wiring_fF). Of this, 430 fF lies
-between VDD and VSS and 108 fF between TAIL and VSS. OUTP carries 33.7 fF
-and OUTN 36.7 fF, FA 102 fF and FB 94 fF.
+capacitors, with 1153 fF of wiring capacitance (st_ota.wiring_fF). Of this,
+430 fF lies between VDD and VSS and 108 fF between TAIL and VSS. OUTP
+carries 33.7 fF and OUTN 36.7 fF, FA 102 fF and FB 94 fF.
 
 The bench ota_alone holds INP and INN at 0.65 V common mode and the outputs'
 common mode at 0.62 V with a difference amplifier of kit transistors onto
