@@ -15,7 +15,8 @@ CELLS := st_startup st_bias_amp st_frontend st_sc_network \
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all netlist layout layout-plot test check signoff convert tolerance crossings \
-        loop-break cds-offset sc-ratio-mismatch comparator resolution clean model-fit model-check \
+        loop-break cds-offset sc-ratio-mismatch ota-offset cmfb-rejection comparator resolution \
+        clean model-fit model-check \
         model-sources model-long model-plot model-check-ss model-budget conversion-time
 
 all: netlist
@@ -37,7 +38,7 @@ build/xschem/%.spice: xschem/%.sch
 # ---------------------------------------------------------------------------
 
 # each has its Magic script in layout/ and its own sign-off in signoff/
-DRAWN   := st_frontend st_sc_network
+DRAWN   := st_frontend st_sc_network st_ota st_cmfb
 LAYOUTS := $(DRAWN:%=signoff/%.toml)
 
 layout: $(DRAWN:%=build/layout/%.gds)
@@ -104,6 +105,14 @@ cds-offset: netlist layout
 # the network's 16:1 charge ratio under the kit's MIM mismatch, extracted
 sc-ratio-mismatch: netlist layout
 	$(call RECORD,sc_ratio,--corner tt --samples 5 -j 2,signoff/st_sc_network.toml)
+
+# the OTA's input offset over five mismatch samples, extracted
+ota-offset: netlist layout
+	$(call RECORD,ota_alone,--corner tt --samples 5 -j 1,signoff/st_ota.toml)
+
+# the CMFB's gain and differential rejection over five mismatch samples
+cmfb-rejection: netlist layout
+	$(call RECORD,cmfb_sense,--corner tt --samples 5 -j 1,signoff/st_cmfb.toml)
 
 comparator: netlist layout
 	$(call RECORD,comparator,--corner tt$(comma)ss$(comma)ff -j 2)

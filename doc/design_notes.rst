@@ -1187,6 +1187,161 @@ one deck beside the other. Its figures agree with signoff's runs within
 24628 Newton iterations, against 9195 (433) and 23316 with the schematic,
 6 % more. The conversion transient itself was not run here.
 
+2.11 OTA and common-mode feedback layout
+----------------------------------------
+
+st_ota is drawn by layout/st_ota.tcl in the manner of the front-end. Every
+device is a generated pfet_01v8_lvt or nfet_01v8_lvt without its own guard
+ring. The devices stand in rows, each row with its metal3 tracks below it,
+one for every net of the row, and every source, drain and gate bar drops
+onto its track on a metal2 strap. The tracks reach metal2 trunks at the two
+sides of the block. The block is 84.16 × 101.94 µm, and ``signoff run
+signoff/st_ota.toml`` gives st_ota.area_um2 = 8579 µm².
+
+The rows run, from the bottom, bias NMOS, NMOS sinks, NMOS cascodes, input
+pair, PMOS cascodes (with the VP2 diode beside them), PMOS sources, tail
+with the PMOS bias, and the unit stack. The signal rows are centred on one
+axis, with path A (FA, TA, OUTN) on its left and path B (FB, TB, OUTP)
+mirrored on its right. Each track runs equally far to both sides of the
+axis, and the trunks of FA, OUTN and TA mirror those of FB, OUTP and TB,
+so both outputs cross the same wiring.
+
+The input pair is one row of 26 units of two 10/0.85 µm fingers around a
+drain, placed at the pitch where neighbouring units share their source
+column. Units 1 to 24 run A B B A six times (A is MP1 on INP), so both
+devices have their centroid at the centre of the row, and the two end
+units are dummies on TAIL. The A gates join on a bar above the row and the
+B gates on a bar below it, each through stubs from its own pads only. The
+pair has its own n-well on TAIL, tapped along both bars, 2.3 µm from the
+VDD well of the PMOS rows.
+
+The NMOS sinks (MNS, two 4/4 µm halves each), the NMOS cascodes (MNC, two
+3/6 µm halves) and the PMOS sources and cascodes (MPS and MPC, two 2/2 µm
+halves) each form a row of islands D A B B A D with a dummy at each end.
+The halves of the left and right side are mirror images, so each device
+has one half of either orientation. The tail is one 2/2 µm device of 14
+fingers and the unit stack four 4/20 µm devices that share their diffusion,
+as in the front-end. Every NMOS row has a p-tap strip below it and every
+PMOS row an n-tap strip, each tied to its supply trunk.
+
+The schematic gives MNS, MNC and MPC two fingers (nf = 2), as drawn, because
+the model bins by finger width. With one finger each, the schematic read
+73.8 dB of gain at tt against 71.8 dB for the extracted OTA, and the same
+schematic with two fingers reads 71.8 dB (``signoff sim signoff/st_ota.toml
+ota_alone --corner tt --schematic``).
+
+The extracted netlist holds 102 transistors, dummies included, and 117
+capacitors, with 1153 fF of wiring capacitance (st_ota.wiring_fF). Of this,
+430 fF lies between VDD and VSS and 108 fF between TAIL and VSS. OUTP
+carries 33.7 fF and OUTN 36.7 fF, FA 102 fF and FB 94 fF.
+
+The bench ota_alone holds INP and INN at 0.65 V common mode and the outputs'
+common mode at 0.62 V with a difference amplifier of kit transistors onto
+CMC. Its inputs are two parallel pfet_01v8_lvt gates on OUTP and OUTN
+against two on the 0.62 V reference, with an nfet mirror load. A resistive
+common-mode sense cannot be used, because the OTA's outputs have about
+100 MΩ of output resistance and any practical res_high_po would lower the
+gain it measures. The bench first finds the differential input at which the
+outputs balance, and reads the operating point and the 1 mHz gain there.
+
+The sign-off of the drawn OTA, from ``signoff run signoff/st_ota.toml``, is
+listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Check
+     - Result
+   * - DRC, the kit's KLayout deck and Magic's full rules
+     - no violation
+   * - LVS against xschem/st_ota.sch
+     - match, 31 devices and 21 nets in netgen's count
+   * - Extracted wiring capacitance
+     - 1153 fF
+   * - Differential DC gain (row ota_alone_gain, at least 66 dB)
+     - 71.81 dB (tt), 71.44 dB (ss), 71.05 dB (ff), extracted
+
+Over five mismatch samples at tt (``make ota-offset``, extracted), the input
+offset lies between −0.86 and +1.70 mV with a standard deviation of
+1.01 mV, and the gain between 71.08 and 72.35 dB.
+
+st_cmfb is drawn by layout/st_cmfb.tcl with the same rows, tracks and
+trunks, OUTP's side left of the axis and OUTN's side its mirror image. The
+block is 91.26 × 85.16 µm, and ``signoff run signoff/st_cmfb.toml`` gives
+st_cmfb.area_um2 = 7772 µm².
+
+The rows run, from the bottom, the two followers with the VB replica MNR
+between them, the twelve switches, the switched and sense capacitors, the
+decoupling capacitors with R1, and the unit stack. The four 14 × 14 µm
+plates stand in one row as CSA1, CSB1, CSB2 and CSA2, so the A and B sets
+share one centroid, and the 3.4 × 3.4 µm sense capacitors CC1 and CC2 stand
+at its two ends. The right half of the row is mirrored, so each bottom
+plate's via column lies on the outer side of its plate on both halves.
+Every plate reaches its track on a metal4 drop, and no other metal3 comes
+within 1.3 µm of a plate.
+
+The switches stand in one row of three groups: OUTP's four (MSB4, MSB1,
+MSA1, MSA4) on the left, the plate switches of MA and MB (MSA6, MSA3,
+MSB3, MSB6) about the axis, and OUTN's four mirrored on the right. A
+1/0.15 µm switch has its two columns 0.44 µm apart, too close for two
+straps side by side, so the column towards the outputs, VCM, CMC or VB
+drops to a track below the row and the column on the capacitor plate rises
+to a track above it. Each gate leaves its bottom pad sideways to its phase
+track.
+
+R1 is fourteen res_high_po_0p35 segments of 17.5 µm in series between two
+dummy segments on VSS, with both ends at the top, and stands between CDC
+and CDB below the unit stack.
+
+The extracted netlist holds 43 devices (16 resistor segments with the two
+dummies, 8 capacitors and 19 transistors) and 160 capacitors, with 528 fF
+of wiring capacitance (st_cmfb.wiring_fF). OUTP carries 45.4 fF and OUTN
+45.9 fF, OA1 31.9 fF, OA2 33.6 fF, and OB1 and OB2 33.0 fF each. Each plate
+pair (MA to OA1, for instance) picks up about 19 fF of wiring between its
+two nodes.
+
+The bench cmfb_sense drives OUTP and OUTN through 1 kΩ, clocks PHI1 and PHI2
+at 100 kHz as in a conversion, and loads CMC with the two sinks of the OTA.
+It reads CMC at the end of PHI2 ten cycles after a 50 mV step of the output
+common mode, and again ten cycles after a 100 mV differential step. Once
+the plates settle, CMC = V_oc − (VCM − VB) for any ratio of the plates to
+the load on CMC, so the sense gain is set by the plates against the
+parasitic capacitance C_p of MA and MB to fixed nodes, C_S / (C_S + C_p),
+which is 1 on the schematic. The row allows 0.95 to 1.05. A plate on the
+wrong node, or a switch that never closes, leaves the capacitive division
+of CMC's load, about 0.6. A differential step moves CMC by
+(C_1 − C_2) / (2 (C_1 + C_2)) of it, zero for matched plates, and the row
+allows ±0.01, which at the OTA's ±0.3 V of swing is 3 mV of common mode.
+
+The sign-off of the drawn CMFB, from ``signoff run signoff/st_cmfb.toml``,
+is listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Check
+     - Result
+   * - DRC, the kit's KLayout deck and Magic's full rules
+     - no violation
+   * - LVS against xschem/st_cmfb.sch
+     - match, 36 devices and 19 nets in netgen's count
+   * - Extracted wiring capacitance
+     - 528 fF
+   * - Sense gain (row cmfb_sense_gain, 0.95 to 1.05)
+     - 0.9812 (tt), 0.9830 (ss), 0.9779 (ff), extracted
+   * - Differential to common mode (row cmfb_dm_rejection, ±0.01)
+     - 0.00104 (tt), 0.00085 (ss), 0.00147 (ff), extracted
+
+On the schematic the sense gain is 0.9947 to 0.9999 (``signoff sim
+signoff/st_cmfb.toml cmfb_sense --corner tt,ss,ff --schematic``). The
+extracted 0.98 corresponds to about 2 % of parasitic capacitance on MA and
+MB against the plates, and VCM − VB does not move with the step.
+Over five mismatch samples at tt (``make cmfb-rejection``, extracted) the
+sense gain lies between 0.9812 and 0.9814 and the differential to common
+mode between 0.00082 and 0.00109.
+
 3. Error model
 ==============
 
@@ -2465,4 +2620,58 @@ MIM contact cut by a via4
    pieces under 0.32 µm, 78 errors of via3.1. At 3.2 µm, where the first
    drawing had it, the rule passes, and the stub to the summing line is
    longer instead.
+OTA cascodes 0.5 µm off their places
+   The layout script halved an integer width (W = 3) in Tcl's integer
+   arithmetic, so the MNC halves stood 0.5 µm below the centre that the
+   straps were drawn to, and metal1 spacing failed. Widths and lengths are
+   now taken as real numbers.
 
+OTA dummies as wide metal1
+   A dummy tied by one metal1 plate over its whole device was wider than
+   3 µm and needed 0.28 µm to its own gate pads (met1.3b). Each dummy is now
+   tied by two column stubs and a bar over its top pads.
+
+OTA substrate and TAIL well untied
+   The tap strips had no metal1 over their contacts, so LVS found nine
+   NMOS bodies on an untied substrate and the pair's well apart from TAIL.
+   Every strip now carries metal1 out to its trunk.
+
+OTA via on a 0.42 µm device
+   The 0.5 µm via pad on MNB5's columns came 0.12 µm from the gate bar.
+   Devices narrower than 0.6 µm take a via with a 0.26 µm tall pad.
+
+OTA supply 10 % low when extracted
+   The tail was first drawn with seven 4 µm fingers against fourteen 2 µm
+   fingers in the schematic, and the extracted OTA drew 5.02 µA against
+   5.56 µA, because the model bins by finger width. Fourteen 2 µm fingers
+   give 5.57 µA.
+
+OTA gain at zero input under mismatch
+   With mismatch, a zero differential input drove the outputs of ota_alone
+   into the rails and read 28 to 40 dB. The bench now finds the input that
+   balances the outputs and reads the gain there.
+
+OTA NREF trunk beside the stack
+   The NREF trunk passed 0.08 µm from the metal2 strap of the unit stack's
+   drain column (met2.2). The trunk now rises straight onto that column.
+
+OTA VP2 diode beyond its tap
+   MPB2, moved beside the PMOS cascodes, lay more than 15 µm from the row's
+   n-tap strip (LU.3). The strip now runs under it.
+
+CMFB layout without shapes
+   A Tcl procedure named switch replaced Tcl's own switch command, which
+   the kit's generators use, and Magic wrote an empty top cell. The
+   procedure is now named plate_switch.
+
+CMFB switch vias and gate pads
+   On the 1/0.15 µm switches a 0.5 µm via pad centred on one column came
+   0.075 µm from the other column, the unused top gate pad was below the
+   minimum metal1 area, and facing gate vias of MSA3 and MSB3 were 0.1 µm
+   apart. The vias move 0.1 µm outwards, the top pad is grown to
+   0.29 × 0.33 µm, and the middle group stands 0.8 µm apart at the axis.
+
+CMFB straps rising from their via
+   The strap drawing assumed that every strap falls to a track below its
+   via, so the straps rising to the plate tracks started above their vias
+   and left eight plate nets open in LVS. A strap now covers both ends.
