@@ -37,7 +37,7 @@ build/xschem/%.spice: xschem/%.sch
 # ---------------------------------------------------------------------------
 
 # each has its Magic script in layout/ and its own sign-off in signoff/
-DRAWN   := st_frontend
+DRAWN   := st_frontend st_comparator
 LAYOUTS := $(DRAWN:%=signoff/%.toml)
 
 layout: $(DRAWN:%=build/layout/%.gds)

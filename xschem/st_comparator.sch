@@ -230,50 +230,6 @@ C {lab_pin.sym} 920 -270 0 1 {name=l43 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 920 -300 0 1 {name=l44 sig_type=std_logic lab=VSS}
 T {tail switch, no bias:
 2/0.15 holds TAIL near VSS} 840 -255 0 0 0.2 0.2 {}
-T {wire loads} 1550 -1000 0 0 0.35 0.35 {}
-C {capa.sym} 1600 -900 0 0 {name=CW1
-m=1
-value=2f}
-C {lab_pin.sym} 1600 -930 0 1 {name=l45 sig_type=std_logic lab=ON}
-C {lab_pin.sym} 1600 -870 0 1 {name=l46 sig_type=std_logic lab=VSS}
-C {capa.sym} 1750 -900 0 0 {name=CW2
-m=1
-value=2f}
-C {lab_pin.sym} 1750 -930 0 1 {name=l47 sig_type=std_logic lab=OP}
-C {lab_pin.sym} 1750 -870 0 1 {name=l48 sig_type=std_logic lab=VSS}
-C {capa.sym} 1600 -750 0 0 {name=CW3
-m=1
-value=1f}
-C {lab_pin.sym} 1600 -780 0 1 {name=l49 sig_type=std_logic lab=XP}
-C {lab_pin.sym} 1600 -720 0 1 {name=l50 sig_type=std_logic lab=VSS}
-C {capa.sym} 1750 -750 0 0 {name=CW4
-m=1
-value=1f}
-C {lab_pin.sym} 1750 -780 0 1 {name=l51 sig_type=std_logic lab=XN}
-C {lab_pin.sym} 1750 -720 0 1 {name=l52 sig_type=std_logic lab=VSS}
-C {capa.sym} 1600 -600 0 0 {name=CW5
-m=1
-value=5f}
-C {lab_pin.sym} 1600 -630 0 1 {name=l53 sig_type=std_logic lab=Q}
-C {lab_pin.sym} 1600 -570 0 1 {name=l54 sig_type=std_logic lab=VSS}
-C {capa.sym} 1750 -600 0 0 {name=CW6
-m=1
-value=5f}
-C {lab_pin.sym} 1750 -630 0 1 {name=l55 sig_type=std_logic lab=QB}
-C {lab_pin.sym} 1750 -570 0 1 {name=l56 sig_type=std_logic lab=VSS}
-C {capa.sym} 1600 -450 0 0 {name=CW7
-m=1
-value=5f}
-C {lab_pin.sym} 1600 -480 0 1 {name=l200 sig_type=std_logic lab=QI}
-C {lab_pin.sym} 1600 -420 0 1 {name=l201 sig_type=std_logic lab=VSS}
-C {capa.sym} 1750 -450 0 0 {name=CW8
-m=1
-value=5f}
-C {lab_pin.sym} 1750 -480 0 1 {name=l202 sig_type=std_logic lab=QBI}
-C {lab_pin.sym} 1750 -420 0 1 {name=l203 sig_type=std_logic lab=VSS}
-T {CW7 and CW8 are not optional. With only gate
-charge on QI and QBI, ngspice flipped the latch
-in one large time step of the conversion transient.} 1550 -400 0 0 0.2 0.2 {}
 T {equal inverters on ON and OP keep the latch load symmetric} 300 -260 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -100 0 0 {name=MBS1
 W=0.84
@@ -872,13 +828,3 @@ C {lab_pin.sym} 1480 400 0 0 {name=l386 sig_type=std_logic lab=CLRB}
 C {lab_pin.sym} 1520 430 0 1 {name=l387 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1520 400 0 1 {name=l388 sig_type=std_logic lab=VSS}
 T {CLR forces QBI high and holds SN and RN high} 1290 445 0 0 0.2 0.2 {}
-C {capa.sym} 1900 -450 0 0 {name=CW9
-m=1
-value=2f}
-C {lab_pin.sym} 1900 -480 0 1 {name=l389 sig_type=std_logic lab=SN}
-C {lab_pin.sym} 1900 -420 0 1 {name=l390 sig_type=std_logic lab=VSS}
-C {capa.sym} 2050 -450 0 0 {name=CW10
-m=1
-value=2f}
-C {lab_pin.sym} 2050 -480 0 1 {name=l391 sig_type=std_logic lab=RN}
-C {lab_pin.sym} 2050 -420 0 1 {name=l392 sig_type=std_logic lab=VSS}
