@@ -122,16 +122,34 @@ proc extent {lanes} {
 # Vertical plan
 # ---------------------------------------------------------------------------
 
-# nfets hang from y_ntop and pfets stand on y_pbot; the channel between
-# them carries one metal3 track a net, packed by x span
-set vss_y1   0.0
-set rail_h   1.0
-set pair_w   3.0
-set y_ntop   [expr {$vss_y1 + $rail_h + 0.3 + 0.96 + $pair_w}]
-set y_njog   [expr {$y_ntop - 1.0 - 0.45}]
-set track_y0 [expr {$y_ntop + 1.0}]
+# nfets hang from y_ntop and pfets stand on y_pbot, with the metal3 tracks
+# in the channel between them. The input pair reaches 6.9 um below y_ntop.
+set vss_y1      0.0
+set rail_h      1.0
+set finger_w    1.5
+set y_ntop      [expr {$vss_y1 + $rail_h + 6.9}]
+set y_njog      [expr {$y_ntop - 1.0 - 0.45}]
+set track_y0    [expr {$y_ntop + 1.0}]
 set track_pitch 0.7
 set track_width 0.4
+
+# Rows of the channel from the bottom. Mirror partners share a row, so
+# their tracks are mirror images. ON and OP cross the axis and cannot;
+# they lie between two STROBE tracks so that each has the same neighbours.
+set rows {
+    {SN XP XN RN}
+    {SET TAIL RESET}
+    {STROBE}
+    {ON}
+    {OP}
+    {STROBE}
+    {CLRB}
+    {QI}
+    {QBI}
+}
+
+# a lane of ON or OP also runs past the other's track, unconnected
+array set reach {ON OP OP ON}
 
 # ---------------------------------------------------------------------------
 # Column positions
@@ -142,8 +160,8 @@ foreach column $left { lappend columns $column }
 lappend columns PAIR
 foreach column $right { lappend columns $column }
 
-# the pair, its dummies and their tie blocks span 2.7 um either side
-set pair_half 2.7
+# the pair and the TAIL ring around it span 2.65 um either side
+set pair_half 2.65
 set x 0.3
 set previous 0
 foreach column $columns {
@@ -163,21 +181,20 @@ foreach column $columns {
 }
 set x_right [expr {$x + $previous + 0.3}]
 
-# connection points of each net that leaves its column: x of a lane or gate
+# ---------------------------------------------------------------------------
+# Tracks
+# ---------------------------------------------------------------------------
+
 proc point {net x} {
     global points
     lappend points($net) $x
 }
 
-# ---------------------------------------------------------------------------
-# Tracks
-# ---------------------------------------------------------------------------
-
-# First pass: every lane and gate that needs a track.
+# every lane and gate that a track must reach
 foreach column $columns xc $centres {
     if {$column eq "PAIR"} {
-        foreach net {XP TAIL XN TAIL XP} k {-2 -1 0 1 2} {
-            point $net [expr {$xc + $k * 0.64}]
+        foreach net {XP XP TAIL XN XN} k {-1.6 -0.64 0 0.64 1.6} {
+            point $net [expr {$xc + $k}]
         }
         continue
     }
@@ -195,28 +212,30 @@ foreach column $columns xc $centres {
     point $gate $xc
 }
 
-# nets met in one column only stay off the channel
+set row 0
+foreach nets $rows {
+    set y [expr {$track_y0 + $row * $track_pitch}]
+    set taken {}
+    foreach net $nets {
+        set xs [lsort -real $points($net)]
+        set xa [expr {[lindex $xs 0] - 0.25}]
+        set xb [expr {[lindex $xs end] + 0.25}]
+        foreach interval $taken {
+            lassign $interval ta tb
+            if {$xa < $tb + 0.3 && $xb > $ta - 0.3} { error "tracks overlap in row $row at $net" }
+        }
+        lappend taken [list $xa $xb]
+        lappend track($net) $y
+        set span($net) [list $xa $xb]
+        rect metal3 $xa [expr {$y - $track_width / 2}] $xb [expr {$y + $track_width / 2}]
+    }
+    incr row
+}
 foreach net [array names points] {
-    set xs [lsort -real -unique $points($net)]
-    if {[llength $xs] < 2} continue
-    set span($net) [list [lindex $xs 0] [lindex $xs end]]
+    set n [llength [lsort -unique $points($net)]]
+    if {$n > 1 && ![info exists track($net)]} { error "no track for $net" }
 }
-
-# left-edge packing: each net takes the lowest row free over its span
-set rows_end {}
-foreach net [lsort -command {apply {{a b} {
-        global span
-        expr {[lindex $span($a) 0] < [lindex $span($b) 0] ? -1 : 1}
-    }}} [array names span]] {
-    lassign $span($net) xa xb
-    set row 0
-    while {$row < [llength $rows_end] && [lindex $rows_end $row] > $xa - 0.8} { incr row }
-    if {$row == [llength $rows_end]} { lappend rows_end $xb } else { lset rows_end $row $xb }
-    set track($net) [expr {$track_y0 + $row * $track_pitch}]
-    rect metal3 [expr {$xa - 0.25}] [expr {$track($net) - $track_width / 2}] \
-        [expr {$xb + 0.25}] [expr {$track($net) + $track_width / 2}]
-}
-set y_pbot [expr {$track_y0 + ([llength $rows_end] - 1) * $track_pitch + 1.0}]
+set y_pbot [expr {$track_y0 + ($row - 1) * $track_pitch + 1.0}]
 set y_pjog [expr {$y_pbot + 1.5 + 0.45}]
 set vdd_y1 [expr {$y_pjog + 0.6}]
 
@@ -224,9 +243,9 @@ set vdd_y1 [expr {$y_pjog + 0.6}]
 # Devices and lanes
 # ---------------------------------------------------------------------------
 
-# a diffusion strip joined to its lane, rail or bridge; side -1 left, +1 right
-proc strip {row net xc side x_strip y_dev lane_x} {
-    global y_njog y_pjog vdd_y1 vss_y1 rail_h bridged rails track
+# a diffusion strip joined to its lane, rail or bridge
+proc strip {row net x_strip y_dev lane_x} {
+    global y_njog y_pjog vdd_y1 vss_y1 rail_h bridged rails bridge_x
     if {$net eq "-"} return
     if {$row eq "p"} {
         set y_jog $y_pjog
@@ -241,7 +260,6 @@ proc strip {row net xc side x_strip y_dev lane_x} {
     }
     rect metal1 [expr {$x_strip - 0.115}] $y_dev [expr {$x_strip + 0.115}] [expr {$y_jog + ($row eq "p" ? 0.25 : -0.25)}]
     if {$net in $bridged} {
-        global bridge_x
         lappend bridge_x($net) $x_strip
         return
     }
@@ -249,27 +267,27 @@ proc strip {row net xc side x_strip y_dev lane_x} {
     via12 $lane_x $y_jog
 }
 
-# a lane from its jog (or jogs) to the net's track
+# a lane from its jog (or jogs) through the net's tracks
 proc lane {net x y_from y_to} {
-    global track
+    global track reach
     set ys [list $y_from $y_to]
     if {[info exists track($net)]} {
-        lappend ys $track($net)
-        via23 $x $track($net)
+        foreach y $track($net) {
+            lappend ys $y
+            via23 $x $y
+        }
+    }
+    if {[info exists reach($net)]} {
+        lappend ys {*}$track($reach($net))
     }
     rect metal2 [expr {$x - 0.1}] [tcl::mathfunc::min {*}$ys] [expr {$x + 0.1}] [tcl::mathfunc::max {*}$ys]
-}
-
-proc gate_via {net x} {
-    global track
-    if {![info exists track($net)]} return
-    via12 $x $track($net)
-    via23 $x $track($net)
 }
 
 foreach column $columns xc $centres {
     if {$column eq "PAIR"} continue
     lassign $column pname pw pl pr nname nw nl nr gate
+    set lanes_l [side_lanes $pl $nl]
+    set lanes_r [side_lanes $pr $nr]
     set gate_ys {}
 
     if {$pname ne "-"} {
@@ -280,10 +298,8 @@ foreach column $columns xc $centres {
         select clear
         set s [expr {$p_length / 2 + 0.145}]
         set yc [expr {$y_pbot + $pw / 2}]
-        set lanes_l [side_lanes $pl $nl]
-        set lanes_r [side_lanes $pr $nr]
-        strip p $pl $xc -1 [expr {$xc - $s}] $yc [expr {$xc - 0.7}]
-        strip p $pr $xc  1 [expr {$xc + $s}] $yc [expr {$xc + 0.7}]
+        strip p $pl [expr {$xc - $s}] $yc [expr {$xc - $lane_step}]
+        strip p $pr [expr {$xc + $s}] $yc [expr {$xc + $lane_step}]
         lappend gate_ys [expr {$y_pbot - 0.3}]
     }
 
@@ -295,16 +311,13 @@ foreach column $columns xc $centres {
         select clear
         set s [expr {$n_length / 2 + 0.145}]
         set yc [expr {$y_ntop - $nw / 2}]
-        set lanes_l [side_lanes $pl $nl]
-        set lanes_r [side_lanes $pr $nr]
         set kl [expr {[lsearch $lanes_l $nl] + 1}]
         set kr [expr {[lsearch $lanes_r $nr] + 1}]
-        strip n $nl $xc -1 [expr {$xc - $s}] $yc [expr {$xc - $kl * 0.7}]
-        strip n $nr $xc  1 [expr {$xc + $s}] $yc [expr {$xc + $kr * 0.7}]
+        strip n $nl [expr {$xc - $s}] $yc [expr {$xc - $kl * $lane_step}]
+        strip n $nr [expr {$xc + $s}] $yc [expr {$xc + $kr * $lane_step}]
         lappend gate_ys [expr {$y_ntop + 0.3}]
     }
 
-    # lanes of this column
     foreach side {-1 1} pnet [list $pl $pr] nnet [list $nl $nr] {
         set k 1
         foreach net [side_lanes $pnet $nnet] {
@@ -316,11 +329,16 @@ foreach column $columns xc $centres {
         }
     }
 
-    # gate line through the channel
-    if {[info exists track($gate)]} { lappend gate_ys $track($gate) }
+    # gate line through the channel, with a via stack at each of its tracks
+    if {[info exists track($gate)]} {
+        foreach y $track($gate) {
+            lappend gate_ys $y
+            via12 $xc $y
+            via23 $xc $y
+        }
+    }
     rect metal1 [expr {$xc - 0.145}] [tcl::mathfunc::min {*}$gate_ys] \
         [expr {$xc + 0.145}] [tcl::mathfunc::max {*}$gate_ys]
-    gate_via $gate $xc
     set gate_x($gate) $xc
 }
 
@@ -334,48 +352,105 @@ foreach net $bridged {
 # Input pair
 # ---------------------------------------------------------------------------
 
-# One nf = 4 device gives fingers MIP MIN MIN MIP (A B B A) with XP on the
-# outer strips, TAIL on the second and fourth and XN in the middle, so the
-# pair's centroids coincide and a linear gradient cancels.
-set pair_y [expr {$y_ntop - $pair_w / 2}]
-place 0 0 sky130::sky130_fd_pr__nfet_01v8_lvt MPAIR w $pair_w l 0.35 nf 4 guard 0
-lassign [bbox MPAIR] x1 y1 x2 y2
-select cell MPAIR
-move [at [expr {$pair_x - ($x1 + $x2) / 2}]] [at [expr {$pair_y - ($y1 + $y2) / 2}]]
+# A cross-quad of two nf = 6 rows, each finger 1.5 um wide:
+#
+#   top     TAIL  d  TAIL MIP XP MIP TAIL MIN XN MIN TAIL  d  TAIL
+#   bottom  TAIL  d  TAIL MIN XN MIN TAIL MIP XP MIP TAIL  d  TAIL
+#
+# Both devices have their centroid at the centre, and the quad is its own
+# mirror image with MIP and MIN, XP and XN exchanged, as is the latch above
+# it. The end fingers are dummies with gate, source and drain on TAIL.
+# Gates are contacted in the gap between the rows only, so the drains and
+# TAIL leave the top row upwards and the bottom row downwards.
+set top_y  [expr {$y_ntop - $finger_w / 2}]
+set gap    1.8
+set bot_y  [expr {$y_ntop - 1.5 * $finger_w - $gap}]
+set strips {-1.92 -1.28 -0.64 0 0.64 1.28 1.92}
+
+place 0 0 sky130::sky130_fd_pr__nfet_01v8_lvt MQUAD_T w $finger_w l 0.35 nf 6 guard 0 topc 0 botc 1
+lassign [bbox MQUAD_T] x1 y1 x2 y2
+select cell MQUAD_T
+move [at [expr {$pair_x - ($x1 + $x2) / 2}]] [at [expr {$y_ntop + 0.13 - $y2}]]
+select clear
+place 0 0 sky130::sky130_fd_pr__nfet_01v8_lvt MQUAD_B w $finger_w l 0.35 nf 6 guard 0 topc 1 botc 0
+lassign [bbox MQUAD_B] x1 y1 x2 y2
+select cell MQUAD_B
+move [at [expr {$pair_x - ($x1 + $x2) / 2}]] [at [expr {$bot_y - $finger_w / 2 - 0.13 - $y1}]]
 select clear
 
-# strips up to their tracks through mid-strip vias
-foreach net {XP TAIL XN TAIL XP} k {-2 -1 0 1 2} {
-    set xs [expr {$pair_x + $k * 0.64}]
-    via12 $xs $pair_y 0.2
-    lane $net $xs $pair_y $pair_y
-}
+set top_edge [expr {$y_ntop}]
+set yt_b     [expr {$y_ntop - $finger_w}]
+set yb_t     [expr {$bot_y + $finger_w / 2}]
+set yb       [expr {$bot_y - $finger_w / 2}]
 
-# MIN's gates (inner fingers) joined over the top, MIP's (outer) under the
-# bottom, where the bar passes below MIN's unused pads. Unused pads are
-# grown to the metal1 minimum area.
-set pad_top [expr {$y_ntop + 0.16}]
-rect metal1 [expr {$pair_x - 0.475}] $pad_top [expr {$pair_x + 0.475}] [expr {$pad_top + 0.23}]
-set pad_bot [expr {$y_ntop - $pair_w - 0.16}]
+# TAIL ring: a bar over the top row, a bar under the bottom row, and sides
+set ring_x 2.365
+set bar_t  [expr {$top_edge + 0.3}]
+set y1     [expr {$yb - 0.45}]
+set y2     [expr {$yb - 1.1}]
+set y_low  [expr {$y2 - 0.25}]
+set bar_b  [expr {$y_low - 0.45}]
+rect metal1 [expr {$pair_x - $ring_x - 0.15}] $bar_t [expr {$pair_x + $ring_x + 0.15}] [expr {$bar_t + 0.3}]
+rect metal1 [expr {$pair_x - $ring_x - 0.15}] $bar_b [expr {$pair_x + $ring_x + 0.15}] [expr {$bar_b + 0.3}]
 foreach k {-1 1} {
-    set xg [expr {$pair_x + $k * 0.96}]
-    rect metal1 [expr {$xg - 0.155}] [expr {$pad_bot - 0.8}] [expr {$xg + 0.155}] [expr {$pad_bot - 0.1}]
-    rect metal1 [expr {$xg - 0.155}] $pad_top [expr {$xg + 0.155}] [expr {$pad_top + 0.3}]
-    set xg [expr {$pair_x + $k * 0.32}]
-    rect metal1 [expr {$xg - 0.155}] [expr {$pad_bot - 0.3}] [expr {$xg + 0.155}] $pad_bot
+    set xr [expr {$pair_x + $k * $ring_x}]
+    rect metal1 [expr {$xr - 0.15}] $bar_b [expr {$xr + 0.15}] [expr {$bar_t + 0.3}]
 }
-rect metal1 [expr {$pair_x - 1.115}] [expr {$pad_bot - 0.8}] [expr {$pair_x + 1.115}] [expr {$pad_bot - 0.5}]
+foreach k {0 1 3 5 6} {
+    set xs [expr {$pair_x + [lindex $strips $k]}]
+    rect metal1 [expr {$xs - 0.115}] $top_y [expr {$xs + 0.115}] [expr {$bar_t + 0.15}]
+    rect metal1 [expr {$xs - 0.115}] [expr {$bar_b + 0.15}] [expr {$xs + 0.115}] $bot_y
+}
+via12 $pair_x [expr {$bar_t + 0.15}]
+lane TAIL $pair_x [expr {$bar_t + 0.15}] [expr {$bar_t + 0.15}]
 
-# Dummies: one lvt finger either side, every terminal tied to VSS.
-# Shared diffusion would leave a live device on XP, so each stands apart.
-foreach k {-1 1} name {MDUM_L MDUM_R} {
-    set xd [expr {$pair_x + $k * 2.2}]
-    place 0 0 sky130::sky130_fd_pr__nfet_01v8_lvt $name w $pair_w l 0.35 guard 0 topc 0 botc 1
-    lassign [bbox $name] x1 y1 x2 y2
-    select cell $name
-    move [at [expr {$xd - ($x1 + $x2) / 2}]] [at [expr {$y_ntop + 0.13 - $y2}]]
-    select clear
-    rect metal1 [expr {$xd - 0.435}] [expr {$vss_y1 + $rail_h}] [expr {$xd + 0.435}] [expr {$y_ntop - $pair_w + 0.5}]
+# drains of the top row straight up through mid-strip vias
+foreach net {XP XN} k {2 4} {
+    set xs [expr {$pair_x + [lindex $strips $k]}]
+    via12 $xs $top_y 0.2
+    lane $net $xs $top_y $top_y
+}
+
+# Drains of the bottom row down, across in metal2 and up beside the quad.
+# Each metal1 stub runs to the same depth, so XP and XN differ only in the
+# height of their crossing.
+foreach net {XN XP} k {2 4} y_via [list $y1 $y2] side {1 -1} {
+    set xs [expr {$pair_x + [lindex $strips $k]}]
+    set xl [expr {$pair_x + $side * 1.6}]
+    rect metal1 [expr {$xs - 0.115}] $y_low [expr {$xs + 0.115}] $bot_y
+    via12 $xs $y_via
+    rect metal2 [expr {min($xs, $xl) - 0.1}] [expr {$y_via - 0.15}] [expr {max($xs, $xl) + 0.1}] [expr {$y_via + 0.15}]
+    lane $net $xl $y2 $y2
+}
+
+# Gate bars in the gap, grown to 0.32 um for the vias: MIP's upper left
+# and lower right, MIN's upper right and lower left
+set bar_u [expr {$yt_b - 0.48}]
+set bar_l [expr {$yb_t + 0.16}]
+foreach k {-1 1} {
+    rect metal1 [expr {$pair_x + $k * 0.165}] $bar_u [expr {$pair_x + $k * 1.115}] [expr {$bar_u + 0.32}]
+    rect metal1 [expr {$pair_x + $k * 0.165}] $bar_l [expr {$pair_x + $k * 1.115}] [expr {$bar_l + 0.32}]
+}
+
+# MIP crosses in metal1, MIN in metal2
+set mid [expr {$yt_b - 0.9}]
+rect metal1 [expr {$pair_x - 0.79}] [expr {$mid - 0.15}] [expr {$pair_x + 0.79}] [expr {$mid + 0.15}]
+rect metal1 [expr {$pair_x - 0.79}] [expr {$mid - 0.15}] [expr {$pair_x - 0.49}] [expr {$bar_u + 0.1}]
+rect metal1 [expr {$pair_x + 0.49}] [expr {$bar_l + 0.2}] [expr {$pair_x + 0.79}] [expr {$mid + 0.15}]
+foreach {xv yv} [list [expr {$pair_x + 0.64}] [expr {$bar_u + 0.16}] [expr {$pair_x - 0.64}] [expr {$bar_l + 0.16}]] {
+    rect via1   [expr {$xv - 0.13}] [expr {$yv - 0.13}] [expr {$xv + 0.13}] [expr {$yv + 0.13}]
+    rect metal2 [expr {$xv - 0.16}] [expr {$yv - 0.13}] [expr {$xv + 0.16}] [expr {$yv + 0.13}]
+}
+rect metal2 [expr {$pair_x + 0.54}] [expr {$mid - 0.13}] [expr {$pair_x + 0.74}] [expr {$bar_u + 0.16}]
+rect metal2 [expr {$pair_x - 0.74}] [expr {$mid - 0.13}] [expr {$pair_x + 0.74}] [expr {$mid + 0.13}]
+rect metal2 [expr {$pair_x - 0.74}] [expr {$bar_l + 0.16}] [expr {$pair_x - 0.54}] [expr {$mid + 0.13}]
+
+# dummy gates to the ring
+foreach k {-1 1} {
+    set xg [expr {$pair_x + $k * 1.6}]
+    set xr [expr {$pair_x + $k * $ring_x}]
+    rect metal1 [expr {min($xg, $xr) - 0.155}] [expr {$yt_b - 0.39}] [expr {max($xg, $xr) + 0.155}] [expr {$yt_b - 0.16}]
+    rect metal1 [expr {min($xg, $xr) - 0.155}] [expr {$yb_t + 0.16}] [expr {max($xg, $xr) + 0.155}] [expr {$yb_t + 0.39}]
 }
 
 # ---------------------------------------------------------------------------
@@ -394,10 +469,11 @@ set xq  [lindex $centres end]
 set xqb [lindex $centres 0]
 port_label VDD    metal1 0.2 [expr {$vdd_y1 + 0.2}] 1.2 [expr {$vdd_y1 + 0.8}] 1
 port_label VSS    metal1 0.2 [expr {$vss_y1 + 0.2}] 1.2 [expr {$vss_y1 + 0.8}] 2
-port_label INP    metal1 [expr {$pair_x - 1.0}] [expr {$pad_bot - 0.8}] [expr {$pair_x - 0.6}] [expr {$pad_bot - 0.5}] 3
-port_label INN    metal1 [expr {$pair_x - 0.2}] $pad_top [expr {$pair_x + 0.2}] [expr {$pad_top + 0.23}] 4
+port_label INP    metal1 [expr {$pair_x - 0.2}] [expr {$mid - 0.15}] [expr {$pair_x + 0.2}] [expr {$mid + 0.15}] 3
+port_label INN    metal2 [expr {$pair_x - 0.2}] [expr {$mid - 0.13}] [expr {$pair_x + 0.2}] [expr {$mid + 0.13}] 4
 set xs [lindex $span(STROBE) 0]
-port_label STROBE metal3 $xs [expr {$track(STROBE) - 0.2}] [expr {$xs + 0.4}] [expr {$track(STROBE) + 0.2}] 5
+set ys [lindex $track(STROBE) 0]
+port_label STROBE metal3 $xs [expr {$ys - 0.2}] [expr {$xs + 0.4}] [expr {$ys + 0.2}] 5
 set xc $gate_x(CLR)
 port_label CLR    metal1 [expr {$xc - 0.145}] [expr {$track_y0 - 0.2}] [expr {$xc + 0.145}] [expr {$track_y0 + 0.2}] 6
 port_label Q      metal2 [expr {$xq + 0.6}] [expr {$track_y0 - 0.2}] [expr {$xq + 0.8}] [expr {$track_y0 + 0.2}] 7
