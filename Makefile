@@ -15,7 +15,7 @@ CELLS := st_startup st_bias_amp st_frontend st_sc_network \
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all netlist layout layout-plot test check signoff convert tolerance crossings \
-        loop-break cds-offset comparator resolution clean model-fit model-check \
+        loop-break cds-offset comparator comparator-offset resolution clean model-fit model-check \
         model-sources model-long model-plot model-check-ss model-budget conversion-time
 
 all: netlist
@@ -105,6 +105,10 @@ comparator: netlist layout
 	$(call RECORD,comparator,--corner tt$(comma)ss$(comma)ff -j 2)
 	$(call RECORD,comparator_kickback,--corner tt$(comma)ss$(comma)ff -j 2)
 	$(call RECORD,steering,--corner tt$(comma)ss$(comma)ff -j 2)
+
+# offset of the drawn comparator over ten mismatch samples (extracted)
+comparator-offset: netlist layout
+	$(call RECORD,comparator_decision,--corner tt --samples 10 -j 2,signoff/st_comparator.toml)
 
 # reading noise at 2048 cycles, an estimate from .noise (model/resolution.py)
 resolution: netlist layout

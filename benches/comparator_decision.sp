@@ -69,16 +69,6 @@ while k lt 13
 end
 echo decision_errors = $&errors
 
-* delay of the +1 and -1 mV decisions after a low and a high Q
-meas tran t_s1 when v(strobe)=$&vhalf rise=2
-meas tran t_q1 when v(q)=$&vhalf rise=1 from=19.5u
-meas tran t_s2 when v(strobe)=$&vhalf rise=3
-meas tran t_q2 when v(q)=$&vhalf fall=1 from=29.5u
-let delay_rise_ns = (t_q1 - t_s1) * 1e9
-let delay_fall_ns = (t_q2 - t_s2) * 1e9
-echo delay_rise_ns = $&delay_rise_ns
-echo delay_fall_ns = $&delay_fall_ns
-
 * offset from the first high decision of the ramp
 meas tran t_flip when v(q)=$&vhalf rise=1 from=100u
 let k = floor((t_flip - 100u - 9.6u) / 10u)
