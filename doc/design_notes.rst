@@ -1029,6 +1029,180 @@ sample counted one below the model while its fine reading lay only
 0.015 °C below, so such a count difference is quantization and not an
 error of the transistors.
 
+2.12 Comparator layout
+----------------------
+
+st_comparator is drawn by layout/st_comparator.tcl, a Magic script that
+places the kit's generated devices and wires them on metal1 to metal3. The
+block is 45.70 × 19.35 µm, and ``signoff run signoff/st_comparator.toml``
+reports 884.3 µm² (st_comparator.area_um2).
+
+Every device but the input pair stands in a column that holds a pfet above
+a routing channel and an nfet below it on one gate net, so one metal1 line
+through the channel carries the gate of both. A diffusion strip on a signal
+net leaves its device on the side away from the channel and turns into a
+metal2 lane of its own beside the device, which runs to the net's metal3
+track in the channel. Strips on VDD and VSS run straight to the rails, which
+lie over an n-tap strip at the top and a p-tap strip at the bottom. The
+stack nodes of the NAND gates (SA1, SN1, SN2, RN1, RN2, SB1 and SB2) join
+neighbouring nfets in metal1 under the row and have no track.
+
+The columns are mirrored about the axis of the input pair, with each net
+exchanged for its partner (ON and OP, XP and XN, SET and RESET, SN and RN,
+QI and QBI). From the axis outwards they hold the XP precharge with one half
+of the tail switch, the cross-coupled pair, the ON precharge, the SET
+inverter, the three columns of the SN gate, the two of the QI gate, the CLR
+inverter and the QB output inverter. The right half is the mirror image,
+with the third column of the QBI gate in place of the CLR inverter. The tail
+switch is split into two 1/0.15 µm halves under the two X precharge
+devices, which share their gate STROBE. Q and QB leave the two outer
+columns on identical lanes.
+
+The input pair is a cross-quad of two nfet_01v8_lvt rows of nf = 6 with
+1.5 µm fingers. From the left, the top row holds a dummy, two fingers of
+MIP, two of MIN and a dummy, and the bottom row has MIN ahead of MIP. Both
+devices thus have their centroid at the centre of the quad, and the quad is
+its own mirror image with MIP and MIN, XP and XN exchanged, as is the latch
+above it. The dummies have gate, source and drain on TAIL, so LVS drops
+them, and a metal1 ring of TAIL joins the tail strips of both rows. The
+gates are contacted only in the gap between the rows, where the bars of MIP
+cross in metal1 and those of MIN in metal2. The drains of the top row rise
+through vias in the middle of the strip. Those of the bottom row leave
+downwards, cross in metal2 and rise beside the quad, so XP keeps to the
+left of the axis and XN to the right, and the two differ only in the height
+of their crossing.
+
+The channel has nine rows of tracks at a 0.7 µm pitch. Mirror partners
+share a row, so their tracks are mirror images: SN, XP, XN and RN in the
+lowest row, SET, TAIL and RESET in the next. ON and OP cross the axis and
+cannot share a row. They take the fourth and fifth rows, between two
+tracks of STROBE, and every lane of one also runs past the other's track,
+so both have the same neighbours. CLRB, QI and QBI take the top three rows.
+
+A first arrangement with an ABBA pair from one nf = 4 device and tracks
+packed by their span missed the decision row with an offset of 8.1 mV
+(section 5). On the schematic, 1 fF added by hand from XP to VSS moves the
+decision bench's offset from 0.09 to 8.9 mV, so the layout has to keep XP
+and XN, ON and OP equal to a few hundredths of a fF. The extracted wiring of the partner nets, from
+``signoff extract signoff/st_comparator.toml st_comparator``, is listed in
+the following table. Of the block's 125.3 fF, 29.0 fF lie between VDD and
+VSS. QI and QBI carry about three times the 5 fF that the schematic
+estimated, which the conversion transient needs on these nodes
+(section 2.1).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Nets
+     - Left
+     - Right
+   * - ON, OP
+     - 10.45 fF
+     - 10.42 fF
+   * - XP, XN
+     - 6.70 fF
+     - 6.63 fF
+   * - SET, RESET
+     - 4.62 fF
+     - 4.62 fF
+   * - SN, RN
+     - 6.66 fF
+     - 6.65 fF
+   * - QI, QBI
+     - 15.59 fF
+     - 13.87 fF
+   * - QB, Q
+     - 1.99 fF
+     - 1.99 fF
+
+The sign-off of the drawn block, from ``signoff run
+signoff/st_comparator.toml``, is listed in the following table. The row's
+bench, benches/comparator_decision.sp, drives the comparator as the whole
+sensor's comparator bench does (0.65 V common mode, a 200 ns strobe every
+10 µs, 1 kΩ and 2 pF at each input, 10 fF on Q and QB). It checks Q and QB
+13 times: a strobe under CLR, decisions at +1 and −1 mV 100 ns into the
+strobe, their holds after the input has turned between strobes, and a
+clear between strobes with its hold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Check
+     - Result
+   * - DRC, the kit's KLayout deck and Magic's full rules
+     - no violation
+   * - LVS against xschem/st_comparator.sch
+     - 43 devices and 8 ports match
+   * - Extraction
+     - 54 devices and 163 capacitors, 125.3 fF of wiring
+   * - Wrong decisions, clears and holds (row decision_errors, 0)
+     - 0 (tt), 0 (ss), 0 (ff), extracted
+
+The same bench then finds the offset on a ramp of 0.2 mV steps. It reads
+0.29, 0.09 and 0.29 mV at tt, ss and ff on the extracted block
+(``signoff sim signoff/st_comparator.toml comparator_decision --corner
+tt,ss,ff``) and 0.09 mV at tt on the schematic. ``make comparator-offset``
+records ten mismatch samples at tt on the extracted block, whose offset
+spreads over −7.9 to +10.3 mV with σ = 6.7 mV. With 30 samples the
+extracted block gives σ = 5.4 mV and the schematic 3.9 mV (the same command
+with ``--samples 30`` and with ``--schematic``). The samples differ between
+the two netlists, because ngspice draws in the order of the devices. The
+schematic's netlist run by hand over the same 30 seeds, with each net's
+extracted capacitance added as one capacitor to VSS, gives 5.5 mV, so the
+rise comes from the wiring's load on the latch and not from the drawing of
+the pair.
+
+The whole sensor's comparator benches before and after the comparator's
+layout key in signoff/spread_tamer.toml, each from ``signoff sim
+signoff/spread_tamer.toml BENCH --corner tt``, are listed in the following
+table, on the schematic with and without its former wire loads (CW1 to
+CW10) and on the extracted block. The steering bench does not instantiate
+the comparator, and its figures are unchanged.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure at tt
+     - Schematic, wire loads
+     - Schematic
+     - Extracted
+   * - Offset (comparator)
+     - 0.09 mV
+     - 0.09 mV
+     - 0.29 mV
+   * - Delay at 1 mV (comparator)
+     - 1.66 ns
+     - 1.29 ns
+     - 3.06 ns
+   * - Idle current (comparator)
+     - 0.13 nA
+     - 0.13 nA
+     - 0.26 nA
+   * - Mean supply current (comparator)
+     - 7.2 nA
+     - 6.0 nA
+     - 12.8 nA
+   * - Wrong clears (comparator)
+     - 0
+     - 0
+     - 0
+   * - Peak kickback (comparator_kickback)
+     - 0.56 mV
+     - 0.58 mV
+     - 0.52 mV
+   * - Wrong decisions (comparator_kickback)
+     - 0
+     - 0
+     - 0
+
+The conversion transient was not run on the extracted comparator. The
+comparator bench's own 1.7 ms transient, run with ngspice's rusage, takes
+48619 time points and 131064 iterations on the extracted block against
+48356 and 135717 on the schematic with its former wire loads.
+
 3. Error model
 ==============
 
@@ -2286,3 +2460,28 @@ OTA gain with the CMFB unsettled
    switched CMFB holds no charge, and the outputs' common mode sat 0.1 V
    above VCM. CMC is tied to its settled value for that operating point,
    as in the model's deck, and released for the transient.
+
+Comparator offset of 8.1 mV in the first layout
+   The first layout took the input pair as ABBA from one nf = 4 device,
+   which puts XP on both end strips with twice the junction of XN, and
+   packed the tracks by their span, so ON and OP, XP and XN had different
+   neighbours (1.13 against 0.18 fF from STROBE to XP and XN). The decision
+   row found 10 wrong checks at tt. The pair became a cross-quad that is
+   its own mirror image, mirror partners share a track row, and ON and OP
+   lie between two STROBE tracks, which brought the offset to 0.29 mV.
+
+Unused gate pads under the metal1 minimum area
+   The nf = 4 pair of the first layout had a pad on both ends of every
+   finger, and the 0.31 × 0.23 µm pads left unconnected failed met1.6
+   (0.083 µm²). They were grown to 0.30 µm. The cross-quad contacts each
+   row's gates on one side only.
+
+N-tap at the edge of the n-well
+   The n-tap under the VDD rail ran to the ends of the well, which fails
+   diff/tap.10 (0.18 µm). The taps stop 0.3 µm short of the block's edges.
+
+Comparator delay lost under mismatch
+   The decision bench first measured the delay of the −1 mV decision. In a
+   mismatch sample whose offset exceeds 1 mV, Q never falls there, and 4 of
+   10 runs were void. The bench no longer measures delay, which the whole
+   sensor's comparator bench reports.
