@@ -64,7 +64,8 @@ proc rail {net x1 x2 y1 y2} {
 # left and right nets, gate. The right half mirrors the left about the input
 # pair, with each net swapped for its partner, so ON and OP, XP and XN, SET
 # and RESET, SN and RN, QI and QBI see the same wiring. Q and QB leave from
-# the two outer columns.
+# the two outer columns. The 2 um tail switch MT is drawn as two 1 um
+# halves under the X precharge devices, which LVS merges.
 set left {
     {MOQ3 1.3  QB   VDD   MOQ4 0.65 QB   VSS   QI}
     {MLC1 0.84 VDD  CLRB  MLC2 0.42 VSS  CLRB  CLR}
