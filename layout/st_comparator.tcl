@@ -124,33 +124,39 @@ proc extent {lanes} {
 # ---------------------------------------------------------------------------
 
 # nfets hang from y_ntop and pfets stand on y_pbot, with the metal3 tracks
-# in the channel between them. The input pair reaches 6.9 um below y_ntop.
+# in the channel between them. The input pair reaches 6.3 um below y_ntop.
 set vss_y1      0.0
 set rail_h      1.0
 set finger_w    1.5
-set y_ntop      [expr {$vss_y1 + $rail_h + 6.9}]
+set y_ntop      [expr {$vss_y1 + $rail_h + 6.3}]
 set y_njog      [expr {$y_ntop - 1.0 - 0.45}]
-set track_y0    [expr {$y_ntop + 1.0}]
+set track_y0    [expr {$y_ntop + 1.2}]
 set track_pitch 0.7
 set track_width 0.4
 
-# Rows of the channel from the bottom. Mirror partners share a row, so
-# their tracks are mirror images. ON and OP cross the axis and cannot;
-# they lie between two STROBE tracks so that each has the same neighbours.
+# Rows of the channel from the bottom. Mirror partners share a row where
+# their tracks stay on their own side of the axis, and are then mirror
+# images. XP and XN, ON and OP cross the axis and cannot. Each of these
+# pairs takes two rows between two full-width tracks of CLRB, which stays
+# high while the comparator decides and screens them from the rest, and
+# every lane of one also runs past the other's track, so both have the
+# same neighbours. STROBE is kept out of these rows.
 set rows {
-    {SN XP XN RN}
     {SET TAIL RESET}
-    {STROBE}
+    {CLRB}
+    {XP}
+    {XN}
+    {CLRB}
     {ON}
     {OP}
-    {STROBE}
     {CLRB}
+    {STROBE}
+    {SN RN}
     {QI}
     {QBI}
 }
 
-# a lane of ON or OP also runs past the other's track, unconnected
-array set reach {ON OP OP ON}
+array set reach {ON OP OP ON XP XN XN XP}
 
 # ---------------------------------------------------------------------------
 # Column positions
@@ -194,7 +200,7 @@ proc point {net x} {
 # every lane and gate that a track must reach
 foreach column $columns xc $centres {
     if {$column eq "PAIR"} {
-        foreach net {XP XP TAIL XN XN} k {-1.6 -0.64 0 0.64 1.6} {
+        foreach net {XN XP TAIL XN XP} k {-1.6 -0.64 0 0.64 1.6} {
             point $net [expr {$xc + $k}]
         }
         continue
@@ -362,7 +368,8 @@ foreach net $bridged {
 # mirror image with MIP and MIN, XP and XN exchanged, as is the latch above
 # it. The end fingers are dummies with gate, source and drain on TAIL.
 # Gates are contacted in the gap between the rows only, so the drains and
-# TAIL leave the top row upwards and the bottom row downwards.
+# TAIL leave the top row upwards and the bottom row downwards. XP and XN
+# each have one lane either side of the axis.
 set top_y  [expr {$y_ntop - $finger_w / 2}]
 set gap    1.8
 set bot_y  [expr {$y_ntop - 1.5 * $finger_w - $gap}]
@@ -387,10 +394,8 @@ set yb       [expr {$bot_y - $finger_w / 2}]
 # TAIL ring: a bar over the top row, a bar under the bottom row, and sides
 set ring_x 2.365
 set bar_t  [expr {$top_edge + 0.3}]
-set y1     [expr {$yb - 0.45}]
-set y2     [expr {$yb - 1.1}]
-set y_low  [expr {$y2 - 0.25}]
-set bar_b  [expr {$y_low - 0.45}]
+set y_drain [expr {$yb - 0.45}]
+set bar_b  [expr {$y_drain - 0.7}]
 rect metal1 [expr {$pair_x - $ring_x - 0.15}] $bar_t [expr {$pair_x + $ring_x + 0.15}] [expr {$bar_t + 0.3}]
 rect metal1 [expr {$pair_x - $ring_x - 0.15}] $bar_b [expr {$pair_x + $ring_x + 0.15}] [expr {$bar_b + 0.3}]
 foreach k {-1 1} {
@@ -412,16 +417,14 @@ foreach net {XP XN} k {2 4} {
     lane $net $xs $top_y $top_y
 }
 
-# Drains of the bottom row down, across in metal2 and up beside the quad.
-# Each metal1 stub runs to the same depth, so XP and XN differ only in the
-# height of their crossing.
-foreach net {XN XP} k {2 4} y_via [list $y1 $y2] side {1 -1} {
+# drains of the bottom row down and out to lanes beside the quad
+foreach net {XN XP} k {2 4} side {-1 1} {
     set xs [expr {$pair_x + [lindex $strips $k]}]
     set xl [expr {$pair_x + $side * 1.6}]
-    rect metal1 [expr {$xs - 0.115}] $y_low [expr {$xs + 0.115}] $bot_y
-    via12 $xs $y_via
-    rect metal2 [expr {min($xs, $xl) - 0.1}] [expr {$y_via - 0.15}] [expr {max($xs, $xl) + 0.1}] [expr {$y_via + 0.15}]
-    lane $net $xl $y2 $y2
+    rect metal1 [expr {$xs - 0.115}] [expr {$y_drain - 0.25}] [expr {$xs + 0.115}] $bot_y
+    via12 $xs $y_drain
+    rect metal2 [expr {min($xs, $xl) - 0.1}] [expr {$y_drain - 0.15}] [expr {max($xs, $xl) + 0.1}] [expr {$y_drain + 0.15}]
+    lane $net $xl $y_drain $y_drain
 }
 
 # Gate bars in the gap, grown to 0.32 um for the vias: MIP's upper left
