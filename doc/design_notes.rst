@@ -1034,8 +1034,8 @@ error of the transistors.
 
 st_comparator is drawn by layout/st_comparator.tcl, a Magic script that
 places the kit's generated devices and wires them on metal1 to metal3. The
-block is 45.70 × 19.35 µm, and ``signoff run signoff/st_comparator.toml``
-reports 884.3 µm² (st_comparator.area_um2).
+block is 45.70 × 21.05 µm, and ``signoff run signoff/st_comparator.toml``
+reports 962.0 µm² (st_comparator.area_um2).
 
 Every device but the input pair stands in a column that holds a pfet above
 a routing channel and an nfet below it on one gate net, so one metal1 line
@@ -1068,27 +1068,31 @@ them, and a metal1 ring of TAIL joins the tail strips of both rows. The
 gates are contacted only in the gap between the rows, where the bars of MIP
 cross in metal1 and those of MIN in metal2. The drains of the top row rise
 through vias in the middle of the strip. Those of the bottom row leave
-downwards, cross in metal2 and rise beside the quad, so XP keeps to the
-left of the axis and XN to the right, and the two differ only in the height
-of their crossing.
+downwards and turn out in metal2 to lanes beside the quad, so XP and XN
+each have one lane on either side of the axis.
 
-The channel has nine rows of tracks at a 0.7 µm pitch. Mirror partners
-share a row, so their tracks are mirror images: SN, XP, XN and RN in the
-lowest row, SET, TAIL and RESET in the next. ON and OP cross the axis and
-cannot share a row. They take the fourth and fifth rows, between two
-tracks of STROBE, and every lane of one also runs past the other's track,
-so both have the same neighbours. CLRB, QI and QBI take the top three rows.
+The channel has twelve rows of tracks at a 0.7 µm pitch. Mirror partners
+whose tracks stay on their own side of the axis share a row, so their
+tracks are mirror images (SET and RESET beside TAIL in the lowest row, SN
+and RN in the tenth). XP and XN, ON and OP cross the axis and cannot share
+a row. Each of these pairs takes two rows between two full-width tracks of
+CLRB, which stays high while the comparator decides, and every lane of one
+also runs past the other's track, so both have the same neighbours.
+STROBE has one row above these, and QI and QBI take the top two rows.
 
 A first arrangement with an ABBA pair from one nf = 4 device and tracks
-packed by their span missed the decision row with an offset of 8.1 mV
-(section 5). On the schematic, 1 fF added by hand from XP to VSS moves the
-decision bench's offset from 0.09 to 8.9 mV, so the layout has to keep XP
-and XN, ON and OP equal to a few hundredths of a fF. The extracted wiring of the partner nets, from
-``signoff extract signoff/st_comparator.toml st_comparator``, is listed in
-the following table. Of the block's 125.3 fF, 29.0 fF lie between VDD and
-VSS. QI and QBI carry about three times the 5 fF that the schematic
-estimated, which the conversion transient needs on these nodes
-(section 2.1).
+packed by their span missed the decision row with an offset of 8.1 mV, and a
+second one with ON and OP between two STROBE tracks coupled 3.3 fF of STROBE
+onto each of them (section 5). On the schematic, 1 fF added by hand from XP
+to VSS moves the decision bench's offset from 0.09 to 8.9 mV, so the layout
+has to keep XP and XN, ON and OP equal to a few hundredths of a fF. The
+extracted wiring of the partner nets, from ``signoff extract
+signoff/st_comparator.toml st_comparator``, is listed in the following
+table. Of the block's 133.1 fF, 29.0 fF lie between VDD and VSS, and CLRB
+carries 24.6 fF with its three tracks. QI and QBI carry about three times
+the 5 fF that the schematic estimated, which the conversion transient needs
+on these nodes (section 2.1). The gates of MIP and MIN cross in different
+metals, and XN carries 0.05 fF more than XP.
 
 .. list-table::
    :header-rows: 1
@@ -1098,23 +1102,23 @@ estimated, which the conversion transient needs on these nodes
      - Left
      - Right
    * - ON, OP
-     - 10.45 fF
-     - 10.42 fF
+     - 11.31 fF
+     - 11.28 fF
    * - XP, XN
-     - 6.70 fF
-     - 6.63 fF
+     - 8.13 fF
+     - 8.19 fF
    * - SET, RESET
-     - 4.62 fF
-     - 4.62 fF
+     - 5.01 fF
+     - 5.01 fF
    * - SN, RN
-     - 6.66 fF
-     - 6.65 fF
+     - 7.18 fF
+     - 7.17 fF
    * - QI, QBI
-     - 15.59 fF
-     - 13.87 fF
+     - 15.20 fF
+     - 14.72 fF
    * - QB, Q
-     - 1.99 fF
-     - 1.99 fF
+     - 2.20 fF
+     - 2.20 fF
 
 The sign-off of the drawn block, from ``signoff run
 signoff/st_comparator.toml``, is listed in the following table. The row's
@@ -1136,23 +1140,30 @@ clear between strobes with its hold.
    * - LVS against xschem/st_comparator.sch
      - 43 devices and 8 ports match
    * - Extraction
-     - 54 devices and 163 capacitors, 125.3 fF of wiring
+     - 54 devices and 157 capacitors, 133.1 fF of wiring
    * - Wrong decisions, clears and holds (row decision_errors, 0)
      - 0 (tt), 0 (ss), 0 (ff), extracted
 
 The same bench then finds the offset on a ramp of 0.2 mV steps. It reads
-0.29, 0.09 and 0.29 mV at tt, ss and ff on the extracted block
+−0.31, −0.11 and −0.31 mV at tt, ss and ff on the extracted block
 (``signoff sim signoff/st_comparator.toml comparator_decision --corner
 tt,ss,ff``) and 0.09 mV at tt on the schematic. ``make comparator-offset``
 records ten mismatch samples at tt on the extracted block, whose offset
-spreads over −7.9 to +10.3 mV with σ = 6.7 mV. With 30 samples the
-extracted block gives σ = 5.4 mV and the schematic 3.9 mV (the same command
+spreads over −10.7 to +7.9 mV with σ = 5.7 mV. With 30 samples the
+extracted block gives σ = 5.2 mV and the schematic 3.9 mV (the same command
 with ``--samples 30`` and with ``--schematic``). The samples differ between
 the two netlists, because ngspice draws in the order of the devices. The
 schematic's netlist run by hand over the same 30 seeds, with each net's
 extracted capacitance added as one capacitor to VSS, gives 5.5 mV, so the
 rise comes from the wiring's load on the latch and not from the drawing of
 the pair.
+
+At 0.5 V common mode and ss, −40 °C (``--corner ss --at input_cm=0.5``)
+the ramp reads −2.7 mV on the extracted block, with 10 wrong checks, and
+−1.3 mV on the schematic, whose decisions at ±1 mV are still right. The
+offset there depends on the run of decisions before it, which the ramp
+and the alternating steps of the bench differ in. The sensor's common mode
+is 0.65 V, where every check is right at all three corners.
 
 The whole sensor's comparator benches before and after the comparator's
 layout key in signoff/spread_tamer.toml, each from ``signoff sim
@@ -1172,19 +1183,19 @@ the comparator, and its figures are unchanged.
    * - Offset (comparator)
      - 0.09 mV
      - 0.09 mV
-     - 0.29 mV
+     - −0.31 mV
    * - Delay at 1 mV (comparator)
      - 1.66 ns
      - 1.29 ns
-     - 3.06 ns
+     - 3.12 ns
    * - Idle current (comparator)
      - 0.13 nA
      - 0.13 nA
-     - 0.26 nA
+     - 0.25 nA
    * - Mean supply current (comparator)
      - 7.2 nA
      - 6.0 nA
-     - 12.8 nA
+     - 13.1 nA
    * - Wrong clears (comparator)
      - 0
      - 0
@@ -1192,7 +1203,7 @@ the comparator, and its figures are unchanged.
    * - Peak kickback (comparator_kickback)
      - 0.56 mV
      - 0.58 mV
-     - 0.52 mV
+     - 0.54 mV
    * - Wrong decisions (comparator_kickback)
      - 0
      - 0
@@ -1200,7 +1211,7 @@ the comparator, and its figures are unchanged.
 
 The conversion transient was not run on the extracted comparator. The
 comparator bench's own 1.7 ms transient, run with ngspice's rusage, takes
-48619 time points and 131064 iterations on the extracted block against
+47446 time points and 126249 iterations on the extracted block against
 48356 and 135717 on the schematic with its former wire loads.
 
 3. Error model
@@ -2470,6 +2481,13 @@ Comparator offset of 8.1 mV in the first layout
    its own mirror image, mirror partners share a track row, and ON and OP
    lie between two STROBE tracks, which brought the offset to 0.29 mV.
 
+STROBE beside ON and OP
+   With ON and OP between two STROBE tracks, each took 3.3 fF from STROBE,
+   equal on both but a kick at every strobe edge, and XP and XN still
+   differed by 0.07 fF. XP and XN got their own two rows like ON and OP,
+   and both pairs now lie between full-width CLRB tracks, which leaves
+   1.1 fF of STROBE on ON and OP and an offset of −0.31 mV.
+
 Unused gate pads under the metal1 minimum area
    The nf = 4 pair of the first layout had a pad on both ends of every
    finger, and the 0.31 × 0.23 µm pads left unconnected failed met1.6
@@ -2485,3 +2503,8 @@ Comparator delay lost under mismatch
    mismatch sample whose offset exceeds 1 mV, Q never falls there, and 4 of
    10 runs were void. The bench no longer measures delay, which the whole
    sensor's comparator bench reports.
+
+Metal2 notch at the TAIL lane
+   The via from the TAIL bar over the quad and the via onto the lowest
+   track left 0.12 µm of metal2 notch between their pads (met2.2). The
+   tracks start 0.2 µm higher.
