@@ -1065,8 +1065,8 @@ devices thus have their centroid at the centre of the quad, and the quad is
 its own mirror image with MIP and MIN, XP and XN exchanged, as is the latch
 above it. The dummies have gate, source and drain on TAIL, so LVS drops
 them, and a metal1 ring of TAIL joins the tail strips of both rows. The
-gates are contacted only in the gap between the rows, where the bars of MIP
-cross in metal1 and those of MIN in metal2. The drains of the top row rise
+gates are contacted only in the gap between the rows, where the bars of MIN
+cross in metal1 and those of MIP in metal2. The drains of the top row rise
 through vias in the middle of the strip. Those of the bottom row leave
 downwards and turn out in metal2 to lanes beside the quad, so XP and XN
 each have one lane on either side of the axis.
@@ -1091,8 +1091,10 @@ signoff/st_comparator.toml st_comparator``, is listed in the following
 table. Of the block's 133.1 fF, 29.0 fF lie between VDD and VSS, and CLRB
 carries 24.6 fF with its three tracks. QI and QBI carry about three times
 the 5 fF that the schematic estimated, which the conversion transient needs
-on these nodes (section 2.1). The gates of MIP and MIN cross in different
-metals, and XN carries 0.05 fF more than XP.
+on these nodes (section 2.1). With MIN's gates crossing in metal1, the
+crossing's coupling to XP and XN makes up for the rest of the block, and XP
+and XN differ by 0.004 fF. The other way round XN carried 0.05 fF more,
+and the offset was −0.31 mV at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -1105,8 +1107,8 @@ metals, and XN carries 0.05 fF more than XP.
      - 11.31 fF
      - 11.28 fF
    * - XP, XN
-     - 8.13 fF
-     - 8.19 fF
+     - 8.16 fF
+     - 8.16 fF
    * - SET, RESET
      - 5.01 fF
      - 5.01 fF
@@ -1145,21 +1147,20 @@ clear between strobes with its hold.
      - 0 (tt), 0 (ss), 0 (ff), extracted
 
 The same bench then finds the offset on a ramp of 0.2 mV steps. It reads
-−0.31, −0.11 and −0.31 mV at tt, ss and ff on the extracted block
-(``signoff sim signoff/st_comparator.toml comparator_decision --corner
-tt,ss,ff``) and 0.09 mV at tt on the schematic. ``make comparator-offset``
-records ten mismatch samples at tt on the extracted block, whose offset
-spreads over −10.7 to +7.9 mV with σ = 5.7 mV. With 30 samples the
-extracted block gives σ = 5.2 mV and the schematic 3.9 mV (the same command
-with ``--samples 30`` and with ``--schematic``). The samples differ between
-the two netlists, because ngspice draws in the order of the devices. The
-schematic's netlist run by hand over the same 30 seeds, with each net's
-extracted capacitance added as one capacitor to VSS, gives 5.5 mV, so the
-rise comes from the wiring's load on the latch and not from the drawing of
-the pair.
+0.09 mV at tt, ss and ff on the extracted block (``signoff sim
+signoff/st_comparator.toml comparator_decision --corner tt,ss,ff``), as on
+the schematic at tt. ``make comparator-offset`` records ten mismatch samples
+at tt on the extracted block, whose offset spreads over −10.3 to +8.1 mV
+with σ = 5.7 mV. With 30 samples the extracted block gives σ = 5.1 mV and
+the schematic 3.9 mV (the same command with ``--samples 30`` and with
+``--schematic``). The samples differ between the two netlists, because
+ngspice draws in the order of the devices. The schematic's netlist run by
+hand over the same 30 seeds, with each net's extracted capacitance added as
+one capacitor to VSS, gives 5.5 mV, so the rise comes from the wiring's load
+on the latch and not from the drawing of the pair.
 
 At 0.5 V common mode and ss, −40 °C (``--corner ss --at input_cm=0.5``)
-the ramp reads −2.7 mV on the extracted block, with 10 wrong checks, and
+the ramp reads −2.5 mV on the extracted block, with 10 wrong checks, and
 −1.3 mV on the schematic, whose decisions at ±1 mV are still right. The
 offset there depends on the run of decisions before it, which the ramp
 and the alternating steps of the bench differ in. The sensor's common mode
@@ -1183,11 +1184,11 @@ the comparator, and its figures are unchanged.
    * - Offset (comparator)
      - 0.09 mV
      - 0.09 mV
-     - −0.31 mV
+     - 0.09 mV
    * - Delay at 1 mV (comparator)
      - 1.66 ns
      - 1.29 ns
-     - 3.12 ns
+     - 3.10 ns
    * - Idle current (comparator)
      - 0.13 nA
      - 0.13 nA
@@ -1203,16 +1204,17 @@ the comparator, and its figures are unchanged.
    * - Peak kickback (comparator_kickback)
      - 0.56 mV
      - 0.58 mV
-     - 0.54 mV
+     - 0.55 mV
    * - Wrong decisions (comparator_kickback)
      - 0
      - 0
      - 0
 
 The conversion transient was not run on the extracted comparator. The
-comparator bench's own 1.7 ms transient, run with ngspice's rusage, takes
-47446 time points and 126249 iterations on the extracted block against
-48356 and 135717 on the schematic with its former wire loads.
+comparator bench's own 1.7 ms transient, rerun by hand from its run folder
+with ngspice's rusage, takes 47443 time points and 126236 iterations on the
+extracted block against 48356 and 135717 on the schematic with its former
+wire loads.
 
 3. Error model
 ==============
@@ -2486,7 +2488,9 @@ STROBE beside ON and OP
    equal on both but a kick at every strobe edge, and XP and XN still
    differed by 0.07 fF. XP and XN got their own two rows like ON and OP,
    and both pairs now lie between full-width CLRB tracks, which leaves
-   1.1 fF of STROBE on ON and OP and an offset of −0.31 mV.
+   1.1 fF of STROBE on ON and OP. With the gate crossing of the input pair
+   turned round (section 2.12), the offset is 0.09 mV, as on the
+   schematic.
 
 Unused gate pads under the metal1 minimum area
    The nf = 4 pair of the first layout had a pad on both ends of every
