@@ -1342,6 +1342,193 @@ Over five mismatch samples at tt (``make cmfb-rejection``, extracted) the
 sense gain lies between 0.9812 and 0.9814 and the differential to common
 mode between 0.00082 and 0.00109.
 
+2.12 Comparator layout
+----------------------
+
+st_comparator is drawn by layout/st_comparator.tcl, a Magic script that
+places the kit's generated devices and wires them on metal1 to metal3. The
+block is 45.70 × 21.05 µm, and ``signoff run signoff/st_comparator.toml``
+reports 962.0 µm² (st_comparator.area_um2).
+
+Every device but the input pair stands in a column that holds a pfet above
+a routing channel and an nfet below it on one gate net, so one metal1 line
+through the channel carries the gate of both. A diffusion strip on a signal
+net leaves its device on the side away from the channel and turns into a
+metal2 lane of its own beside the device, which runs to the net's metal3
+track in the channel. Strips on VDD and VSS run straight to the rails, which
+lie over an n-tap strip at the top and a p-tap strip at the bottom. The
+stack nodes of the NAND gates (SA1, SN1, SN2, RN1, RN2, SB1 and SB2) join
+neighbouring nfets in metal1 under the row and have no track.
+
+The columns are mirrored about the axis of the input pair, with each net
+exchanged for its partner (ON and OP, XP and XN, SET and RESET, SN and RN,
+QI and QBI). From the axis outwards they hold the XP precharge with one half
+of the tail switch, the cross-coupled pair, the ON precharge, the SET
+inverter, the three columns of the SN gate, the two of the QI gate, the CLR
+inverter and the QB output inverter. The right half is the mirror image,
+with the third column of the QBI gate in place of the CLR inverter. The tail
+switch is split into two 1/0.15 µm halves under the two X precharge
+devices, which share their gate STROBE. Q and QB leave the two outer
+columns on identical lanes.
+
+The input pair is a cross-quad of two nfet_01v8_lvt rows of nf = 6 with
+1.5 µm fingers. From the left, the top row holds a dummy, two fingers of
+MIP, two of MIN and a dummy, and the bottom row has MIN ahead of MIP. Both
+devices thus have their centroid at the centre of the quad, and the quad is
+its own mirror image with MIP and MIN, XP and XN exchanged, as is the latch
+above it. The dummies have gate, source and drain on TAIL, so LVS drops
+them, and a metal1 ring of TAIL joins the tail strips of both rows. The
+gates are contacted only in the gap between the rows, where the bars of MIN
+cross in metal1 and those of MIP in metal2. The drains of the top row rise
+through vias in the middle of the strip. Those of the bottom row leave
+downwards and turn out in metal2 to lanes beside the quad, so XP and XN
+each have one lane on either side of the axis.
+
+The channel has twelve rows of tracks at a 0.7 µm pitch. Mirror partners
+whose tracks stay on their own side of the axis share a row, so their
+tracks are mirror images (SET and RESET beside TAIL in the lowest row, SN
+and RN in the tenth). XP and XN, ON and OP cross the axis and cannot share
+a row. Each of these pairs takes two rows between two full-width tracks of
+CLRB, which stays high while the comparator decides, and every lane of one
+also runs past the other's track, so both have the same neighbours.
+STROBE has one row above these, and QI and QBI take the top two rows.
+
+A first arrangement with an ABBA pair from one nf = 4 device and tracks
+packed by their span missed the decision row with an offset of 8.1 mV, and a
+second one with ON and OP between two STROBE tracks coupled 3.3 fF of STROBE
+onto each of them (section 5). On the schematic, 1 fF added by hand from XP
+to VSS moves the decision bench's offset from 0.09 to 8.9 mV, so the layout
+has to keep XP and XN, ON and OP equal to a few hundredths of a fF. The
+extracted wiring of the partner nets, from ``signoff extract
+signoff/st_comparator.toml st_comparator``, is listed in the following
+table. Of the block's 133.1 fF, 29.0 fF lie between VDD and VSS, and CLRB
+carries 24.6 fF with its three tracks. QI and QBI carry about three times
+the 5 fF that the schematic estimated, which the conversion transient needs
+on these nodes (section 2.1). With MIN's gates crossing in metal1, the
+crossing's coupling to XP and XN makes up for the rest of the block, and XP
+and XN differ by 0.004 fF. The other way round XN carried 0.05 fF more,
+and the offset was −0.31 mV at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Nets
+     - Left
+     - Right
+   * - ON, OP
+     - 11.31 fF
+     - 11.28 fF
+   * - XP, XN
+     - 8.16 fF
+     - 8.16 fF
+   * - SET, RESET
+     - 5.01 fF
+     - 5.01 fF
+   * - SN, RN
+     - 7.18 fF
+     - 7.17 fF
+   * - QI, QBI
+     - 15.20 fF
+     - 14.72 fF
+   * - QB, Q
+     - 2.20 fF
+     - 2.20 fF
+
+The sign-off of the drawn block, from ``signoff run
+signoff/st_comparator.toml``, is listed in the following table. The row's
+bench, benches/comparator_decision.sp, drives the comparator as the whole
+sensor's comparator bench does (0.65 V common mode, a 200 ns strobe every
+10 µs, 1 kΩ and 2 pF at each input, 10 fF on Q and QB). It checks Q and QB
+13 times: a strobe under CLR, decisions at +1 and −1 mV 100 ns into the
+strobe, their holds after the input has turned between strobes, and a
+clear between strobes with its hold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Check
+     - Result
+   * - DRC, the kit's KLayout deck and Magic's full rules
+     - no violation
+   * - LVS against xschem/st_comparator.sch
+     - 43 devices and 8 ports match
+   * - Extraction
+     - 54 devices and 157 capacitors, 133.1 fF of wiring
+   * - Wrong decisions, clears and holds (row decision_errors, 0)
+     - 0 (tt), 0 (ss), 0 (ff), extracted
+
+The same bench then finds the offset on a ramp of 0.2 mV steps. It reads
+0.09 mV at tt, ss and ff on the extracted block (``signoff sim
+signoff/st_comparator.toml comparator_decision --corner tt,ss,ff``), as on
+the schematic at tt. ``make comparator-offset`` records ten mismatch samples
+at tt on the extracted block, whose offset spreads over −10.3 to +8.1 mV
+with σ = 5.7 mV. With 30 samples the extracted block gives σ = 5.1 mV and
+the schematic 3.9 mV (the same command with ``--samples 30`` and with
+``--schematic``). The samples differ between the two netlists, because
+ngspice draws in the order of the devices. The schematic's netlist run by
+hand over the same 30 seeds, with each net's extracted capacitance added as
+one capacitor to VSS, gives 5.5 mV, so the rise comes from the wiring's load
+on the latch and not from the drawing of the pair.
+
+At 0.5 V common mode and ss, −40 °C (``--corner ss --at input_cm=0.5``)
+the ramp reads −2.5 mV on the extracted block, with 10 wrong checks, and
+−1.3 mV on the schematic, whose decisions at ±1 mV are still right. The
+offset there depends on the run of decisions before it, which the ramp
+and the alternating steps of the bench differ in. The sensor's common mode
+is 0.65 V, where every check is right at all three corners.
+
+The whole sensor's comparator benches before and after the comparator's
+layout key in signoff/spread_tamer.toml, each from ``signoff sim
+signoff/spread_tamer.toml BENCH --corner tt``, are listed in the following
+table, on the schematic with and without its former wire loads (CW1 to
+CW10) and on the extracted block. The steering bench does not instantiate
+the comparator, and its figures are unchanged.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure at tt
+     - Schematic, wire loads
+     - Schematic
+     - Extracted
+   * - Offset (comparator)
+     - 0.09 mV
+     - 0.09 mV
+     - 0.09 mV
+   * - Delay at 1 mV (comparator)
+     - 1.66 ns
+     - 1.29 ns
+     - 3.10 ns
+   * - Idle current (comparator)
+     - 0.13 nA
+     - 0.13 nA
+     - 0.25 nA
+   * - Mean supply current (comparator)
+     - 7.2 nA
+     - 6.0 nA
+     - 13.1 nA
+   * - Wrong clears (comparator)
+     - 0
+     - 0
+     - 0
+   * - Peak kickback (comparator_kickback)
+     - 0.56 mV
+     - 0.58 mV
+     - 0.55 mV
+   * - Wrong decisions (comparator_kickback)
+     - 0
+     - 0
+     - 0
+
+The conversion transient was not run on the extracted comparator. The
+comparator bench's own 1.7 ms transient, rerun by hand from its run folder
+with ngspice's rusage, takes 47443 time points and 126236 iterations on the
+extracted block against 48356 and 135717 on the schematic with its former
+wire loads.
+
 3. Error model
 ==============
 
@@ -2675,3 +2862,41 @@ CMFB straps rising from their via
    The strap drawing assumed that every strap falls to a track below its
    via, so the straps rising to the plate tracks started above their vias
    and left eight plate nets open in LVS. A strap now covers both ends.
+Comparator offset of 8.1 mV in the first layout
+   The first layout took the input pair as ABBA from one nf = 4 device,
+   which puts XP on both end strips with twice the junction of XN, and
+   packed the tracks by their span, so ON and OP, XP and XN had different
+   neighbours (1.13 against 0.18 fF from STROBE to XP and XN). The decision
+   row found 10 wrong checks at tt. The pair became a cross-quad that is
+   its own mirror image, mirror partners share a track row, and ON and OP
+   lie between two STROBE tracks, which brought the offset to 0.29 mV.
+
+STROBE beside ON and OP
+   With ON and OP between two STROBE tracks, each took 3.3 fF from STROBE,
+   equal on both but a kick at every strobe edge, and XP and XN still
+   differed by 0.07 fF. XP and XN got their own two rows like ON and OP,
+   and both pairs now lie between full-width CLRB tracks, which leaves
+   1.1 fF of STROBE on ON and OP. With the gate crossing of the input pair
+   turned round (section 2.12), the offset is 0.09 mV, as on the
+   schematic.
+
+Unused gate pads under the metal1 minimum area
+   The nf = 4 pair of the first layout had a pad on both ends of every
+   finger, and the 0.31 × 0.23 µm pads left unconnected failed met1.6
+   (0.083 µm²). They were grown to 0.30 µm. The cross-quad contacts each
+   row's gates on one side only.
+
+N-tap at the edge of the n-well
+   The n-tap under the VDD rail ran to the ends of the well, which fails
+   diff/tap.10 (0.18 µm). The taps stop 0.3 µm short of the block's edges.
+
+Comparator delay lost under mismatch
+   The decision bench first measured the delay of the −1 mV decision. In a
+   mismatch sample whose offset exceeds 1 mV, Q never falls there, and 4 of
+   10 runs were void. The bench no longer measures delay, which the whole
+   sensor's comparator bench reports.
+
+Metal2 notch at the TAIL lane
+   The via from the TAIL bar over the quad and the via onto the lowest
+   track left 0.12 µm of metal2 notch between their pads (met2.2). The
+   tracks start 0.2 µm higher.
