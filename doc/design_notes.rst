@@ -2862,6 +2862,7 @@ CMFB straps rising from their via
    The strap drawing assumed that every strap falls to a track below its
    via, so the straps rising to the plate tracks started above their vias
    and left eight plate nets open in LVS. A strap now covers both ends.
+
 Comparator offset of 8.1 mV in the first layout
    The first layout took the input pair as ABBA from one nf = 4 device,
    which puts XP on both end strips with twice the junction of XN, and
