@@ -27,6 +27,7 @@ from measure import bitstream                  # noqa: E402
 from measure import levels                     # noqa: E402
 from measure import residue                    # noqa: E402
 from measure import trim_step                  # noqa: E402
+from model import blocks                       # noqa: E402
 from model import charge_balance               # noqa: E402
 from model import readout                      # noqa: E402
 from model.modulator import Integrator, Modulator, Network   # noqa: E402
@@ -525,18 +526,10 @@ MIM_PLATES = {
     "integrator": [("SUMP", "INTN"), ("SUMN", "INTP")],
 }
 MIM_UNITS = {"dvbe": 32, "vbe": 2, "trim": 2, "integrator": 16}
-SUMMING_NODES = ("SUMP", "SUMN")
-
-
-@dataclass(frozen=True)
-class NetworkInstances:
-    groups: dict                                # group: MIM instance names
-    wires: dict                                 # capacitor name: summing-node ends
 
 
 def network_instances(netlist):
-    """The network's MIM units by group, and its wiring capacitors on the
-    summing nodes, from its subcircuit in the netlist."""
+    """The network's MIM units by group, from its subcircuit in the netlist."""
     match = re.search(rf"^\.subckt\s+{NETWORK_CELL}\b.*?^\.ends", netlist,
                       re.MULTILINE | re.DOTALL | re.IGNORECASE)
     if not match:
@@ -544,24 +537,72 @@ def network_instances(netlist):
     body = re.sub(r"\n\+", " ", match.group(0))
     plates = {pair: group for group, pairs in MIM_PLATES.items() for pair in pairs}
     groups = {group: [] for group in MIM_PLATES}
-    wires = {}
     for line in body.splitlines()[1:-1]:
         words = line.split()
-        if not words or words[0][0] in "*.":
-            continue
-        name = words[0].lower()
-        nets = tuple(word.upper() for word in words[1:3])
-        if name[0] == "x" and MIM in words:
+        if words and words[0][0] in "xX" and MIM in words:
+            nets = tuple(word.upper() for word in words[1:3])
             if nets in plates:
-                groups[plates[nets]].append(name)
-        elif name[0] == "c" and len(words) >= 4 and nets[0] != nets[1]:
-            ends = sum(net in SUMMING_NODES for net in nets)
-            if ends:
-                wires[name] = ends
+                groups[plates[nets]].append(words[0].lower())
     for group, names in groups.items():
         if len(names) != MIM_UNITS[group]:
             raise BenchError(f"{len(names)} {group} units in {NETWORK_CELL}, not {MIM_UNITS[group]}")
-    return NetworkInstances(groups, wires)
+    return groups
+
+
+def mim_lines(path, groups):
+    """Control lines that print each MIM unit's capacitance."""
+    names = [name for group in groups.values() for name in group]
+    lines = [f"let cap_{name} = @c.{path}.{name}.c1[capacitance]" for name in names]
+    lines += [f"print {' '.join(f'cap_{name}' for name in names[index:index + 8])}"
+              for index in range(0, len(names), 8)]
+    return "\n".join(lines)
+
+
+def mim_sums(log, groups):
+    return {group: sum(read_value(log, f"cap_{name}") for name in names) for group, names in groups.items()}
+
+
+# The wiring is read from the network alone, as the model's deck reads the
+# network: each group's capacitance as it moves in operation, less the MIM
+# units of the same deck. The wiring draws no mismatch, so it adds to every
+# sample's own units.
+def network_deck(temp, point, groups):
+    """The network alone with every port on a source, for its wiring."""
+    controls = "\n".join(f"V{name.lower().replace('_', '')} {name} 0 0"
+                         for name in ("D_L", "D_R", "B_L", "B_S", "T_L", "T_R", "UG", "INT", "RST", "INTB"))
+    return f"""* wiring of the sampling network, each group moved as in operation
+{includes()}
+.temp {temp}
+Vnl   NL   0 dc {point['vel']:.6f} ac 0
+Vnr   NR   0 dc {point['ver']:.6f} ac 0
+Vop   NOP  0 dc 0.65 ac 0
+Von   NON  0 dc 0.65 ac 0
+Vsp   SUMP 0 dc 0.65 ac 0
+Vsn   SUMN 0 dc 0.65 ac 0
+xnet  NL NR 0 SUMP SUMN NOP NON INTP INTN
++     D_L D_R B_L B_S T_L T_R UG INT RST INTB {NETWORK_CELL}
+{controls}
+
+.control
+set num_threads=1
+op
+{mim_lines("xnet", groups)}
+{chr(10).join(blocks.capacitance_analyses())}
+.endc
+.end
+"""
+
+
+def network_wiring(log, groups):
+    """Each group's wiring, and the summing nodes' besides the units."""
+    try:
+        moved = blocks.capacitances(log)
+    except blocks.BlockError as error:
+        raise BenchError(str(error)) from None
+    units = mim_sums(log, groups)
+    wiring = {group: moved[group] - units[group] for group in groups}
+    wiring["summing"] = moved["summing"] - units["dvbe"] - units["vbe"] - units["trim"]
+    return wiring
 
 
 PROBE_CURRENT = 1e-9
@@ -574,14 +615,9 @@ SHORT_CLOSED = 1e-3
 RESIDUE_CYCLES = (2, 5)
 
 
-def sample_deck(vdd, temp, guess, tolerance, instances):
+def sample_deck(vdd, temp, guess, tolerance, groups):
     """Capacitors, OTA gain and offset, and the CDS residue of the sample."""
-    caps = [name for names in instances.groups.values() for name in names]
-    lines = [f"let cap_{name} = @c.{NETWORK}.{name}.c1[capacitance]" for name in caps]
-    lines += [f"let wire_{name} = @c.{NETWORK}.{name}[capacitance]" for name in instances.wires]
-    names = [f"cap_{name}" for name in caps] + [f"wire_{name}" for name in instances.wires]
-    lines += [f"print {' '.join(names[index:index + 8])}" for index in range(0, len(names), 8)]
-    capacitors = "\n".join(lines)
+    capacitors = mim_lines(NETWORK, groups)
     probes = []
     for side, (on, off) in (("sum", (("Isump", "Isumn"), ("Ioutn", "Ioutp"))),
                             ("out", (("Ioutn", "Ioutp"), ("Isump", "Isumn")))):
@@ -680,15 +716,14 @@ class SampleParameters:
     drift: float
 
 
-def read_sample(log, instances):
-    """Network, OTA and residue of the sample from its deck's log."""
-    groups = {group: sum(read_value(log, f"cap_{name}") for name in names)
-              for group, names in instances.groups.items()}
-    # a capacitor between SUMP and SUMN loads each of them
-    wiring = sum(ends * read_value(log, f"wire_{name}") for name, ends in instances.wires.items())
-    summing = groups["dvbe"] + groups["vbe"] + groups["trim"] + wiring
-    if min(groups.values()) <= 0:
-        raise BenchError(f"a capacitor group of the sample has no capacitance: {groups}")
+def read_sample(log, groups, wiring):
+    """Network, OTA and residue of the sample from its deck's log, with
+    the wiring of the network alone."""
+    units = mim_sums(log, groups)
+    if min(units.values()) <= 0:
+        raise BenchError(f"a capacitor group of the sample has no capacitance: {units}")
+    groups = {group: units[group] + wiring[group] for group in units}
+    summing = units["dvbe"] + units["vbe"] + units["trim"] + wiring["summing"]
     network = Network(groups["dvbe"], groups["vbe"], groups["trim"], summing, groups["integrator"])
     gain = ota_gain(log)
     if gain <= 1:
@@ -702,10 +737,13 @@ def read_sample(log, instances):
 
 def sample_parameters(folder, vdd, temp, guess, tolerance):
     """The sample's parameters; the caller holds its VEL and VER to the transient's."""
-    instances = network_instances(Path(environment("SIGNOFF_NETLIST")).read_text())
+    groups = network_instances(Path(environment("SIGNOFF_NETLIST")).read_text())
+    deck = folder / "network.sp"
+    deck.write_text(network_deck(temp, guess, groups))
+    wiring = network_wiring(run_ngspice(deck, folder / "network.log", timeout=600), groups)
     deck = folder / "sample.sp"
-    deck.write_text(sample_deck(vdd, temp, guess, tolerance, instances))
-    return read_sample(run_ngspice(deck, folder / "sample.log", timeout=600), instances)
+    deck.write_text(sample_deck(vdd, temp, guess, tolerance, groups))
+    return read_sample(run_ngspice(deck, folder / "sample.log", timeout=600), groups, wiring)
 
 
 def model_reading(parameters, vbe, dvbe, word):

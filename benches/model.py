@@ -68,36 +68,6 @@ def operating_point(tag, vdd, front):
     return lines
 
 
-# Each capacitance is the current that a 1 V, 100 kHz source drives into
-# the summing nodes, which sources hold at 0.65 V, with one set of switches
-# closed. The trim units sit on VEL (P half) and VER (N half) under T_L.
-CAP_STATES = [
-    ("dvbe",       ["Vdl"],                       "in",  ["Vsp", "Vsn"]),
-    ("vbe_p",      ["Vbl"],                       "in",  ["Vsp"]),
-    ("vbe_n",      ["Vbs"],                       "in",  ["Vsn"]),
-    ("trim",       ["Vtl"],                       "in",  ["Vsp", "Vsn"]),
-    ("integrator", ["Vint"],                      "out", ["Vsp", "Vsn"]),
-    ("all",        ["Vdl", "Vbl", "Vtl", "Vint"], "sum", ["Vsp", "Vsn"]),
-]
-DRIVES = {"in": ("Vnl", "Vnr"), "out": ("Vop", "Von"), "sum": ("Vsp", "Vsn")}
-ALL_DRIVEN = ("Vnl", "Vnr", "Vop", "Von", "Vsp", "Vsn")
-
-
-def capacitances():
-    if tuple(name for name, *_ in CAP_STATES) != blocks.CAP_CURRENTS:
-        raise BenchError("the deck's capacitance states differ from those the model reads")
-    lines = []
-    for name, switches, drive, sensed in CAP_STATES:
-        for source in ALL_DRIVEN:
-            lines.append(f"alter @{source}[acmag] = {1 if source in DRIVES[drive] else 0}")
-        lines += [f"alter {switch} dc = 1.8" for switch in switches]
-        current = " + ".join(f"mag(i({source}))" for source in sensed)
-        lines += [f"ac lin 1 {blocks.CAP_FREQUENCY_HZ:g} {blocks.CAP_FREQUENCY_HZ:g}",
-                  f"let current = {current}", f'echo "current_{name} = $&current"']
-        lines += [f"alter {switch} dc = 0" for switch in switches]
-    return lines
-
-
 def cards(front):
     lines = ['echo "card resistor"', f"showmod {resistor_path(front.r1[0], 'rbody')} : tc1 tc2"]
     for names in front.pnps.values():
@@ -154,7 +124,7 @@ def deck(front, vdd, header, netlist):
 
     # the OTA is not read from here on, and its supply is off
     control += ["alter Vdda dc = 0"]
-    control += capacitances()
+    control += blocks.capacitance_analyses()
 
     # A dc temp sweep took some 600 Newton iterations a point whatever the
     # step and fell back to stepping at one point in three, while an

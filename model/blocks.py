@@ -132,8 +132,6 @@ def frontend(text):
 # Deck log
 # ---------------------------------------------------------------------------
 
-CAP_CURRENTS = ("dvbe", "vbe_p", "vbe_n", "trim", "integrator", "all")
-
 def value(log, name):
     match = re.search(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", log, re.MULTILINE | re.IGNORECASE)
     if not match:
@@ -147,20 +145,84 @@ def value(log, name):
     return number
 
 
-def with_capacitances(log):
-    """Add the capacitances that the measured 100 kHz currents give.
+# ---------------------------------------------------------------------------
+# Network capacitances
+# ---------------------------------------------------------------------------
 
-    The P and N halves of the V_BE group are read in separate states,
-    and the summing total includes C_INT, which is taken off.
+# Each capacitance is read from the 100 kHz currents of the summing-node
+# sources, which hold SUMP and SUMN at 0.65 V, as each group moves in
+# operation. A sampling group is the difference of its two switch states
+# with the input ports driven, so a capacitance that the ports reach in
+# both states, such as the wiring of VEL to a summing node, drops out, and
+# a plate of the other half that moves the other way counts against it.
+# Every plate sits on a port in every state, as in operation: a floating
+# plate would carry a moving plate's wiring into the summing node. C_INT
+# and the summing total take a differential drive of the outputs and of
+# the summing nodes.
+CAP_STATES = [
+    ("dvbe_a",     ["Vdl", "Vbl", "Vtl"],         {"Vnl": 0.5, "Vnr": -0.5}),
+    ("dvbe_b",     ["Vdr", "Vbl", "Vtl"],         {"Vnl": 0.5, "Vnr": -0.5}),
+    ("vbe_a",      ["Vbl", "Vdl", "Vtl"],         {"Vnl": 1.0}),
+    ("vbe_b",      ["Vbs", "Vdl", "Vtl"],         {"Vnl": 1.0}),
+    ("trim_a",     ["Vtl", "Vdl", "Vbl"],         {"Vnl": 0.5, "Vnr": -0.5}),
+    ("trim_b",     ["Vtr", "Vdl", "Vbl"],         {"Vnl": 0.5, "Vnr": -0.5}),
+    ("integrator", ["Vint", "Vdl", "Vbl", "Vtl"], {"Vop": -0.5, "Von": 0.5}),
+    ("all",        ["Vint", "Vdl", "Vbl", "Vtl"], {"Vsp": 0.5, "Vsn": -0.5}),
+]
+ALL_DRIVEN = ("Vnl", "Vnr", "Vop", "Von", "Vsp", "Vsn")
+
+
+def capacitance_analyses():
+    """Control lines of the states, for a deck whose sources are named as
+    in the model's deck: Vnl, Vnr on the input ports, Vop, Von on the
+    outputs, Vsp, Vsn on the summing nodes, and one source a control."""
+    lines = []
+    for name, switches, drive in CAP_STATES:
+        for source in ALL_DRIVEN:
+            amplitude = drive.get(source, 0)
+            lines += [f"alter @{source}[acmag] = {abs(amplitude):g}",
+                      f"alter @{source}[acphase] = {180 if amplitude < 0 else 0}"]
+        lines += [f"alter {switch} dc = 1.8" for switch in switches]
+        lines.append(f"ac lin 1 {CAP_FREQUENCY_HZ:g} {CAP_FREQUENCY_HZ:g}")
+        for node, source in (("p", "Vsp"), ("n", "Vsn")):
+            for part in ("real", "imag"):
+                lines += [f"let current = {part}(i({source}))",
+                          f'echo "current_{name}_{node}_{part} = $&current"']
+        lines += [f"alter {switch} dc = 0" for switch in switches]
+    return lines
+
+
+def capacitances(log):
+    """Capacitances in F from the measured 100 kHz currents.
+
+    Each state's current is SUMP's less SUMN's. A sampling group moves by
+    1 V between its two states, C_INT and the summing total are driven by
+    +-0.5 V, and the summing total includes C_INT, which is taken off.
     """
-    current = {name: value(log, f"current_{name}") for name in CAP_CURRENTS}
-    lines = {
-        "cap_dvbe": current["dvbe"],
-        "cap_vbe": current["vbe_p"] + current["vbe_n"],
-        "cap_trim": current["trim"],
-        "cap_integrator": current["integrator"],
-        "cap_summing": current["all"] - current["integrator"],
+    def differential(state):
+        p, n = (complex(value(log, f"current_{state}_{node}_real"), value(log, f"current_{state}_{node}_imag"))
+                for node in ("p", "n"))
+        return p - n
+
+    def moved(group):
+        return abs(differential(f"{group}_a") - differential(f"{group}_b"))
+
+    omega = 2 * math.pi * CAP_FREQUENCY_HZ
+    integrator = 2 * abs(differential("integrator"))
+    currents = {
+        "dvbe": moved("dvbe"),
+        "vbe": moved("vbe"),
+        "trim": moved("trim"),
+        "integrator": integrator,
+        "summing": 2 * abs(differential("all")) - integrator,
     }
+    return {group: current / omega for group, current in currents.items()}
+
+
+def with_capacitances(log):
+    """Add the capacitances' 100 kHz currents at 1 V, as sample reads them."""
+    omega = 2 * math.pi * CAP_FREQUENCY_HZ
+    lines = {f"cap_{group}": capacitance * omega for group, capacitance in capacitances(log).items()}
     return log + "".join(f"\n{name} = {number!r}" for name, number in lines.items()) + "\n"
 
 

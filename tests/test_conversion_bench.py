@@ -3,9 +3,9 @@
 # ---------------------------------------------------------------------------
 
 import importlib.util
-from pathlib import Path
-
+import math
 import re
+from pathlib import Path
 
 import pytest
 
@@ -407,13 +407,12 @@ def extracted_network(units=16, extra=""):
 
 
 def test_network_units_are_found_by_their_plates():
-    instances = conversion.network_instances(extracted_network())
-    assert instances.groups["dvbe"] == [f"x{k}" for k in range(16)] + [f"x{k}" for k in range(26, 42)]
-    assert instances.groups["vbe"] == ["x16", "x42"]
-    assert instances.groups["trim"] == ["x17", "x43"]
-    assert instances.groups["integrator"] == [f"x{k}" for k in range(18, 26)] + [f"x{k}" for k in range(44, 52)]
-    # the swapped unit x54 is in no group, and SUMP-SUMN loads both nodes
-    assert instances.wires == {"cw0": 1, "cw1": 2, "cw3": 1}
+    groups = conversion.network_instances(extracted_network())
+    assert groups["dvbe"] == [f"x{k}" for k in range(16)] + [f"x{k}" for k in range(26, 42)]
+    assert groups["vbe"] == ["x16", "x42"]
+    assert groups["trim"] == ["x17", "x43"]
+    # the swapped unit x54 is in no group
+    assert groups["integrator"] == [f"x{k}" for k in range(18, 26)] + [f"x{k}" for k in range(44, 52)]
 
 
 def test_network_with_a_unit_missing_or_no_network_fails():
@@ -425,38 +424,80 @@ def test_network_with_a_unit_missing_or_no_network_fails():
         conversion.network_instances(extracted_network().replace("st_sc_network", "st_network"))
 
 
-def test_sample_is_read_from_its_capacitors_gain_and_drift():
-    instances = conversion.network_instances(extracted_network())
+OMEGA = 2 * math.pi * conversion.blocks.CAP_FREQUENCY_HZ
+
+
+def network_log(groups, unit, wiring):
+    """The network deck's log: its own units at `unit`, and each group
+    moving with `wiring` (F) more than its units."""
+    count = {group: len(names) for group, names in groups.items()}
+    moved = {group: count[group] * unit + wiring[group] for group in ("dvbe", "vbe", "trim", "integrator")}
+    summing = (count["dvbe"] + count["vbe"] + count["trim"]) * unit + wiring["summing"]
+    states = {f"{group}_a": (moved[group] / 4, -moved[group] / 4) for group in ("dvbe", "vbe", "trim")}
+    states.update({f"{group}_b": (-moved[group] / 4, moved[group] / 4) for group in ("dvbe", "vbe", "trim")})
+    states["integrator"] = (moved["integrator"] / 4, -moved["integrator"] / 4)
+    states["all"] = ((summing + moved["integrator"]) / 4, -(summing + moved["integrator"]) / 4)
+    lines = [f"cap_{name} = {unit!r}" for names in groups.values() for name in names]
+    lines += [f"current_{state}_{node}_{part} = {value!r}"
+              for state, (p, n) in states.items()
+              for node, charge in (("p", p), ("n", n))
+              for part, value in (("real", 0.0), ("imag", OMEGA * charge))]
+    return "\n".join(lines)
+
+
+def test_wiring_is_the_moved_capacitance_less_the_units():
+    groups = conversion.network_instances(extracted_network())
+    wiring = {"dvbe": 360e-15, "vbe": 22e-15, "trim": 21e-15, "integrator": 190e-15, "summing": 950e-15}
+    found = conversion.network_wiring(network_log(groups, 251e-15, wiring), groups)
+    for group, value in wiring.items():
+        assert found[group] == pytest.approx(value, rel=1e-9)
+    with pytest.raises(conversion.BenchError):
+        conversion.network_wiring(network_log(groups, 251e-15, wiring).replace("current_all_p_imag", "current_al_p_imag"), groups)
+    with pytest.raises(conversion.BenchError):
+        conversion.network_wiring(network_log(groups, 251e-15, wiring).replace("cap_x3 = ", "cap_x3 = q"), groups)
+
+
+def test_sample_is_read_from_its_capacitors_wiring_gain_and_drift():
+    groups = conversion.network_instances(extracted_network())
     values = {f"cap_{name}": C_UNIT * (1.001 if group == "dvbe" else 1.0)
-              for group, names in instances.groups.items() for name in names}
-    values.update({f"wire_{name}": 10e-15 for name in instances.wires})
+              for group, names in groups.items() for name in names}
     values.update({"op_vel": 0.62, "op_ver": 0.66, "ota_offset": -2e-3, "held_drift": -32e-6,
                    "real_vin_sum": 2e-9, "imag_vin_sum": 0.0, "real_vout_sum": 1e-5, "imag_vout_sum": 0.0,
                    "real_vin_out": 0.0, "imag_vin_out": 0.0, "real_vout_out": 0.0, "imag_vout_out": 0.0})
     log = "\n".join(f"{name} = {value!r}" for name, value in values.items())
-    sample = conversion.read_sample(log, instances)
-    assert sample.network.alpha == pytest.approx(16.016)
+    wiring = {"dvbe": 32 * 0.01 * C_UNIT, "vbe": 0.0, "trim": 0.0, "integrator": 0.0, "summing": 40e-15}
+    sample = conversion.read_sample(log, groups, wiring)
+    # the wiring adds 1 % to each dV_BE unit
+    assert sample.network.alpha == pytest.approx(16 * 1.011)
     assert sample.network.trim_weight == pytest.approx(1.0)
-    # four wiring ends of 10 fF: cw0, cw3 and both ends of cw1
     assert sample.network.summing == pytest.approx((32 * 1.001 + 4) * C_UNIT + 40e-15)
     assert sample.network.integrator == pytest.approx(16 * C_UNIT)
-    # a bs = 0 cycle moves the held state by 4.004 times Delta V_BE
-    assert sample.integrator.residue == pytest.approx(-32e-6 / 4.004)
+    # a bs = 0 cycle moves the held state by 2 * 16.176 / 8 times Delta V_BE
+    assert sample.integrator.residue == pytest.approx(-32e-6 / (2 * 16 * 1.011 / 8))
     assert sample.integrator.gain == pytest.approx(5000)
     with pytest.raises(conversion.BenchError):
-        conversion.read_sample(log.replace("held_drift", "held_drifts"), instances)
+        conversion.read_sample(log.replace("held_drift", "held_drifts"), groups, wiring)
     with pytest.raises(conversion.BenchError):
-        conversion.read_sample(log.replace("cap_x42 = ", "cap_x42 = x"), instances)
-    with pytest.raises(conversion.BenchError):
-        conversion.read_sample(log.replace("wire_cw1 = ", "wire_cw9 = "), instances)
+        conversion.read_sample(log.replace("cap_x42 = ", "cap_x42 = x"), groups, wiring)
+
+
+def test_network_deck_moves_each_group_with_every_port_on_a_source(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    groups = conversion.network_instances(extracted_network())
+    deck = conversion.network_deck(27, {"vel": 0.62, "ver": 0.66}, groups).splitlines()
+    for source in ("Vdl D_L", "Vdr D_R", "Vbl B_L", "Vbs B_S", "Vtl T_L", "Vtr T_R", "Vint INT", "Vintb INTB"):
+        assert f"{source} 0 0" in deck
+    assert "let cap_x42 = @c.xnet.x42.c1[capacitance]" in deck
+    assert sum(line.startswith("ac lin") for line in deck) == len(conversion.blocks.CAP_STATES)
 
 
 def test_sample_deck_draws_as_the_transient_does(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     guess = {"vel": 0.62, "ver": 0.66, "pgate": 0.69, "va": 0.66, "vb": 0.66}
-    instances = conversion.network_instances(extracted_network())
-    sample = conversion.sample_deck(1.8, 27, guess, 1e-4, instances).splitlines()
+    groups = conversion.network_instances(extracted_network())
+    sample = conversion.sample_deck(1.8, 27, guess, 1e-4, groups).splitlines()
     transient = conversion.sensor_deck(1.8, 27, guess, 1e-4, 1e-5, "", "", "").splitlines()
     devices = [line for line in sample if line[:1].lower() in "xcrlqmdvbie" and not line.startswith("*")]
     sensor = transient.index(next(line for line in transient if line.startswith("xsensor")))
@@ -465,7 +506,6 @@ def test_sample_deck_draws_as_the_transient_does(monkeypatch, tmp_path):
     assert sample[1:sensor + 1] == transient[1:sensor + 1]
     assert devices[1].startswith("xsensor") and devices[0].startswith("Vdd")
     assert "let cap_x42 = @c.xsensor.xmod.xnet.x42.c1[capacitance]" in sample
-    assert "let wire_cw1 = @c.xsensor.xmod.xnet.cw1[capacitance]" in sample
 
 
 def test_fine_reading_of_the_models_own_states_is_the_models(capsys):

@@ -4,6 +4,7 @@
 
 import importlib.util
 import json
+import math
 from pathlib import Path
 
 import pytest
@@ -49,21 +50,52 @@ def test_deck_reads_every_unit_and_segment_of_its_sample():
 
 
 def test_capacitance_states_close_one_group_each():
-    lines = bench.capacitances()
-    dvbe = lines.index('echo "current_dvbe = $&current"')
+    lines = blocks.capacitance_analyses()
+    dvbe = lines.index('echo "current_dvbe_a_p_real = $&current"')
     assert "alter Vdl dc = 1.8" in lines[:dvbe]
-    assert "alter Vdl dc = 0" in lines[dvbe:dvbe + 2]
-    assert sum(1 for line in lines if line.startswith("ac lin")) == len(blocks.CAP_CURRENTS)
+    assert "alter Vdl dc = 0" in lines[dvbe:dvbe + 10]
+    # the group's second state has the other switch and the same drive
+    assert "alter @Vnr[acphase] = 180" in lines[dvbe:]
+    assert sum(1 for line in lines if line.startswith("ac lin")) == len(blocks.CAP_STATES)
+
+
+OMEGA = 2 * math.pi * blocks.CAP_FREQUENCY_HZ
+
+
+def capacitance_log(states):
+    """Currents of capacitances C (F) at the summing nodes, jwC each."""
+    return "\n".join(f"current_{state}_{node}_{part} = {value}"
+                     for state, (p, n) in states.items()
+                     for node, charge in (("p", p), ("n", n))
+                     for part, value in (("real", 0.0), ("imag", OMEGA * charge)))
 
 
 def test_capacitances_from_currents():
-    log = "\n".join(f"current_{name} = {value}" for name, value in
-                    zip(blocks.CAP_CURRENTS, (5.0e-6, 1.6e-7, 1.5e-7, 3.1e-7, 2.5e-6, 8.2e-6)))
+    unit, cross, vel = 250e-15, 0.8e-15, 3e-15
+    states = {
+        # VEL's own wiring to SUMP shows in both states and drops out
+        "dvbe_a": (0.5 * 16 * unit - 0.5 * cross + 0.5 * vel, -0.5 * 16 * unit + 0.5 * cross),
+        "dvbe_b": (-0.5 * 16 * unit + 0.5 * cross + 0.5 * vel, 0.5 * 16 * unit - 0.5 * cross),
+        "vbe_a": (unit + vel, 0.0),
+        "vbe_b": (cross + vel, unit),
+        "trim_a": (0.5 * unit, -0.5 * unit),
+        "trim_b": (-0.5 * unit, 0.5 * unit),
+        "integrator": (0.5 * 8 * unit, -0.5 * 8 * unit),
+        "all": (0.5 * 28 * unit, -0.5 * 28 * unit),
+    }
+    log = capacitance_log(states)
     result = blocks.with_capacitances(log)
-    assert blocks.value(result, "cap_vbe") == pytest.approx(3.1e-7)
-    assert blocks.value(result, "cap_summing") == pytest.approx(5.7e-6)
+    # the other half's plates, moving the other way, count against a group
+    assert blocks.value(result, "cap_dvbe") == pytest.approx(OMEGA * (32 * unit - 2 * cross))
+    assert blocks.value(result, "cap_vbe") == pytest.approx(OMEGA * (2 * unit - cross))
+    assert blocks.value(result, "cap_trim") == pytest.approx(OMEGA * 2 * unit)
+    assert blocks.value(result, "cap_integrator") == pytest.approx(OMEGA * 16 * unit)
+    assert blocks.value(result, "cap_summing") == pytest.approx(OMEGA * 40 * unit)
     with pytest.raises(blocks.BlockError):
-        blocks.with_capacitances(log.replace("current_trim", "current_trimx"))
+        blocks.with_capacitances(log.replace("current_trim_b_n_imag", "current_trimx_b_n_imag"))
+    with pytest.raises(blocks.BlockError):
+        blocks.with_capacitances(log.replace("current_vbe_a_p_imag = ", "current_vbe_a_p_imag = x"))
+    assert blocks.capacitances(log)["dvbe"] == pytest.approx(32 * unit - 2 * cross)
 
 
 def write_sweep(path, temps=None, offset=0.0, unit=0.45e-6):
