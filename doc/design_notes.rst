@@ -1569,9 +1569,18 @@ st_cmfb, so that every parameter belongs to the one mismatch sample that
 ngspice draws in that deck. Operating points at 30 °C, first at 1.80 V and
 then at the run's supply, give each PNP unit's emitter current and model
 card, the resistor bodies and heads and V_A − V_B. The OTA runs in unity
-gain with CMC at its settled value for its offset and its gain at 1 Hz. Six
-ac analyses at 100 kHz with sets of switches closed give the capacitance of
-each sampling group, C_INT and the summing node. The OTA's supply is then
+gain with CMC at its settled value for its offset and its gain at 1 Hz.
+Eight ac analyses at 100 kHz give the capacitance of each sampling group,
+C_INT and the summing node, as each moves in operation. A sampling group is
+read from the difference of the summing nodes' currents between its two
+switch states with the input ports driven, and every other plate stays on a
+port in both states. The wiring from VEL to a summing node, which both
+states share, then drops out, and a plate of the other half that moves the
+other way counts against the group. C_INT and the summing total take a
+differential drive of the outputs and of the summing nodes. The earlier
+analyses, one state a group with the other plates floating, were exact on
+the schematic but read the extracted network's α as 15.575 (section 5).
+The OTA's supply is then
 switched off, the network is set to its PHI1 switches with its input ports
 on followers of VEL and VER, and one operating point at each of −40, −20, 0,
 30, 50, 75, 100 and 125 °C gives every unit's emitter current, V_A, V_B,
@@ -1983,10 +1992,13 @@ device, and everything it adds comes after it. Its operating point must
 give the transient's VEL and VER within 1 µV, or the bench fails. The deck
 takes:
 
-* The capacitance of every MIM unit of the network, and the summing nodes'
-  wiring capacitors, for α, the trim weight, C_INT and the summing
-  capacitance (the switches' few femtofarads are left out, 0.3 % of the
-  summing capacitance and about 1 ppm of state gain).
+* The capacitance of every MIM unit of the network, found by the nets of
+  its plates because the extracted network numbers its devices afresh,
+  for α, the trim weight, C_INT and the summing capacitance. The wiring of
+  each group is added to them. It comes from a third deck (network.sp),
+  the network alone with every port on a source, which reads each group as
+  the model's deck does (section 3.2) and subtracts its own MIM units. The
+  wiring draws no mismatch, so it belongs to every sample.
 * The OTA's offset and gain in unity gain, with PHI1 held high and CMC tied
   to its settled value as in the model's deck. A 1 nA ac current into the
   summing nodes crosses the closed UG switches, and the same current into
@@ -2901,3 +2913,13 @@ Metal2 notch at the TAIL lane
    The via from the TAIL bar over the quad and the via onto the lowest
    track left 0.12 µm of metal2 notch between their pads (met2.2). The
    tracks start 0.2 µm higher.
+
+Network capacitances read with floating plates
+   The model's deck read each sampling group in one ac state with its own
+   switches closed and the other plates floating. On the extracted network
+   a floating plate carried the driven plate's wiring into the summing
+   node, and VEL's own wiring to the summing nodes counted as the V_BE
+   unit's, so α read 15.575 and every one of the 120 accuracy runs lay 2.6
+   to 4.3 °C out. Each group is now the difference of its two switch
+   states with every plate on a port, which gives 16.000 on the schematic
+   and 16.014 on the extraction (tt, without mismatch).
