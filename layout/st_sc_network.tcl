@@ -47,8 +47,8 @@ proc port_label {name layer x1 y1 x2 y2 index} {
 # Floor plan
 # ---------------------------------------------------------------------------
 
-# Unit cells at the generator's pitch. Columns -1 and 8 and rows -1 and 7
-# are the dummy ring, columns 0 to 7 and rows 0 to 6 the 56 units.
+# Unit cells at the generator's pitch. Columns -1 and 8 and rows -1 and 8
+# are the dummy ring, columns 0 to 7 and rows 0 to 7 the core.
 set pitch_x 14.09
 set pitch_y 12.63
 set array_x 12.0
@@ -64,27 +64,34 @@ set top_x        -0.73
 set bottom_via_x  5.4
 
 # Checkerboard of the two halves, P where i + j is even. P's V_BE unit sits
-# at (3, 3), and its sixteen dV_BE units in eight pairs point-symmetric
+# at (4, 2), and its sixteen dV_BE units in eight pairs point-symmetric
 # about it, so a linear gradient in either axis leaves 16:1 unchanged. No
 # unit has a neighbour of its own half beside it, so the wiring between a
 # top plate and a bottom plate is a unit's own and the same for every unit.
-# N is P mirrored about the vertical centre line.
+# N is P mirrored about the vertical centre line. X is a dummy.
+#
+# C_INT takes rows 6 and 7, above a row of dummies. Its bottom plates float
+# while INT is open, and a sampling plate beside one moved the held charge
+# by the bs of the cycle before. The VEL and VER reservoirs sit in the
+# bottom row of the ring, so no reservoir line runs between sampling units.
+set core_rows 8
 set core_p {
-    {RL I  I  RR}
-    {D  D  D  I}
+    {X  D  D  D}
     {D  D  D  D}
-    {D  B  D  T}
+    {T  D  B  D}
     {D  D  D  D}
-    {D  D  D  I}
+    {X  D  D  D}
+    {X  X  X  X}
+    {I  I  I  I}
     {I  I  I  I}
 }
 
 array set bottom_net {
-    P,D DP    P,B BP    P,T TP    P,I INTN    P,RL VSS    P,RR VSS
-    N,D DN    N,B BN    N,T TN    N,I INTP    N,RL VSS    N,RR VSS
+    P,D DP    P,B BP    P,T TP    P,I INTN    P,X VSS
+    N,D DN    N,B BN    N,T TN    N,I INTP    N,X VSS
 }
 
-for {set j 0} {$j < 7} {incr j} {
+for {set j 0} {$j < $core_rows} {incr j} {
     set row [lindex $core_p $j]
     set k 0
     for {set i 0} {$i < 8} {incr i} {
@@ -96,11 +103,14 @@ for {set j 0} {$j < 7} {incr j} {
     }
 }
 
-# Metal1 trunk slots under each column, VSS first
+# Metal1 trunk slots under each column. In the core the C_INT trunks come
+# first, and the VSS trunk beside them screens them from the plate trunks.
+# No plate's jog crosses a C_INT trunk.
 proc slot_x {i s} { return [expr {[unit_x $i] - 5.4 + $s}] }
 
 for {set i -1} {$i <= 8} {incr i} { set column_nets($i) {VSS} }
-for {set j 0} {$j < 7} {incr j} {
+for {set i 0} {$i <= 7} {incr i} { set column_nets($i) {INTN INTP VSS} }
+for {set j 0} {$j < $core_rows} {incr j} {
     for {set i 0} {$i < 8} {incr i} {
         lassign $unit($i,$j) half role
         set net $bottom_net($half,$role)
@@ -109,8 +119,9 @@ for {set j 0} {$j < 7} {incr j} {
 }
 
 # Channel lines in metal3, counted from the bottom: plate nets between the
-# array and the switches, sources and controls below the switches
-set channel_a {SUM TN TP BN BP DN DP INTN INTP VSS}
+# array and the switches, sources and controls below the switches. VSS
+# lies between the C_INT lines and the sampling plates' lines.
+set channel_a {SUM INTN INTP VSS TN TP BN BP DN DP}
 set channel_b {INTB RST INT UG B_S B_L T_R T_L D_R D_L OUTP OUTN VSS VER VEL}
 proc line_a {net} { global channel_a; return [expr {28.3 + 1.2 * [lsearch $channel_a $net]}] }
 proc line_b {net} { global channel_b; return [expr {1.3 + 1.2 * [lsearch $channel_b $net]}] }
@@ -122,7 +133,7 @@ set tap_y    26.3
 # Capacitor array
 # ---------------------------------------------------------------------------
 
-for {set j -1} {$j <= 7} {incr j} {
+for {set j -1} {$j <= $core_rows} {incr j} {
     for {set i -1} {$i <= 8} {incr i} {
         set x [unit_x $i]
         set y [unit_y $j]
@@ -147,7 +158,7 @@ proc bottom_tap {i j net} {
 # summing line. The via4 sits 3.2 um off the centre because Magic splits
 # the MIM contact under it, and nearer the edge the pieces fall below the
 # via3 width.
-for {set j 0} {$j < 7} {incr j} {
+for {set j 0} {$j < $core_rows} {incr j} {
     for {set i 0} {$i < 8} {incr i} {
         lassign $unit($i,$j) half role
         set net $bottom_net($half,$role)
@@ -155,7 +166,10 @@ for {set j 0} {$j < 7} {incr j} {
         if {![info exists trunk_top($i,$net)]} { set trunk_top($i,$net) [unit_y $j] }
         set trunk_top($i,$net) [expr {max($trunk_top($i,$net), [unit_y $j])}]
 
-        if {$role eq "RL" || $role eq "RR"} continue
+        if {$role eq "X"} {
+            rect metal4 [expr {[unit_x $i] + 4.4}] [expr {[unit_y $j] - 1.0}] [expr {[unit_x $i] + 6.2}] [expr {[unit_y $j] + 1.0}]
+        }
+        if {$role eq "X"} continue
         set side [expr {(($j % 2) == 1) == ($half eq "P") ? 1 : -1}]
         set xv [expr {[unit_x $i] + $top_x}]
         set yv [expr {[unit_y $j] + $side * 3.2}]
@@ -165,21 +179,28 @@ for {set j 0} {$j < 7} {incr j} {
 }
 
 # Dummy ring: each top plate strapped to its own bottom strip, neighbours
-# joined on metal4, and every bottom dummy tied to the VSS trunk below it.
-# The bottom row stays open where a reservoir line comes down.
+# joined on metal4, and every bottom unit tied to the VSS trunk below it.
+# The bottom row holds the reservoirs and stays open where their lines
+# come down.
+set reservoir_net(0) VEL
+set reservoir_net(1) VER
+set reservoir_net(6) VER
+set reservoir_net(7) VEL
 set reservoir_gaps {-1 0 5 6}
-for {set j -1} {$j <= 7} {incr j} {
+for {set j -1} {$j <= $core_rows} {incr j} {
     for {set i -1} {$i <= 8} {incr i} {
-        if {$i >= 0 && $i <= 7 && $j >= 0 && $j <= 6} continue
+        if {$i >= 0 && $i <= 7 && $j >= 0 && $j < $core_rows} continue
         set x [unit_x $i]
         set y [unit_y $j]
-        rect metal4 [expr {$x + 4.4}] [expr {$y - 1.0}] [expr {$x + 6.2}] [expr {$y + 1.0}]
-        if {($j == -1 || $j == 7) && $i < 8} {
+        if {!($j == -1 && [info exists reservoir_net($i)])} {
+            rect metal4 [expr {$x + 4.4}] [expr {$y - 1.0}] [expr {$x + 6.2}] [expr {$y + 1.0}]
+        }
+        if {($j == -1 || $j == $core_rows) && $i < 8} {
             if {!($j == -1 && [lsearch $reservoir_gaps $i] >= 0)} {
                 rect metal4 [expr {$x + 6.2}] [expr {$y - 1.0}] [expr {$x + 8.3}] [expr {$y + 1.0}]
             }
         }
-        if {($i == -1 || $i == 8) && $j < 7} {
+        if {($i == -1 || $i == 8) && $j < $core_rows} {
             rect metal4 [expr {$x - 2.0}] [expr {$y + 5.0}] [expr {$x + 2.0}] [expr {$y + 7.6}]
         }
         if {$j == -1} {
@@ -217,7 +238,7 @@ set sumn_x  [expr {[unit_x 8] + 9.4}]
 
 proc gap_y {g} { global pitch_y; return [expr {[unit_y $g] - $pitch_y / 2}] }
 
-for {set g 0} {$g <= 7} {incr g} {
+for {set g 0} {$g <= $core_rows} {incr g} {
     set y [gap_y $g]
     if {$g % 2 == 0} {
         rect metal5 [expr {$sump_x - 0.9}] [expr {$y - 0.8}] $core_right [expr {$y + 0.8}]
@@ -227,7 +248,7 @@ for {set g 0} {$g <= 7} {incr g} {
 }
 
 # buses down to the SUM line, through metal4 beside the channel
-foreach {net xb y_top} [list SUMP $sump_x [expr {[gap_y 6] + 0.8}] SUMN $sumn_x [expr {[gap_y 7] + 0.8}]] {
+foreach {net xb y_top} [list SUMP $sump_x [expr {[gap_y 8] + 0.8}] SUMN $sumn_x [expr {[gap_y 7] + 0.8}]] {
     rect metal5 [expr {$xb - 0.9}] [expr {[line_a SUM] + 0.6}] [expr {$xb + 0.9}] $y_top
     rect metal4 [expr {$xb - 0.9}] [expr {[line_a SUM] - 0.3}] [expr {$xb + 0.9}] [expr {[line_a SUM] + 2.4}]
     square via4 $xb [expr {[line_a SUM] + 1.5}] 0.59
@@ -235,11 +256,11 @@ foreach {net xb y_top} [list SUMP $sump_x [expr {[gap_y 6] + 0.8}] SUMN $sumn_x 
     lappend reach_sum($net) $xb
 }
 
-# Reservoir top plates go down on metal4 in the gap to their left, past
-# the ring, to VEL or VER below the switches.
-foreach {i net} {0 VEL 1 VER 6 VER 7 VEL} {
+# Reservoir top plates go down on metal4 in the gap to their left to VEL
+# or VER below the switches.
+foreach {i net} [array get reservoir_net] {
     set x [unit_x $i]
-    set y [unit_y 0]
+    set y [unit_y -1]
     set xg [expr {$x - 6.86}]
     rect metal4 [expr {$xg - 0.2}] [expr {$y - 0.5}] [expr {$x - 5.9}] [expr {$y + 0.5}]
     rect metal4 [expr {$xg - 0.2}] [expr {[line_b $net] - 0.3}] [expr {$xg + 0.2}] [expr {$y + 0.5}]
