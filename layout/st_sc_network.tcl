@@ -133,12 +133,29 @@ set tap_y    26.3
 # Capacitor array
 # ---------------------------------------------------------------------------
 
+# N's sampling units are drawn mirrored, bottom-plate strip on the left.
+# With every strip on the right, a plate's strip faced the top plate of its
+# right neighbour, and the ring and the dummies on the right of N's groups
+# left N's dV_BE units with less cross coupling than its V_BE unit.
+proc flipped {i j} {
+    global unit core_rows
+    if {$i < 0 || $i > 7 || $j < 0 || $j >= $core_rows} { return 0 }
+    lassign $unit($i,$j) half role
+    return [expr {$half eq "N" && $role in {D B T}}]
+}
+proc mirror {i j} { return [expr {[flipped $i $j] ? -1 : 1}] }
+
 for {set j -1} {$j <= $core_rows} {incr j} {
     for {set i -1} {$i <= 8} {incr i} {
         set x [unit_x $i]
         set y [unit_y $j]
         box [at [expr {$x - 6.445}]] [at [expr {$y - 5.715}]] [at [expr {$x - 6.445}]] [at [expr {$y - 5.715}]]
         magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 C_${i}_$j w 11.03 l 11.03 nx 1 ny 1 bconnect 1 tconnect 0
+        if {[flipped $i $j]} {
+            select cell C_${i}_$j
+            sideways
+            select clear
+        }
     }
 }
 
@@ -148,9 +165,10 @@ proc bottom_tap {i j net} {
     set x [unit_x $i]
     set y [unit_y $j]
     set xs [slot_x $i [lsearch $column_nets($i) $net]]
+    set xb [expr {$x + [mirror $i $j] * $bottom_via_x}]
     via1 $xs $y
-    rect metal2 $xs [expr {$y - 0.22}] [expr {$x + $bottom_via_x}] [expr {$y + 0.22}]
-    via2 [expr {$x + $bottom_via_x}] $y
+    rect metal2 $xs [expr {$y - 0.22}] $xb [expr {$y + 0.22}]
+    via2 $xb $y
     return $xs
 }
 
@@ -171,7 +189,7 @@ for {set j 0} {$j < $core_rows} {incr j} {
         }
         if {$role eq "X"} continue
         set side [expr {(($j % 2) == 1) == ($half eq "P") ? 1 : -1}]
-        set xv [expr {[unit_x $i] + $top_x}]
+        set xv [expr {[unit_x $i] + [mirror $i $j] * $top_x}]
         set yv [expr {[unit_y $j] + $side * 3.2}]
         square via4 $xv $yv 0.59
         rect metal5 [expr {$xv - 0.8}] [expr {$yv - $side * 0.71}] [expr {$xv + 0.8}] [expr {[unit_y $j] + $side * 7.115}]
