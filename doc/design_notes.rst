@@ -1034,52 +1034,73 @@ error of the transistors.
 
 st_sc_network is drawn by layout/st_sc_network.tcl, a Magic script that
 places the kit's generated MIM units and switches and wires them on metal1
-to metal5. The block is 148.11 × 152.75 µm, 22625 µm² as signoff prints
+to metal5. The block is 148.11 × 165.38 µm, 24495 µm² as signoff prints
 it (st_sc_network.area_um2).
 
-The 56 units form a core of 8 columns by 7 rows at the generator's pitch
-of 14.09 × 12.63 µm, inside a ring of 34 dummy units whose plates are
-both on VSS. The two halves alternate as a checkerboard, and N is P
-mirrored about the vertical centre line. The core is shown below from the
-top row down, with the half as a suffix (D for ΔV_BE, B for V_BE, T for
-trim, I for C_INT, L and R for the VEL and VER reservoirs).
+The core holds 8 columns by 8 rows of units at the generator's pitch of
+14.09 × 12.63 µm, the 52 units of the two halves and 12 dummies. A ring of
+36 units surrounds it, of which the four VEL and VER reservoirs stand in
+the bottom row and the other 32 are dummies. A dummy has both plates on
+VSS. The two halves alternate as a checkerboard, and N is P mirrored
+about the vertical centre line. The core is shown below from the top row
+down, with the half as a suffix (D for ΔV_BE, B for V_BE, T for trim, I
+for C_INT, X for a dummy). The ring's bottom row, under the first two and
+the last two columns, holds the reservoirs on VEL, VER, VER and VEL.
 
 ::
 
+   In Ip In Ip In Ip In Ip
    Ip In Ip In Ip In Ip In
-   In Dp Dn Dp Dn Dp Dn Ip
-   Dp Dn Dp Dn Dp Dn Dp Dn
-   Tn Dp Dn Bp Bn Dp Dn Tp
-   Dp Dn Dp Dn Dp Dn Dp Dn
-   In Dp Dn Dp Dn Dp Dn Ip
-   Lp Rn Ip In Ip In Rp Ln
+   X  X  X  X  X  X  X  X
+   X  Dn Dp Dn Dp Dn Dp X
+   Dn Dp Dn Dp Dn Dp Dn Dp
+   Tp Dn Dp Bn Bp Dn Dp Tn
+   Dn Dp Dn Dp Dn Dp Dn Dp
+   X  Dn Dp Dn Dp Dn Dp X
 
-Each V_BE unit sits next to the centre of the core, and the sixteen ΔV_BE
-units of its half form eight pairs point-symmetric about it, so a linear
-gradient in either axis leaves the 16:1 ratio unchanged. The checkerboard
-gives no unit a neighbour of its own half on any side. The capacitance
-between a summing node and a bottom plate is then only each unit's own
-wiring (its bottom plate's metal4 strip beside its top plate, and the
-summing lines that pass its edges), which is the same for the V_BE unit
-as for every ΔV_BE unit. C_INT fills the top and bottom rows and the ends
-of the edge columns. Its centroid is not that of the sampling units, which
-does not matter because C_INT sets the integrator's gain and not the
-charge ratio that the count reads. The reservoirs take the bottom corners, where their
-top plates leave the array on metal4 between two columns.
+Each V_BE unit sits next to the centre of the sampling rows, and the
+sixteen ΔV_BE units of its half form eight pairs point-symmetric about it,
+so a linear gradient in either axis leaves the 16:1 ratio unchanged. The
+checkerboard gives no unit a neighbour of its own half on any side. The
+capacitance between a summing node and a bottom plate is then only each
+unit's own wiring (its bottom plate's metal4 strip beside its top plate,
+and the summing lines that pass its edges), which is the same for the
+V_BE unit as for every ΔV_BE unit. N's sampling units are drawn mirrored,
+with the strip on the left, so that each strip faces a strip of the other
+half and not its top plate. With every strip on the right, the ΔV_BE units
+of N beside the ring and beside the dummies at the right end of the rows
+saw less of SUMN than N's V_BE unit did (section 5).
+
+C_INT fills the top two rows, above the row of dummies. Its bottom plates
+float from the end of one PHI2 to the start of the next, while INT is
+open, and charge that a moving sampling plate couples onto them in that
+interval stays in the held state (section 5). The dummy row keeps every
+sampling unit away from C_INT. C_INT's centroid is not that of the
+sampling units, which does not matter because C_INT sets the integrator's
+gain and not the charge ratio that the count reads. The reservoir units
+are as large as the dummies they replace in the ring, and their top
+plates leave on metal4 in the gap to their left, which no sampling unit
+borders.
 
 The summing lines run in metal5 along the gaps between rows, SUMP in every
 second gap and SUMN in the others, so that neither crosses a top plate of
 the other half. Each unit reaches the line of its own half, above or below
 it, through a short metal5 stub over its own top plate. The stub is the
-same on every unit and mirrored from one row to the next. SUMP's bus runs
+same on every unit, mirrored from one row to the next and between the
+halves. SUMP's bus runs
 down outside the left side of the ring and SUMN's outside the right, and
 each drops to metal3 beside the UG and reset switches of its half.
 
-Every bottom plate has a via2 on the plate's right margin and a metal2 jog
-under the plate to one of up to five metal1 trunks under its column. The
-trunks run under the bottom row of the ring into a channel of metal3
-lines, one for each plate net. The plate covers its own jog and the
-trunks, so the summing nodes see none of them.
+Every bottom plate has a via2 on the margin beside its strip and a metal2
+jog under the plate to one of up to six metal1 trunks under its column.
+The two C_INT trunks take the first places of every column, with the VSS
+trunk beside them up to the dummy row, so they pass under the sampling
+units of both halves alike and lie next to no plate trunk. P's jogs run
+away from them, and N's mirrored jogs cross both. The trunks run under
+the bottom row of the ring into a channel of metal3 lines, one for each
+plate net, where VSS lies between the C_INT lines and the sampling lines.
+The plate covers its own jog and the trunks, so the summing nodes see none
+of them.
 
 The 24 switches form one row below the plate channel, P's under the left
 half and N's under the right, three between the trunks of each column and
@@ -1103,44 +1124,55 @@ signoff/st_sc_network.toml``, is listed in the following table.
    * - DRC, the kit's KLayout deck and Magic's full rules
      - no violation
    * - LVS against xschem/st_sc_network.sch
-     - 80 devices (56 MIM units, 24 switches) and 19 ports match, the 34
+     - 80 devices (56 MIM units, 24 switches) and 19 ports match, the 44
        dummies dropped
    * - Extracted wiring capacitance
-     - 1763 fF in 223 capacitors. Between the plates of each sampling unit
+     - 1872 fF in 234 capacitors. Between the plates of each sampling unit
        11.81 fF (ΔV_BE, mean of 16) and 11.83 fF (V_BE) in both halves.
-       SUMP to SUMN 68 fF, each summing node to VSS 73 to 74 fF and to its
-       C_INT plates 95 fF
+       SUMP to SUMN 70 fF, SUMP to VSS 110 fF, SUMN to VSS 82 fF, each
+       summing node to its C_INT plates 96 fF
    * - Charge ratio of the ΔV_BE group to the V_BE unit against 16 (row
        sampling_ratio, ±0.1 %)
-     - +0.023 % (tt), +0.021 % (ss), +0.032 % (ff), extracted, P half
+     - +0.008 % (tt), +0.007 % (ss), +0.011 % (ff), extracted, P half
+   * - Coupling of a group's move into the C_INT plates, INTP less INTN
+       (held_group_ff, held_vbe_ff, no row)
+     - +0.039 fF (ΔV_BE) and −0.006 to −0.008 fF (V_BE) per volt of P's
+       plate step, extracted
 
 The sc_ratio bench holds SUMP and SUMN at 0.65 V with VEL at 0.60 V and
 VER at 0.80 V. It moves the ΔV_BE plates between VEL and VER, and then the
 V_BE plates between VEL and VSS, through the switches with the steering's
 levels, and integrates the current of each held node. On the schematic
 (``signoff sim signoff/st_sc_network.toml sc_ratio --corner tt,ss,ff
---schematic``) the ratio is 16 within 0.003 % at every corner. The N half reads +0.001 to +0.006 %. The
-P half's +0.02 to +0.03 % is cross coupling, because the ΔV_BE plates of
-N move opposite to those of P and SUMP sees them through the N units'
-strips beside its own top plates. Two of the sixteen ΔV_BE units of N sit
-at the right edge, where a dummy and not a P unit lies beside the strip,
-so SUMP takes 0.83 fF from each ΔV_BE unit of N against 0.91 fF from N's
-V_BE unit.
+--schematic``) the ratio is 16 within 0.003 % at every corner. The
+extracted network (``signoff run signoff/st_sc_network.toml``) reads
++0.007 to +0.011 % for P and +0.005 to +0.007 % for N. What is left is
+the wiring. SUMP sees 11.81 fF of each of its own ΔV_BE units and 0.46 fF
+of each ΔV_BE unit of N, whose plates move the other way, against 11.83
+and 0.50 fF of the V_BE units.
+
+The bench also holds the C_INT plates at 0.65 V with INT open and
+integrates their currents. held_group_ff and held_vbe_ff are the charge
+that each move puts on INTP less that on INTN, per volt of P's plate
+step, and they include the switches' controls. Matched wiring gives zero.
+Before C_INT moved to the top rows they read 25.16 and 1.98 fF at every
+corner (the same command on the former layout script).
 
 Under the kit's MIM mismatch of 0.0047/√(area in µm²), 0.043 % a unit,
 five fixed-seed samples at tt (``make sc-ratio-mismatch``, extracted) read
-+0.023 to +0.070 % for P and −0.055 to +0.034 % for N. The mismatch alone
+−0.030 to +0.066 % for P and −0.040 to +0.039 % for N. The mismatch alone
 gives the ratio a sigma of about 0.044 %, so the ±0.1 % of the row bounds
 the layout and not every die.
 
-The extracted network holds 90 MIM instances (34 of them dummies with both
-terminals on VSS), the 24 switches and 223 wiring capacitors, against 56
-units, 24 switches and 10 estimated wire loads in the schematic. It adds
-no node. The following table lists the whole-sensor benches that the
+The extracted network holds 100 MIM instances (44 of them dummies with
+both terminals on VSS), the 24 switches and 234 wiring capacitors, against
+56 units, 24 switches and 10 estimated wire loads in the schematic. It
+adds no node. The following table lists the whole-sensor benches that the
 network feeds at tt, with the schematic network and its estimated wire
-loads (before) and with the extracted network (after), from ``signoff sim
-signoff/spread_tamer.toml BENCH --corner tt``. The front-end is extracted
-in both.
+loads (before) and with the extracted network of the former floorplan
+(after), from ``signoff sim signoff/spread_tamer.toml BENCH --corner tt``.
+The front-end is extracted in both, and the OTA, CMFB and comparator are
+schematics.
 
 .. list-table::
    :header-rows: 1
@@ -1186,6 +1218,90 @@ one deck beside the other. Its figures agree with signoff's runs within
 0.3 µV. The extracted network takes 9764 time points (633 rejected) and
 24628 Newton iterations, against 9195 (433) and 23316 with the schematic,
 6 % more. The conversion transient itself was not run here.
+
+Once the OTA, CMFB and comparator were drawn as well, the conversion's
+fine reading at tt lay +0.152 °C from the error model (``signoff sim
+signoff/spread_tamer.toml conversion --corner tt --samples 0``, every
+drawn block extracted), against +0.017 °C with the schematics
+(section 2.9), while the count still equalled the model's. The steps of
+the held state showed why. A deck kept in build/ only ran st_bias and the
+modulator for a reset and fifteen cycles with BS forced into the steering
+in the pattern of a conversion near μ = 0.52, with some repeated bits, and
+read the held state 50 ns before PHI2 falls, as measure/residue.py does.
+Its mean steps at tt, with the front-end, OTA, CMFB and comparator
+extracted, are listed in the following table by the bit of the cycle
+before.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Step (mV)
+     - Schematic network
+     - Former floorplan
+     - Present floorplan
+   * - bs = 0, after bs = 1 / after bs = 0
+     - 168.353 / 168.380
+     - 168.750 / 167.741
+     - 168.489 / 168.493
+   * - bs = 1, after bs = 0 / after bs = 1
+     - 156.130 / 156.163
+     - 156.466 / 155.474
+     - 156.276 / 156.286
+
+A bs = 1 cycle leaves the V_BE plates on VSS and VEL, and a bs = 0 cycle
+leaves the ΔV_BE plates on VER and VEL, for the next PHI1 to put back.
+The C_INT plates float from PHI2 to PHI2, so the coupling of those plates
+onto them moved the next held state by about +0.5 mV after a bs = 1
+cycle and −0.5 mV after a bs = 0 cycle. Near μ = 0.52 nearly every bs = 0
+cycle follows a bs = 1 cycle, so the loop balanced a bs = 0 step 0.5 mV
+larger against a bs = 1 step that was, on average, smaller, and the
+count and residue read 0.14 °C high with the capacitor ratio itself
+unchanged. The former floorplan put each C_INT unit of the outer rows and
+columns beside ΔV_BE units of the other half, ran the plate trunks under
+the C_INT units of the bottom row, and placed the DP line beside the INTN
+line in the plate channel. With the twelve capacitors between the C_INT
+plates and the sampling plates deleted from its extracted netlist, the
+two steps of each kind agreed within 0.02 mV. The error model cannot
+carry this, because it is wiring and not a property of the circuit, and
+sc_ratio now prints it (held_group_ff, held_vbe_ff).
+
+The fine readings and the state gain with every drawn block extracted,
+before and after the change of floorplan, are listed in the following
+table, from ``signoff sim signoff/spread_tamer.toml conversion --corner
+tt,ff -j 2 --samples 0`` (--corner ss alone for ss) and ``signoff sim
+signoff/spread_tamer.toml integrator_cycles --corner tt,ss,ff``. The
+former floorplan's ss and ff readings come from the same command run
+before the change. Every count equals the model's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - Former floorplan
+     - Present floorplan
+   * - fine_error_c, tt / ss / ff
+     - +0.152 / +0.036 / +0.185 °C
+     - +0.034 / −0.063 / +0.117 °C
+   * - fine_rise_mv / fine_fall_mv at tt
+     - 168.754 / 156.406
+     - 168.492 / 156.288
+   * - integrator_state_gain, tt / ss / ff
+     - −260.7 / −1184.2 / −1043.5 ppm
+     - +245.5 / −806.2 / −235.1 ppm
+
+The readings now lie within 0.02 °C of those with the schematics at tt
+and ff. The former floorplan missed the ±1000 ppm of integrator_state_gain
+at ss and ff once the OTA and CMFB were extracted. The idle cycles of that
+bench move no plate, so that change comes from the C_INT plates' other
+wiring (INTN to INTP 69 fF against 18 fF, each plate to VSS 104 and
+121 fF against 73 and 82 fF), which was not analysed further. At tt with
+the present floorplan, integrator_cycles reads VEL dips of 87.7 / 121.0 mV
+in PHI1 / PHI2, ota_loop a differential unity-gain frequency of 1.045 /
+0.655 MHz and margins of 93.7° (integrator) and 79.0° (CMFB), and
+cds_offset a residue of −0.72 µV (``signoff sim signoff/spread_tamer.toml
+integrator_cycles ota_loop cds_offset --corner tt -j 2``).
 
 2.11 OTA and common-mode feedback layout
 ----------------------------------------
@@ -2416,6 +2532,25 @@ Latch-up distance in the PMOS stacks
 Magic exits 0 on a script error
    A Tcl error ends the script with exit status 0 and skips the rest. The
    GDS is written last, and ``make layout`` fails when it is missing.
+
+Held state that remembered the previous bs
+   With every drawn block extracted, the fine reading at tt lay +0.152 °C
+   from the error model, against +0.017 °C with the schematics, while the
+   count still equalled the model's. C_INT filled the outer rows and
+   columns of the network's core, beside sampling units of the other half,
+   and plate trunks ran under it. Its bottom plates float while INT is
+   open, and the sampling plates that PHI1 puts back after a cycle coupled
+   25.2 fF (ΔV_BE) and 2.0 fF (V_BE) of net capacitance onto them, which
+   moved the held state by ±0.5 mV by the previous cycle's bs. C_INT now
+   fills the top two rows above a row of dummies, its trunks lie beside a
+   VSS trunk, and the reservoirs moved into the ring (section 2.10).
+
+Cross coupling of N's ΔV_BE units short by a quarter
+   With C_INT off the edges of the sampling rows, four ΔV_BE units of P
+   had the ring or a dummy on their right, where their bottom-plate strips
+   had faced a top plate of N, and sampling_ratio read +0.043 to +0.056 %
+   for N. N's sampling units are now drawn mirrored, so no strip faces a
+   top plate of the other half, and both halves read within +0.011 %.
 
 State gain read as a single jump
    The figure of 0.17 % a cycle at tt was the jump of the held state when

@@ -105,7 +105,7 @@ for {set j 0} {$j < $core_rows} {incr j} {
 
 # Metal1 trunk slots under each column. In the core the C_INT trunks come
 # first, and the VSS trunk beside them screens them from the plate trunks.
-# No plate's jog crosses a C_INT trunk.
+# P's jogs run away from them, and N's mirrored jogs cross both alike.
 proc slot_x {i s} { return [expr {[unit_x $i] - 5.4 + $s}] }
 
 for {set i -1} {$i <= 8} {incr i} { set column_nets($i) {VSS} }
@@ -186,8 +186,8 @@ for {set j 0} {$j < $core_rows} {incr j} {
 
         if {$role eq "X"} {
             rect metal4 [expr {[unit_x $i] + 4.4}] [expr {[unit_y $j] - 1.0}] [expr {[unit_x $i] + 6.2}] [expr {[unit_y $j] + 1.0}]
+            continue
         }
-        if {$role eq "X"} continue
         set side [expr {(($j % 2) == 1) == ($half eq "P") ? 1 : -1}]
         set xv [expr {[unit_x $i] + [mirror $i $j] * $top_x}]
         set yv [expr {[unit_y $j] + $side * 3.2}]
