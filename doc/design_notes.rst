@@ -1067,9 +1067,10 @@ unit's own wiring (its bottom plate's metal4 strip beside its top plate,
 and the summing lines that pass its edges), which is the same for the
 V_BE unit as for every ΔV_BE unit. N's sampling units are drawn mirrored,
 with the strip on the left, so that each strip faces a strip of the other
-half and not its top plate. With every strip on the right, the ΔV_BE units
-of N beside the ring and beside the dummies at the right end of the rows
-saw less of SUMN than N's V_BE unit did (section 5).
+half and not its top plate. With every strip on the right, the four
+ΔV_BE units of P beside the ring or a dummy on their right coupled nothing
+into SUMN, and N's ΔV_BE group saw less of P than N's V_BE unit did
+(section 5).
 
 C_INT fills the top two rows, above the row of dummies. Its bottom plates
 float from the end of one PHI2 to the start of the next, while INT is
@@ -1087,9 +1088,9 @@ second gap and SUMN in the others, so that neither crosses a top plate of
 the other half. Each unit reaches the line of its own half, above or below
 it, through a short metal5 stub over its own top plate. The stub is the
 same on every unit, mirrored from one row to the next and between the
-halves. SUMP's bus runs
-down outside the left side of the ring and SUMN's outside the right, and
-each drops to metal3 beside the UG and reset switches of its half.
+halves. SUMP's bus runs down outside the left side of the ring and SUMN's
+outside the right, and each drops to metal3 beside the UG and reset
+switches of its half.
 
 Every bottom plate has a via2 on the margin beside its strip and a metal2
 jog under the plate to one of up to six metal1 trunks under its column.
@@ -1256,7 +1257,7 @@ onto them moved the next held state by about +0.5 mV after a bs = 1
 cycle and −0.5 mV after a bs = 0 cycle. Near μ = 0.52 nearly every bs = 0
 cycle follows a bs = 1 cycle, so the loop balanced a bs = 0 step 0.5 mV
 larger against a bs = 1 step that was, on average, smaller, and the
-count and residue read 0.14 °C high with the capacitor ratio itself
+count and residue read about 0.13 °C high with the capacitor ratio itself
 unchanged. The former floorplan put each C_INT unit of the outer rows and
 columns beside ΔV_BE units of the other half, ran the plate trunks under
 the C_INT units of the bottom row, and placed the DP line beside the INTN
@@ -1292,7 +1293,12 @@ before the change. Every count equals the model's.
      - +245.5 / −806.2 / −235.1 ppm
 
 The readings now lie within 0.02 °C of those with the schematics at tt
-and ff. The former floorplan missed the ±1000 ppm of integrator_state_gain
+and ff. At ss the present floorplan reads −0.063 °C against −0.016 °C
+with the schematics. The same run with the network from its schematic and
+every other drawn block extracted, from a configuration without the
+network's layout key kept in build/ only, reads −0.084 °C, so that shift
+comes from the other drawn blocks and not from the network. The former
+floorplan missed the ±1000 ppm of integrator_state_gain
 at ss and ff once the OTA and CMFB were extracted. The idle cycles of that
 bench move no plate, so that change comes from the C_INT plates' other
 wiring (INTN to INTP 69 fF against 18 fF, each plate to VSS 104 and
