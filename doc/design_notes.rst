@@ -1297,7 +1297,11 @@ and ff. At ss the present floorplan reads −0.063 °C against −0.016 °C
 with the schematics. The same run with the network from its schematic and
 every other drawn block extracted, from a configuration without the
 network's layout key kept in build/ only, reads −0.084 °C, so that shift
-comes from the other drawn blocks and not from the network. The former
+comes from the other drawn blocks and not from the network. Over the
+five fixed-seed mismatch samples at ss (``signoff sim
+signoff/spread_tamer.toml conversion --corner ss --samples 5 -j 3``,
+present floorplan) every count is 105, the model's, and the fine readings
+lie between −0.073 and −0.057 °C. The former
 floorplan missed the ±1000 ppm of integrator_state_gain
 at ss and ff once the OTA and CMFB were extracted. The idle cycles of that
 bench move no plate, so that change comes from the C_INT plates' other
