@@ -1313,6 +1313,18 @@ in PHI1 / PHI2, ota_loop a differential unity-gain frequency of 1.045 /
 cds_offset a residue of −0.72 µV (``signoff sim signoff/spread_tamer.toml
 integrator_cycles ota_loop cds_offset --corner tt -j 2``).
 
+The error model's own deck does not yet read the extracted network
+correctly. It takes each capacitance from the 100 kHz current into the
+held summing nodes with VEL and VER both driven, so every wiring path
+from VEL and VER to a summing node counts towards the group that is
+switched in. From the extracted network it reads α = 15.636 (present
+floorplan) and 15.573 (former), against 15.9995 from the schematic
+network, and the model's error at tt after trim becomes +2.868 °C and
++3.459 °C against −0.264 °C (``make model-check CORNER=tt``, and the same
+command with the network from its schematic). The V_BE units read 272.2
+and 268.5 fF there, about 10 and 7 fF more than their own plates and
+wiring.
+
 2.11 OTA and common-mode feedback layout
 ----------------------------------------
 
