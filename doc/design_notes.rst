@@ -1320,8 +1320,9 @@ from VEL and VER to a summing node counts towards the group that is
 switched in. From the extracted network it reads α = 15.636 (present
 floorplan) and 15.573 (former), against 15.9995 from the schematic
 network, and the model's error at tt after trim becomes +2.868 °C and
-+3.459 °C against −0.264 °C (``make model-check CORNER=tt``, and the same
-command with the network from its schematic). The V_BE units read 272.2
++3.459 °C against −0.264 °C (``make model-check CORNER=tt``, extracted,
+and the model bench at tt and 1.60 V on the configuration without the
+network's layout key, schematic). The V_BE units read 272.2
 and 268.5 fF there, about 10 and 7 fF more than their own plates and
 wiring.
 
