@@ -1255,10 +1255,10 @@ leaves the ΔV_BE plates on VER and VEL, for the next PHI1 to put back.
 The C_INT plates float from PHI2 to PHI2, so the coupling of those plates
 onto them moved the next held state by about +0.5 mV after a bs = 1
 cycle and −0.5 mV after a bs = 0 cycle. Near μ = 0.52 nearly every bs = 0
-cycle follows a bs = 1 cycle, so the loop balanced a bs = 0 step 0.5 mV
-larger against a bs = 1 step that was, on average, smaller, and the
-count and residue read about 0.13 °C high with the capacitor ratio itself
-unchanged. The former floorplan put each C_INT unit of the outer rows and
+cycle follows a bs = 1 cycle, and some bs = 1 cycles follow another, so
+the loop's bs = 0 steps came out 0.5 mV larger and its repeated bs = 1
+steps 0.5 mV smaller than the capacitors give. The count and residue read
+about 0.13 °C high with the capacitor ratio itself unchanged. The former floorplan put each C_INT unit of the outer rows and
 columns beside ΔV_BE units of the other half, ran the plate trunks under
 the C_INT units of the bottom row, and placed the DP line beside the INTN
 line in the plate channel. With the twelve capacitors between the C_INT
