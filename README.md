@@ -12,7 +12,7 @@ The controller st_controller (SystemVerilog in `rtl/`) resets the integrator, co
 
 ## 1. Blocks
 
-The signal path is shown below. Leaf cells are xschem schematics in `xschem/`, and the parents in `spice/` only wire them. st_frontend is also drawn, by the Magic script `layout/st_frontend.tcl`, and every bench simulates its extracted netlist.
+The signal path is shown below. Leaf cells are xschem schematics in `xschem/`, and the parents in `spice/` only wire them. st_frontend, st_sc_network, st_ota, st_cmfb and st_comparator are also drawn, each by its own Magic script in `layout/` and signed off by its own configuration in `signoff/`, and every bench simulates their extracted netlists.
 
 ```
   st_bias                               st_modulator
@@ -141,7 +141,11 @@ The runs that are too long for CI are make targets, and each writes its record i
 | make loop-break | V_A − V_B against the unit current at tt, ss and ff |
 | make cds-offset | Zero-input integration on ten mismatch samples at tt |
 | make comparator | Comparator, kickback and steering benches at tt, ss and ff |
-| make layout-plot | The layout picture doc/st_frontend_layout.png, from layout/plot_layout.py |
+| make layout-plot | The layout pictures doc/CELL_layout.png of the drawn leaves, from layout/plot_layout.py |
+| make sc-ratio-mismatch | The network's 16:1 charge ratio over five mismatch samples at tt (extracted) |
+| make ota-offset | The OTA's gain and input offset over five mismatch samples at tt (extracted) |
+| make cmfb-rejection | The CMFB's sense gain and differential rejection over five mismatch samples at tt (extracted) |
+| make comparator-offset | The comparator's decisions and offset over ten mismatch samples at tt (extracted) |
 | make model-fit | The readout constants model/readout_constants.py, at tt, 1.80 V and without mismatch |
 | make model-check CORNER=tt | The model at one corner without mismatch at both supply ends, against the accuracy limits |
 | make model-sources | The accuracy row's 120 model runs and the σ of each source |
@@ -158,7 +162,7 @@ The runs that are too long for CI are make targets, and each writes its record i
 |---|---|
 | xschem/ | Leaf schematics and symbols |
 | spice/ | Parents st_bias, st_modulator, st_sensor |
-| layout/ | Magic script of the front-end and its plot script |
+| layout/ | Magic scripts of the drawn leaves and the plot script |
 | benches/ | ngspice benches, the conversion command and the configurations of the recorded runs |
 | model/ | Error model (PNP law, bias loop, core, modulator, readout, trim) and the charge-balance loop |
 | rtl/ | st_controller |
