@@ -1450,8 +1450,9 @@ parasitic capacitance C_p of MA and MB to fixed nodes, C_S / (C_S + C_p),
 which is 1 on the schematic. The row allows 0.95 to 1.05. A plate on the
 wrong node, or a switch that never closes, leaves the capacitive division
 of CMC's load, about 0.6. A differential step moves CMC by
-(C_1 − C_2) / (2 (C_1 + C_2)) of it, zero for matched plates, and the row
-allows ±0.01, which at the OTA's ±0.3 V of swing is 3 mV of common mode.
+(C_1 − C_2) / (2 (C_1 + C_2)) of it, zero for matched plates. The bench
+prints it beside the row, and 0.01 of it would be 3 mV of common mode at
+the OTA's ±0.3 V of swing.
 
 The sign-off of the drawn CMFB, from ``signoff run signoff/st_cmfb.toml``,
 is listed in the following table.
@@ -1470,7 +1471,7 @@ is listed in the following table.
      - 528 fF
    * - Sense gain (row cmfb_sense_gain, 0.95 to 1.05)
      - 0.9812 (tt), 0.9830 (ss), 0.9779 (ff), extracted
-   * - Differential to common mode (row cmfb_dm_rejection, ±0.01)
+   * - Differential to common mode (printed by the bench, no row)
      - 0.00104 (tt), 0.00085 (ss), 0.00147 (ff), extracted
 
 On the schematic the sense gain is 0.9947 to 0.9999 (``signoff sim
