@@ -34,10 +34,10 @@ TRIM_TEMP_C = 30.0
 # largest of the transistor-level samples at tt with the sign that makes
 # its own error worse (make cds-offset, signed drift of a zero-input
 # integration referred to Delta V_BE: -8.3 to +12.8 uV a cycle over ten
-# samples, and -11.4 to +6.0 uV over the ten drawn once the start-up's
-# sink changed the draw order). The residue does not follow the OTA
-# offset, so no law from the offset stands in.
-CDS_RESIDUE_V = 12.8e-6
+# samples on the schematic modulator, and -21.1 to +8.0 uV over the ten of
+# the extracted modulator). The residue does not follow the OTA offset,
+# so no law from the offset stands in.
+CDS_RESIDUE_V = 21.1e-6
 BETWEEN_TEMPS_C = (-30.0, -10.0, 15.0, 40.0, 62.5, 87.5, 112.5)
 
 # The op-amp's offset has a sigma of 0.6 mV, so a V_A - V_B of 5 mV marks a
