@@ -1,4 +1,4 @@
-st_comparator decisions at +-1 mV, clear and hold, and offset
+* comparator_decision: st_comparator decisions at +-1 mV, clear and hold, and offset
 * ---------------------------------------------------------------------------
 * comparator_decision.sp  Comparator decisions, clear, hold and offset
 * ---------------------------------------------------------------------------

@@ -20,8 +20,8 @@ bitstream over a programmed number of cycles and applies the trim word by
 bitstream trimming.
 
 The main figures are listed in the following table. Each names the run that
-made it and whether it comes from the model, the schematic or the extracted
-front-end.
+made it and whether it comes from the model, the schematic or an extracted
+layout.
 
 .. list-table::
    :header-rows: 1
@@ -37,24 +37,25 @@ front-end.
      - 1.60 to 1.98 V
      -
    * - Error after the 30 °C trim, 2048 cycles
-     - −0.77 to +0.51 °C
-     - model, 20 samples at tt, ss and ff and at 1.60 and 1.98 V
-       (``make model-sources``)
+     - −0.79 to +0.51 °C
+     - model, 20 samples at tt, ss and ff and at 1.60 and 1.98 V,
+       extracted front-end and modulator (``make model-sources``)
    * - Conversion time
      - 10 µs a cycle, 20.49 ms for 2048 cycles and the reset cycle
      -
    * - Resolution, 2048 cycles
-     - σ 0.024 to 0.042 °C (quantization step 0.30 °C)
+     - σ 0.022 to 0.041 °C (quantization step 0.30 °C)
      - estimate from .noise and kT/C (``make resolution``)
    * - Supply current while converting
-     - 13.7 µA at tt, 1.80 V, 27 °C
-     - whole sensor on transistors, extracted front-end (conversion bench)
+     - 13.8 µA at tt, 1.80 V, 27 °C
+     - whole sensor on transistors, extracted front-end and modulator
+       (conversion bench)
    * - Bias start-up
      - at most 126.8 µs
      - startup bench, ss, −40 °C, 1.60 V, extracted front-end
-   * - Front-end area
-     - 206.96 × 116.00 µm
-     - drawn layout
+   * - Area of the five drawn leaves
+     - 65,910 µm² (section 10)
+     - drawn layouts, as signoff prints them
    * - Start-up area
      - about 2,000 µm² (483 µm² of gate area)
      - estimate, not drawn
@@ -302,8 +303,9 @@ unquantized reading with the chosen word less 30 °C, stays within 0.056 °C
 
 The error after trim comes from the error model, whose parameters each
 sample takes from one deck of block simulations at its corner: st_bias with
-the extracted front-end, the sampling network and the OTA with its
-common-mode feedback. The deck solves converged operating points at eight
+the extracted front-end, and the extracted sampling network and OTA with
+its common-mode feedback. The network's capacitances are read as each group
+moves in operation, so the model's α holds the network's wiring. The deck solves converged operating points at eight
 temperatures from −40 to 125 °C and at seven temperatures between them. The
 model solves the bias loop with each PNP's I_S, temperature law and β, the
 resistor laws, and the current ratios and bias op-amp offset of each
@@ -328,20 +330,20 @@ conversions of 20 mismatch samples, is listed in the following table
      - 1.98 V
      - Trim words
    * - tt
-     - −0.674 to +0.507 °C
-     - −0.674 to +0.507 °C
-     - −14 to +11
+     - −0.767 to +0.507 °C
+     - −0.767 to +0.507 °C
+     - −16 to +14
    * - ss
-     - −0.767 to +0.507 °C
-     - −0.767 to +0.507 °C
-     - −9 to +17
+     - −0.794 to +0.507 °C
+     - −0.794 to +0.507 °C
+     - −11 to +20
    * - ff
-     - −0.560 to +0.507 °C
-     - −0.560 to +0.507 °C
-     - −18 to +6
+     - −0.694 to +0.507 °C
+     - −0.674 to +0.507 °C
+     - −22 to +8
 
 Each entry is the range of the worst error of each sample. The worst is
-−0.767 °C (ss, 1.60 V, sample 6). The limit is ±2.0 °C and the stretch
+−0.794 °C (ss, 1.60 V, sample 6). The limit is ±2.0 °C and the stretch
 bound ±1.0 °C. The error curves of all 120 runs are shown below.
 
 .. image:: model_error.png
@@ -366,29 +368,29 @@ largest 3σ over the samples at one temperature, in °C.
      - −0.417 / 0.574
      - −0.461 / 0.630
    * - Core current ratios QL/Q1, QR/Q1
-     - −0.377 / 0.503
+     - −0.377 / 0.502
      - −0.423 / 0.564
      - −0.333 / 0.441
    * - Bias op-amp offset
      - −0.112 / 0.155
      - −0.113 / 0.157
      - −0.113 / 0.152
-   * - Capacitor ratio and trim unit
-     - +0.097 / 0.104
-     - +0.095 / 0.103
-     - +0.100 / 0.105
+   * - OTA offset left by CDS
+     - +0.110 / 0.332
+     - +0.110 / 0.318
+     - +0.110 / 0.334
    * - Network load on VEL and VER
-     - +0.081 / 0.004
+     - +0.082 / 0.004
      - +0.090 / 0.004
      - +0.073 / 0.003
-   * - OTA offset left by CDS
-     - +0.067 / 0.202
-     - +0.067 / 0.181
-     - +0.067 / 0.199
+   * - Capacitor ratio and trim unit
+     - −0.065 / 0.101
+     - −0.062 / 0.098
+     - −0.064 / 0.101
    * - Finite OTA gain
-     - −0.044 / 0.004
-     - −0.041 / 0.004
-     - −0.047 / 0.005
+     - −0.058 / 0.007
+     - −0.052 / 0.005
+     - −0.064 / 0.008
    * - Q1/Q2 I_S and xti mismatch
      - −0.028 / 0.041
      - −0.027 / 0.041
@@ -402,32 +404,33 @@ largest 3σ over the samples at one temperature, in °C.
      - −0.094 / 0.029
      - −0.258 / 0.029
    * - Every source at once
-     - −0.552 / 0.912
-     - −0.532 / 0.889
-     - −0.585 / 0.878
+     - −0.632 / 1.053
+     - −0.605 / 1.052
+     - −0.667 / 1.043
    * - Quantization and integer trim, 2048 cycles
-     - −0.279 / 0.327
-     - −0.247 / 0.294
-     - −0.247 / 0.350
+     - −0.248 / 0.376
+     - −0.243 / 0.423
+     - −0.268 / 0.402
 
 The I_S and xti mismatch of QL against QR and the core current ratios are
 the two largest sources and of about the same size. The bias op-amp offset
-follows at a quarter of them, and everything else stays near or below
-0.1 °C. The OTA offset left by CDS is one transistor figure, the largest of
-ten samples of ``make cds-offset`` (12.8 µV a cycle), carried by every
+and the OTA offset left by CDS follow at a quarter of them, and everything
+else stays near or below 0.1 °C. The OTA offset left by CDS is one
+transistor figure, the largest of ten samples of ``make cds-offset``
+(21.1 µV a cycle with the extracted modulator), carried by every
 sample with the sign that makes that sample's error worse, so its 3σ is the
 spread of that choice and not of a measured residue. The residue's charge
 enters every cycle, whatever the bit, because the sampling plates stay on
 the summing nodes in both phases. Over 8191 cycles the worst errors are
-−0.520 °C (tt), −0.668 °C (ss) and +0.557 °C (ff), so mismatch rather than
+−0.645 °C (tt), −0.719 °C (ss) and −0.603 °C (ff), so mismatch rather than
 quantization sets most of the error (``make model-long``).
 
 The model leaves out settling and charge injection, and its per-cycle
-integrator gain is the finite-gain part alone (−417 to −552 ppm).
+integrator gain is the finite-gain part alone (−524 to −743 ppm).
 The whole per-cycle gain measured on transistors, INT switch charge
-included, is +358 ppm at tt, −254 ppm at ss and −377 ppm at ff
-(integrator_cycles bench), and 1000 ppm moves the 2048-cycle reading by at
-most 0.12 °C.
+included, is +246 ppm at tt, −806 ppm at ss and −235 ppm at ff
+(integrator_cycles bench, extracted front-end and modulator), and 1000 ppm
+moves the 2048-cycle reading by at most 0.12 °C.
 
 6.1 Transistors against the model
 ---------------------------------
@@ -438,9 +441,9 @@ cycle, scaled by the integrator's own steps in that transient and with the
 trim carries accounted for, is turned into the transistors' unquantized
 reading. A short deck that instantiates the sensor exactly as the transient
 does, and so draws the same mismatch sample, gives the error model that
-sample's capacitors, OTA gain and offset and CDS residue, and the error
-model's unquantized reading for the same VEL, VER, trim word and reset is
-the reference. The comparison is listed in section 11. It covers what the
+sample's MIM units, OTA gain and offset and CDS residue, a deck of the
+network alone adds the network's wiring, and the error model's unquantized
+reading for the same VEL, VER, trim word and reset is the reference. The comparison is listed in section 11. It covers what the
 model leaves out, such as settling, charge injection and the INT switch's
 gain, while the count alone resolves only 2.4 °C.
 
@@ -452,8 +455,8 @@ periodic noise analysis and its devices are silent in transient. The
 spectra of the front-end and of the OTA in each phase are turned into the
 variance of their samples at the phase ends, weighted by the bitstream, and
 kT/C of the sampling capacitors is added (``make resolution``, extracted
-front-end, schematic modulator). The σ of a 2048-cycle reading is listed in
-the following table.
+front-end and modulator). The σ of a 2048-cycle reading is listed in the
+following table.
 
 .. list-table::
    :header-rows: 1
@@ -466,19 +469,19 @@ the following table.
      - Total
    * - tt, 1.80 V, 27 °C
      - 0.030 °C
-     - 0.012 °C
+     - 0.009 °C
      - 0.006 °C
-     - 0.033 °C
+     - 0.032 °C
    * - ss, 1.60 V, −40 °C
      - 0.039 °C
-     - 0.013 °C
+     - 0.009 °C
      - 0.005 °C
-     - 0.042 °C
+     - 0.041 °C
    * - ff, 1.98 V, 125 °C
      - 0.019 °C
-     - 0.013 °C
+     - 0.010 °C
      - 0.006 °C
-     - 0.024 °C
+     - 0.022 °C
 
 The front-end term is mostly flicker noise of ΔV_BE below 100 Hz and leaves
 out noise below 1 Hz. The noise stays well below one count of a 2048-cycle
@@ -489,8 +492,8 @@ quantization. A conversion of 8191 cycles gives a count of 0.074 °C.
 =================
 
 The mean supply current while converting, from the conversion bench's
-257-cycle transient of the whole sensor with the extracted front-end, is
-listed in the following table.
+257-cycle transient of the whole sensor with the extracted front-end and
+modulator (CI run of revision f550bcb), is listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -500,13 +503,13 @@ listed in the following table.
      - Current
      - Limit
    * - tt, 1.80 V, 27 °C
-     - 13.7 µA
+     - 13.8 µA
      - 24 µA
    * - ss, 1.60 V, −40 °C
-     - 9.2 µA
+     - 9.1 µA
      -
    * - ff, 1.98 V, 125 °C
-     - 20.5 µA
+     - 20.7 µA
      -
 
 The current follows the PTAT unit current, which is 0.5 µA at tt. The
@@ -525,7 +528,7 @@ at tt, ss and ff, between the bias loop's low crossing (63.5, 79.5 and
 36.1 nA) and its operating point, and draws 64, 51 and 67 nA
 (``make loop-break``). The bias loop's settling time, from the startup
 bench with the extracted front-end, is listed in the following table
-(CI run of revision 12a993e, schematic start-up).
+(CI run of revision f550bcb, schematic start-up).
 
 .. list-table::
    :header-rows: 1
@@ -542,7 +545,7 @@ bench with the extracted front-end, is listed in the following table
      - 126.8 µs
    * - ff, 1.98 V, 125 °C
      - 65.2 µs
-     - 25.6 µs
+     - 25.7 µs
 
 The slowest crossed corner is fs at 125 °C and 1.60 V, at 168.1 µs from
 the supply ramp, because the sink's channel capacitance holds the detector's
@@ -553,32 +556,109 @@ layout from the design rules.
 A conversion should start once the bias has settled, 200 µs after the
 supply is up.
 
-10. Front-end layout
-====================
+10. Layout
+==========
 
-st_frontend is drawn by a Magic script with the kit's generated devices and
-the kit's PNP cell, on 206.96 × 116.00 µm. The twelve PMOS units lie in rows
-where each 1:5 group shares its single partner's centroid, the PNPs form a
-6 × 6 array whose 4 × 4 core gives Q1, Q2, QL and QR one unit in every row
-and column, and R1, R2 and R3 are segments between dummies.
+Five of the analog leaves are drawn, each by a short Magic script with the
+kit's generated devices, and each passes the kit's DRC in KLayout and
+Magic's full rules and LVS against its schematic in its own configuration.
+Every bench of the sensor simulates their extracted netlists. Their sizes,
+as ``signoff run`` prints them in the CI run of revision f550bcb, are
+listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 18 16 18
+
+   * - Cell
+     - Size
+     - Area
+     - Wiring
+     - Own row
+   * - st_frontend
+     - 206.96 × 116.00 µm
+     - 24,103 µm²
+     - 1750 fF
+     - core_dvbe
+   * - st_sc_network
+     - 148.11 × 165.38 µm
+     - 24,495 µm²
+     - 1872 fF
+     - sampling_ratio
+   * - st_ota
+     - 84.16 × 101.94 µm
+     - 8,579 µm²
+     - 1153 fF
+     - ota_alone_gain
+   * - st_cmfb
+     - 91.26 × 85.16 µm
+     - 7,772 µm²
+     - 528 fF
+     - cmfb_sense_gain
+   * - st_comparator
+     - 45.70 × 21.05 µm
+     - 962 µm²
+     - 133 fF
+     - decision_errors
+   * - Sum
+     -
+     - 65,910 µm²
+     -
+     -
+
+The sum is 82 % of the macro's goal of 0.08 mm². st_startup (about
+2,000 µm² estimated), st_bias_amp, st_steering and the wiring between the
+leaves are not drawn yet and must fit in the remaining 14,090 µm².
+
+In st_frontend the twelve PMOS units lie in rows where each 1:5 group
+shares its single partner's centroid, the PNPs form a 6 × 6 array whose
+4 × 4 core gives Q1, Q2, QL and QR one unit in every row and column, and
+R1, R2 and R3 are segments between dummies.
 
 .. image:: st_frontend_layout.png
    :width: 90%
 
-It passes the kit's DRC in KLayout and Magic's full rules and LVS with 81
-devices and 7 ports, and every bench of the sensor simulates its extracted
-netlist.
+In st_sc_network the two halves alternate as a checkerboard in an 8 × 8
+core inside a ring of dummy units. Each V_BE unit sits at the centroid of
+its sixteen ΔV_BE units, C_INT fills the top two rows above a row of
+dummies, and the reservoirs stand in the ring. The switches form one row
+below the array, and the summing lines run in metal5 between the rows of
+units.
+
+.. image:: st_sc_network_layout.png
+   :width: 70%
+
+In st_ota the input pair runs A B B A six times in one row with a dummy at
+each end,
+in its own well on the tail node, and the sinks, cascodes and sources are
+D A B B A D rows mirrored about the axis of the two signal paths. In
+st_cmfb the switched plates stand as CSA1 CSB1 CSB2 CSA2 with the sense
+capacitors at the ends, and the switches are mirrored about the outputs.
+
+.. image:: st_ota_layout.png
+   :width: 60%
+
+.. image:: st_cmfb_layout.png
+   :width: 60%
+
+In st_comparator every device but the input pair stands in a column of a
+pfet and an nfet on one gate net, the columns are mirrored about the input
+pair's cross-quad, and Q and QB leave the two outer columns on identical
+lanes.
+
+.. image:: st_comparator_layout.png
+   :width: 70%
 
 11. Sign-off status
 ===================
 
 The sensor is signed off by the command ``signoff``, which the project
-needs and does not contain. ``make check`` runs it on both configurations of
-the project, and only its verdict SIGNOFF PASS is signed off. The verdicts
-of one CI run of revision 12a993e on a clean clone with an empty HOME are
-listed in the following table. A CI run of revision 5e23ffa on a clean
-clone, whose conversion bench writes the same counted transient, gave the
-same verdicts and figures.
+needs and does not contain. ``make check`` runs it on every configuration
+of the project, and only its verdict SIGNOFF PASS is signed off. The
+verdicts of one CI run of revision f550bcb on a clean clone with an empty
+HOME are listed in the following table. A CI run of revision bcd2ced,
+before the model's CDS residue rose from 12.8 to 21.1 µV, gave the same
+verdicts and figures but for the accuracy rows.
 
 .. list-table::
    :header-rows: 1
@@ -590,16 +670,29 @@ same verdicts and figures.
    * - st_frontend (drawn)
      - SIGNOFF PASS
      - DRC, LVS, extraction, the row core_dvbe and the planted layout fault
+   * - st_sc_network (drawn)
+     - SIGNOFF PASS
+     - DRC, LVS, extraction and the row sampling_ratio
+   * - st_ota (drawn)
+     - SIGNOFF PASS
+     - DRC, LVS, extraction and the row ota_alone_gain
+   * - st_cmfb (drawn)
+     - SIGNOFF PASS
+     - DRC, LVS, extraction and the row cmfb_sense_gain
+   * - st_comparator (drawn)
+     - SIGNOFF PASS
+     - DRC, LVS, extraction and the row decision_errors
    * - spread_tamer (whole sensor)
      - SIGNOFF PASS
      - Every row of the specification at tt, ss and ff, the project's own
-       rows, and three planted faults. The CI run took 10 min 2 s on
-       8 cores and 3309 s of CPU, most of it in eight conversion transients
-       of 123430 to 130693 accepted time points and 575195 to 638284 Newton
+       rows, and three planted faults. The CI run took 9 min 12 s on
+       8 cores and 3484 s of CPU, most of it in eight conversion transients
+       of 114801 to 120268 accepted time points and 505525 to 561907 Newton
        iterations each.
 
 The rows of the specification, with their worst figure in that run, are
-listed in the following table.
+listed in the following table. "Extracted modulator" means st_sc_network,
+st_ota, st_cmfb and st_comparator from their layouts.
 
 .. list-table::
    :header-rows: 1
@@ -611,11 +704,11 @@ listed in the following table.
      - Source
    * - accuracy
      - ±2.0 °C
-     - −0.767 °C (ss, 1.60 V, sample 6)
-     - model from block simulations
+     - −0.794 °C (ss, 1.60 V, sample 6)
+     - model from block simulations, extracted front-end and modulator
    * - accuracy_stretch
      - ±1.0 °C, printed
-     - −0.767 °C
+     - −0.794 °C
      - model
    * - vbe_ptat
      - ±1 mV
@@ -635,24 +728,25 @@ listed in the following table.
      - schematic, 20 samples
    * - ota_gain
      - ≥ 66 dB
-     - 72.6 dB (ss)
-     - schematic
+     - 70.7 dB (ss)
+     - extracted modulator
    * - integrator_margin
      - ≥ 55°
-     - 95.5° (ff)
-     - schematic, extracted front-end
+     - 92.6° (ff)
+     - extracted front-end and modulator
    * - cmfb_margin
      - ≥ 55°
-     - 77.4° (ff)
-     - schematic, extracted front-end
+     - 78.3° (ff)
+     - extracted front-end and modulator
    * - conversion_typical, conversion
      - ±2 counts
      - 0 at tt, ss and ff
-     - whole sensor with st_controller, extracted front-end, against the model
+     - whole sensor with st_controller, extracted front-end and modulator,
+       against the model
    * - supply_current
      - ≤ 24 µA
-     - 13.7 µA (tt)
-     - whole sensor, extracted front-end
+     - 13.8 µA (tt)
+     - whole sensor, extracted front-end and modulator
    * - logic_bench, logic_checks
      - 0 failures, ≥ 100 outputs
      - 0 failures in 105297
@@ -662,8 +756,8 @@ listed in the following table.
      - 97.17 ns, 0.104 ns, 0
      - routed in the stock flow, slow and fast, 5 % derate
 
-The rows of the project's own that compare transistors and model, from the
-same run, are listed in the following table.
+The rows of the project's own, from the same run, are listed in the
+following table.
 
 .. list-table::
    :header-rows: 1
@@ -676,29 +770,55 @@ same run, are listed in the following table.
    * - conversion_mismatch
      - ±2 counts
      - 0 on five samples at ss
-     - whole sensor with st_controller, extracted front-end, against the model
+     - whole sensor with st_controller, extracted front-end and modulator,
+       against the model
    * - conversion_fine
      - ±0.15 °C
-     - +0.017 (tt), −0.016 (ss), +0.117 °C (ff)
+     - +0.025 (tt), −0.066 (ss), +0.097 °C (ff)
      - fine reading of the whole sensor against the error model's
        unquantized reading for the same sample
    * - conversion_fine_mismatch
      - ±0.15 °C
-     - −0.046 °C (sample 5 of five at ss)
+     - −0.080 °C (sample 5 of five at ss)
      - the same on the mismatch samples
+   * - trim_step_plus, trim_step_minus
+     - 0.8 to 1.2 C_S·ΔV_BE in size
+     - +0.999, −0.997 (ss)
+     - whole sensor, extracted front-end and modulator
    * - model_check
      - ±0.1 °C
      - −0.017 °C (ff)
      - model against its deck's transistors, −40 to 125 °C
    * - integrator_state_gain
      - ±1000 ppm
-     - −377 ppm (ff)
-     - integrator_cycles bench, schematic with the extracted front-end
+     - −806 ppm (ss)
+     - integrator_cycles bench, extracted front-end and modulator
+   * - core_dvbe
+     - ±3 %
+     - +1.25 % (ff)
+     - st_frontend alone, extracted
+   * - sampling_ratio
+     - ±0.1 %
+     - +0.011 % (ff)
+     - st_sc_network alone, extracted
+   * - ota_alone_gain
+     - ≥ 66 dB
+     - 71.1 dB (ff)
+     - st_ota alone, extracted, common mode closed by kit devices
+   * - cmfb_sense_gain
+     - 0.95 to 1.05
+     - 0.978 (ff)
+     - st_cmfb alone, extracted
+   * - decision_errors
+     - 0
+     - 0 at tt, ss and ff
+     - st_comparator alone, extracted, ±1 mV decisions, holds and clears
 
 The fine readings of the conversions, at transistor level with the
-controller and the extracted front-end, are listed in the following table
-beside the error model's unquantized readings for the same sample, VEL,
-VER, trim word and reset, and the difference from the ideal charge balance.
+controller and the extracted front-end and modulator, are listed in the
+following table beside the error model's unquantized readings for the same
+sample, VEL, VER, trim word and reset, and the difference from the ideal
+charge balance.
 
 .. list-table::
    :header-rows: 1
@@ -712,52 +832,52 @@ VER, trim word and reset, and the difference from the ideal charge balance.
      - From the ideal balance
    * - tt, 27 °C
      - 133 / 133
-     - 26.950 °C
-     - 26.933 °C
-     - +0.017 °C
-     - +0.011 °C
+     - 26.971 °C
+     - 26.947 °C
+     - +0.025 °C
+     - +0.033 °C
    * - ss, −40 °C
      - 105 / 105
-     - −40.204 °C
-     - −40.188 °C
-     - −0.016 °C
-     - +0.014 °C
+     - −40.228 °C
+     - −40.162 °C
+     - −0.066 °C
+     - −0.010 °C
    * - ff, 125 °C, trim +100
      - 177 / 177
-     - 132.528 °C
-     - 132.411 °C
-     - +0.117 °C
-     - +0.062 °C
+     - 132.490 °C
+     - 132.394 °C
+     - +0.097 °C
+     - +0.024 °C
    * - ss, sample 1
      - 105 / 105
-     - −40.325 °C
-     - −40.321 °C
-     - −0.003 °C
-     - +0.067 °C
+     - −40.463 °C
+     - −40.396 °C
+     - −0.067 °C
+     - −0.071 °C
    * - ss, sample 2
      - 105 / 105
-     - −39.763 °C
-     - −39.787 °C
-     - +0.023 °C
-     - −0.088 °C
+     - −39.782 °C
+     - −39.721 °C
+     - −0.062 °C
+     - −0.107 °C
    * - ss, sample 3
      - 105 / 105
-     - −40.050 °C
-     - −40.055 °C
-     - +0.005 °C
-     - +0.038 °C
+     - −40.001 °C
+     - −39.938 °C
+     - −0.063 °C
+     - +0.087 °C
    * - ss, sample 4
      - 105 / 105
-     - −40.354 °C
-     - −40.355 °C
-     - +0.002 °C
-     - +0.045 °C
+     - −40.282 °C
+     - −40.222 °C
+     - −0.060 °C
+     - +0.117 °C
    * - ss, sample 5
      - 105 / 105
-     - −40.076 °C
-     - −40.030 °C
-     - −0.046 °C
-     - −0.029 °C
+     - −39.931 °C
+     - −39.852 °C
+     - −0.080 °C
+     - +0.116 °C
 
 The planted faults, each a patch applied to a copy, are listed in the
 following table, and every one is caught.
@@ -776,7 +896,8 @@ following table, and every one is caught.
      - one of QR's PMOS source rows wired to VEL in the layout, core ratio 2:4
      - LVS of the drawn front-end
    * - dvbe_unit_on_vss
-     - one ΔV_BE sampling unit's bottom plate on VSS, α = 15.5
+     - one ΔV_BE sampling unit's bottom plate on VSS in the schematic and
+       the layout of the network, α = 15.5
      - the model at tt, whose error leaves ±2.0 °C (+4.05 °C)
    * - trim_carry_late
      - the trim carry applied one bs = 1 cycle late
@@ -785,8 +906,10 @@ following table, and every one is caught.
 Items still open stand in the project's pending list, with their reason.
 The model's per-cycle integrator gain leaves out the INT switch's charge,
 after three attempts to take it from the model's deck. The conversion
-transient takes about 130000 time points and 640000 Newton iterations at
-tt, twice what a CI run on two slow cores can afford once the modulator is
-extracted, and the step control that halves it let the comparator's latch
-jump at ss. The integrator settles to 119 ppm rather than 1e-4 within 4 µs
-of PHI2 at ss. None of these is a limit of the specification.
+transient takes about 120000 time points and 540000 Newton iterations at
+tt, about twice what a CI run on two slow cores can afford, and the step
+control that halves it let the comparator's latch jump at ss. The
+integrator settles to 437 ppm rather than 1e-4 within 4 µs of PHI2 at ss,
+where both the front-end's recovery and the OTA's lower bandwidth with the
+extracted network take part. None of these is a limit of the
+specification.

@@ -209,7 +209,8 @@ where the narrow copy into RS drew 112 nA at ff. vbe_ptat and bias_loop
 give the same figures as before (−0.74 to +0.04 mV and a phase margin of
 65.0 to 95.3°). With the gated comparator of section 2.1 in the bench's
 modulator, the CI run of revision 12a993e gave settling times of 49.9 /
-56.4, 77.1 / 126.8 and 65.2 / 25.6 µs.
+56.4, 77.1 / 126.8 and 65.2 / 25.6 µs, and with the modulator extracted
+the CI run of revision f550bcb gave the same but 25.7 µs at ff.
 
 The crossed corners are listed in the following table, from
 ``signoff sim benches/crossings.toml loop_break --corner ss_hot,ff_hot_low,ff_cold,ss_low_rc,ff_high_rc,sf_cold,fs_cold,sf_hot,fs_hot --samples 0 -j 2``
@@ -381,8 +382,9 @@ net turns the 1:5 ratio into 4:2, 4:1 or 6:1, which lies 11 % or more away.
 --------------
 
 st_comparator is a StrongARM latch with an nfet_01v8_lvt input pair of
-6/0.35 µm, which still decides within 44 ns at 0.5 V common mode at ss,
-−40 °C and 1.60 V. Two equal inverters read its outputs ON and OP into SET
+6/0.35 µm. On the schematic it still decided within 44 ns at 0.5 V common
+mode at ss, −40 °C and 1.60 V, while the drawn comparator's offset there
+is −2.5 mV (section 2.12). The sensor's input common mode is 0.65 V. Two equal inverters read its outputs ON and OP into SET
 and RESET. These reach the SR latch only through two three-input NAND
 gates with STROBE and CLRB, whose outputs SN and RN are active low, so the
 latch can be set or reset only while the StrongARM evaluates, and nothing
@@ -394,18 +396,18 @@ decision and the first converted cycle after a reset has bs = 0.
 In a NAND latch each high node is held by one pfet_01v8 and the stacks are
 in nfets. The pfet threshold is near 1.16 V at ss, −40 °C and 1.60 V, where
 the former NOR latch held QI high through three pfets in series. The hold
-pfets are 1.5/0.25 µm and the stacked nfets 0.84/0.15 µm. QI, QBI, SN and
-RN carry 5, 5, 2 and 2 fF of wiring. Every PMOS of the comparator has
-L = 0.25 µm for leakage.
+pfets are 1.5/0.25 µm and the stacked nfets 0.84/0.15 µm. Every PMOS of
+the comparator has L = 0.25 µm for leakage. The drawn comparator's wiring
+puts about 15 fF on QI and QBI and 7 fF on SN and RN (section 2.12).
 
-The comparator's own benches, run on the schematic with
-``signoff sim signoff/spread_tamer.toml comparator --corner tt,ss,ff -j 3``
+The comparator's own benches, run on the extracted comparator with
+``signoff sim signoff/spread_tamer.toml comparator --corner tt,ss,ff -j 2``
 and the same for comparator_kickback (``make comparator`` records both with
-the steering bench), give the figures in the following table. The former
-latch gave the same offset, delays of 1.63, 3.18 and 1.04 ns and an idle
-current of 0.12, 0.10 and 1.13 nA, and the peak kickback differed by at
-most 2.3 µV. Every clear and decision of the benches was right, and the
-steering bench is unchanged.
+the steering bench), give the figures in the following table. The wiring
+doubles the delay and the idle current against the schematic with its
+estimated wire loads (1.66, 3.14 and 1.14 ns, 0.13, 0.11 and 1.19 nA),
+well inside the 200 ns STROBE pulse. Every clear and decision of the
+benches was right, and the steering bench is unchanged.
 
 .. list-table::
    :header-rows: 1
@@ -418,19 +420,19 @@ steering bench is unchanged.
      - Idle current
    * - tt
      - 0.092 mV
-     - 1.66 ns
-     - 0.565 mV
-     - 0.13 nA
+     - 3.10 ns
+     - 0.547 mV
+     - 0.25 nA
    * - ss
      - 0.092 mV
-     - 3.14 ns
-     - 0.632 mV
-     - 0.11 nA
+     - 7.13 ns
+     - 0.615 mV
+     - 0.22 nA
    * - ff
      - 0.092 mV
-     - 1.14 ns
-     - 0.463 mV
-     - 1.19 nA
+     - 1.93 ns
+     - 0.589 mV
+     - 1.41 nA
 
 2.2 Steering
 ------------
@@ -455,11 +457,16 @@ runs near weak inversion, which leaves the tail 0.44 V of V_SD at ss,
 −40 °C, 1.60 V with the inputs at 0.65 V, and gives each input device g_m of
 36 µS at tt and 27 µS at ss (at least 25 µS is needed to settle in PHI2).
 L = 0.85 µm on the pair, L = 6 µm on the NMOS cascodes and L = 4 µm on the
-sinks hold the gain above 72 dB at every corner. The NMOS cascodes are
+sinks hold the gain above 70 dB at every corner. The NMOS cascodes are
 biased by a replica sitting on a triode device, which keeps the folding
-nodes near 0.2 V and the gain at ±0.3 V of output swing above 70 dB at ff.
+nodes near 0.2 V and the gain at ±0.3 V of output swing above 70 dB at ff
+(schematic, single fingers).
 CMC drives the NMOS sinks, so a rise of CMC pulls the outputs down. The OTA
-draws 5.6 µA at tt.
+draws 5.6 µA at tt. The sinks, NMOS cascodes and PMOS cascodes are two
+fingers each (nf = 2) as drawn, which costs about 2 dB against single
+fingers. With the extracted OTA, CMFB and network the gain in the
+sensor's ota_gain bench is 71.9, 70.7 and 71.9 dB at tt, ss and ff (CI run
+of revision f550bcb).
 
 2.4 Common-mode feedback
 ------------------------
@@ -759,8 +766,10 @@ of PHI1, PHI2 and STROBE costs 55 to 75 points. CPU time differs three to
 four times between machines for the same points, so the transient is
 budgeted in points and Newton iterations. Its cost at tt is listed in the
 following table (``make conversion-time``, one run at a time on one
-machine, the first row on revision d8bf93a, before the gated latch and the
-start-up's sink).
+machine while other records ran beside it). Revision 24bd722 is the last
+with the modulator simulated from its schematics and their estimated wire
+loads, and revision d8bf93a the last before the gated latch and the
+start-up's sink.
 
 .. list-table::
    :header-rows: 1
@@ -775,28 +784,36 @@ start-up's sink).
      - 130400
      - 32691
      - 615788
-     - 212.1 s
-   * - Present circuit, trtol 7, 100 ns
+     - 196.9 s
+   * - Revision 24bd722 (schematic modulator), trtol 7, 100 ns
      - 130693
      - 33141
      - 638284
-     - 291.5 s
+     - 244.8 s
+   * - Present circuit (extracted modulator), trtol 7, 100 ns
+     - 120268
+     - 27008
+     - 538034
+     - 271.5 s
    * - Present circuit, trtol 70, 1 µs (not used)
-     - 55796
-     - 10091
-     - 294189
-     - 119.0 s
+     - 54692
+     - 9517
+     - 266140
+     - 136.6 s
 
-The gated latch and the start-up's sink leave the points within 0.2 % and
-the iterations within 3.7 % of the former deck's, but the run takes 37 %
-more CPU time, because the sink's sixty devices and the latch's gates add
-about a fifth to the devices that every iteration evaluates. The attempt
-at trtol = 70 with the 1 µs limit takes half the points and iterations and
-counts right at tt, but the latch jumped at ss in a CI run (section 5), so
-it is not used, and the transient's work stays on the pending list as
-conversion_time.
+The extracted modulator takes 8 % fewer accepted points, 19 % fewer
+rejected points and 16 % fewer Newton iterations than the schematic
+modulator, so the extraction adds no work in points and iterations, while
+each iteration costs about a third more (11 % more CPU time in all),
+because the extracted leaves bring 652 wiring capacitors into the
+matrix. The gated latch and the start-up's sink had left the points within
+0.2 % and the iterations within 3.7 % of revision d8bf93a's, at 24 % more
+CPU time in this record. The attempt at trtol = 70 with the 1 µs limit
+takes half the points and iterations and counts right at tt, but the latch
+jumped at ss in a CI run (section 5), so it is not used, and the
+transient's work stays on the pending list as conversion_time.
 ``make tolerance`` counts 133 against the model's 133 at reltol = 1e-3 and
-at 1e-4, with fine readings +0.003 and +0.017 °C from the error model's.
+at 1e-4, with fine readings −0.002 and +0.025 °C from the error model's.
 
 The trim step is read 50 ns before PHI2 falls, while INT still closes C_INT
 around the OTA, because the opening bottom-plate switches kick the floating
@@ -811,14 +828,15 @@ ff. It finds crossings at 63.5 and 501 nA (tt), 79.5 and 351 nA (ss) and
 36.1 and 727 nA (ff), with the start-up releasing at 159, 156 and 130 nA
 (194, 200 and 176 nA with the former sense resistor), so exactly one
 crossing lies above the release level at every corner. ``make cds-offset``
-integrates a zero input for ten cycles on ten mismatch samples at tt. The
-OTA offset spread over −3.5 to +5.4 mV (σ 2.6 mV), and the signed drift
-that CDS leaves, referred to the input, stayed between −11.4 and +6.0 µV
-against 20 µV (section 3.2).
+integrates a zero input for ten cycles on ten mismatch samples at tt. With
+the extracted modulator the OTA offset spread over −4.3 to +2.5 mV
+(σ 2.2 mV), and the signed drift that CDS leaves, referred to the input,
+lay between −21.1 and +8.0 µV, beyond the 20 µV of the error budget
+(section 3.2 and the pending list).
 
 ``make tolerance`` runs the conversion at tt at reltol = 1e-3 and 1e-4, and
-both count 133 against the model's 133, with fine readings +0.003 and
-+0.017 °C from the error model's. ``make crossings`` runs each block's
+both count 133 against the model's 133, with fine readings −0.002 and
++0.025 °C from the error model's. ``make crossings`` runs each block's
 shortest bench and one conversion at the corners that the locked three do
 not cross, all at 1.60 V but one: ss at 125 °C, ff at 125 °C, ff at −40 °C
 and 1.98 V, sf and fs at −40 °C, ss with low R and C at −40 °C, and ff with
@@ -826,7 +844,7 @@ high R and C at 125 °C and 1.98 V. The bias loop runs sf and fs at 125 °C,
 where its margin is lowest, the start-up and the loop break run sf and fs
 at both ends, and every other block runs them at −40 °C, where thresholds
 are highest and settling and decisions are slowest. The record was made on
-the present circuit (start-up with the sink, gated latch, trtol = 7). Every
+the present circuit (extracted front-end and modulator, trtol = 7). Every
 row is met there. The thinnest figures are listed in the following table.
 
 .. list-table::
@@ -837,7 +855,7 @@ row is met there. The thinnest figures are listed in the following table.
      - Worst
      - Crossing
    * - bias_margin
-     - 60.2°
+     - 60.1°
      - sf, 125 °C, 1.60 V
    * - bias_startup
      - 168.1 µs
@@ -855,22 +873,22 @@ row is met there. The thinnest figures are listed in the following table.
      - −0.76 mV
      - ss with low R and C, −40 °C
    * - ota_gain
-     - 71.7 dB
+     - 69.7 dB
      - fs, −40 °C, 1.60 V
    * - integrator_margin
-     - 95.6°
+     - 92.6°
      - ff, 125 °C, 1.60 V
    * - cmfb_margin
-     - 76.0°
+     - 76.8°
      - ff, −40 °C, 1.98 V
    * - conversion
      - 0 counts at all seven
      -
    * - conversion_fine
-     - −0.066 to +0.071 °C
-     - +0.071 °C at ff, 125 °C, 1.60 V
+     - −0.116 to +0.062 °C
+     - −0.116 °C at ss with low R and C, −40 °C
    * - supply current
-     - 20.1 µA
+     - 20.3 µA
      - ff, 125 °C, 1.60 V
 
 The comparator cleared and decided at every crossing, and the steering
@@ -933,13 +951,14 @@ fitted readout (section 3.4). The step ratio a / (a + b − w·t) is printed
 as a cross-check (fine_step_error_c). The row conversion_fine holds the
 difference within ±0.15 °C at tt, ss and ff, and conversion_fine_mismatch
 on the five mismatch samples at ss. The bound is what remains when the
-model's worst error after trim, −0.767 °C, and what the model does not
+model's worst error after trim, −0.794 °C, and what the model does not
 carry must stay together inside the stretch of ±1.0 °C.
 
 The fine readings of the transistors against the error model are listed in
 the following table, at transistor level with the controller and the
-extracted front-end, from a CI run of revision 12a993e on a clean clone.
-The counts are the controller's against the model's 256-cycle count.
+extracted front-end and modulator, from a CI run of revision f550bcb on a
+clean clone. The counts are the controller's against the model's 256-cycle
+count.
 
 .. list-table::
    :header-rows: 1
@@ -954,74 +973,78 @@ The counts are the controller's against the model's 256-cycle count.
      - Ideal balance
    * - tt
      - 133 / 133
-     - 26.950 °C
-     - 26.933 °C
-     - +0.017 °C
-     - +0.016 °C
-     - +0.011 °C
+     - 26.971 °C
+     - 26.947 °C
+     - +0.025 °C
+     - +0.026 °C
+     - +0.033 °C
    * - ss
      - 105 / 105
-     - −40.204 °C
-     - −40.188 °C
-     - −0.016 °C
-     - −0.016 °C
-     - +0.014 °C
+     - −40.228 °C
+     - −40.162 °C
+     - −0.066 °C
+     - −0.065 °C
+     - −0.010 °C
    * - ff, trim +100
      - 177 / 177
-     - 132.528 °C
-     - 132.411 °C
-     - +0.117 °C
-     - +0.115 °C
-     - +0.062 °C
+     - 132.490 °C
+     - 132.394 °C
+     - +0.097 °C
+     - +0.095 °C
+     - +0.024 °C
    * - ss, sample 1
      - 105 / 105
-     - −40.325 °C
-     - −40.321 °C
-     - −0.003 °C
-     - −0.003 °C
-     - +0.067 °C
+     - −40.463 °C
+     - −40.396 °C
+     - −0.067 °C
+     - −0.065 °C
+     - −0.071 °C
    * - ss, sample 2
      - 105 / 105
-     - −39.763 °C
-     - −39.787 °C
-     - +0.023 °C
-     - +0.024 °C
-     - −0.088 °C
+     - −39.782 °C
+     - −39.721 °C
+     - −0.062 °C
+     - −0.060 °C
+     - −0.107 °C
    * - ss, sample 3
      - 105 / 105
-     - −40.050 °C
-     - −40.055 °C
-     - +0.005 °C
-     - +0.005 °C
-     - +0.038 °C
+     - −40.001 °C
+     - −39.938 °C
+     - −0.063 °C
+     - −0.061 °C
+     - +0.087 °C
    * - ss, sample 4
      - 105 / 105
-     - −40.354 °C
-     - −40.355 °C
-     - +0.002 °C
-     - +0.002 °C
-     - +0.045 °C
+     - −40.282 °C
+     - −40.222 °C
+     - −0.060 °C
+     - −0.058 °C
+     - +0.117 °C
    * - ss, sample 5
      - 105 / 105
-     - −40.076 °C
-     - −40.030 °C
-     - −0.046 °C
-     - −0.046 °C
-     - −0.029 °C
+     - −39.931 °C
+     - −39.852 °C
+     - −0.080 °C
+     - −0.078 °C
+     - +0.116 °C
 
 The residue and the step ratio agree within 0.002 °C, so the transistors'
 steps barely depend on the state, and the reading rests on the mean charge
 that each kind of cycle moves. Against the error model the five ss samples
-lie within −0.046 to +0.023 °C, against −0.088 to +0.067 °C from the ideal
-balance, because the model carries each sample's capacitor ratio, OTA gain
-and CDS residue. At ff the error model reads 0.055 °C below the ideal
-balance through its finite-gain loss (about −475 ppm a cycle), while the
-transistors' whole state gain there is −377 ppm with the INT switch's
-charge, which the model does not carry (model_int_switch on the pending
-list), and VEL ends each phase 19 to 29 µV below the operating point from
-which the model reads. At reltol = 1e-3 the reading at tt is +0.003 °C
-(``make tolerance``), 0.014 °C from the reading at 1e-4, which gives the
-size of the solver's own share. Before the V_BE switches on VEL were split,
+lie within −0.080 to −0.060 °C, against −0.107 to +0.117 °C from the ideal
+balance, because the model carries each sample's capacitor ratio with the
+network's wiring, OTA gain and CDS residue. Every ss run reads 0.06 to
+0.08 °C below the error model. With the modulator from its schematics the
+CI run of revision 12a993e gave −0.016 °C at ss and −0.046 to +0.023 °C on
+its samples, and a diagnostic ss run with the network from its schematic
+and the other leaves extracted gave −0.084 °C, so the shift comes from the
+extracted OTA, CMFB and comparator. The transistors' whole state gain is
++246, −806 and −235 ppm at tt, ss and ff with the INT switch's charge,
+which the model does not carry (model_int_switch on the pending list),
+against the model's finite-gain loss of −607 ppm at tt and −689 ppm at ss.
+At reltol = 1e-3 the reading at tt is −0.002 °C (``make tolerance``),
+0.026 °C from the reading at 1e-4, which gives the size of the solver's
+own share (0.014 °C on the schematic modulator). Before the V_BE switches on VEL were split,
 the transistors read +0.308 °C above the ideal balance at ff, 125 °C,
 outside the ±0.15 °C of conversion_fine, which a count of 2.4 °C could not
 show (section 5). With the mismatch samples of an earlier circuit, one
@@ -1218,7 +1241,8 @@ tt) that signoff wrote, with ``rusage all`` added, run by plain ngspice
 one deck beside the other. Its figures agree with signoff's runs within
 0.3 µV. The extracted network takes 9764 time points (633 rejected) and
 24628 Newton iterations, against 9195 (433) and 23316 with the schematic,
-6 % more. The conversion transient itself was not run here.
+6 % more. The conversion transient with every drawn leaf extracted is
+counted in section 2.7.
 
 Once the OTA, CMFB and comparator were drawn as well, the conversion's
 fine reading at tt lay +0.152 °C from the error model (``signoff sim
@@ -1292,8 +1316,11 @@ before the change. Every count equals the model's.
      - −260.7 / −1184.2 / −1043.5 ppm
      - +245.5 / −806.2 / −235.1 ppm
 
-The readings now lie within 0.02 °C of those with the schematics at tt
-and ff. At ss the present floorplan reads −0.063 °C against −0.016 °C
+These fine readings were taken while the error model still read the
+network's MIM units alone. With the network's wiring added to the error
+model (section 3.6), the CI run of revision f550bcb reads +0.025, −0.066
+and +0.097 °C (section 2.9). The readings above lie within 0.02 °C of
+those with the schematics at tt and ff. At ss the present floorplan reads −0.063 °C against −0.016 °C
 with the schematics. The same run with the network from its schematic and
 every other drawn block extracted, from a configuration without the
 network's layout key kept in build/ only, reads −0.084 °C, so that shift
@@ -1663,8 +1690,8 @@ the comparator, and its figures are unchanged.
      - 0
      - 0
 
-The conversion transient was not run on the extracted comparator. The
-comparator bench's own 1.7 ms transient, rerun by hand from its run folder
+The conversion transient with every drawn leaf extracted is counted in
+section 2.7. The comparator bench's own 1.7 ms transient, rerun by hand from its run folder
 with ngspice's rusage, takes 47443 time points and 126236 iterations on the
 extracted block against 48356 and 135717 on the schematic with its former
 wire loads.
@@ -1819,15 +1846,19 @@ changed the draw order, is listed in the following table.
      - +2.38 mV
      - −4.0 µV
 
-The ten samples of the present draw give −11.4 to +6.0 µV (σ 6.8 µV,
-doc/records/cds_offset.txt), inside the figure that every sample carries.
-The former draw's residue has a mean of −0.2 µV and a σ of 7.2 µV, and
+With the modulator extracted, the ten samples give −21.1 to +8.0 µV
+(σ 9.4 µV, mean −7.3 µV, doc/records/cds_offset.txt), against −11.4 to
++6.0 µV on the schematic modulator of the same start-up. The mean shows a
+systematic part that the drawn leaves add, and the largest magnitude now
+exceeds the 20 µV that the error budget allots the residue. The former
+draw's residue has a mean of −0.2 µV and a σ of 7.2 µV, and
 it does not follow the OTA offset (samples 2 and 3 have the same offset
 and 10.1 and 12.8 µV), so no law from the offset can stand in for a
 sample's own figure. A transient of the integrator in the model's deck would cost more
 than the run's 15 s, so every sample carries the largest magnitude of the
-ten, 12.8 µV, and the bench runs the trim and the error curve with each
-sign and keeps the sign whose worst error lies further from zero. The
+ten, 21.1 µV with the extracted modulator (12.8 µV before), and the bench
+runs the trim and the error curve with each sign and keeps the sign whose
+worst error lies further from zero. The
 record of magnitudes that the model used before (−14.2 µV in every sample)
 was taken before the V_BE switches were split and had no sign.
 
@@ -1926,42 +1957,40 @@ following table.
      - 0.04 mV
      - +0.08 mV
    * - Network load on VEL at 125 °C
-     - 0.003 nA
+     - 0.004 nA
      - 0.64 nA
    * - α
-     - 0.005
-     - 15.999
+     - 0.004
+     - 16.001
    * - OTA gain
-     - 0.27 dB
-     - 73.6 dB
+     - 0.33 dB
+     - 71.7 dB
    * - OTA offset
-     - 2.2 mV
-     - −0.17 mV
-   * - Offset left after CDS (carried, ±12.8 µV)
-     - 13.1 µV
-     - +1.3 µV
+     - 1.8 mV
+     - +0.08 mV
+   * - Offset left after CDS (carried, ±21.1 µV)
+     - 21.5 µV
+     - +2.1 µV
    * - State gain a cycle (finite gain)
-     - 15 ppm
-     - −474 ppm
+     - 23 ppm
+     - −616 ppm
 
-The CDS line holds only the sign that each sample kept (+12.8 µV in 11 of
+The CDS line holds only the sign that each sample kept (+21.1 µV in 11 of
 the 20 samples), so its σ is that of the choice and not of a measured
 spread.
 
-The model's worst error after trim is −0.767 °C (ss, 1.60 V, sample 6),
+The model's worst error after trim is −0.794 °C (ss, 1.60 V, sample 6),
 from the 120 runs of ``make model-sources`` (model, tt, ss and ff at 1.60
-and 1.98 V, 20 samples each), and the CI run of the same revision gave the
-same figure. The errors of each corner lie within −0.674 to +0.507 °C at
-tt, −0.767 to +0.507 °C at ss and −0.560 to +0.507 °C at ff, the same at
-both supplies. This is the one worst figure of the model that the other
-documents quote. The samples are new draws of the same seeds: the
-start-up's sixty sink devices changed the order in which ngspice reads the
-devices, and so every sample's draw. The former −0.715, −0.883, −0.931 and
-+0.848 °C came from the former draws and the former residue, and the 40
-samples of ``make model-check-ss`` on the former draw reached −1.137 °C
-(sample 30 at 1.60 V, with +12.8 µV of residue), outside the stretch
-bound. On the present draw those 40 samples lie within −0.767 to
-+0.802 °C.
+and 1.98 V, 20 samples each, extracted front-end and modulator). The errors
+of each corner lie within −0.767 to +0.507 °C at tt, −0.794 to +0.507 °C
+at ss and −0.694 to +0.507 °C at ff. This is the one worst figure of the
+model that the other documents quote. With the modulator from its
+schematics and 12.8 µV of residue the worst was −0.767 °C; the front-end
+draws first in the model's deck, so the extracted leaves leave the PNPs'
+and sources' draws, which dominate, as they were. The 40 samples of
+``make model-check-ss`` lie within −0.858 to +0.802 °C (−0.767 to
++0.802 °C with 12.8 µV), and on the draw before the start-up's sink they
+reached −1.137 °C (sample 30 at 1.60 V), outside the stretch bound.
 
 ``make model-budget`` (model/budget.py, doc/records/model_budget.txt)
 rebuilds each of the 120 samples from its run folder, which keeps the deck's
@@ -1997,7 +2026,7 @@ following table.
      - −0.027 / 0.041
      - −0.028 / 0.041
    * - Core current ratios
-     - −0.377 / 0.503
+     - −0.377 / 0.502
      - −0.423 / 0.564
      - −0.333 / 0.441
    * - Bias ratio
@@ -2009,51 +2038,55 @@ following table.
      - −0.113 / 0.157
      - −0.113 / 0.152
    * - Capacitor ratio and trim unit
-     - +0.097 / 0.104
-     - +0.095 / 0.103
-     - +0.100 / 0.105
+     - −0.065 / 0.101
+     - −0.062 / 0.098
+     - −0.064 / 0.101
    * - Offset left by CDS
-     - +0.067 / 0.202
-     - +0.067 / 0.181
-     - +0.067 / 0.199
+     - +0.110 / 0.332
+     - +0.110 / 0.318
+     - +0.110 / 0.334
    * - Finite OTA gain
-     - −0.044 / 0.004
-     - −0.041 / 0.004
-     - −0.047 / 0.005
+     - −0.058 / 0.007
+     - −0.052 / 0.005
+     - −0.064 / 0.008
    * - Network load on VEL and VER
-     - +0.081 / 0.004
+     - +0.082 / 0.004
      - +0.090 / 0.004
      - +0.073 / 0.003
    * - Every source above at once
-     - −0.552 / 0.912
-     - −0.532 / 0.889
-     - −0.585 / 0.878
+     - −0.632 / 1.053
+     - −0.605 / 1.052
+     - −0.667 / 1.043
    * - Quantization and integer trim
-     - −0.279 / 0.327
-     - −0.247 / 0.294
-     - −0.247 / 0.350
+     - −0.248 / 0.376
+     - −0.243 / 0.423
+     - −0.268 / 0.402
 
 The mismatch of QL and QR and the core current ratios lead, at 0.33 to
 0.46 °C worst and 0.44 to 0.63 °C 3σ each, followed by the op-amp offset
-at about 0.11 °C (3σ 0.15 °C). The capacitor ratio, the network's load and
-the residue of CDS come next at 0.07 to 0.10 °C, and the finite gain, Q1
-and Q2 and the bias ratio each stay within 0.05 °C. This confirms the
-ranking on which the element-matching and swap modes are planned. The
-residue's 3σ is that of a figure of ±12.8 µV whose sign each sample chose,
-not a spread of the samples. The sources partly cancel, so every source at
-once reaches 0.53 to 0.59 °C rather than their sum.
+and the residue of CDS at about 0.11 °C each. The capacitor ratio and the
+network's load come next at 0.06 to 0.09 °C, and the finite gain, Q1 and
+Q2 and the bias ratio each stay within 0.07 °C. This confirms the ranking
+on which the element-matching and swap modes are planned. The residue's
+3σ is that of a figure of ±21.1 µV whose sign each sample chose, not a
+spread of the samples. The sources partly cancel, so every source at once
+reaches 0.61 to 0.67 °C rather than their sum. With the modulator from
+its schematics the capacitor ratio and trim unit line read +0.095 to
++0.100 °C; the extracted network's α of 16.001 turns it to −0.062 to
+−0.065 °C.
 
 ``make model-long`` records the trim reading's own error, the unquantized
-reading with the chosen word less 30 °C, at 0.045 °C at most, and the worst
-errors over 8191 cycles at −0.520 °C (tt), −0.668 °C (ss) and +0.557 °C
+reading with the chosen word less 30 °C, at 0.048 °C at most, and the worst
+errors over 8191 cycles at −0.645 °C (tt), −0.719 °C (ss) and −0.603 °C
 (ff). The 8191-cycle reading at 30 °C lands 0.009 °C below 30 °C in 114 of
 the 120 runs and 0.083 °C below in the other six, because a count stands
 for a μ up to one count (0.074 °C) above it.
 
 What the model leaves out is stated here. Settling and charge injection are
 not modelled, and the per-cycle gain is the finite-gain part alone
-(about −470 ppm at tt), while the transistors show +358 ppm at tt with the INT
-switch charge (section 2.5). By the charge-balance model, 1000 ppm moves the
+(about −607 ppm at tt with the extracted modulator), while the transistors
+show +246 ppm at tt with the INT switch charge (section 2.5, integrator_cycles
+in the CI run of revision f550bcb). By the charge-balance model, 1000 ppm moves the
 2048-cycle reading by at most 0.12 °C. Three attempts to take the INT
 switch's part from the model's deck are described in section 5, and the
 row model_int_switch stays on the pending list. The network's load is

@@ -349,7 +349,7 @@ there are listed in the following table in the same form.
        its operating point, and the start-up draws 64, 51 and 67 nA there. Its
        devices take 483 µm² of gate area, about 2,000 µm² as an estimate
        of the layout.
-     - Row bias_startup (126.8 µs at ss in the CI run of revision 12a993e, 168.1 µs at the slowest crossed corner), ``make loop-break`` and
+     - Row bias_startup (126.8 µs at ss in the CI runs of revisions 12a993e and f550bcb, 168.1 µs at the slowest crossed corner), ``make loop-break`` and
        ``make crossings`` (release against the low crossing at every
        crossed corner).
    * - E2
@@ -364,7 +364,7 @@ there are listed in the following table in the same form.
        residue. It fails unless that deck's VEL and VER equal the
        transient's within 1 µV. The error model's unquantized reading is
        the row's reference, with the ideal balance printed beside it. The
-       documents give one worst figure, −0.767 °C (``make model-sources``, ss, 1.60 V, sample 6).
+       documents give one worst figure, −0.767 °C (``make model-sources``, ss, 1.60 V, sample 6), −0.794 °C with the extracted modulator and its 21.1 µV of residue.
      - Rows conversion_fine and conversion_fine_mismatch.
    * - E3
      - The model carried −14.2 µV of CDS residue in every sample from a
@@ -397,7 +397,8 @@ there are listed in the following table in the same form.
        of the same sample.
      - Rows conversion_mismatch and conversion_fine_mismatch at ss (every
        count equal to the model's, fine readings −0.046 to +0.023 °C in the
-       CI run of revision 12a993e).
+       CI run of revision 12a993e, and −0.080 to −0.060 °C with the
+       modulator extracted in the CI run of revision f550bcb).
    * - E6
      - The README claimed a SIGNOFF PASS for a revision whose full CI had
        not run, and CI's cost was given in minutes of one machine, which
@@ -411,8 +412,9 @@ there are listed in the following table in the same form.
        step limit that halves the work (55789 points and 293964 iterations
        at tt), but the latch still settled into its other state inside one
        step at ss in a CI run, so the transient stays at trtol 7 and
-       100 ns (130693 points, 638284 iterations at tt) and the halving is
-       not reached.
+       100 ns (130693 points, 638284 iterations at tt, and 120268 and
+       538034 with the modulator extracted in the CI run of revision
+       f550bcb) and the halving is not reached.
      - doc/records/conversion_time.txt (``make conversion-time``), the
        README's results, which name their run, and conversion_time on the
        pending list with its attempts.

@@ -7,7 +7,7 @@ import sys
 
 import klayout.lay as lay
 
-WIDTH = 1400
+WIDTH = 1000
 
 # layer, colour, dither pattern (0 solid, 1 hollow, 2 and up stipples)
 LAYERS = [
@@ -20,6 +20,7 @@ LAYERS = [
     ("69/20", 0xE000E0, 3, "met2"),
     ("70/20", 0x00B0B0, 4, "met3"),
     ("71/20", 0xFF8000, 1, "met4"),
+    ("72/20", 0x202020, 1, "met5"),
     ("89/44", 0x804000, 5, "capm"),
 ]
 
