@@ -172,3 +172,18 @@ proc tap_strip {kind x1 x2 y} {
     rect viali   [expr {$x1 + 0.15}] [expr {$y - 0.17}] [expr {$x2 - 0.15}] [expr {$y + 0.17}]
     rect metal1  $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]
 }
+
+# port labels on a trunk's top end and a track's left end
+proc trunk_label {name index} {
+    global trunk_x trunk_y
+    set x $trunk_x($name)
+    set y [tcl::mathfunc::max {*}$trunk_y($name)]
+    port_label $name metal2 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}] $index
+}
+
+proc track_label {name row index} {
+    global track_points tracks
+    set x [tcl::mathfunc::min {*}$track_points($row,$name)]
+    set y $tracks($row,$name)
+    port_label $name metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}] $index
+}

@@ -397,20 +397,6 @@ foreach net [concat $left_trunks $right_trunks] {
 # Ports
 # ---------------------------------------------------------------------------
 
-proc trunk_label {name index} {
-    global trunk_x trunk_y
-    set x $trunk_x($name)
-    set y [tcl::mathfunc::max {*}$trunk_y($name)]
-    port_label $name metal2 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}] $index
-}
-
-proc track_label {name row index} {
-    global track_points tracks track_width
-    set x [tcl::mathfunc::min {*}$track_points($row,$name)]
-    set y $tracks($row,$name)
-    port_label $name metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}] $index
-}
-
 trunk_label VDD 1
 trunk_label VSS 2
 port_label INP metal1 $pair_x1 $inp_y1 [expr {$pair_x1 + 0.5}] [expr {$inp_y1 + 0.5}] 3
