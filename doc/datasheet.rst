@@ -658,7 +658,9 @@ of the project, and only its verdict SIGNOFF PASS is signed off. The
 verdicts of one CI run of revision f550bcb on a clean clone with an empty
 HOME are listed in the following table. A CI run of revision bcd2ced,
 before the model's CDS residue rose from 12.8 to 21.1 µV, gave the same
-verdicts and figures but for the accuracy rows.
+verdicts and figures but for the accuracy rows, and a CI run of revision
+e73d8e3, whose layout scripts draw the same layouts, gave the same
+verdicts and figures as that of f550bcb.
 
 .. list-table::
    :header-rows: 1

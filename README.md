@@ -57,7 +57,7 @@ The top-level ports of `st_sensor` are listed in the following table.
 
 st_frontend, st_sc_network, st_ota, st_cmfb and st_comparator are drawn, and every bench simulates their extracted netlists (capacitance only). st_startup, st_bias_amp and st_steering are simulated from their schematic netlists, with junction areas. The conversion transient runs st_controller through ngspice's d_cosim and Icarus Verilog, which resets the integrator, counts the 256 cycles and drives the trim unit. The model's count in the conversion rows comes from the charge-balance loop with the same trim word, fed with VEL and VER from the operating point of the same transient, so a mismatch sample meets its own model. The ff corner converts with the trim word +100.
 
-The figures below come from one CI run of revision f550bcb on a clean clone with an empty HOME (`bash .ci/run`, which runs `make check`, that is `signoff run` on each drawn leaf's configuration and on signoff/spread_tamer.toml). All six configurations gave SIGNOFF PASS there, and every planted fault was caught. The run took 9 min 12 s on 8 cores and 3484 s of CPU. The commits after f550bcb change documents, the layout pictures and their plot script, one comment in signoff/spread_tamer.toml and the title line of a bench. A CI run of revision bcd2ced, before the model's CDS residue rose from 12.8 to 21.1 µV, gave the same verdicts and the same figures but for the accuracy rows (worst −0.767 °C). Rows marked "own" belong to the project's configurations and not to the locked limits. The margin is taken at the worst corner. "Extracted modulator" means st_sc_network, st_ota, st_cmfb and st_comparator from their layouts.
+The figures below come from one CI run of revision f550bcb on a clean clone with an empty HOME (`bash .ci/run`, which runs `make check`, that is `signoff run` on each drawn leaf's configuration and on signoff/spread_tamer.toml). All six configurations gave SIGNOFF PASS there, and every planted fault was caught. The run took 9 min 12 s on 8 cores and 3484 s of CPU. The commits after f550bcb change documents, the layout pictures and their plot script, one comment in signoff/spread_tamer.toml and the title line of a bench, and move the OTA and CMFB scripts' label procedures into the file of procedures that they share (both layouts compare equal). A clean-clone CI run of revision e73d8e3, which holds all of these, gave the same verdicts and figures in 9 min 10 s. A CI run of revision bcd2ced, before the model's CDS residue rose from 12.8 to 21.1 µV, gave the same verdicts and the same figures but for the accuracy rows (worst −0.767 °C). Rows marked "own" belong to the project's configurations and not to the locked limits. The margin is taken at the worst corner. "Extracted modulator" means st_sc_network, st_ota, st_cmfb and st_comparator from their layouts.
 
 | Row | Figure | Limit | tt | ss | ff | Worst, margin | From |
 |---|---|---|---|---|---|---|---|
