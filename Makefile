@@ -148,6 +148,11 @@ TIMING_FIGURES := 'count|fine_c|fine_error|transient_'
 SCHEMATIC      := 24bd722
 FORMER         := d8bf93a
 
+# the transient's work a cycle: reset, 256 counted cycles and the last read
+TIMING_CYCLES  := 258
+PER_CYCLE      := awk -F' = ' '{ print } /^transient_(points|rejected|iterations) =/ \
+                  { printf "%s_per_cycle = %.1f\n", $$1, $$2 / $(TIMING_CYCLES) }'
+
 conversion-time: netlist layout
 	@mkdir -p doc/records
 	for rev in $(SCHEMATIC) $(FORMER); do \
@@ -162,12 +167,12 @@ conversion-time: netlist layout
 	  for attempt in "" "$(TIMING_ATTEMPT)"; do \
 	    echo; echo "signoff sim $(CONFIG) $(TIMING_RUN) $$attempt"; \
 	    signoff sim $(CONFIG) $(TIMING_RUN) $$attempt --out build/conversion-time 2>&1 | grep '^row conversion'; \
-	    grep -Eh $(TIMING_FIGURES) build/conversion-time/spec/conversion/*/command.log; \
+	    grep -Eh $(TIMING_FIGURES) build/conversion-time/spec/conversion/*/command.log | $(PER_CYCLE); \
 	  done; \
 	  for rev in $(SCHEMATIC) $(FORMER); do \
 	    echo; echo "revision $$rev: signoff sim $(CONFIG) $(TIMING_RUN)"; \
 	    (cd build/former-$$rev && signoff sim $(CONFIG) $(TIMING_RUN) --out build/conversion-time 2>&1 | grep '^row conversion'); \
-	    grep -Eh $(TIMING_FIGURES) build/former-$$rev/build/conversion-time/spec/conversion/*/command.log; \
+	    grep -Eh $(TIMING_FIGURES) build/former-$$rev/build/conversion-time/spec/conversion/*/command.log | $(PER_CYCLE); \
 	  done; \
 	} | tee doc/records/conversion_time.txt
 

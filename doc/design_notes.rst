@@ -3115,3 +3115,19 @@ Network capacitances read with floating plates
    to 4.3 °C out. Each group is now the difference of its two switch
    states with every plate on a port, which gives 16.000 on the schematic
    and 16.014 on the extraction (tt, without mismatch).
+
+Network units read by instance name
+   The conversion bench read each MIM unit of the sample as
+   @c.xsensor.xmod.xnet.xcdp1.c1 and so on, the schematic's names. The
+   extracted network numbers its devices afresh, so the sample deck
+   stopped with "no such device" at every corner. The units are now found
+   by the nets of their plates in the netlist that signoff gives the
+   bench, and a group with the wrong count of units fails the bench.
+
+Planted ΔV_BE fault on the schematic alone
+   The dvbe_unit_on_vss fault patched the network's schematic only. Once
+   every bench simulated the extracted network, the patch changed nothing
+   that the model's deck simulates. It now also moves one ΔV_BE unit's
+   bottom plate to VSS in layout/st_sc_network.tcl, so the schematic and
+   the extraction carry the same slip, and the model at tt reads
+   +4.05 °C, outside ±2.0 °C.

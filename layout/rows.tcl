@@ -173,6 +173,17 @@ proc tap_strip {kind x1 x2 y} {
     rect metal1  $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]
 }
 
+# each trunk in metal2 over the span of the rows that reach it
+proc trunk_bars {nets} {
+    global trunk_x trunk_y
+    foreach net $nets {
+        set ys $trunk_y($net)
+        set x $trunk_x($net)
+        rect metal2 [expr {$x - 0.25}] [expr {[tcl::mathfunc::min {*}$ys] - 0.25}] \
+            [expr {$x + 0.25}] [expr {[tcl::mathfunc::max {*}$ys] + 0.25}]
+    }
+}
+
 # port labels on a trunk's top end and a track's left end
 proc trunk_label {name index} {
     global trunk_x trunk_y

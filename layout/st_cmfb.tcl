@@ -287,12 +287,7 @@ foreach row {follow below stack} {
     lappend trunk_y($net) $y
 }
 
-foreach net [concat $left_trunks $right_trunks] {
-    set ys $trunk_y($net)
-    set x $trunk_x($net)
-    rect metal2 [expr {$x - 0.25}] [expr {[tcl::mathfunc::min {*}$ys] - 0.25}] \
-        [expr {$x + 0.25}] [expr {[tcl::mathfunc::max {*}$ys] + 0.25}]
-}
+trunk_bars [concat $left_trunks $right_trunks]
 
 # ---------------------------------------------------------------------------
 # Ports

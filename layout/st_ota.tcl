@@ -386,12 +386,7 @@ foreach y [list $tail_tap_low $tail_tap_high] {
     lappend trunk_y(TAIL) $y
 }
 
-foreach net [concat $left_trunks $right_trunks] {
-    set ys $trunk_y($net)
-    set x $trunk_x($net)
-    rect metal2 [expr {$x - 0.25}] [expr {[tcl::mathfunc::min {*}$ys] - 0.25}] \
-        [expr {$x + 0.25}] [expr {[tcl::mathfunc::max {*}$ys] + 0.25}]
-}
+trunk_bars [concat $left_trunks $right_trunks]
 
 # ---------------------------------------------------------------------------
 # Ports
