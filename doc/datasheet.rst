@@ -658,9 +658,9 @@ of the project, and only its verdict SIGNOFF PASS is signed off. The
 verdicts of one CI run of revision f550bcb on a clean clone with an empty
 HOME are listed in the following table. A CI run of revision bcd2ced,
 before the model's CDS residue rose from 12.8 to 21.1 µV, gave the same
-verdicts and figures but for the accuracy rows, and a CI run of revision
-e73d8e3, whose layout scripts draw the same layouts, gave the same
-verdicts and figures as that of f550bcb.
+verdicts and figures but for the accuracy rows, and CI runs of revisions
+e73d8e3 and d300965, whose layout scripts draw the same layouts, gave the
+same verdicts and figures as that of f550bcb.
 
 .. list-table::
    :header-rows: 1
@@ -715,23 +715,23 @@ st_ota, st_cmfb and st_comparator from their layouts.
    * - vbe_ptat
      - ±1 mV
      - −0.74 mV (ss)
-     - extracted front-end
+     - extracted front-end, loaded by the extracted modulator
    * - bias_margin
      - ≥ 55°
      - 65.0° (ff)
-     - extracted front-end, schematic op-amp
+     - extracted front-end and modulator, schematic op-amp and start-up
    * - bias_startup
      - ≤ 200 µs
      - 126.8 µs (ss)
-     - extracted front-end, schematic start-up
+     - extracted front-end and modulator, schematic start-up
    * - bias_offset
      - σ ≤ 1.0 mV
      - 0.57 mV (ss, −40 °C)
-     - schematic, 20 samples
+     - schematic op-amp, extracted front-end, 20 samples
    * - ota_gain
      - ≥ 66 dB
      - 70.7 dB (ss)
-     - extracted modulator
+     - extracted front-end and modulator
    * - integrator_margin
      - ≥ 55°
      - 92.6° (ff)

@@ -766,52 +766,56 @@ of PHI1, PHI2 and STROBE costs 55 to 75 points. CPU time differs three to
 four times between machines for the same points, so the transient is
 budgeted in points and Newton iterations. Its cost at tt is listed in the
 following table (``make conversion-time``, one run at a time on one
-machine while other records ran beside it). Revision 24bd722 is the last
-with the modulator simulated from its schematics and their estimated wire
-loads, and revision d8bf93a the last before the gated latch and the
-start-up's sink.
+machine, with a CI run of the whole project sharing the machine during the
+first two rows of the record, so their CPU times are high). Revision
+24bd722 is the last with the modulator simulated from its schematics and
+their estimated wire loads, and revision d8bf93a the last before the gated
+latch and the start-up's sink. The record also gives each figure a cycle
+of the 258-cycle transient.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 16 16 18 16
+   :widths: 30 17 17 20 16
 
    * - Deck
-     - Accepted points
-     - Rejected points
-     - Newton iterations
+     - Accepted points (a cycle)
+     - Rejected points (a cycle)
+     - Newton iterations (a cycle)
      - CPU
    * - Revision d8bf93a (former latch, sense resistor), trtol 7, 100 ns
-     - 130400
-     - 32691
-     - 615788
-     - 196.9 s
+     - 130400 (505.4)
+     - 32691 (126.7)
+     - 615788 (2386.8)
+     - 195.4 s
    * - Revision 24bd722 (schematic modulator), trtol 7, 100 ns
-     - 130693
-     - 33141
-     - 638284
-     - 244.8 s
+     - 130693 (506.6)
+     - 33141 (128.5)
+     - 638284 (2474.0)
+     - 252.7 s
    * - Present circuit (extracted modulator), trtol 7, 100 ns
-     - 120268
-     - 27008
-     - 538034
-     - 271.5 s
+     - 120268 (466.2)
+     - 27008 (104.7)
+     - 538034 (2085.4)
+     - 307.7 s
    * - Present circuit, trtol 70, 1 µs (not used)
-     - 54692
-     - 9517
-     - 266140
-     - 136.6 s
+     - 54692 (212.0)
+     - 9517 (36.9)
+     - 266140 (1031.6)
+     - 151.8 s
 
 The extracted modulator takes 8 % fewer accepted points, 19 % fewer
 rejected points and 16 % fewer Newton iterations than the schematic
 modulator, so the extraction adds no work in points and iterations, while
-each iteration costs about a third more (11 % more CPU time in all),
-because the extracted leaves bring 652 wiring capacitors into the
-matrix. The gated latch and the start-up's sink had left the points within
-0.2 % and the iterations within 3.7 % of revision d8bf93a's, at 24 % more
-CPU time in this record. The attempt at trtol = 70 with the 1 µs limit
-takes half the points and iterations and counts right at tt, but the latch
-jumped at ss in a CI run (section 5), so it is not used, and the
-transient's work stays on the pending list as conversion_time.
+each iteration costs more, because the extracted leaves bring 652 wiring
+capacitors into the matrix. By CPU time the iteration is 44 % dearer in
+this record and 32 % dearer in the record of revision f550bcb, which ran
+beside lighter work, so the load on the machine moves that figure by about ten
+points. The gated latch and the start-up's sink had left the points within
+0.2 % and the iterations within 3.7 % of revision d8bf93a's. The attempt at
+trtol = 70 with the 1 µs limit takes 212 points a cycle and half the
+iterations and counts right at tt, but the latch jumped at ss in a CI run
+(section 5), so it is not used, and the transient's work stays on the
+pending list as conversion_time.
 ``make tolerance`` counts 133 against the model's 133 at reltol = 1e-3 and
 at 1e-4, with fine readings −0.002 and +0.025 °C from the error model's.
 

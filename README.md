@@ -57,15 +57,15 @@ The top-level ports of `st_sensor` are listed in the following table.
 
 st_frontend, st_sc_network, st_ota, st_cmfb and st_comparator are drawn, and every bench simulates their extracted netlists (capacitance only). st_startup, st_bias_amp and st_steering are simulated from their schematic netlists, with junction areas. The conversion transient runs st_controller through ngspice's d_cosim and Icarus Verilog, which resets the integrator, counts the 256 cycles and drives the trim unit. The model's count in the conversion rows comes from the charge-balance loop with the same trim word, fed with VEL and VER from the operating point of the same transient, so a mismatch sample meets its own model. The ff corner converts with the trim word +100.
 
-The figures below come from one CI run of revision f550bcb on a clean clone with an empty HOME (`bash .ci/run`, which runs `make check`, that is `signoff run` on each drawn leaf's configuration and on signoff/spread_tamer.toml). All six configurations gave SIGNOFF PASS there, and every planted fault was caught. The run took 9 min 12 s on 8 cores and 3484 s of CPU. The commits after f550bcb change documents, the layout pictures and their plot script, one comment in signoff/spread_tamer.toml and the title line of a bench, and move the OTA and CMFB scripts' label procedures into the file of procedures that they share (both layouts compare equal). A clean-clone CI run of revision e73d8e3, which holds all of these, gave the same verdicts and figures in 9 min 10 s. A CI run of revision bcd2ced, before the model's CDS residue rose from 12.8 to 21.1 µV, gave the same verdicts and the same figures but for the accuracy rows (worst −0.767 °C). Rows marked "own" belong to the project's configurations and not to the locked limits. The margin is taken at the worst corner. "Extracted modulator" means st_sc_network, st_ota, st_cmfb and st_comparator from their layouts.
+The figures below come from one CI run of revision f550bcb on a clean clone with an empty HOME (`bash .ci/run`, which runs `make check`, that is `signoff run` on each drawn leaf's configuration and on signoff/spread_tamer.toml). All six configurations gave SIGNOFF PASS there, and every planted fault was caught. The run took 9 min 12 s on 8 cores and 3484 s of CPU. The commits after f550bcb change documents, the layout pictures and their plot script, one comment in signoff/spread_tamer.toml and the title line of a bench, and move the OTA and CMFB scripts' label procedures into the file of procedures that they share (both layouts compare equal). Clean-clone CI runs of revisions e73d8e3 and d300965, which hold all of these (d300965 also moves the OTA and CMFB trunk drawing into the shared file, and adds the per-cycle figures to the transient record), gave the same verdicts and figures in 9 min 10 s and 10 min 13 s. A CI run of revision bcd2ced, before the model's CDS residue rose from 12.8 to 21.1 µV, gave the same verdicts and the same figures but for the accuracy rows (worst −0.767 °C). Rows marked "own" belong to the project's configurations and not to the locked limits. The margin is taken at the worst corner. "Extracted modulator" means st_sc_network, st_ota, st_cmfb and st_comparator from their layouts.
 
 | Row | Figure | Limit | tt | ss | ff | Worst, margin | From |
 |---|---|---|---|---|---|---|---|
-| vbe_ptat | V_BE error, −40 to 125 °C | ±1 mV | −0.66 to +0.03 mV | −0.74 to +0.04 mV | −0.64 to +0.02 mV | ss, 0.26 mV | extracted front-end |
-| bias_margin | bias loop phase margin | ≥ 55° | 73.9° | 95.2° | 65.0° | ff, 10.0° | extracted front-end, schematic op-amp |
-| bias_startup | settling from ramp / from 50 nA | ≤ 200 µs | 49.9 / 56.4 µs | 77.1 / 126.8 µs | 65.2 / 25.7 µs | ss, 73.2 µs | extracted front-end, schematic start-up |
-| bias_offset | σ of 20 samples at ss, −40 / 125 °C | ≤ 1.0 mV | | 0.57 / 0.54 mV | | ss, −40 °C, 0.43 mV | schematic |
-| ota_gain | OTA DC gain | ≥ 66 dB | 71.9 dB | 70.7 dB | 71.9 dB | ss, 4.7 dB | extracted modulator |
+| vbe_ptat | V_BE error, −40 to 125 °C | ±1 mV | −0.66 to +0.03 mV | −0.74 to +0.04 mV | −0.64 to +0.02 mV | ss, 0.26 mV | extracted front-end, loaded by the extracted modulator |
+| bias_margin | bias loop phase margin | ≥ 55° | 73.9° | 95.2° | 65.0° | ff, 10.0° | extracted front-end and modulator, schematic op-amp and start-up |
+| bias_startup | settling from ramp / from 50 nA | ≤ 200 µs | 49.9 / 56.4 µs | 77.1 / 126.8 µs | 65.2 / 25.7 µs | ss, 73.2 µs | extracted front-end and modulator, schematic start-up and op-amp |
+| bias_offset | σ of 20 samples at ss, −40 / 125 °C | ≤ 1.0 mV | | 0.57 / 0.54 mV | | ss, −40 °C, 0.43 mV | schematic op-amp, biased by st_bias with the extracted front-end |
+| ota_gain | OTA DC gain | ≥ 66 dB | 71.9 dB | 70.7 dB | 71.9 dB | ss, 4.7 dB | extracted front-end and modulator |
 | integrator_margin | PHI1 / PHI2 | ≥ 55° | 98.9° / 93.7° | 100.9° / 95.1° | 96.2° / 92.6° | ff, 37.6° | extracted front-end and modulator |
 | cmfb_margin | PHI1 / PHI2 | ≥ 55° | 105.4° / 79.0° | 109.7° / 80.9° | 103.9° / 78.3° | ff, 23.3° | extracted front-end and modulator |
 | conversion_typical, conversion | 256-cycle count of st_controller less the model's | ±2 counts | 0 (133 / 133) | 0 (105 / 105) | 0 (177 / 177, trim +100) | 2 counts | transistor level with the controller, extracted front-end and modulator, and model |
@@ -114,7 +114,7 @@ The conversion bench also reads the charge that C_INT holds at the end of each P
 
 The readings at ff include the trim word +100, which adds about 7 °C. The error model carries the network's α as extracted (16.001 at tt without mismatch) and the OTA's finite-gain loss (−607 ppm a cycle at tt, −689 ppm at ss), but not the INT switch's charge (pending as model_int_switch), so the transistors' whole state gain of +246, −806 and −235 ppm at tt, ss and ff stands between the two. At ss every run reads 0.06 to 0.08 °C below the error model. A diagnostic run of the ss conversion with a copy of signoff/spread_tamer.toml that leaves out the network's layout key, so with the network from its schematic and the other leaves extracted, read −0.084 °C, so that part comes from the extracted OTA, CMFB and comparator rather than from the network. The mismatch samples are new draws, because the extracted leaves number their devices afresh and ngspice draws a sample in the order in which a deck reads its devices.
 
-The transient runs at reltol = 1e-4 with trtol = 7 and a 100 ns step limit. In that CI run it took 114801 to 120268 accepted and 24645 to 27318 rejected time points and 505525 to 561907 Newton iterations per transient (120268, 27008 and 538034 at tt), and 260 to 288 s of one thread with eight at once. With the modulator from its schematics, the CI run of revision 12a993e took 123430 to 130693 points and 575195 to 638284 iterations, so the extraction added no work in points and iterations. Run alone at tt on one machine (`make conversion-time`), the extracted modulator took 120268 points, 27008 rejected and 538034 iterations in 271.5 s against 130693, 33141 and 638284 in 244.8 s on revision 24bd722 with the schematic modulator: 8 % fewer points and 16 % fewer iterations, but each iteration about a third dearer with the extracted leaves' 652 wiring capacitors. On a machine of two cores as slow as the slowest seen, CI would still need about 160 minutes against its 120. Machines differ three to four times in CPU time for the same points, so the work is stated in points and iterations. At trtol = 70 with a 1 µs limit the transient takes about half the work, but the comparator's latch jumped into its other state at ss in one CI run, so that setting is not used and conversion_time stays in `signoff/pending`. Figures outside the rows, from the same run, are the integrator settling 4 µs into PHI2 (18 / 5.7 ppm at tt, 437 / 99 ppm at ss and 2.2 / 1.0 ppm at ff for a bs = 0 / bs = 1 step, from ota_loop, pending at ss), the dips of VEL and VER when the sampling network connects (VEL 88 / 121 mV at tt, 125 / 178 mV at ss and 45 / 56 mV at ff in PHI1 / PHI2, from integrator_cycles) and VEL 4 µs into each phase against an unloaded front-end, −2.8 / −0.6 µV at tt and −31 / +75 µV at ss (integrator_cycles).
+The transient runs at reltol = 1e-4 with trtol = 7 and a 100 ns step limit. In that CI run it took 114801 to 120268 accepted and 24645 to 27318 rejected time points and 505525 to 561907 Newton iterations per transient (120268, 27008 and 538034 at tt), and 260 to 288 s of one thread with eight at once. With the modulator from its schematics, the CI run of revision 12a993e took 123430 to 130693 points and 575195 to 638284 iterations, so the extraction added no work in points and iterations. Run one at a time at tt on one machine (`make conversion-time`), the extracted modulator took 120268 points (466 a cycle), 27008 rejected and 538034 iterations (2085 a cycle) in 307.7 s against 130693 (507 a cycle), 33141 and 638284 (2474 a cycle) in 252.7 s on revision 24bd722 with the schematic modulator: 8 % fewer points and 16 % fewer iterations, but each iteration dearer with the extracted leaves' 652 wiring capacitors (the CPU times were taken with a CI run sharing the machine). On a machine of two cores as slow as the slowest seen, CI would still need about 160 minutes against its 120. Machines differ three to four times in CPU time for the same points, so the work is stated in points and iterations. At trtol = 70 with a 1 µs limit the transient takes about half the work, but the comparator's latch jumped into its other state at ss in one CI run, so that setting is not used and conversion_time stays in `signoff/pending`. Figures outside the rows, from the same run, are the integrator settling 4 µs into PHI2 (18 / 5.7 ppm at tt, 437 / 99 ppm at ss and 2.2 / 1.0 ppm at ff for a bs = 0 / bs = 1 step, from ota_loop, pending at ss), the dips of VEL and VER when the sampling network connects (VEL 88 / 121 mV at tt, 125 / 178 mV at ss and 45 / 56 mV at ff in PHI1 / PHI2, from integrator_cycles) and VEL 4 µs into each phase against an unloaded front-end, −2.8 / −0.6 µV at tt and −31 / +75 µV at ss (integrator_cycles).
 
 The recorded runs outside CI are listed in the following table. Each names its command in doc/records.
 
@@ -130,7 +130,7 @@ The recorded runs outside CI are listed in the following table. Each names its c
 | Readout fit (`make model-fit`) | A = 608.99 °C, B = −288.97 °C, C = −13.92 °C at tt, 1.80 V and without mismatch, within 0.05 °C from −35 to 115 °C and 0.09 °C at the ends. Fitted on the schematic modulator and not refitted, as the extracted network's α is 16.001 |
 | Resolution (`make resolution`) | σ of the 2048-cycle reading 0.032 °C (tt), 0.041 °C (ss) and 0.022 °C (ff), an estimate from .noise and kT/C, extracted front-end and modulator. R1, R2 and R3 contribute noise in .noise |
 | CDS offset (`make cds-offset`) | Signed drift left by correlated double sampling between −21.1 and +8.0 µV referred to the input over ten samples at tt with the extracted modulator (mean −7.3 µV), beyond the 20 µV of the error budget (pending as cds_residue), with an OTA offset σ of 2.2 mV. The model carries ±21.1 µV with the sign that makes each sample's error worse |
-| Transient work (`make conversion-time`) | At tt, one run at a time on one machine: 120268 accepted and 27008 rejected points, 538034 Newton iterations and 271.5 s with the extracted modulator and the deck's trtol 7 and 100 ns limit; 54692, 9517, 266140 and 136.6 s with trtol 70 and a 1 µs limit, which let the comparator's latch jump at ss and is not used; 130693, 33141, 638284 and 244.8 s on revision 24bd722 with the schematic modulator; 130400, 32691, 615788 and 196.9 s on revision d8bf93a, before the gated latch and the start-up's sink |
+| Transient work (`make conversion-time`) | At tt, one run at a time on one machine: 120268 accepted and 27008 rejected points and 538034 Newton iterations (466, 105 and 2085 a cycle) in 307.7 s with the extracted modulator and the deck's trtol 7 and 100 ns limit; 54692, 9517 and 266140 (212, 37 and 1032 a cycle) in 151.8 s with trtol 70 and a 1 µs limit, which let the comparator's latch jump at ss and is not used; 130693, 33141 and 638284 (507, 129 and 2474 a cycle) in 252.7 s on revision 24bd722 with the schematic modulator; 130400, 32691 and 615788 in 195.4 s on revision d8bf93a, before the gated latch and the start-up's sink. A CI run shared the machine during the first two runs, so their CPU times are high |
 | Network ratio under mismatch (`make sc-ratio-mismatch`) | The 16:1 charge ratio over five samples at tt, extracted: P half −0.030 to +0.066 %, N half −0.040 to +0.039 %, against the kit's MIM mismatch of 0.043 % a unit |
 | OTA under mismatch (`make ota-offset`) | Five samples at tt, extracted: input offset −0.86 to +1.70 mV, gain 71.1 to 72.4 dB |
 | CMFB under mismatch (`make cmfb-rejection`) | Five samples at tt, extracted: sense gain 0.9812 to 0.9814, differential to common mode 0.0008 to 0.0011 |
